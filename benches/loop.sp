@@ -1,0 +1,110 @@
+Seltrim closed loop at N = 8 from a preset band and tap
+*------------------------------------------------------------------------------
+* loop.sp
+* Whole transistor loop locking at 600 MHz
+*------------------------------------------------------------------------------
+.include $ROOT/spice/seltrim_top.spice
+
+*------------------------------------------------------------------------------
+* Settings
+*------------------------------------------------------------------------------
+* band and tap (b2 b1 b0, p2 p1 p0), ratio N - 1 = 7, trim code 8
+.param bb0 = 0  bb1 = 0  bb2 = 0
+.param pp0 = 0  pp1 = 0  pp2 = 1
+.param tap_v = 0.907
+.param tref = 13.3333n
+* first reference edge; it sets the starting phase error
+.param tedge = 3n
+* reference cycles after the start
+.param cycles = 60
+.param tstart = {tedge + 2.5 * tref}
+.param tstop = {tstart + cycles * tref}
+
+*------------------------------------------------------------------------------
+* Supplies
+*------------------------------------------------------------------------------
+* vvdd feeds the IP alone, vbench the stimulus drivers
+vvdd vdd 0 {vdd}
+vbench vb 0 {vdd}
+
+*------------------------------------------------------------------------------
+* Reference, 75 MHz through an inverter pair
+*------------------------------------------------------------------------------
+vref refsrc 0 pulse(0 {vdd} {tedge - 25p} 50p 50p {tref / 2 - 50p} {tref})
+xrp1 refb refsrc vb vb sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrn1 refb refsrc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrp2 ref refb vb vb sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrn2 ref refb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+*------------------------------------------------------------------------------
+* Control levels through 1 kohm
+*------------------------------------------------------------------------------
+* The logic changes its outputs on the reference's falling edge: preset off
+* and inj_en on at tstart, cp_en one cycle later, so the detector's first
+* reference edge has a matching counter edge.
+vt0 st0 0 0
+vt1 st1 0 0
+vt2 st2 0 0
+vt3 st3 0 {vdd}
+vn0 sn0 0 {vdd}
+vn1 sn1 0 {vdd}
+vn2 sn2 0 {vdd}
+vbin0 sbin0 0 {vdd * bb0}
+vbin1 sbin1 0 {vdd * bb1}
+vbin2 sbin2 0 {vdd * bb2}
+vp0 sp0 0 {vdd * pp0}
+vp1 sp1 0 {vdd * pp1}
+vp2 sp2 0 {vdd * pp2}
+vbias sbias 0 {vdd}
+vpreset spreset 0 pwl(0 {vdd} {tstart} {vdd} {tstart + 50p} 0)
+vinj sinj 0 pwl(0 0 {tstart} 0 {tstart + 50p} {vdd})
+vcpen scpen 0 pwl(0 0 {tstart + tref} 0 {tstart + tref + 50p} {vdd})
+rt0 st0 t0 1k
+rt1 st1 t1 1k
+rt2 st2 t2 1k
+rt3 st3 t3 1k
+rn0 sn0 nsel0 1k
+rn1 sn1 nsel1 1k
+rn2 sn2 nsel2 1k
+rbin0 sbin0 bin0 1k
+rbin1 sbin1 bin1 1k
+rbin2 sbin2 bin2 1k
+rp0 sp0 p0 1k
+rp1 sp1 p1 1k
+rp2 sp2 p2 1k
+rbias sbias bias_en 1k
+rpreset spreset preset 1k
+rinj sinj inj_en 1k
+rcpen scpen cp_en 1k
+
+*------------------------------------------------------------------------------
+* Loop and loads
+*------------------------------------------------------------------------------
+xtop ref t0 t1 t2 t3 nsel0 nsel1 nsel2 bin0 bin1 bin2 inj_en cp_en preset p0 p1 p2 bias_en
++ clk1 clk2 clk3 clk4 div inwin ref_clk vdd 0 seltrim_top
+cclk1 clk1 0 100f
+cclk2 clk2 0 100f
+cclk3 clk3 0 100f
+cclk4 clk4 0 100f
+cdiv div 0 10f
+cinwin inwin 0 10f
+crefclk ref_clk 0 10f
+
+* filter starts at the preset tap
+.ic v(xtop.vctrl) = {tap_v}
+
+.option method=trap
+.tran 5p {tstop} 0 20p
+
+.control
+set num_threads=1
+run
+let ref_pfd = v(xtop.ref_pfd)
+let fbn = v(xtop.fbn)
+let vctrl = v(xtop.vctrl)
+let sel = v(xtop.sel)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt ref_pfd fbn clk1 clk2 clk3 clk4 vctrl vvdd#branch sel
+.endc
+.end

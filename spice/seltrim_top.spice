@@ -1,0 +1,43 @@
+*------------------------------------------------------------------------------
+* seltrim_top.spice
+* Seltrim loop without the logic
+*------------------------------------------------------------------------------
+.subckt seltrim_top ref t0 t1 t2 t3 nsel0 nsel1 nsel2 bin0 bin1 bin2 inj_en cp_en preset p0 p1 p2 bias_en
++ clk1 clk2 clk3 clk4 div inwin ref_clk vdd vss
+
+* reference path
+xrefin ref t0 t1 t2 t3 ref_inj ref_pfd ref_clk vdd vss seltrim_refin
+
+* detector and pump
+xpfd ref_pfd fbn cp_en miss up upb dn dnb inwin vdd vss seltrim_pfd
+xcp up upb dn dnb cp_en preset p0 p1 p2 vctrl vdd vss seltrim_cp
+xv2i vctrl_v2i bias_en ib1 ib2 ib3 ib4 vdd vss seltrim_v2i
+
+* counter at core 1
+xcounter o1 nsel0 nsel1 nsel2 bin0 bin1 bin2 inj_en ref_inj_c1 sel b0 b1 b2 fbn div miss ib1 vdd vss seltrim_counter
+
+* array and outputs
+xarray ref_inj_c1 sel b0 b1 b2 ib1 ib2 ib3 ib4 o1 o2 o3 o4 vdd vss seltrim_array
+xbuf1 o1 clk1 vdd vss seltrim_outbuf
+xbuf2 o2 clk2 vdd vss seltrim_outbuf
+xbuf3 o3 clk3 vdd vss seltrim_outbuf
+xbuf4 o4 clk4 vdd vss seltrim_outbuf
+
+* tap dummies, the counter's input inverter
+xdummy2p dummy2 o2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdummy2n dummy2 o2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdummy3p dummy3 o3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdummy3n dummy3 o3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdummy4p dummy4 o4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdummy4n dummy4 o4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* wire loads, estimated until drawn
+* ref_inj: 100 um of met3 from refin to core 1
+cwri1 ref_inj vss 7.5f
+rwri ref_inj ref_inj_c1 16
+cwri2 ref_inj_c1 vss 7.5f
+* vctrl: 250 um of met3 from the pump to the V-to-I
+cwvc1 vctrl vss 19f
+rwvc vctrl vctrl_v2i 40
+cwvc2 vctrl_v2i vss 19f
+.ends seltrim_top
