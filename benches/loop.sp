@@ -105,6 +105,7 @@ let vctrl = v(xtop.vctrl)
 let sel = v(xtop.sel)
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 wrdata loop.txt ref_pfd fbn clk1 clk2 clk3 clk4 vctrl vvdd#branch sel
 .endc
 .end

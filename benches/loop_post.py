@@ -1,0 +1,128 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# loop_post.py
+# Lock, spur and power figures of the closed loop
+# ------------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import (MeasureError, average_power, crossings, detector_errors,  # noqa: E402
+                     hold, read_wrdata, settle, start_error, worst_spur)
+from measure.loop import window_edges  # noqa: E402
+
+OUTPUTS    = ("clk1", "clk2", "clk3", "clk4")
+COLUMNS    = ("ref_pfd", "fbn", *OUTPUTS, "vctrl", "i(vvdd)")
+WINDOW     = 10     # reference cycles for hold, spur and power
+MIN_CYCLES = 12     # detector comparisons a run must have
+
+
+def options(argv):
+    parser = argparse.ArgumentParser(description="Print the closed loop's figures from loop.txt.")
+    parser.add_argument("--dir", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ".")),
+                        help="run folder holding loop.txt, default $SIGNOFF_DIR or .")
+    parser.add_argument("--n", type=int, default=8, help="output edges a reference cycle")
+    parser.add_argument("--fref", type=float, default=75e6, help="reference frequency (Hz)")
+    parser.add_argument("--vdd", type=float, default=None, help="supply (V), default $SIGNOFF_VDD")
+    parser.add_argument("--start", type=float, default=0.0,
+                        help="ignore reference edges before this time (s)")
+    parser.add_argument("--settle-ps", type=float, default=50.0, help="settling bound (ps)")
+    parser.add_argument("--plot", type=Path, default=None, help="lock transient PNG")
+    return parser.parse_args(argv)
+
+
+def supply(args):
+    if args.vdd is not None:
+        vdd = args.vdd
+    else:
+        text = os.environ.get("SIGNOFF_VDD")
+        if text is None:
+            raise MeasureError("no supply: give --vdd or set SIGNOFF_VDD")
+        try:
+            vdd = float(text)
+        except ValueError:
+            raise MeasureError(f"SIGNOFF_VDD={text!r} is not a number") from None
+    if not 0.5 < vdd < 3.0:
+        raise MeasureError(f"supply {vdd} V is not a plausible vdd")
+    return vdd
+
+
+def main(argv=None):
+    args = options(argv)
+    figures = {}
+    failures = []
+    try:
+        vdd = supply(args)
+        if args.n < 2 or not args.fref > 0 or not args.settle_ps > 0:
+            raise MeasureError("--n must be 2 or more, --fref and --settle-ps positive")
+        data = read_wrdata(args.dir / "loop.txt", COLUMNS)
+        time = data["time"]
+        tref = 1 / args.fref
+        level = {"threshold": vdd / 2, "hysteresis": 0.1 * vdd}
+
+        # detector comparisons
+        ref = crossings(time, data["ref_pfd"], "rising", **level)
+        fb = crossings(time, data["fbn"], "rising", **level)
+        ref = ref[ref >= args.start]
+        fb = fb[fb >= args.start - tref / 2]
+        if len(ref) < 2:
+            raise MeasureError(f"{len(ref)} reference edges after {args.start} s")
+        measured = np.median(np.diff(ref))
+        if abs(measured / tref - 1) > 0.01:
+            raise MeasureError(f"reference period {measured * 1e9:.4f} ns does not match "
+                               f"--fref {args.fref:.6g} Hz")
+        t, error = detector_errors(ref, fb)
+        if len(error) < MIN_CYCLES:
+            raise MeasureError(f"{len(error)} detector comparisons, at least {MIN_CYCLES} needed")
+
+        # last whole reference cycles with data after them
+        usable = ref[ref <= time[-1] - tref / 2]
+        if len(usable) < WINDOW + 1:
+            raise MeasureError(f"{len(usable)} reference edges, {WINDOW + 1} needed for the window")
+        start, stop = usable[-WINDOW - 1], usable[-1]
+    except MeasureError as problem:
+        print(f"loop_post: {problem}", file=sys.stderr)
+        return 1
+
+    # figures, each on its own so one failure loses none of the others
+    def record(name, compute):
+        try:
+            figures[name] = compute()
+        except MeasureError as problem:
+            failures.append(f"{name}: {problem}")
+
+    def spur_dbc():
+        edge_sets = [window_edges(crossings(time, data[name], "rising", **level),
+                                  start, stop, WINDOW * args.n) for name in OUTPUTS]
+        return worst_spur(edge_sets, args.n)[0]
+
+    record("hold_ps", lambda: hold(t, error, WINDOW) * 1e12)
+    record("start_err_ps", lambda: start_error(error) * 1e12)
+    record("settle_ns", lambda: settle(t, error, args.settle_ps * 1e-12, WINDOW) * 1e9)
+    record("spur_dbc", spur_dbc)
+    record("power_mw", lambda: average_power(time, data["vvdd#branch"], vdd, start, stop) * 1e3)
+    figures["cycles"] = len(error)
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+    if args.plot is not None:
+        try:
+            from plot_lock import draw_lock
+            draw_lock(args.plot, time, data["vctrl"], t, error, args.settle_ps * 1e-12)
+        except (ImportError, OSError, ValueError) as problem:
+            failures.append(f"plot: {problem}")
+
+    for failure in failures:
+        print(f"loop_post: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

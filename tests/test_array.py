@@ -1,0 +1,124 @@
+# ------------------------------------------------------------------------------
+# test_array.py
+# Skew and beta of the four-core array
+# ------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure import MeasureError, beta, mean_offsets, skew  # noqa: E402
+
+TREF = 1 / 75e6
+N    = 8
+STEP = 20e-12
+
+
+def reference(count=25):
+    return 5e-9 + TREF * np.arange(count)
+
+
+def outputs(offsets, cycles=25):
+    base = 5e-9 + (TREF / N) * np.arange(cycles * N)
+    wobble = 2e-12 * np.sin(np.arange(cycles * N))
+    return [base + offset + (wobble if number else 0.0) for number, offset in enumerate(offsets)]
+
+
+# ------------------------------------------------------------------------------
+# Skew
+# ------------------------------------------------------------------------------
+
+def test_mean_offsets_sign():
+    ref = reference()
+    offsets = mean_offsets(outputs([0.0, 5e-12, -3e-12, 8e-12]), ref[14], ref[20])
+    assert offsets == pytest.approx([0.0, 5e-12, -3e-12, 8e-12], abs=0.3e-12)
+
+
+@pytest.mark.parametrize("offsets, expected", [
+    ([0.0, -10e-12, -4e-12, -7e-12], 10e-12),     # late output first
+    ([0.0, 4e-12, 1e-12, 9e-12], 9e-12),          # late output last
+    ([0.0, 3e-12, -6e-12, 2e-12], 9e-12),         # output 1 in the middle
+])
+def test_skew(offsets, expected):
+    ref = reference()
+    assert skew(outputs(offsets), ref[14], ref[20]) == pytest.approx(expected, abs=0.3e-12)
+
+
+def test_skew_uses_window():
+    ref = reference()
+    sets = outputs([0.0, 4e-12, 0.0, 0.0])
+    sets[2] = np.where(sets[2] > ref[20], sets[2] + 30e-12, sets[2])
+    assert skew(sets, ref[14], ref[20]) == pytest.approx(4e-12, abs=0.3e-12)
+
+
+def test_skew_refuses_missing_edge():
+    ref = reference()
+    sets = outputs([0.0, 0.0, 0.0, 0.0])
+    sets[2] = np.delete(sets[2], 14 * N + 3)
+    with pytest.raises(MeasureError, match="output 3 has no edge within half a period"):
+        skew(sets, ref[14], ref[20])
+
+
+def test_skew_refuses_empty_window_and_single_output():
+    ref = reference()
+    with pytest.raises(MeasureError, match="no edge"):
+        skew(outputs([0.0, 0.0]), ref[24] + TREF, ref[24] + 2 * TREF)
+    with pytest.raises(MeasureError, match="at least 2"):
+        skew(outputs([0.0]), ref[14], ref[20])
+
+
+# ------------------------------------------------------------------------------
+# Beta
+# ------------------------------------------------------------------------------
+
+def stepped(step_edge=12, shares=(0.4, 0.2, 0.2, 0.2)):
+    """Runs A and B, run B's outputs moving by share * STEP after the stepped injection."""
+    ref_a = reference()
+    ref_b = ref_a + np.where(np.arange(len(ref_a)) >= step_edge, STEP, 0.0)
+    # a quarter period from the reference edges, so every output has N edges in the window
+    outputs_a = outputs(np.array([0.0, 1e-12, -2e-12, 3e-12]) + TREF / N / 4)
+    outputs_b = []
+    for edges, share in zip(outputs_a, shares):
+        after = edges > ref_b[step_edge]
+        later = edges > ref_b[step_edge + 1]
+        outputs_b.append(edges + np.where(after, share * STEP, 0.0) + np.where(later, 0.5 * STEP, 0.0))
+    return ref_a, ref_b, outputs_a, outputs_b
+
+
+def test_beta_known_answer():
+    assert beta(*stepped(), STEP, 12) == pytest.approx(0.25, abs=1e-6)
+    assert beta(*stepped(shares=(0.1, 0.1, 0.1, 0.9)), STEP, 12) == pytest.approx(0.3, abs=1e-6)
+
+
+def test_beta_other_step_edge():
+    assert beta(*stepped(step_edge=5), STEP, 5) == pytest.approx(0.25, abs=1e-6)
+
+
+def test_beta_refuses_swapped_runs():
+    ref_a, ref_b, outputs_a, outputs_b = stepped()
+    with pytest.raises(MeasureError, match="reference edge 12 of run B is -20.00 ps"):
+        beta(ref_b, ref_a, outputs_b, outputs_a, STEP, 12)
+
+
+def test_beta_refuses_wrong_step_or_edge():
+    runs = stepped()
+    with pytest.raises(MeasureError, match="reference edge 12"):
+        beta(*runs, 2 * STEP, 12)
+    with pytest.raises(MeasureError, match="reference edge 11"):
+        beta(*runs, STEP, 11)
+    with pytest.raises(MeasureError, match="not in both runs"):
+        beta(*runs, STEP, 40)
+
+
+def test_beta_refuses_missing_output_edges():
+    ref_a, ref_b, outputs_a, outputs_b = stepped()
+    window = (outputs_b[1] > ref_b[12]) & (outputs_b[1] < ref_b[13])
+    outputs_b[1] = outputs_b[1][~window]
+    with pytest.raises(MeasureError, match="output 2 has no edge"):
+        beta(ref_a, ref_b, outputs_a, outputs_b, STEP, 12)
+    with pytest.raises(MeasureError, match="outputs"):
+        beta(ref_a, ref_b, outputs_a, outputs_b[:3], STEP, 12)

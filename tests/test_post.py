@@ -1,0 +1,244 @@
+# ------------------------------------------------------------------------------
+# test_post.py
+# Post scripts end to end on synthetic runs
+# ------------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+VDD  = 1.8
+TREF = 1 / 75e6
+N    = 8
+TOUT = TREF / N
+STEP = 20e-12
+
+
+# ------------------------------------------------------------------------------
+# Synthetic runs
+# ------------------------------------------------------------------------------
+
+def pulses(rises, width, time, ramp=50e-12):
+    """Full-swing pulses with linear ramps centred on the edge times."""
+    points = [(time[0], 0.0)]
+    for rise in rises:
+        points += [(rise - ramp / 2, 0.0), (rise + ramp / 2, VDD),
+                   (rise + width - ramp / 2, VDD), (rise + width + ramp / 2, 0.0)]
+    points.append((time[-1], 0.0))
+    corner_times, levels = zip(*points)
+    return np.interp(time, corner_times, levels)
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    header = " " + "".join(f"{name:<20}" for name in names)
+    np.savetxt(path, table, fmt="% .12e", delimiter="  ", header=header, comments="")
+
+
+def loop_columns(references=21, sawtooth=(10e-12, 30e-12, 20e-12, 5e-12),
+                 drop_feedback=(), current="i(vvdd)"):
+    ref = 5e-9 + TREF * np.arange(references)
+    stop = ref[-1] + 0.6 * TREF
+    time = np.arange(0.0, stop, 20e-12)
+    error = 400e-12 * (-0.6) ** np.arange(references)
+    fb = np.delete(ref + error, list(drop_feedback))
+    j = np.arange(int((stop - 1e-9 - 5e-9) / TOUT))
+
+    columns = {"time": time,
+               "v(ref_pfd)": pulses(ref, TREF / 2, time),
+               "fbn": pulses(fb, 1e-9, time)}
+    for number, e in enumerate(sawtooth, start=1):
+        columns[f"clk{number}"] = pulses(5e-9 + j * TOUT + e * (j % N) / N, TOUT / 2, time)
+    columns["vctrl"] = 0.9 + 0.1 * time / stop
+    columns[current] = np.where(time < ref[5], -1e-3, -2e-3)
+    return columns
+
+
+def array_columns(step_edge=None, shares=(0.4, 0.2, 0.2, 0.2), offsets=(0.0, 4e-12, -3e-12, 6e-12)):
+    ref = 5e-9 + TREF * np.arange(25)
+    stop = ref[-1] + 0.6 * TREF
+    time = np.arange(0.0, stop, 20e-12)
+    base = 5e-9 + TOUT / 4 + TOUT * np.arange(int((stop - 1e-9 - 5e-9) / TOUT))
+
+    columns = {"time": time}
+    if step_edge is None:
+        columns["ref_inj"] = pulses(ref, TREF / 2, time)
+    else:
+        moved = ref + np.where(np.arange(len(ref)) >= step_edge, STEP, 0.0)
+        columns["ref_inj"] = pulses(moved, TREF / 2, time)
+    columns["sel"] = np.full(len(time), VDD)
+    for number, (offset, share) in enumerate(zip(offsets, shares), start=1):
+        edges = base + offset
+        if step_edge is not None:
+            edges = edges + np.where(edges > moved[step_edge], share * STEP, 0.0)
+        columns[f"clk{number}"] = pulses(edges, TOUT / 2, time)
+    return columns
+
+
+def run(script, folder, *options, env=None):
+    """Run a post script from the project root, as signoff does."""
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_VDD", None)
+    environment.pop("SIGNOFF_DIR", None)
+    environment.update(env or {})
+    where = ["--dir", str(folder)] if folder is not None else []
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / script), *where, *options],
+                            capture_output=True, text=True, env=environment, cwd=ROOT, timeout=120)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name.strip()] = float(value)
+    return result, figures
+
+
+def garble(path, line_number, text):
+    lines = path.read_text().splitlines(keepends=True)
+    fields = lines[line_number - 1].split()
+    fields[2] = text
+    lines[line_number - 1] = " ".join(fields) + "\n"
+    path.write_text("".join(lines))
+
+
+# ------------------------------------------------------------------------------
+# loop_post.py
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def loop_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("loop")
+    write_wrdata(folder / "loop.txt", loop_columns())
+    return folder
+
+
+def test_loop_post_figures(loop_run):
+    result, figures = run("loop_post.py", loop_run, "--vdd", "1.8")
+    assert result.returncode == 0, result.stderr
+    assert list(figures) == ["hold_ps", "start_err_ps", "settle_ns", "spur_dbc", "power_mw", "cycles"]
+    assert figures["hold_ps"] == pytest.approx(400 * 0.6 ** 11, abs=0.01)
+    assert figures["start_err_ps"] == pytest.approx(400, abs=0.01)
+    assert figures["settle_ns"] == pytest.approx(5 * TREF * 1e9, abs=0.001)
+    spur = 20 * np.log10(np.pi * N / TREF * 30e-12 / (N * np.sin(np.pi / N)))
+    assert figures["spur_dbc"] == pytest.approx(spur, abs=0.05)
+    assert figures["power_mw"] == pytest.approx(3.6, rel=1e-6)
+    assert figures["cycles"] == 21
+
+
+def test_loop_post_folder_and_supply_from_environment(loop_run):
+    result, figures = run("loop_post.py", None, "--plot", str(loop_run / "lock.png"),
+                          env={"SIGNOFF_VDD": "1.71", "SIGNOFF_DIR": str(loop_run)})
+    assert result.returncode == 0, result.stderr
+    assert figures["power_mw"] == pytest.approx(3.6 * 1.71 / 1.8, rel=1e-6)
+    assert (loop_run / "lock.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_loop_post_branch_spelling(tmp_path):
+    write_wrdata(tmp_path / "loop.txt", loop_columns(current="vvdd#branch"))
+    result, figures = run("loop_post.py", tmp_path, "--vdd", "1.8")
+    assert result.returncode == 0, result.stderr
+    assert figures["power_mw"] == pytest.approx(3.6, rel=1e-6)
+
+
+def test_loop_post_slip_in_hold_fails_but_keeps_figures(tmp_path):
+    write_wrdata(tmp_path / "loop.txt", loop_columns(drop_feedback=[17]))
+    result, figures = run("loop_post.py", tmp_path, "--vdd", "1.8")
+    assert result.returncode == 1
+    assert "hold_ps: feedback slipped" in result.stderr
+    assert "settle_ns: never settled" in result.stderr
+    assert "hold_ps" not in figures and "settle_ns" not in figures
+    assert figures["power_mw"] == pytest.approx(3.6, rel=1e-6)
+
+
+@pytest.mark.parametrize("options, message", [
+    ((), "no supply"),
+    (("--vdd", "1.8", "--fref", "50e6"), "does not match --fref"),
+])
+def test_loop_post_refuses_options(loop_run, options, message):
+    result, figures = run("loop_post.py", loop_run, *options)
+    assert result.returncode != 0 and message in result.stderr
+    assert figures == {}
+
+
+def test_loop_post_refuses_garbled_environment(loop_run):
+    result, figures = run("loop_post.py", loop_run, env={"SIGNOFF_VDD": "1.8V"})
+    assert result.returncode != 0 and "not a number" in result.stderr
+
+
+def test_loop_post_refuses_garbled_file(tmp_path):
+    write_wrdata(tmp_path / "loop.txt", loop_columns())
+    garble(tmp_path / "loop.txt", 100, "0.9O")
+    result, figures = run("loop_post.py", tmp_path, "--vdd", "1.8")
+    assert result.returncode != 0 and "loop.txt:100: non-numeric" in result.stderr
+    assert figures == {}
+
+
+def test_loop_post_refuses_missing_file_and_column(tmp_path):
+    result, _ = run("loop_post.py", tmp_path, "--vdd", "1.8")
+    assert result.returncode != 0 and "no such file" in result.stderr
+    columns = loop_columns()
+    del columns["clk3"]
+    write_wrdata(tmp_path / "loop.txt", columns)
+    result, _ = run("loop_post.py", tmp_path, "--vdd", "1.8")
+    assert result.returncode != 0 and "no column clk3" in result.stderr
+
+
+def test_loop_post_refuses_short_run(tmp_path):
+    write_wrdata(tmp_path / "loop.txt", loop_columns(references=11))
+    result, figures = run("loop_post.py", tmp_path, "--vdd", "1.8")
+    assert result.returncode != 0 and "11 detector comparisons" in result.stderr
+    assert figures == {}
+
+
+# ------------------------------------------------------------------------------
+# array_post.py
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def array_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("array")
+    write_wrdata(folder / "array_a.txt", array_columns())
+    write_wrdata(folder / "array_b.txt", array_columns(step_edge=12))
+    return folder
+
+
+def test_array_post_figures(array_run):
+    result, figures = run("array_post.py", None, env={"SIGNOFF_DIR": str(array_run)})
+    assert result.returncode == 0, result.stderr
+    assert figures["skew_ps"] == pytest.approx(9.0, abs=0.01)
+    assert figures["beta"] == pytest.approx(0.25, abs=1e-3)
+
+
+def test_array_post_options(tmp_path):
+    write_wrdata(tmp_path / "array_a.txt", array_columns())
+    write_wrdata(tmp_path / "array_b.txt", array_columns(step_edge=7, shares=(0.1, 0.1, 0.1, 0.1)))
+    result, figures = run("array_post.py", tmp_path, "--step-edge", "7", "--step-ps", "20")
+    assert result.returncode == 0, result.stderr
+    assert figures["beta"] == pytest.approx(0.1, abs=1e-3)
+    result, figures = run("array_post.py", tmp_path)
+    assert result.returncode == 1 and "beta: reference edge 7" in result.stderr
+    assert figures["skew_ps"] == pytest.approx(9.0, abs=0.01)
+
+
+def test_array_post_refuses_swapped_runs(array_run, tmp_path):
+    (tmp_path / "array_a.txt").write_bytes((array_run / "array_b.txt").read_bytes())
+    (tmp_path / "array_b.txt").write_bytes((array_run / "array_a.txt").read_bytes())
+    result, figures = run("array_post.py", tmp_path)
+    assert result.returncode == 1 and "-20.00 ps" in result.stderr
+    assert "beta" not in figures
+
+
+def test_array_post_refuses_garbled_and_missing(array_run, tmp_path):
+    (tmp_path / "array_a.txt").write_bytes((array_run / "array_a.txt").read_bytes())
+    result, figures = run("array_post.py", tmp_path)
+    assert result.returncode != 0 and "array_b.txt: no such file" in result.stderr
+    assert figures == {}
+    (tmp_path / "array_b.txt").write_bytes((array_run / "array_b.txt").read_bytes())
+    garble(tmp_path / "array_b.txt", 50, "nan")
+    result, figures = run("array_post.py", tmp_path)
+    assert result.returncode != 0 and "array_b.txt:50: non-numeric" in result.stderr
+    assert figures == {}
