@@ -9,8 +9,12 @@ Seltrim closed loop at N = 8 from a preset band and tap
 * Settings
 *------------------------------------------------------------------------------
 * band and tap (b2 b1 b0, p2 p1 p0), ratio N - 1 = 7, trim code 8
-.param bb0 = 0  bb1 = 0  bb2 = 0
-.param pp0 = 0  pp1 = 0  pp2 = 1
+.param bb0 = 0
+.param bb1 = 0
+.param bb2 = 0
+.param pp0 = 0
+.param pp1 = 0
+.param pp2 = 1
 .param tap_v = 0.907
 .param tref = 13.3333n
 * first reference edge; it sets the starting phase error
@@ -90,11 +94,17 @@ cdiv div 0 10f
 cinwin inwin 0 10f
 crefclk ref_clk 0 10f
 
-* filter starts at the preset tap
+* Filter at the preset tap, the four rings in phase. The run starts from
+* these values (uic) because a ring has no stable operating point.
 .ic v(xtop.vctrl) = {tap_v}
+.ic v(xtop.xarray.m1) = {vdd} v(xtop.xarray.a1) = 0 v(xtop.xarray.oc1) = 0
+.ic v(xtop.xarray.m2) = {vdd} v(xtop.xarray.a2) = 0 v(xtop.xarray.oc2) = 0
+.ic v(xtop.xarray.m3) = {vdd} v(xtop.xarray.a3) = 0 v(xtop.xarray.oc3) = 0
+.ic v(xtop.xarray.m4) = {vdd} v(xtop.xarray.a4) = 0 v(xtop.xarray.oc4) = 0
 
+.save v(xtop.ref_pfd) v(xtop.fbn) v(clk1) v(clk2) v(clk3) v(clk4) v(xtop.vctrl) v(xtop.sel) i(vvdd)
 .option method=trap
-.tran 5p {tstop} 0 20p
+.tran 5p {tstop} 0 20p uic
 
 .control
 set num_threads=1

@@ -1,0 +1,114 @@
+refin trim delay testbench
+*------------------------------------------------------------------------------
+* refin.sp
+* Branch delays and trim code sweep of seltrim_refin
+*------------------------------------------------------------------------------
+
+.include ../spice/seltrim_refin.spice
+.include ../spice/seltrim_pfd.spice
+
+.option method=trap
+.param b0=0 b1=0 b2=0 b3=1
+
+*------------------------------------------------------------------------------
+* Supply and stimulus
+*------------------------------------------------------------------------------
+vdd   vdd  0  {vdd}
+
+* 75 MHz reference, 100 ps edges through 1 kohm
+vsrc  src  0  pulse(0 {vdd} 1n 100p 100p 6.5667n 13.3333n)
+rsrc  src  ref  1k
+
+* static trim code through 1 kohm
+vt0   st0  0  {vdd*b0}
+vt1   st1  0  {vdd*b1}
+vt2   st2  0  {vdd*b2}
+vt3   st3  0  {vdd*b3}
+rt0   st0  t0  1k
+rt1   st1  t1  1k
+rt2   st2  t2  1k
+rt3   st3  t3  1k
+
+*------------------------------------------------------------------------------
+* Device under test and loads
+*------------------------------------------------------------------------------
+xdut  ref t0 t1 t2 t3 ref_inj ref_pfd ref_clk vdd 0 seltrim_refin
+
+* core 1 mux input and counter input
+cinj  ref_inj  0  20f
+* logic clock input
+cclk  ref_clk  0  20f
+
+* detector, idle: its reference input is the load
+xpfd  ref_pfd 0 0 0 up upb dn dnb inwin vdd 0 seltrim_pfd
+cup   up   0  5f
+cupb  upb  0  5f
+cdn   dn   0  5f
+cdnb  dnb  0  5f
+cwin  inwin 0 5f
+
+* two reference cycles, measured on the second rising edge
+.tran 5p 16.5n
+
+.control
+set num_threads=1
+
+let code = 0
+let dpfd = vector(16)
+let dinj = 0
+let dclk = 0
+while code lt 16
+  let c3 = floor(code/8)
+  let c2 = floor(code/4) - 2*floor(code/8)
+  let c1 = floor(code/2) - 2*floor(code/4)
+  let c0 = code - 2*floor(code/2)
+  alterparam b0 = $&c0
+  alterparam b1 = $&c1
+  alterparam b2 = $&c2
+  alterparam b3 = $&c3
+  reset
+  run
+  let vh = v(vdd)[0]/2
+  let dp = 0
+  meas tran dp trig v(ref) val=$&vh rise=2 targ v(ref_pfd) val=$&vh rise=2
+  let dpfd[code] = dp
+  if code eq 8
+    let di = 0
+    let dc = 0
+    meas tran di trig v(ref) val=$&vh rise=2 targ v(ref_inj) val=$&vh rise=2
+    meas tran dc trig v(ref) val=$&vh rise=2 targ v(ref_clk) val=$&vh rise=2
+    let dinj = di
+    let dclk = dc
+  end
+  let code = code + 1
+end
+
+let mono = 1
+let k = 0
+while k lt 15
+  if dpfd[k+1] le dpfd[k]
+    let mono = 0
+  end
+  let k = k + 1
+end
+
+let trim_step_ps = (dpfd[15] - dpfd[0])/15*1e12
+let trim_range_ps = (dpfd[15] - dpfd[0])*1e12
+let offset_code8_ps = (dpfd[8] - dinj)*1e12
+let inj_delay_ps = dinj*1e12
+let clk_delay_ps = dclk*1e12
+let pfd_delay0_ps = dpfd[0]*1e12
+let pfd_delay8_ps = dpfd[8]*1e12
+let pfd_delay15_ps = dpfd[15]*1e12
+echo "trim_step_ps = $&trim_step_ps"
+echo "trim_range_ps = $&trim_range_ps"
+echo "offset_code8_ps = $&offset_code8_ps"
+echo "monotonic = $&mono"
+echo "inj_delay_ps = $&inj_delay_ps"
+echo "clk_delay_ps = $&clk_delay_ps"
+echo "pfd_delay0_ps = $&pfd_delay0_ps"
+echo "pfd_delay8_ps = $&pfd_delay8_ps"
+echo "pfd_delay15_ps = $&pfd_delay15_ps"
+.endc
+
+.end
