@@ -9,16 +9,16 @@ Seltrim closed loop at N = 8 from a preset band and tap
 * Settings
 *------------------------------------------------------------------------------
 * band and tap (b2 b1 b0, p2 p1 p0), ratio N - 1 = 7, trim code 8
-.param bb0 = 0
+.param bb0 = 1
 .param bb1 = 0
 .param bb2 = 0
 .param pp0 = 0
 .param pp1 = 0
 .param pp2 = 1
-.param tap_v = 0.907
+.param tap_v = 0.900
 .param tref = 13.3333n
 * first reference edge; it sets the starting phase error
-.param tedge = 3n
+.param tedge = 16n
 * reference cycles after the start
 .param cycles = 60
 .param tstart = {tedge + 2.5 * tref}
@@ -104,7 +104,7 @@ crefclk ref_clk 0 10f
 
 .save v(xtop.ref_pfd) v(xtop.fbn) v(clk1) v(clk2) v(clk3) v(clk4) v(xtop.vctrl) v(xtop.sel) i(vvdd)
 .option method=trap
-.tran 5p {tstop} 0 20p uic
+.tran 5p {tstop} 0 20p
 
 .control
 set num_threads=1

@@ -41,9 +41,17 @@ xc1   nb    nc1   vdd vss seltrim_refin_inv wp=1  wn=0.5
 * drives 20 fF of logic input
 xc2   nc1   ref_clk vdd vss seltrim_refin_inv wp=4 wn=2
 
-* detector branch, RC trim delay
+* detector branch, fixed lag then RC trim delay
+* The fixed lag matches the counter's delay from the ring's edge to fbn,
+* so that trim code 8 zeroes the error of the injected edge at the mux.
+* minimum inverter into 4 fF
+xd1   na    nd1   vdd vss seltrim_refin_inv wp=1  wn=0.5
+xcd1  nd1   vss   sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.4
+* as the first
+xd2   nd1   nd2   vdd vss seltrim_refin_inv wp=1  wn=0.5
+xcd2  nd2   vss   sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.4
 * strong driver so that the poly resistor sets the trim slope
-xp1   na    np1   vdd vss seltrim_refin_inv wp=4  wn=2
+xp1   nd2   np1   vdd vss seltrim_refin_inv wp=4  wn=2
 * poly sets the RC, less spread than a starved driver
 xr    np1   nt    vss sky130_fd_pr__res_high_po w=1.41 l=1.5
 
