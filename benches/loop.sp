@@ -18,9 +18,9 @@ Seltrim closed loop at N = 8 from a preset band and tap
 .param tap_v = 0.900
 .param tref = 13.3333n
 * first reference edge; it sets the starting phase error
-.param tedge = 16n
+.param tedge = 16.45n
 * reference cycles after the start
-.param cycles = 60
+.param cycles = 40
 .param tstart = {tedge + 2.5 * tref}
 .param tstop = {tstart + cycles * tref}
 
