@@ -65,12 +65,14 @@ option numdgt=7
 
 * free-running period after the first wrap has latched the band, reference off
 * every run takes the same step, because the trap error moves the period
+* the edge times are helpers, so their lines go to /dev/null and only the figure prints
 alterparam injon=0
 alterparam toff=0.5n
 reset
+save v(o) v(m) v(ref_inj) v(sel) v(fbn) v(div) v(miss) v(up) v(dn)
 tran 30p 60n
-meas tran tr1 when v(o)=0.9 rise=1 from=40n
-meas tran tr11 when v(o)=0.9 rise=11 from=40n
+meas tran tr1 when v(o)=0.9 rise=1 from=40n > /dev/null
+meas tran tr11 when v(o)=0.9 rise=11 from=40n > /dev/null
 let tper = (tr11 - tr1)/10
 let fring = 1e-6/tper
 echo "f_ring_mhz = $&fring"
@@ -78,6 +80,8 @@ set tp = "$&tper"
 wrdata counter_free.txt v(o) v(m) v(fbn) v(div)
 
 * five cycles matched to the ring to start injection, then the reference early by 0.4 ring period
+* a slow corner powers up in a slow band and latches band and enable at its first wrap, near 30 ns,
+* so the matched cycles must not be cut or that corner sees one injected edge before the offset
 let tr0 = 8*$tp
 set tz = "$&tr0"
 let toffv = 2n + 4.75*tr0
@@ -114,7 +118,7 @@ reset
 tran 30p $&tend
 wrdata counter_late.txt v(o) v(m) v(ref_inj) v(sel) v(fbn) v(div) v(miss) v(up) v(dn)
 
-* reference matched to the ring, stopped for 1 us after 4 cycles, 6 cycles after its return
+* reference matched to the ring, stopped for 1 us after five edges, six cycles after its return
 let toffv = 2n + 4.75*$tz
 let tonv = toffv + ceil(1u/$tz)*$tz
 let tend = tonv + 6*$tz

@@ -3,24 +3,24 @@
 # counter_check.py
 # Figures of the counter testbench from its waveforms
 # ------------------------------------------------------------------------------
+import argparse
 import os
 import sys
+import warnings
 
 import numpy as np
 
-DIVIDE = 8
+DIVIDE  = 8
 MATCHED = 4
-RUNS = {
-    "free": ["v(o)", "v(m)", "v(fbn)", "v(div)"],
-    "early": ["v(o)", "v(m)", "v(ref_inj)", "v(sel)", "v(fbn)", "v(div)", "v(miss)", "v(up)", "v(dn)"],
-    "early3": ["v(o)", "v(m)", "v(ref_inj)", "v(sel)", "v(fbn)", "v(div)", "v(miss)", "v(up)", "v(dn)"],
-    "late": ["v(o)", "v(m)", "v(ref_inj)", "v(sel)", "v(fbn)", "v(div)", "v(miss)", "v(up)", "v(dn)"],
-    "stop": ["v(o)", "v(m)", "v(ref_inj)", "v(sel)", "v(fbn)", "v(div)", "v(miss)", "v(up)", "v(dn)"],
-}
+PROBES  = ["v(o)", "v(m)", "v(ref_inj)", "v(sel)", "v(fbn)", "v(div)", "v(miss)", "v(up)", "v(dn)"]
+RUNS    = {"free": ["v(o)", "v(m)", "v(fbn)", "v(div)"],
+           "early": PROBES, "early3": PROBES, "late": PROBES, "stop": PROBES}
+OFFSETS = ("early", "early3", "late")
+FAILED  = ("Timestep too small", "simulation(s) aborted", "doAnalyses:")
 
 
-def fail(message):
-    sys.exit("counter_check: " + message)
+class CheckError(Exception):
+    pass
 
 
 # ------------------------------------------------------------------------------
@@ -29,29 +29,42 @@ def fail(message):
 def load(folder, run, names):
     path = os.path.join(folder, "counter_%s.txt" % run)
     if not os.path.isfile(path):
-        fail("missing waveform file %s" % path)
+        raise CheckError("%s: no such file" % path)
     with open(path) as handle:
         header = handle.readline().split()
     if not header or header[0] != "time" or header[1:] != names:
-        fail("%s has columns %s, expected time %s" % (path, header, " ".join(names)))
+        raise CheckError("%s has columns %s, expected time %s" % (path, header, " ".join(names)))
     try:
-        data = np.loadtxt(path, skiprows=1)
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")
+            data = np.loadtxt(path, skiprows=1, ndmin=2)
     except ValueError as error:
-        fail("%s is garbled: %s" % (path, error))
-    if data.ndim != 2 or data.shape[1] != len(names) + 1 or data.shape[0] < 100:
-        fail("%s holds too few rows or a wrong column count" % path)
+        raise CheckError("%s is garbled: %s" % (path, error))
+    if data.shape[1] != len(names) + 1 or data.shape[0] < 100:
+        raise CheckError("%s holds too few rows or a wrong column count" % path)
     if not np.all(np.isfinite(data)):
-        fail("%s holds values that are not numbers" % path)
+        raise CheckError("%s holds values that are not numbers" % path)
     if np.any(np.diff(data[:, 0]) <= 0):
-        fail("%s has a time column that does not increase" % path)
+        raise CheckError("%s has a time column that does not increase" % path)
     waves = {"time": data[:, 0]}
     for index, name in enumerate(names):
         waves[name[2:-1]] = data[:, index + 1]
     return waves
 
 
+def check_log(folder):
+    """A simulator failure in the deck's own log voids the run."""
+    path = os.path.join(folder, "run.log")
+    if not os.path.isfile(path):
+        return
+    with open(path, errors="replace") as handle:
+        for number, line in enumerate(handle, start=1):
+            if line.startswith("Error") or any(text in line for text in FAILED):
+                raise CheckError("%s:%d: simulation failed: %s" % (path, number, line.strip()))
+
+
 # ------------------------------------------------------------------------------
-# Measurements
+# Edges and pulses
 # ------------------------------------------------------------------------------
 def crossings(time, value, level):
     """Interpolated crossing times and directions (+1 rising, -1 falling)."""
@@ -67,14 +80,10 @@ def rising(time, value, level):
     return times[direction > 0]
 
 
-def pulses(time, value, level, start):
-    """Widths of complete high and low phases that begin after start."""
-    times, direction = crossings(time, value, level)
-    keep = times >= start
-    times = times[keep]
-    direction = direction[keep]
-    widths = np.diff(times)
-    return widths, direction[:-1]
+def phases(time, value, level, start):
+    """Widths of the complete high and low phases that begin after start."""
+    times, _ = crossings(time, value, level)
+    return np.diff(times[times >= start])
 
 
 def high_pulses(time, value, level):
@@ -87,116 +96,165 @@ def high_pulses(time, value, level):
     return found
 
 
+# ------------------------------------------------------------------------------
+# Measurements
+# ------------------------------------------------------------------------------
+def swing_level(waves):
+    level = 0.5 * (np.percentile(waves["o"], 99) + np.percentile(waves["o"], 1))
+    if level < 0.5:
+        raise CheckError("ring tap of the free run never swings")
+    return level
+
+
 def settled(waves, level):
     """Second wrap: the band, ratio and enable inputs are latched from then on."""
     wraps = rising(waves["time"], waves["fbn"], level)
-    if len(wraps) < 3:
-        fail("fewer than three wraps in a run")
+    if len(wraps) < 2:
+        raise CheckError("fewer than two wraps in a run")
     return wraps[1]
 
 
+def ring_period(waves, level):
+    edges = rising(waves["time"], waves["o"], level)
+    edges = edges[edges > settled(waves, level)]
+    if len(edges) < 4:
+        raise CheckError("free run holds fewer than four ring cycles")
+    return float(np.mean(np.diff(edges)))
+
+
+def shortest_phase(waves, level, name):
+    widths = phases(waves["time"], waves["m"], level, settled(waves, level))
+    if len(widths) < 10:
+        raise CheckError("%s run: mux output stopped" % name)
+    return float(np.min(widths))
+
+
+def offset_counts(waves, level, name):
+    """Windows opened and misses raised once the reference leaves the ring's frequency."""
+    references = rising(waves["time"], waves["ref_inj"], level)
+    if len(references) < 8:
+        raise CheckError("%s run holds fewer than eight reference edges" % name)
+    switched = references[MATCHED] + 2e-9
+    windows = [start for start, _ in high_pulses(waves["time"], waves["sel"], level) if start > switched]
+    misses = rising(waves["time"], waves["miss"], level)
+    return len(windows), int(np.sum(misses > switched))
+
+
 def fb_delays(waves, level):
+    """Feedback edge after the ring tap's wrap edge, from the second wrap on."""
     taps = rising(waves["time"], waves["o"], level)
+    start = settled(waves, level)
     delays = []
     for edge in rising(waves["time"], waves["fbn"], level):
         before = taps[taps < edge]
-        if edge > settled(waves, level) and len(before):
+        if edge > start and len(before):
             delays.append(edge - before[-1])
     return delays
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else ".")
-    runs = {run: load(folder, run, names) for run, names in RUNS.items()}
-    free = runs["free"]
-    level = 0.5 * (np.percentile(free["o"], 99) + np.percentile(free["o"], 1))
-    if level < 0.5:
-        fail("ring tap of the free run never swings")
-
-    # free-running period
-    edges = rising(free["time"], free["o"], level)
-    edges = edges[edges > settled(free, level)]
-    if len(edges) < 4:
-        fail("free run holds fewer than four ring cycles")
-    period = float(np.mean(np.diff(edges)))
-    print("t_ring_ps = %.1f" % (period * 1e12))
-
-    # shortest phase of the mux output
-    shortest = {}
-    for run in ("early", "early3", "late", "stop"):
-        waves = runs[run]
-        widths, _ = pulses(waves["time"], waves["m"], level, settled(waves, level))
-        if len(widths) < 10:
-            fail("%s run: mux output stopped" % run)
-        shortest[run] = 100 * float(np.min(widths)) / (period / 2)
-        print("min_pulse_%s_pct = %.1f" % (run, shortest[run]))
-    print("min_pulse_pct = %.1f" % min(shortest.values()))
-
-    # windows and timeouts once the reference runs off the ring's frequency
-    for run in ("early", "early3", "late"):
-        waves = runs[run]
-        references = rising(waves["time"], waves["ref_inj"], level)
-        if len(references) < 8:
-            fail("%s run holds fewer than eight reference edges" % run)
-        switched = references[MATCHED] + 2e-9
-        windows = [start for start, _ in high_pulses(waves["time"], waves["sel"], level) if start > switched]
-        misses = rising(waves["time"], waves["miss"], level)
-        misses = misses[misses > switched]
-        print("windows_%s = %d" % (run, len(windows)))
-        print("miss_%s = %d" % (run, len(misses)))
-
-    # feedback edge delay after the wrap edge of the ring tap
-    delays = fb_delays(free, level) + fb_delays(runs["late"], level)
-    if not delays:
-        fail("no feedback edge found")
-    print("fb_delay_ps = %.1f" % (1e12 * float(np.mean(delays))))
-    print("fb_delay_max_ps = %.1f" % (1e12 * float(np.max(delays))))
-    widths = [width for _, width in high_pulses(runs["late"]["time"], runs["late"]["fbn"], level)]
-    print("fb_width_min_ps = %.1f" % (1e12 * min(widths)))
-
-    # stopped reference
-    waves = runs["stop"]
+def stop_figures(waves, level, period):
     time = waves["time"]
     references = rising(time, waves["ref_inj"], level)
     if len(references) < 4:
-        fail("stop run holds fewer than four reference edges")
+        raise CheckError("stop run holds fewer than four reference edges")
     gaps = np.diff(references)
     gap = int(np.argmax(gaps))
     reference_period = float(np.median(gaps))
     if gaps[gap] < 10 * reference_period:
-        fail("stop run has no stopped reference")
+        raise CheckError("stop run has no stopped reference")
     stopped_from = references[gap] + reference_period / 2
     stopped_to = references[gap + 1]
-    print("stop_us = %.3f" % ((stopped_to - stopped_from) * 1e6))
 
     divs = rising(time, waves["div"], level)
-    inside = divs[(divs > stopped_from) & (divs < stopped_to)]
-    print("div_stop_edges = %d" % len(inside))
-    print("div_stop_expected = %.1f" % ((stopped_to - stopped_from) / period / DIVIDE))
     misses = rising(time, waves["miss"], level)
-    print("miss_count = %d" % len(misses[(misses > stopped_from) & (misses < stopped_to)]))
-
     longest = 0.0
     for name in ("up", "dn"):
         for start, width in high_pulses(time, waves[name], level):
             if stopped_from < start < stopped_to:
                 longest = max(longest, width)
-    print("updn_max_ps = %.1f" % (longest * 1e12))
-
     windows = high_pulses(time, waves["sel"], level)
-    after = [start for start, _ in windows if start > stopped_to]
-    print("windows_after_restart = %d" % len(after))
 
-    # start: first window after injection is enabled, natural wrap edge against the reference edge
+    figures = {}
+    figures["stop_us"] = (stopped_to - stopped_from) * 1e6
+    figures["div_stop_edges"] = int(np.sum((divs > stopped_from) & (divs < stopped_to)))
+    figures["div_stop_expected"] = (stopped_to - stopped_from) / period / DIVIDE
+    figures["miss_count"] = int(np.sum((misses > stopped_from) & (misses < stopped_to)))
+    figures["updn_max_ps"] = longest * 1e12
+    figures["windows_after_restart"] = sum(1 for start, _ in windows if start > stopped_to)
+    figures["start_offset_pct"] = start_offset(waves, level, period, windows, references)
+    return figures
+
+
+def start_offset(waves, level, period, windows, references):
+    """Natural wrap edge of the tap against the reference edge of the first window."""
     if not windows:
-        fail("stop run opened no window")
+        raise CheckError("stop run opened no window")
     opened = windows[0][0]
-    taps = rising(time, waves["o"], level)
-    wraps = rising(time, waves["fbn"], level)
-    wrap = wraps[wraps > opened][0]
-    edge = taps[taps < wrap][-1]
-    reference = references[references > opened][0]
-    print("start_offset_pct = %.1f" % (100 * (edge - reference) / period))
+    taps = rising(waves["time"], waves["o"], level)
+    wraps = rising(waves["time"], waves["fbn"], level)
+    wraps = wraps[wraps > opened]
+    after = references[references > opened]
+    if not len(wraps) or not len(after):
+        raise CheckError("stop run has no wrap or reference edge after its first window")
+    edge = taps[taps < wraps[0]][-1]
+    return 100 * (edge - after[0]) / period
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+def figures(runs):
+    free = runs["free"]
+    level = swing_level(free)
+    period = ring_period(free, level)
+    found = {"t_ring_ps": period * 1e12}
+
+    shortest = {}
+    for run in ("early", "early3", "late", "stop"):
+        shortest[run] = 100 * shortest_phase(runs[run], level, run) / (period / 2)
+        found["min_pulse_%s_pct" % run] = shortest[run]
+    found["min_pulse_pct"] = min(shortest.values())
+
+    for run in OFFSETS:
+        windows, misses = offset_counts(runs[run], level, run)
+        found["windows_%s" % run] = windows
+        found["miss_%s" % run] = misses
+
+    delays = fb_delays(free, level) + fb_delays(runs["late"], level)
+    if not delays:
+        raise CheckError("no feedback edge found")
+    widths = [width for _, width in high_pulses(runs["late"]["time"], runs["late"]["fbn"], level)]
+    if not widths:
+        raise CheckError("late run holds no feedback pulse")
+    found["fb_delay_ps"] = 1e12 * float(np.mean(delays))
+    found["fb_delay_max_ps"] = 1e12 * float(np.max(delays))
+    found["fb_width_min_ps"] = 1e12 * min(widths)
+
+    found.update(stop_figures(runs["stop"], level, period))
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of the counter testbench")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder (default $SIGNOFF_DIR)")
+    options = parser.parse_args(argv)
+    try:
+        if not options.dir:
+            raise CheckError("no run folder: set SIGNOFF_DIR or give --dir")
+        if not os.path.isdir(options.dir):
+            raise CheckError("%s: no such folder" % options.dir)
+        check_log(options.dir)
+        runs = {run: load(options.dir, run, names) for run, names in RUNS.items()}
+        found = figures(runs)
+    except CheckError as error:
+        print("counter_check: %s" % error, file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        if isinstance(value, int):
+            print("%s = %d" % (name, value))
+        else:
+            print("%s = %.5g" % (name, value))
     return 0
 
 

@@ -90,3 +90,73 @@ for none, the test or run that covers it, and whether that test exists yet.
      - One retry, then cal_fail with the best band held.
      - logic bench case where relock never succeeds
      - no
+
+2 Second review
+---------------
+
+A second reading of the plan raised six more cases. The table keeps each case that
+held, in the same form. SR-1 was shown on transistors (doc/failures.md, 7.4). The
+others bear on the logic, which is not built yet, so each stands in signoff/pending
+with the rule that the logic must follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 22 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Exists
+   * - SR-1
+     - With beta near 0.34 the injection holds only while the error stays
+       within about beta times half a ring period plus the frequency error, so
+       a start whose first window lands far from its reference edge, or a tap
+       that leaves a few percent of frequency error, is not captured. On
+       transistors a start 666 ps out slipped counter edges and never locked.
+     - serious
+     - Open. The loop bench starts 244 ps out and locks. Holding the cores and
+       releasing them on the reference edge, or more ladder taps, are the
+       candidate fixes.
+     - relock bench sweeping the starting phase (model and transistors)
+     - no
+   * - SR-2
+     - The band table goes stale as the tile warms and the supply falls, so a
+       later ratio change starts outside capture and waits for a failed relock.
+     - serious
+     - Logic rule: count ring edges for about 16 reference cycles before each
+       start and correct band and tap.
+     - model relock with a table taken at the opposite temperature and supply
+     - no
+   * - SR-3
+     - Nothing on the chip finds the trim code: inwin reads the error after the
+       trim delay, which the loop drives to zero at any code.
+     - serious
+     - Logic and circuit rule: an early/late latch comparing ref_inj with core
+       1's own edge at the mux, which the logic steps the trim from.
+     - static bench using the code that the logic finds
+     - no
+   * - SR-4
+     - The reference edge that releases the counter also clocks an enabled PFD,
+       whose UP pulse then lasts until fbn, N ring periods later.
+     - serious
+     - Logic rule: cp_en follows inj_en by one reference cycle. The loop bench
+       already drives this sequence.
+     - loop bench (sequence); logic bench case
+     - loop: yes; logic: no
+   * - SR-5
+     - Choosing the band whose estimate is nearest the target can put lock at
+       the edge of the pump's range, with no room for drift.
+     - moderate
+     - Logic rule: pick the band that needs the most central vctrl, then its
+       nearest tap; search again when lock is lost later.
+     - model case drifting temperature and supply while locked
+     - no
+   * - SR-6
+     - Loss of reference cannot reach status while the reference is lost,
+       because the status register is clocked by the reference.
+     - moderate
+     - Logic rule: lor and locked as direct outputs from the div domain.
+     - logic bench case read while the reference is stopped
+     - no

@@ -14,3 +14,182 @@ Each failure met while building the loop is kept here with its symptom, its caus
 - Symptom: the behavioural V-to-I failed to parse.
 - Cause: its parameters were named floor and s, which ngspice reads as its own function names.
 - Fix: renamed to fl and gain.
+
+## 2 Oscillator: core, array, V-to-I and buffers
+
+### 2.1 Ring too slow
+- Symptom: the ring topped out near 330 MHz even with 120 uA of bias.
+- Cause: inverter devices at L = 0.3 um, the standard pfet above all, were too weak for about 45 fF of wire and tap
+  load per node.
+- Fix: wider devices and pfet_01v8_lvt pull-ups at their minimum length of 0.35 um.
+
+### 2.2 Frequency not monotonic in the bias
+- Symptom: band 0 ran at 970 MHz with 10 uA but at 810 MHz with 20 uA, swinging only 0.7 to 1.3 V.
+- Cause: the drain capacitance of large single-finger L = 1 um starving devices let the ring settle into a
+  small-swing mode.
+- Fix: starving devices at L = 0.5 um in four fingers.
+
+### 2.3 V-to-I current capped at 38 uA
+- Symptom: the outputs stopped rising above 38 uA.
+- Cause: the pfet_01v8 mirror diode needed 1.4 V of source-gate voltage, which left the input no headroom.
+- Fix: pfet_01v8_lvt 40/2 mirror (0.81 V).
+
+### 2.4 Coverage too tight at ss 125 C
+- Symptom: the first full sweep gave f_high 631 MHz and an overlap of 14 % at ss 125 C.
+- Cause: band 0 compressed near the devices' drive limit.
+- Fix: inverters 1.4 times wider, starving ratio raised from 12 to 15, V-to-I range widened to about 3.3 times.
+
+### 2.5 Ring not starting when cold
+- Symptom: at -40 C the array sometimes sat at its balanced point, and the sweep silently repeated stale points.
+- Cause: a ring has a stable but wrong operating point at mid-rail.
+- Fix: an in-phase initial condition on every core, and a point that sees fewer than 15 rises now fails the run.
+
+### 2.6 Sweep points too short
+- Symptom: a measure failed at ss -40 C.
+- Cause: a fixed run length of 1.25 times the last period missed where the curves steepen near the floor current.
+- Fix: the length follows the last step's ratio, with up to two longer retries.
+
+### 2.7 Skew from the output buffers
+- Symptom: a mismatch sample showed clk3 30.5 ps behind clk1 while the core taps stayed within 2.5 ps.
+- Cause: mismatch in the small first buffer stages.
+- Fix: first buffer stages three times larger (9.1 ps on the same sample). The skew row is still open.
+
+## 3 Array bench
+
+### 3.1 Run ended before the last reference edge
+- Symptom: the post script found 20 reference edges where it needs 21, and beta failed on edge 11.
+- Cause: the run stopped at 268.67 ns, and the step began one edge early against the post script's edge 12.
+- Fix: 270 ns runs and twelve pulses before the shifted train.
+
+### 3.2 Reference step distorted at the mux
+- Symptom: a 20 ps step arrived at ref_inj as 22 to 35 ps.
+- Cause: a minimum inverter pair drove the mux input, so the mux's Miller charge moved ref_inj with the ring's phase.
+- Fix: the bench driver copies the reference buffer's injection branch.
+
+### 3.3 Free-running frequency depends on the reference level
+- Symptom: with sel low the ring ran 1.2 % faster while ref was high.
+- Cause: the level of ref changes the capacitance on m1 through the mux's reference branch.
+- Fix: the operating-point search times two whole reference cycles with the reference toggling.
+
+### 3.4 Window placement moved the lock phase
+- Symptom: the locked phase of o1 moved by 100 to 250 ps with the window's position, and the window margin went
+  negative.
+- Cause: a mux handover during an m1 transition changes the ring's timing.
+- Fix: the bench window opens 0.25 period before the edge and closes 0.3 period after it, and the bench checks a
+  margin of at least 200 ps.
+
+## 4 Counter
+
+### 4.1 Early reference stalled the ring
+- Symptom: o1 stuck low until the timeout, the count slipped by one and capture was lost.
+- Cause: the window closed only on o1 high, but the early reference edge had cancelled o1's rise.
+- Fix: the window also closes on ref_inj delayed by one starved stage, and the lost edge is counted twice.
+
+### 4.2 Window opened after the reference rose
+- Symptom: a reference early by 0.4 ring period was missed.
+- Cause: about 450 ps from o1's fall to sel (select buffers, a heavy tap-inverter load, a late compare).
+- Fix: sel driven straight from the latch, lighter tap-inverter load, compare registered one cycle ahead. A
+  reference early by 0.4 period is still not captured (0.3 period only at ff), so this stays open.
+
+### 4.3 miss held the PFD cleared
+- Symptom: the PFD never ran after power-up.
+- Cause: miss powered up high.
+- Fix: div's clear pulse also clears miss.
+
+### 4.4 False miss after a normal close
+- Symptom: miss pulses with the reference present.
+- Cause: the timeout chain ran out after the window had already closed.
+- Fix: the timeout output is gated by sel.
+
+### 4.5 fbn late
+- Symptom: fbn followed o1 by 420 ps.
+- Cause: a four-inverter clock path.
+- Fix: fbn gated off the tap inverter (about 255 ps at tt).
+
+### 4.6 Stale reference flag at start
+- Symptom: the start could realign with no fresh reference edge.
+- Cause: a flag set by an earlier reference edge survived.
+- Fix: a latch set only by a reference edge while waiting, cleared with the wait flag.
+
+## 5 Reference input and PFD
+
+### 5.1 Reset pulse of 840 ps
+- Cause: long-channel delay inverters in the reset path and weak gates on q.
+- Fix: one AOI211 clear gate and larger flip-flop gates (190 ps at tt).
+
+### 5.2 Detector gain 15 % high at 300 ps
+- Symptom: up minus dn was the error plus 45 ps.
+- Cause: the clear fired while the lagging flip-flop's qb was still falling, so it cleared sooner than the leader.
+- Fix: the clear gate and outputs take the inverse of qb, which settles last (2 to 4 % now).
+
+### 5.3 inwin never set
+- Cause: its clock came from qb and was only about 40 ps wide.
+- Fix: the window clock comes from the buffered q pulses.
+
+### 5.4 upb ahead of up
+- Symptom: upb led up by 14 to 20 ps.
+- Cause: the pass-gate path was faster than the two-inverter path.
+- Fix: resized pass gate and inverter (3 to 9 ps now).
+
+### 5.5 Trim spread over corners
+- Symptom: trim step 10.2 ps at ss (plan: at most 8 ps) and range 73 ps at ff (plan: at least 100 ps).
+- Cause: the poly resistor and MIM delay grows 2.1 times from ff to ss, while 15 steps of at most 8 ps allow a
+  spread of 1.2 only.
+- Fix: none yet. It stays open against the plan's trim figures; no row of the specification binds them directly.
+
+### 5.6 Detector lag short of the counter's delay
+- Symptom: the first loop runs put the ring's natural edge about 150 ps ahead of the injected edge.
+- Cause: ref_pfd lagged ref_inj by 106 ps at code 8, while the counter's fbn follows o1 by about 255 ps.
+- Fix: two minimum inverters with 4 fF each ahead of the trim delay (lag 284 ps at code 8, tt).
+
+## 6 Charge pump
+
+### 6.1 Low-Vt pfet without a model
+- Symptom: "could not find a valid modelname".
+- Cause: the kit's pfet_01v8_lvt models start at L = 0.35 um.
+- Fix: every low-Vt pfet at L = 0.35 um.
+
+### 6.2 Amplifier range
+- Symptom: neither a plain NMOS-input nor a PMOS-input amplifier covered 0.45 to 1.25 V at 1.71 V.
+- Cause: the regular pfet needs 1.1 to 1.2 V of gate drive for 10 to 25 uA.
+- Fix: low-Vt pfet input pairs with their well on the tail, and a regular-pfet up source.
+
+### 6.3 Top tap low
+- Symptom: tap 7 at 1.18 V instead of about 1.24 V.
+- Cause: the top ladder switch was about 0.9 kohm.
+- Fix: switch widened from 4 to 16 um.
+
+### 6.4 Up and down charge unequal
+- Symptom: 6.94 against 7.82 fC per 300 ps pulse, a drift of -6.9 mV over 20 cycles (about 35 ps of offset).
+- Cause: switch channel charge and the release timing of the switches.
+- Fix: halved pfet switches and a weak pull-up that releases the up switch later (7.60 against 7.75 fC).
+
+### 6.5 Preset too slow at ss
+- Symptom: 116 ns to settle on a new tap.
+- Fix: transmission gates twice as wide (88 ns).
+
+## 7 Closed loop on transistors
+
+### 7.1 Operating point not found
+- Symptom: the first whole-loop run stalled after gmin and source stepping failed.
+- Cause: the rings have no stable operating point, and the first counter draft had state nodes without a defined
+  start.
+- Fix: in-phase initial conditions on every ring node; the finished counter reaches its operating point.
+
+### 7.2 Loop started before the rings had settled
+- Symptom: with uic the rings took about 35 ns to start and the loop began while their frequency still moved.
+- Cause: uic starts every bias node at 0 V.
+- Fix: the run starts from the operating point with initial conditions, and the start moved to 58 ns.
+
+### 7.3 Wrong band
+- Symptom: from band 2 at tap 4 the loop slipped cycles and pushed vctrl to 1.6 V.
+- Cause: band 2 runs near 480 MHz at 0.9 V at tt.
+- Fix: band 1 at tap 4 (0.90 V), which runs within 0.5 % of 600 MHz.
+
+### 7.4 Sawtooth error, no lock
+- Symptom: from a start 666 ps out, the detector error ramped by about 400 ps a cycle and jumped back by one ring
+  period every three or four cycles, and vctrl settled 25 mV low.
+- Cause: a reference early by more than about 0.35 ring period is not captured (4.2), so the counter slips an
+  edge. The slips average the detector's error to about zero, and the pump loses its frequency information.
+- Fix: none in the circuit yet. The bench starts 244 ps out, inside capture, and locks. Starts further out are the
+  open case SR-1 of doc/design_review.rst.

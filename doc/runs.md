@@ -1,0 +1,32 @@
+# Seltrim runs
+
+This page records the runs that set the budgets of the whole-loop benches, and the wall time of CI.
+
+## 1 Simulation rate of the whole loop
+
+The rate is the wall time of one reference cycle (13.33 ns) of the whole transistor loop on one core, ngspice 45
+with one thread, trap integration and a 20 ps maximum step. Each run below was made with
+`python3 benches/loop_mix.py`, which writes benches/loop.sp with the named blocks behavioural and runs it outside
+signoff (same models, tt, 25 C). The machine had 8 cores, shared with five to seven other ngspice runs.
+
+| Run | Blocks on transistors | Simulated | Wall time | Rate |
+|---|---|---|---|---|
+| build/mix/behav | none | 30 cycles after the start (436 ns) | 25 s | 0.8 s a cycle |
+| build/mix/swap_cp | pump | 40 cycles after the start (570 ns) | 124 s | 2.9 s a cycle |
+| build/mix/full4 | all | 716 ns (53.7 cycles) | 918 s | 17 s a cycle |
+| build/mix/full5B | all | 583 ns (43.7 cycles) | 1017 s | 23 s a cycle |
+
+The loop bench is therefore budgeted at 40 reference cycles after its start (about 44 in all), about 15 to 17
+minutes a corner. At 17 to 23 s a cycle the plan's later whole-loop benches (ratio 25 cycles, static 25 cycles a
+sample) cost 7 to 10 minutes a run, so the static bench's five samples must run side by side.
+
+## 2 Swapping blocks in
+
+The loop was closed first on behavioural blocks (benches/behav/, the planned gains: 25 uA into 2 pF, s = 1 /V,
+f = I / (3 C vdd)), then with the transistor pump alone, then with every block on transistors. The behavioural
+loop locked from every one of eight starting phases a ring period apart (build/mix/sweep0 to sweep7), in 30 to 35
+cycles, because its stand-in counter never slips an edge. The transistor loop did not (doc/failures.md, 7.4).
+
+## 3 CI
+
+CI_WALL
