@@ -40,7 +40,9 @@ for none, the test or run that covers it, and whether that test exists yet.
      - The window opens while both mux inputs are low and closes once both are
        high, and its timeout counts from the opening.
      - counter bench (min_pulse_pct, reference early and late); ratio bench
-       (glitch_free)
+       (glitch_free). The counter bench (make counter) shows no pulse under
+       49 % of a half period at tt, but a reference early by 0.4 ring period
+       is not captured, which stays open (signoff/pending).
      - counter: yes; ratio: no
    * - DR-3
      - With the reference lost, a feedback edge sets DN with nothing to reset it
@@ -49,7 +51,9 @@ for none, the test or run that covers it, and whether that test exists yet.
      - The window timeout (miss) clears the PFD, so a missing edge costs at most
        one ring period of pump current.
      - counter bench with the reference stopped for 1 us; logic bench case for
-       loss and return of the reference
+       loss and return of the reference. At tt every missed window raised miss
+       (71 of 71), the longest up or dn pulse was 1.57 ns (one ring period)
+       and div kept running, about 15 % slow.
      - counter: yes; logic: no
    * - DR-4
      - A band table taken as one count at vdd/2 reports cal_fail for a band that

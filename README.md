@@ -33,7 +33,33 @@ driven by the testbench until the logic exists.
 
 ## 2 Results
 
-TABLE
+The table gives every row of the specification with its figure at the typical corner. Each figure comes from
+`signoff run signoff/seltrim.toml` in a clean clone (the run that .ci/run makes), on the schematic with estimated
+wire loads. Nothing is extracted yet. Rows marked open stand in signoff/pending with their reasons.
+
+| Row | Limit | Figure | Run | Status |
+|---|---|---|---|---|
+| range_low | at most 300 MHz | 128 MHz at -40 C, 171 MHz at 125 C (worst corner 226 MHz, ff 125 C) | osc bench, every corner | met |
+| range_high | at least 600 MHz | 983 MHz at -40 C, 833 MHz at 125 C (worst corner 714 MHz, ss 125 C) | osc bench, every corner | met |
+| band_overlap | at least 10 % | 76 % at -40 C, 38 % at 125 C (worst corner 35.8 %, ss 125 C) | osc bench, every corner | met |
+| lock_tt | at most 50 ps | 19.4 ps over the last ten reference cycles | loop bench, tt | met |
+| lock_all | at most 50 ps | no lock at ss (623 ps) or ff (slips) from the typical corner's band and tap | loop bench, ss and ff | open |
+| spur | at most -32 dBc | -27.7 dBc | loop bench, tt | open |
+| power | at most 12 mW | 7.30 mW | loop bench, tt | met |
+| skew | at most 12 ps, mean + 3 sigma | samples 6.7 to 13.9 ps; mean + 3 sigma 20.3 ps at ss, the worst corner | array bench, tt, ss, ff | open |
+| relock, cold_start, jitter | 1.5 us, 10 us, 10 ps | none | model bench, not built | open |
+| lock_detect, model_agreement | lock declared, 20 % | none | logic and model, not built | open |
+| glitch_free | at least 40 % | none | ratio bench, not built | open |
+| static_error, static_error_mismatch | at most 30 ps | none | static bench, not built | open |
+| modes | no bad start | none | modes bench, not built | open |
+| logic and flow rows | as locked | none | logic, not built | open |
+
+The loop bench starts from band 1 and ladder tap 4 (0.90 V) with a detector error of 244 ps and settles within 50 ps
+in 187 ns. The array bench without mismatch (`signoff sim signoff/seltrim.toml array --corner tt --samples 0`) gives a
+skew of 0.08 ps and beta = 0.344, the fraction of a reference step that the array's in-phase mode takes at the
+next injection (0.33 to 0.37 over the ten tt mismatch samples of the CI run). The lock transient is
+drawn in doc/lock_transient.png and the tuning curves in doc/tuning_curves.png (osc bench at tt 25 C, ss 125 C and
+ff -40 C). The simulation rate and CI's wall time are in doc/runs.md.
 
 ## 3 Use
 
@@ -49,7 +75,9 @@ CI runs it through .ci/run.
     make test
 
 Other targets: `make behav` (the loop with every block behavioural), `make osc`, `make array`, `make counter` (one
-bench at CORNER=tt), `make plots` (the committed PNGs from the last runs).
+bench at CORNER=tt), `make plots` (the committed PNGs from the last runs). The counter bench (reference early,
+late and stopped for 1 us) is run by `make counter` only, about 21 minutes a corner, because signoff runs no bench
+that no row uses.
 
 ## 4 Sign-off
 
