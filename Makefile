@@ -6,27 +6,37 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS    := build/signoff/seltrim.sim
+VDD_tt  := 1.8
+VDD_ss  := 1.71
+VDD_ff  := 1.89
+# first reference edge after cp_en in benches/loop.sp, as in signoff/seltrim.toml
+START   := 62.6e-9
+POST    := $(PYTHON) benches/loop_post.py --start $(START)
 
 .PHONY: lock behav osc array counter plots unit test clean
 
 # main job: the transistor loop locking at the typical corner
 lock:
 	signoff sim signoff/seltrim.toml loop --corner $(CORNER)
-	$(PYTHON) benches/loop_post.py --dir $(RUNS).loop/spec/loop/$(CORNER) --plot build/lock_transient.png
+	$(POST) --vdd $(VDD_$(CORNER)) --dir $(RUNS).loop/spec/loop/$(CORNER) --plot build/lock_transient.png
 	@echo "lock transient drawn in build/lock_transient.png"
 
 # behavioural loop, every block a stand-in
 behav:
 	$(PYTHON) benches/loop_mix.py --behav core,array,counter,refin,pfd,cp,v2i,outbuf --dir build/mix/behav
-	$(PYTHON) benches/loop_post.py --dir build/mix/behav --vdd 1.8
+	$(POST) --vdd 1.8 --dir build/mix/behav
 
-osc array counter:
+osc counter:
 	signoff sim signoff/seltrim.toml $@ --corner $(CORNER)
+
+# one run without mismatch; the skew row itself runs ten samples
+array:
+	signoff sim signoff/seltrim.toml array --corner $(CORNER) --samples 0
 
 # committed plots, from runs of this tree
 plots:
-	$(PYTHON) benches/loop_post.py --dir $(RUNS).loop/spec/loop/tt --plot doc/lock_transient.png
-	$(PYTHON) benches/osc_plot.py --out doc/tuning_curves.png $(wildcard $(RUNS).osc/spec/osc/*/osc_points.txt)
+	$(POST) --vdd 1.8 --dir $(RUNS).loop/spec/loop/tt --plot doc/lock_transient.png
+	$(PYTHON) benches/osc_plot.py doc/tuning_curves.png $(wildcard $(RUNS).osc/spec/osc/*/osc_points.txt)
 
 unit:
 	$(PYTHON) -m pytest -q tests
