@@ -46,9 +46,11 @@ xc2   nc1   ref_clk vdd vss seltrim_refin_inv wp=4 wn=2
 * so that trim code 8 zeroes the error of the injected edge at the mux.
 * minimum inverter into 4 fF
 xd1   na    nd1   vdd vss seltrim_refin_inv wp=1  wn=0.5
+* 4 fF load sets the lag
 xcd1  nd1   vss   sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.4
 * as the first
 xd2   nd1   nd2   vdd vss seltrim_refin_inv wp=1  wn=0.5
+* 4 fF load sets the lag
 xcd2  nd2   vss   sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.4
 * strong driver so that the poly resistor sets the trim slope
 xp1   nd2   np1   vdd vss seltrim_refin_inv wp=4  wn=2
