@@ -65,7 +65,7 @@ option numdgt=7
 
 * free-running period after the first wrap has latched the band, reference off
 * every run takes the same step, because the trap error moves the period
-* the edge times are helpers, so their lines go to /dev/null and only the figure prints
+* the edge times are intermediate values, so their lines go to /dev/null and only the figure prints
 alterparam injon=0
 alterparam toff=0.5n
 reset
