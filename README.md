@@ -82,6 +82,8 @@ that no row uses.
 ## 4 Sign-off
 
 The project needs `signoff`, the sign-off command of this machine, with ngspice, the SKY130 PDK under $PDK_ROOT and
-Python 3 with numpy, matplotlib and pytest (.ci/run installs the Python packages from PyPI). The last line of
+Python 3 with numpy, matplotlib and pytest (.ci/run installs the Python packages from PyPI into a venv). Every
+package that the specification names is served here; cocotb, for the logic's bench, is not needed until the logic
+exists. The last line of
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed
 in signoff/pending with its reason, and that list also names every part of the specification not built yet.
