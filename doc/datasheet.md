@@ -27,7 +27,10 @@ The level above the blocks is spice/seltrim_top.spice. Its ports are listed in s
 
 ## 2 Blocks
 
-Each block is one subcircuit in spice/, sized for a first cut. The table gives the main sizes.
+Each block is one subcircuit in spice/, sized for a first cut. The table gives the main sizes. Its figures are
+schematic results at tt: the refin, pfd and cp figures come from `signoff sim` runs of benches/refin.sp,
+benches/pfd.sp and benches/cp.sp, and the V-to-I currents from a DC sweep made while sizing, which is not a
+committed bench.
 
 | Block | Contents | Main sizes |
 |---|---|---|
