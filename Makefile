@@ -24,9 +24,9 @@ lock:
 	$(POST) --vdd $(VDD_$(CORNER)) --dir $(RUNS).loop/spec/loop/$(CORNER) --plot build/lock_transient.png
 	@echo "lock transient drawn in build/lock_transient.png"
 
-# behavioural loop, every block a stand-in
+# behavioural loop, every block a stand-in, band 0 at its planned gain
 behav:
-	$(PYTHON) benches/loop_mix.py --behav core,array,counter,refin,pfd,cp,v2i,outbuf --dir build/mix/behav
+	$(PYTHON) benches/loop_mix.py --behav core,array,counter,refin,pfd,cp,v2i,outbuf --dir build/mix/behav --set bb0=0 --set tap_v=0.907
 	$(POST) --vdd 1.8 --dir build/mix/behav
 
 osc counter:

@@ -15,6 +15,12 @@ Each failure met while building the loop is kept here with its symptom, its caus
 - Cause: its parameters were named floor and s, which ngspice reads as its own function names.
 - Fix: renamed to fl and gain.
 
+### 1.3 Behavioural ring aborts outside band 0
+- Symptom: the behavioural loop aborted after about 350 ns with the band code at 1.
+- Cause: the band part of the stand-in's node capacitance is a ddt() current, which the simulator could not follow
+  once it was nonzero.
+- Fix: none in the stand-in. `make behav` runs band 0 at tap 4, where that term is zero, and locks.
+
 ## 2 Oscillator: core, array, V-to-I and buffers
 
 ### 2.1 Ring too slow
