@@ -8,7 +8,7 @@ into line. A charge pump trims the rings' common starving current so that N ring
 Each core drives its own quadrant through an output buffer, so the tile has no clock tree.
 
 All circuits are hand-written SPICE on the SKY130 PDK (spice/, one block a file). The logic, the phase-domain
-model and the array's layout are not built yet (section 4).
+model and the array's layout are not built yet, and signoff/pending lists them.
 
 ## 1 Block diagram
 
@@ -58,8 +58,8 @@ The loop bench starts from band 1 and ladder tap 4 (0.90 V) with a detector erro
 in 187 ns. The array bench without mismatch (`signoff sim signoff/seltrim.toml array --corner tt --samples 0`) gives a
 skew of 0.08 ps and beta = 0.344, the fraction of a reference step that the array's in-phase mode takes at the
 next injection (0.33 to 0.37 over the ten tt mismatch samples of the CI run). The lock transient is
-drawn in doc/lock_transient.png and the tuning curves in doc/tuning_curves.png (osc bench at tt 25 C, ss 125 C and
-ff -40 C). The simulation rate and CI's wall time are in doc/runs.md.
+drawn in doc/lock_transient.png from the CI run's tt loop, and the tuning curves in doc/tuning_curves.png (osc
+bench on the schematic at tt 25 C, ss 125 C and ff -40 C, `signoff sim` runs made while sizing). The simulation rate and CI's wall time are in doc/runs.md.
 
 ## 3 Use
 
