@@ -30,7 +30,7 @@ cycles, because its stand-in counter never slips an edge. The transistor loop di
 ## 3 CI
 
 `bash .ci/run` in a clean clone with an empty HOME, on the 8-core machine of this work, took 1650 s (27.5 minutes)
-for `make test`: 10 s of unit tests, then `signoff run signoff/seltrim.toml` for 1639 s with its verdict SIGNOFF OPEN
+for `make test` in its first run and 1596 s in a second run of a later commit, with the same figures. In the first: 10 s of unit tests, then `signoff run signoff/seltrim.toml` for 1639 s with its verdict SIGNOFF OPEN
 (5 of 24 spec items met, every other one pending). Creating the Python venv and installing numpy, matplotlib and
 pytest came before that. The loop bench at its three corners (40 reference cycles each, run side by side) set the
 wall time, and the thirty array samples ran beside it. The run used about 150 core-minutes, so a 2-core machine
