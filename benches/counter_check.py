@@ -6,9 +6,12 @@
 import argparse
 import os
 import sys
-import warnings
+from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure.waveform import MeasureError, column_key, read_wrdata  # noqa: E402
 
 DIVIDE  = 8
 MATCHED = 4
@@ -30,26 +33,16 @@ def load(folder, run, names):
     path = os.path.join(folder, "counter_%s.txt" % run)
     if not os.path.isfile(path):
         raise CheckError("%s: no such file" % path)
-    with open(path) as handle:
-        header = handle.readline().split()
-    if not header or header[0] != "time" or header[1:] != names:
-        raise CheckError("%s has columns %s, expected time %s" % (path, header, " ".join(names)))
     try:
-        with warnings.catch_warnings():
-            warnings.simplefilter("ignore")
-            data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise CheckError("%s is garbled: %s" % (path, error))
-    if data.shape[1] != len(names) + 1 or data.shape[0] < 100:
-        raise CheckError("%s holds too few rows or a wrong column count" % path)
-    if not np.all(np.isfinite(data)):
-        raise CheckError("%s holds values that are not numbers" % path)
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise CheckError("%s has a time column that does not increase" % path)
-    waves = {"time": data[:, 0]}
-    for index, name in enumerate(names):
-        waves[name[2:-1]] = data[:, index + 1]
-    return waves
+        data = read_wrdata(path)
+    except MeasureError as error:
+        raise CheckError("garbled: %s" % error)
+    keys = [column_key(name) for name in names]
+    if list(data)[1:] != keys:
+        raise CheckError("%s has columns %s, expected time %s" % (path, " ".join(data), " ".join(names)))
+    if len(data["time"]) < 100:
+        raise CheckError("%s holds too few rows" % path)
+    return {name: data[name] for name in ["time"] + keys}
 
 
 def check_log(folder):

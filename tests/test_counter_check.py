@@ -277,12 +277,12 @@ def test_load_reads_columns(tmp_path):
 
 
 @pytest.mark.parametrize("edit, message", [
-    (lambda lines: lines[:1], "too few rows"),
+    (lambda lines: lines[:1], "fewer than two rows"),
     (lambda lines: [lines[0].replace("v(fbn)", "v(fb)")] + lines[1:], "has columns"),
     (lambda lines: lines[:50] + [lines[50].replace("e", "x", 1)] + lines[51:], "garbled"),
-    (lambda lines: lines[:50] + [lines[50].rstrip().rsplit(" ", 1)[0] + " nan\n"] + lines[51:], "not numbers"),
+    (lambda lines: lines[:50] + [lines[50].rstrip().rsplit(" ", 1)[0] + " nan\n"] + lines[51:], "non-numeric"),
     (lambda lines: lines[:50] + [lines[52], lines[51]] + lines[53:], "does not increase"),
-    (lambda lines: [], "has columns"),
+    (lambda lines: [], "empty file"),
 ])
 def test_load_refuses_garbled_file(tmp_path, edit, message):
     write_run(tmp_path, "free", free_run())
