@@ -2,46 +2,75 @@
 # Makefile
 # Seltrim benches, plots and tests
 #------------------------------------------------------------------------------
-PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS    := build/signoff/seltrim.sim
 VDD_tt  := 1.8
 VDD_ss  := 1.71
 VDD_ff  := 1.89
+
+# own venv, the one .ci/run uses; signoff's post scripts and command benches
+# call python3, so the venv goes first on PATH
+VENV     := build/venv
+PYTHON   := $(VENV)/bin/python
+PACKAGES := numpy matplotlib pytest cocotb
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export MPLCONFIGDIR := $(CURDIR)/build/mplconfig
+
 # first reference edge after cp_en in benches/loop.sp, as in signoff/seltrim.toml
 START   := 62.6e-9
 POST    := $(PYTHON) benches/loop_post.py --start $(START)
 
-.PHONY: lock behav osc array counter plots unit test clean
+.PHONY: lock behav osc array counter model logic sim plots unit test venv clean
 
-# main job: the transistor loop locking at the typical corner
+#------------------------------------------------------------------------------
+# Main job: the transistor loop locking at the typical corner
+#------------------------------------------------------------------------------
 # signoff sim exits 1 while any row of the bench misses, so the post script
 # judges the run itself from a fresh loop.txt
-lock:
+lock: $(PYTHON)
+	@echo "make: whole transistor loop at $(CORNER), N = 8, about 15 minutes on one core"
 	rm -f $(RUNS).loop/spec/loop/$(CORNER)/loop.txt
-	signoff sim signoff/seltrim.toml loop --corner $(CORNER) || echo "make: rows of the loop bench are missed or not measured yet"
+	@signoff sim signoff/seltrim.toml loop --corner $(CORNER) > build/lock.log 2>&1 & pid=$$!; \
+	start=$$(date +%s); \
+	while kill -0 $$pid 2>/dev/null; do \
+	    sleep 60; \
+	    kill -0 $$pid 2>/dev/null && echo "make: loop still running, $$(( ($$(date +%s) - start) / 60 )) min"; \
+	done; \
+	wait $$pid || echo "make: rows of the loop bench are missed or not measured yet"; \
+	cat build/lock.log
 	$(POST) --vdd $(VDD_$(CORNER)) --dir $(RUNS).loop/spec/loop/$(CORNER) --plot build/lock_transient.png
-	@echo "lock transient drawn in build/lock_transient.png"
+	@echo "make: lock transient drawn in build/lock_transient.png"
 
 # behavioural loop, every block a stand-in, band 0 at its planned gain
-behav:
+behav: $(PYTHON)
 	$(PYTHON) benches/loop_mix.py --behav core,array,counter,refin,pfd,cp,v2i,outbuf --dir build/mix/behav --set bb0=0 --set tap_v=0.907
 	$(POST) --vdd 1.8 --dir build/mix/behav
 
-osc counter:
+#------------------------------------------------------------------------------
+# One bench at one corner
+#------------------------------------------------------------------------------
+osc counter model logic: $(PYTHON)
 	signoff sim signoff/seltrim.toml $@ --corner $(CORNER)
 
+# any other bench of the configuration: make sim BENCH=cp CORNER=ss
+sim: $(PYTHON)
+	@test -n "$(BENCH)" || { echo "make: name the bench, BENCH=..."; exit 1; }
+	signoff sim signoff/seltrim.toml $(BENCH) --corner $(CORNER)
+
 # one run without mismatch; the skew row itself runs ten samples
-array:
+array: $(PYTHON)
 	signoff sim signoff/seltrim.toml array --corner $(CORNER) --samples 0
 
 # committed plots, from runs of this tree
-plots:
+plots: $(PYTHON)
 	$(POST) --vdd 1.8 --dir $(RUNS).loop/spec/loop/tt --plot doc/lock_transient.png
 	$(PYTHON) benches/osc_plot.py doc/tuning_curves.png $(wildcard $(RUNS).osc/spec/osc/*/osc_points.txt)
 
-unit:
+#------------------------------------------------------------------------------
+# Tests
+#------------------------------------------------------------------------------
+unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 test: unit
@@ -50,6 +79,12 @@ test: unit
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
 	done
+
+venv: $(PYTHON)
+
+$(PYTHON):
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check $(PACKAGES)
 
 clean:
 	rm -rf build
