@@ -1,0 +1,90 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# logic_model.py
+# Relock sweep and cold start of the logic around the model
+# ------------------------------------------------------------------------------
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+ROOT  = Path(__file__).resolve().parent.parent
+TESTS = ROOT / "tests" / "logic"
+TOP   = "seltrim_logic"
+VENV  = ROOT / "build" / "venv" / "bin" / "python"
+KEYS  = ("relock_us", "relock_case", "relock_all", "coldstart_us", "cal_fail", "cycles")
+
+
+def fail(message):
+    print(f"logic_model: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+try:
+    from cocotb_tools.runner import get_runner
+except ImportError:
+    in_venv = Path(sys.prefix).resolve() == VENV.parent.parent.resolve()
+    if VENV.exists() and not in_venv and "LOGIC_REEXEC" not in os.environ:
+        os.environ["LOGIC_REEXEC"] = "1"
+        os.execv(str(VENV), [str(VENV), __file__, *sys.argv[1:]])
+    fail(f"cocotb is not importable by {sys.executable}, and {VENV} has none either")
+
+sys.path[:0] = [str(ROOT), str(TESTS)]
+from figures import FigureError, results  # noqa: E402
+from model.params import load  # noqa: E402
+
+
+def main():
+    parser = argparse.ArgumentParser(description="logic around the model: relock sweep and cold start")
+    parser.add_argument("--params", required=True, help="parameters of the corner (JSON)")
+    parser.add_argument("--opposite", required=True, help="parameters at the opposite temperature and supply end")
+    parser.add_argument("--out", required=True, help="result file (JSON)")
+    parser.add_argument("--dir", help="run folder (default: beside --out)")
+    args = parser.parse_args()
+
+    # refuse bad parameters before any simulation
+    for path in (args.params, args.opposite):
+        try:
+            load(path)
+        except ValueError as error:
+            fail(str(error))
+
+    out = Path(args.out).resolve()
+    folder = Path(args.dir).resolve() if args.dir else out.parent / "logic_model"
+    folder.mkdir(parents=True, exist_ok=True)
+    if out.exists():
+        out.unlink()
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if not sources:
+        fail(f"no SystemVerilog under {ROOT / 'rtl'}")
+
+    runner = get_runner("icarus")
+    environment = {"LOGIC_PARAMS": str(Path(args.params).resolve()),
+                   "LOGIC_OPPOSITE": str(Path(args.opposite).resolve()), "LOGIC_OUT": str(out)}
+    try:
+        runner.build(sources=sources, hdl_toplevel=TOP, build_dir=folder / "sim", always=True,
+                     timescale=("1ps", "1ps"), build_args=["-g2012"], log_file=folder / "build.log")
+        runner.test(hdl_toplevel=TOP, test_module="model_runs", build_dir=folder / "sim",
+                    test_dir=folder, results_xml=str(folder / "results.xml"), extra_env=environment,
+                    log_file=folder / "runs.log")
+    except SystemExit as error:
+        fail(f"the cocotb run stopped with code {error.code}; see {folder / 'runs.log'}")
+
+    try:
+        cases, failures, _ = results(folder / "results.xml")
+    except FigureError as error:
+        fail(str(error))
+    if failures or not out.exists():
+        fail(f"the model runs failed; see {folder / 'runs.log'}")
+    data = json.loads(out.read_text())
+    missing = [key for key in KEYS if key not in data]
+    if missing:
+        fail(f"result {out} lacks {', '.join(missing)}")
+    print(f"relock_us = {data['relock_us']}")
+    print(f"coldstart_us = {data['coldstart_us']}")
+    print(f"cal_fail = {data['cal_fail']}")
+
+
+if __name__ == "__main__":
+    main()
