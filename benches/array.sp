@@ -13,7 +13,7 @@ seltrim array under injection
 * late by step.
 .param tref=13.3333n tring={tref/8} tfirst=2n step=0 inject=0
 .param lead=0.25 width=0.55
-.option method=trap
+.option method=trap klu
 
 *------------------------------------------------------------------------------
 * Supplies and static controls

@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
 # counter_check.py
-# Figures of the counter testbench from its waveforms
+# Capture and stop figures of the counter testbench
 # ------------------------------------------------------------------------------
 import argparse
+import glob
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -14,11 +16,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.waveform import MeasureError, column_key, read_wrdata  # noqa: E402
 
 DIVIDE  = 8
-MATCHED = 4
-PROBES  = ["v(o)", "v(m)", "v(ref_inj)", "v(sel)", "v(fbn)", "v(div)", "v(miss)", "v(up)", "v(dn)"]
-RUNS    = {"free": ["v(o)", "v(m)", "v(fbn)", "v(div)"],
-           "early": PROBES, "early3": PROBES, "late": PROBES, "stop": PROBES}
-OFFSETS = ("early", "early3", "late")
+STEPPED = 2
+CHECKED = 3
+PROBES  = ["v(o1)", "v(xarray.m1)", "v(ref_inj_c1)", "v(sel)", "v(fbn)", "v(div)", "v(miss)",
+           "v(up)", "v(dn)"]
+FREE    = ["v(o1)", "v(ref_inj_c1)", "v(fbn)", "v(div)"]
 FAILED  = ("Timestep too small", "simulation(s) aborted", "doAnalyses:")
 
 
@@ -29,8 +31,7 @@ class CheckError(Exception):
 # ------------------------------------------------------------------------------
 # Input
 # ------------------------------------------------------------------------------
-def load(folder, run, names):
-    path = os.path.join(folder, "counter_%s.txt" % run)
+def load(path, names):
     if not os.path.isfile(path):
         raise CheckError("%s: no such file" % path)
     try:
@@ -42,7 +43,22 @@ def load(folder, run, names):
         raise CheckError("%s has columns %s, expected time %s" % (path, " ".join(data), " ".join(names)))
     if len(data["time"]) < 100:
         raise CheckError("%s holds too few rows" % path)
-    return {name: data[name] for name in ["time"] + keys}
+    return {name.split(".")[-1]: data[name] for name in ["time"] + keys}
+
+
+def point_files(folder):
+    """counter_point0.txt, counter_point1.txt, ... numbered without a gap."""
+    found = {}
+    for path in glob.glob(os.path.join(folder, "counter_point*.txt")):
+        match = re.fullmatch(r"counter_point(\d+)\.txt", os.path.basename(path))
+        if not match:
+            raise CheckError("%s: unexpected point file name" % path)
+        found[int(match.group(1))] = path
+    if not found:
+        raise CheckError("%s holds no counter_point files" % folder)
+    if sorted(found) != list(range(len(found))):
+        raise CheckError("point files are not numbered 0 to %d" % (len(found) - 1))
+    return [found[index] for index in range(len(found))]
 
 
 def check_log(folder):
@@ -89,72 +105,100 @@ def high_pulses(time, value, level):
     return found
 
 
-# ------------------------------------------------------------------------------
-# Measurements
-# ------------------------------------------------------------------------------
 def swing_level(waves):
-    level = 0.5 * (np.percentile(waves["o"], 99) + np.percentile(waves["o"], 1))
+    level = 0.5 * (np.percentile(waves["o1"], 99) + np.percentile(waves["o1"], 1))
     if level < 0.5:
         raise CheckError("ring tap of the free run never swings")
     return level
 
 
-def settled(waves, level):
-    """Second wrap: the band, ratio and enable inputs are latched from then on."""
-    wraps = rising(waves["time"], waves["fbn"], level)
-    if len(wraps) < 2:
-        raise CheckError("fewer than two wraps in a run")
-    return wraps[1]
+def slip(edges, expected, period):
+    """Whole ring periods between the edge nearest the expected time and that time."""
+    if not len(edges):
+        return DIVIDE
+    nearest = edges[np.argmin(np.abs(edges - expected))]
+    return int(np.round((nearest - expected) / period))
 
 
-def ring_period(waves, level):
-    edges = rising(waves["time"], waves["o"], level)
-    edges = edges[edges > settled(waves, level)]
-    if len(edges) < 4:
-        raise CheckError("free run holds fewer than four ring cycles")
-    return float(np.mean(np.diff(edges)))
+# ------------------------------------------------------------------------------
+# Free run
+# ------------------------------------------------------------------------------
+def free_period(waves, level):
+    """Ring period once the reference toggles, 8 rises as in the deck."""
+    references = rising(waves["time"], waves["ref_inj_c1"], level)
+    if not len(references):
+        raise CheckError("free run holds no reference edge")
+    taps = rising(waves["time"], waves["o1"], level)
+    taps = taps[taps > references[0]]
+    if len(taps) < DIVIDE + 1:
+        raise CheckError("free run holds fewer than %d ring rises after the reference starts" % (DIVIDE + 1))
+    return (taps[DIVIDE] - taps[0]) / DIVIDE
 
 
-def shortest_phase(waves, level, name):
-    widths = phases(waves["time"], waves["m"], level, settled(waves, level))
+# ------------------------------------------------------------------------------
+# Stepped runs
+# ------------------------------------------------------------------------------
+def judge_point(waves, level, name):
+    """Offset of the stepped edge in ring periods, slips of fbn and div, misses, shortest pulses."""
+    time = waves["time"]
+    references = rising(time, waves["ref_inj_c1"], level)
+    if len(references) < CHECKED + 1:
+        raise CheckError("%s holds %d reference edges, expected %d" % (name, len(references), CHECKED + 1))
+    reference_period = references[1] - references[0]
+    period = reference_period / DIVIDE
+    if abs(references[CHECKED] - references[STEPPED] - reference_period) > 0.02 * reference_period:
+        raise CheckError("%s: reference train after the step has another period" % name)
+    offset = (references[STEPPED] - references[1] - reference_period) / period
+
+    result = {"offset": offset, "period": period}
+    for signal in ("fbn", "div"):
+        edges = rising(time, waves[signal], level)
+        locked = edges[np.abs(edges - references[1]) < period / 2]
+        if len(locked) != 1:
+            raise CheckError("%s: %d %s rises at the first injected edge, expected 1" % (name, len(locked), signal))
+        phase = locked[0] - references[1]
+        result["%s_slip" % signal] = slip(edges, references[CHECKED] + phase, period)
+
+    misses = rising(time, waves["miss"], level)
+    result["misses"] = int(np.sum(misses > references[1] + period / 2))
+    result["captured"] = result["fbn_slip"] == 0 and result["div_slip"] == 0 and result["misses"] == 0
+    result["pulse_o1"] = shortest_phase(waves, "o1", level, references[0], name) / (period / 2)
+    result["pulse_m1"] = shortest_phase(waves, "m1", level, references[0], name) / (period / 2)
+    return result
+
+
+def shortest_phase(waves, signal, level, start, name):
+    widths = phases(waves["time"], waves[signal], level, start)
     if len(widths) < 10:
-        raise CheckError("%s run: mux output stopped" % name)
+        raise CheckError("%s: %s stopped" % (name, signal))
     return float(np.min(widths))
 
 
-def offset_counts(waves, level, name):
-    """Windows opened and misses raised once the reference leaves the ring's frequency."""
-    references = rising(waves["time"], waves["ref_inj"], level)
-    if len(references) < 8:
-        raise CheckError("%s run holds fewer than eight reference edges" % name)
-    switched = references[MATCHED] + 2e-9
-    windows = [start for start, _ in high_pulses(waves["time"], waves["sel"], level) if start > switched]
-    misses = rising(waves["time"], waves["miss"], level)
-    return len(windows), int(np.sum(misses > switched))
+def capture(points):
+    """Largest captured offset below the smallest one not captured, and that one."""
+    failed = [abs(point["offset"]) for point in points if not point["captured"]]
+    limit = min(failed) if failed else None
+    held = [abs(point["offset"]) for point in points
+            if point["captured"] and (limit is None or abs(point["offset"]) < limit)]
+    return (max(held) if held else 0.0), limit
 
 
-def fb_delays(waves, level):
-    """Feedback edge after the ring tap's wrap edge, from the second wrap on."""
-    taps = rising(waves["time"], waves["o"], level)
-    start = settled(waves, level)
-    delays = []
-    for edge in rising(waves["time"], waves["fbn"], level):
-        before = taps[taps < edge]
-        if edge > start and len(before):
-            delays.append(edge - before[-1])
-    return delays
-
-
-def stop_figures(waves, level, period):
+# ------------------------------------------------------------------------------
+# Stopped reference
+# ------------------------------------------------------------------------------
+def stop_figures(waves, level):
     time = waves["time"]
-    references = rising(time, waves["ref_inj"], level)
+    references = rising(time, waves["ref_inj_c1"], level)
     if len(references) < 4:
         raise CheckError("stop run holds fewer than four reference edges")
+    reference_period = references[1] - references[0]
+    period = reference_period / DIVIDE
     gaps = np.diff(references)
     gap = int(np.argmax(gaps))
-    reference_period = float(np.median(gaps))
-    if gaps[gap] < 10 * reference_period:
+    if gaps[gap] < 2.5 * reference_period:
         raise CheckError("stop run has no stopped reference")
+    if gap < 1 or gap + 1 >= len(references):
+        raise CheckError("stop run needs an injected edge before the stop and an edge after it")
     stopped_from = references[gap] + reference_period / 2
     stopped_to = references[gap + 1]
 
@@ -167,63 +211,56 @@ def stop_figures(waves, level, period):
                 longest = max(longest, width)
     windows = high_pulses(time, waves["sel"], level)
 
+    fbns = rising(time, waves["fbn"], level)
+    locked = fbns[np.abs(fbns - references[1]) < period / 2]
+    if len(locked) != 1:
+        raise CheckError("stop run: %d fbn rises at the first injected edge, expected 1" % len(locked))
+    phase = locked[0] - references[1]
+
     figures = {}
-    figures["stop_us"] = (stopped_to - stopped_from) * 1e6
+    figures["stop_ns"] = (stopped_to - stopped_from) * 1e9
     figures["div_stop_edges"] = int(np.sum((divs > stopped_from) & (divs < stopped_to)))
     figures["div_stop_expected"] = (stopped_to - stopped_from) / period / DIVIDE
     figures["miss_count"] = int(np.sum((misses > stopped_from) & (misses < stopped_to)))
     figures["updn_max_ps"] = longest * 1e12
-    figures["windows_after_restart"] = sum(1 for start, _ in windows if start > stopped_to)
-    figures["start_offset_pct"] = start_offset(waves, level, period, windows, references)
+    figures["windows_after_restart"] = sum(1 for start, _ in windows if start > stopped_to - period)
+    figures["restart_slips"] = abs(slip(fbns, references[-1] + phase, period))
+    figures["min_pulse_stop_pct"] = 100 * shortest_phase(waves, "o1", level, references[0], "stop run") / (period / 2)
+    figures["min_pulse_mux_stop_pct"] = 100 * shortest_phase(waves, "m1", level, references[0], "stop run") / (period / 2)
     return figures
-
-
-def start_offset(waves, level, period, windows, references):
-    """Natural wrap edge of the tap against the reference edge of the first window."""
-    if not windows:
-        raise CheckError("stop run opened no window")
-    opened = windows[0][0]
-    taps = rising(waves["time"], waves["o"], level)
-    wraps = rising(waves["time"], waves["fbn"], level)
-    wraps = wraps[wraps > opened]
-    after = references[references > opened]
-    if not len(wraps) or not len(after):
-        raise CheckError("stop run has no wrap or reference edge after its first window")
-    edge = taps[taps < wraps[0]][-1]
-    return 100 * (edge - after[0]) / period
 
 
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
-def figures(runs):
-    free = runs["free"]
+def figures(free, points, stop):
     level = swing_level(free)
-    period = ring_period(free, level)
-    found = {"t_ring_ps": period * 1e12}
+    found = {"t_ring_ps": free_period(free, level) * 1e12}
 
-    shortest = {}
-    for run in ("early", "early3", "late", "stop"):
-        shortest[run] = 100 * shortest_phase(runs[run], level, run) / (period / 2)
-        found["min_pulse_%s_pct" % run] = shortest[run]
-    found["min_pulse_pct"] = min(shortest.values())
+    judged = [judge_point(waves, level, "point %d" % index) for index, waves in enumerate(points)]
+    early = [point for point in judged if point["offset"] > 0]
+    late = [point for point in judged if point["offset"] < 0]
+    if not early or not late:
+        raise CheckError("stepped runs must cover both sides, found %d early and %d late" % (len(early), len(late)))
 
-    for run in OFFSETS:
-        windows, misses = offset_counts(runs[run], level, run)
-        found["windows_%s" % run] = windows
-        found["miss_%s" % run] = misses
+    for index, point in enumerate(judged):
+        found["point%d_offset" % index] = point["offset"]
+        found["point%d_slips" % index] = abs(point["fbn_slip"]) + abs(point["div_slip"])
+        found["point%d_misses" % index] = point["misses"]
 
-    delays = fb_delays(free, level) + fb_delays(runs["late"], level)
-    if not delays:
-        raise CheckError("no feedback edge found")
-    widths = [width for _, width in high_pulses(runs["late"]["time"], runs["late"]["fbn"], level)]
-    if not widths:
-        raise CheckError("late run holds no feedback pulse")
-    found["fb_delay_ps"] = 1e12 * float(np.mean(delays))
-    found["fb_delay_max_ps"] = 1e12 * float(np.max(delays))
-    found["fb_width_min_ps"] = 1e12 * min(widths)
+    for side, group in (("early", early), ("late", late)):
+        held, limit = capture(group)
+        found["capture_%s" % side] = held
+        if limit is not None:
+            found["not_captured_%s" % side] = limit
 
-    found.update(stop_figures(runs["stop"], level, period))
+    # shortest pulses over the captured runs and the stop run
+    stopped = stop_figures(stop, level)
+    captured = [point for point in judged if point["captured"]]
+    found["min_pulse_pct"] = min([100 * point["pulse_o1"] for point in captured] + [stopped["min_pulse_stop_pct"]])
+    found["min_pulse_mux_pct"] = min([100 * point["pulse_m1"] for point in captured]
+                                     + [stopped["min_pulse_mux_stop_pct"]])
+    found.update(stopped)
     return found
 
 
@@ -238,13 +275,15 @@ def main(argv=None):
         if not os.path.isdir(options.dir):
             raise CheckError("%s: no such folder" % options.dir)
         check_log(options.dir)
-        runs = {run: load(options.dir, run, names) for run, names in RUNS.items()}
-        found = figures(runs)
+        free = load(os.path.join(options.dir, "counter_free.txt"), FREE)
+        points = [load(path, PROBES) for path in point_files(options.dir)]
+        stop = load(os.path.join(options.dir, "counter_stop.txt"), PROBES)
+        found = figures(free, points, stop)
     except CheckError as error:
         print("counter_check: %s" % error, file=sys.stderr)
         return 1
     for name, value in found.items():
-        if isinstance(value, int):
+        if isinstance(value, (int, np.integer)):
             print("%s = %d" % (name, value))
         else:
             print("%s = %.5g" % (name, value))

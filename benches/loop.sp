@@ -102,8 +102,35 @@ crefclk ref_clk 0 10f
 .ic v(xtop.xarray.m3) = {vdd} v(xtop.xarray.a3) = 0 v(xtop.xarray.oc3) = 0
 .ic v(xtop.xarray.m4) = {vdd} v(xtop.xarray.a4) = 0 v(xtop.xarray.oc4) = 0
 
+* Counter at power-up: count 0, latches cleared, miss, skip and lost rise set.
+* Its TSPC outputs float and its latches hold either level, so without these
+* the operating point differs between solvers. The levels are those that the
+* Sparse operating point chose before, so the loop's start is unchanged.
+* count, wait, go and arm flip-flops (qn, q)
+.ic v(xtop.xcounter.s0n) = {vdd} v(xtop.xcounter.s0) = 0
+.ic v(xtop.xcounter.s1n) = {vdd} v(xtop.xcounter.s1) = 0
+.ic v(xtop.xcounter.s2n) = {vdd} v(xtop.xcounter.s2) = 0
+.ic v(xtop.xcounter.waitn) = {vdd} v(xtop.xcounter.wait) = 0
+.ic v(xtop.xcounter.gon) = {vdd} v(xtop.xcounter.go) = 0
+.ic v(xtop.xcounter.armn) = {vdd} v(xtop.xcounter.arm) = 0
+* ratio, band and enable latches (x, q)
+.ic v(xtop.xcounter.xl0.x) = {vdd} v(xtop.xcounter.l0) = 0
+.ic v(xtop.xcounter.xl1.x) = {vdd} v(xtop.xcounter.l1) = 0
+.ic v(xtop.xcounter.xl2.x) = {vdd} v(xtop.xcounter.l2) = 0
+.ic v(xtop.xcounter.xlb0.x) = {vdd} v(xtop.b0) = 0
+.ic v(xtop.xcounter.xlb1.x) = {vdd} v(xtop.b1) = 0
+.ic v(xtop.xcounter.xlb2.x) = {vdd} v(xtop.b2) = 0
+.ic v(xtop.xcounter.xli.x) = {vdd} v(xtop.xcounter.inj) = 0
+* set-reset pairs: seen, div, lost rise, skip, window, miss
+.ic v(xtop.xcounter.seen) = 0 v(xtop.xcounter.seenb) = {vdd}
+.ic v(xtop.xcounter.divq) = 0 v(xtop.xcounter.divqb) = {vdd}
+.ic v(xtop.xcounter.riseq) = {vdd} v(xtop.xcounter.riseqb) = 0
+.ic v(xtop.xcounter.skip) = {vdd} v(xtop.xcounter.skipqb) = 0
+.ic v(xtop.sel) = 0 v(xtop.xcounter.selqb) = {vdd}
+.ic v(xtop.xcounter.missq) = {vdd} v(xtop.xcounter.missqb) = 0
+
 .save v(xtop.ref_pfd) v(xtop.fbn) v(clk1) v(clk2) v(clk3) v(clk4) v(xtop.vctrl) v(xtop.sel) i(vvdd)
-.option method=trap
+.option method=trap klu
 .tran 5p {tstop} 0 20p
 
 .control

@@ -20,6 +20,9 @@ RAMP   = 20e-12
 P      = 1.6e-9
 TZ     = 8 * P
 NS     = 1e-9
+START  = 15 * NS
+FBN    = 0.2 * P
+DIV    = 0.3 * P
 
 spec = importlib.util.spec_from_file_location("counter_check", SCRIPT)
 check = importlib.util.module_from_spec(spec)
@@ -58,76 +61,70 @@ def pulses(starts, width):
     return [edge for start in starts for edge in (start, start + width)]
 
 
-def square(end, first=1 * NS):
-    return list(first + np.arange(int((end - first - NS) / (P / 2))) * P / 2)
-
-
-def ring_with_short_phase(end, index, width):
-    """Mux output toggling every half period, with phase index shortened to width."""
-    toggles = square(end, first=1.3 * NS)
-    if width is not None:
-        toggles[index] = toggles[index - 1] + width
+def square(end, first=0.3 * NS, short=None, width=None):
+    """Tap toggling every half period; toggle short ends its phase after width."""
+    toggles = list(first + np.arange(int((end - first - P) / (P / 2))) * P / 2)
+    if short is not None:
+        toggles[short] = toggles[short - 1] + width
     return toggles
 
 
-def wraps(end, delay, width=0.4 * NS, narrow=None):
-    """Feedback pulses delay after every eighth ring tap rising edge."""
-    starts = [1 * NS + k * TZ + delay for k in range(int((end - 2 * NS - delay) / TZ) + 1)]
-    widths = [width] * len(starts)
-    if narrow is not None:
-        widths[narrow] = 0.3 * NS
-    return [edge for start, w in zip(starts, widths) for edge in (start, start + w)], starts
+def tap_toggle_after(time):
+    """Index of the first tap toggle after time, for a shortened phase."""
+    return int(np.ceil((time - 0.3 * NS) / (P / 2)))
 
 
 def free_run():
-    end = 48 * NS
-    fbn, starts = wraps(end, 0.9 * NS)
-    return sample(end, o=square(end), m=square(end, first=1.3 * NS), fbn=fbn, div=starts)
+    end = 55 * NS
+    references = 30 * NS + TZ * np.arange(2)
+    return sample(end, o1=square(end), ref_inj_c1=pulses(references, TZ / 2),
+                  fbn=pulses(references + FBN, 0.5 * P), div=pulses(references + DIV, 3 * P))
 
 
-def offset_run(windows, misses, short_index, short_width, delay=0.9 * NS, narrow=None):
-    end = 100 * NS
-    fbn, starts = wraps(end, delay, narrow=narrow)
-    return sample(end, o=square(end), m=ring_with_short_phase(end, short_index, short_width),
-                  ref_inj=pulses(2 * NS + TZ * np.arange(8), TZ / 2),
-                  sel=pulses(windows, 1 * NS), fbn=fbn, div=starts,
-                  miss=pulses(misses, 0.5 * NS), up=[], dn=[])
+def point_run(offset, fbn_slip=0, div_slip=0, misses=(), short=None):
+    """Edges 0 and 1 matched, edge 2 on moved by offset ring periods (positive: reference late)."""
+    references = START + TZ * np.arange(4) + np.array([0, 0, 1, 1]) * offset * P
+    end = references[-1] + 2 * P
+    fbn = references + FBN
+    fbn[3] += fbn_slip * P
+    div = references + DIV
+    div[3] += div_slip * P
+    toggle, width = short if short else (None, None)
+    return sample(end, o1=square(end, short=toggle, width=width), m1=square(end, first=0.5 * NS),
+                  ref_inj_c1=pulses(references, TZ / 2), sel=pulses(references - 0.25 * P, 0.55 * P),
+                  fbn=pulses(fbn, 0.5 * P), div=pulses(div, 3 * P), miss=pulses(misses, 0.5 * P),
+                  up=[], dn=[])
 
 
-def stop_run(up=((20 * NS, 2 * NS), (100 * NS, 0.5 * NS)), dn=((900 * NS, 0.7 * NS),)):
-    references = 2 * NS + TZ * np.concatenate([np.arange(4), np.arange(82, 88)])
-    end = 2 * NS + 88 * TZ
-    fbn, _ = wraps(end, 0.9 * NS)
-    divs = [30 * NS] + [60 * NS + k * 2 * TZ for k in range(5)] + [1060 * NS]
-    return sample(end, o=square(end), m=ring_with_short_phase(end, 40, 0.64 * NS),
-                  ref_inj=pulses(references, TZ / 2),
-                  sel=pulses([10 * NS, 23 * NS, 1060 * NS, 1073 * NS, 1086 * NS], 1 * NS),
-                  fbn=fbn, div=pulses(divs, TZ),
-                  miss=pulses([30 * NS, 100 * NS, 200 * NS, 300 * NS, 1070 * NS], 0.5 * NS),
-                  up=[edge for start, width in up for edge in (start, start + width)],
-                  dn=[edge for start, width in dn for edge in (start, start + width)])
+def stop_run(misses=2):
+    """Edges 0 and 1, edges 2 and 3 missing, edges 4 and 5 after the return."""
+    every = START + TZ * np.arange(6)
+    references = every[[0, 1, 4, 5]]
+    end = every[-1] + 2 * P
+    missed = (every[2:2 + misses] + 0.6 * P) if misses else []
+    return sample(end, o1=square(end), m1=square(end, first=0.5 * NS),
+                  ref_inj_c1=pulses(references, TZ / 2), sel=pulses(every - 0.25 * P, 0.55 * P),
+                  fbn=pulses(every + FBN, 0.5 * P), div=pulses(every + DIV, 3 * P),
+                  miss=pulses(missed, 0.5 * P), up=[], dn=pulses(every[2:4] + FBN, 200e-12))
 
 
-def all_runs():
-    return {"free": free_run(),
-            "early": offset_run([20 * NS, 30 * NS, 60 * NS, 70 * NS, 80 * NS],
-                                [35 * NS, 65 * NS, 85 * NS], 30, 0.32 * NS),
-            "early3": offset_run([20 * NS, 58 * NS, 66 * NS, 74 * NS, 82 * NS], [], 30, None),
-            "late": offset_run([20 * NS, 60 * NS], [35 * NS, 60 * NS, 70 * NS, 85 * NS], 61, 0.48 * NS,
-                               delay=1.0 * NS, narrow=5),
-            "stop": stop_run()}
+# early: 0.3 and 0.375 captured, 0.45 slips; late: 0.15 and 0.225 captured, 0.3 slips
+POINTS = [dict(offset=0.3), dict(offset=0.45, fbn_slip=-1, div_slip=-1), dict(offset=0.375),
+          dict(offset=-0.3, fbn_slip=1, div_slip=1), dict(offset=-0.15), dict(offset=-0.225)]
 
 
-def write_run(folder, run, waves):
-    names = check.RUNS[run]
-    table = np.column_stack([waves["time"]] + [waves[name[2:-1]] for name in names])
+def write_table(path, names, waves):
+    keys = [name[2:-1].split(".")[-1] for name in names]
+    table = np.column_stack([waves["time"]] + [waves[key] for key in keys])
     header = " ".join(["time"] + names)
-    np.savetxt(folder / ("counter_%s.txt" % run), table, fmt="% .12e", header=header, comments="")
+    np.savetxt(path, table, fmt="% .12e", header=header, comments="")
 
 
-def write_all(folder):
-    for run, waves in all_runs().items():
-        write_run(folder, run, waves)
+def write_all(folder, points=POINTS, stop=None):
+    write_table(folder / "counter_free.txt", check.FREE, free_run())
+    for index, point in enumerate(points):
+        write_table(folder / ("counter_point%d.txt" % index), check.PROBES, point_run(**point))
+    write_table(folder / "counter_stop.txt", check.PROBES, stop if stop is not None else stop_run())
 
 
 def run_script(*options, env=None):
@@ -155,215 +152,179 @@ def test_crossings_time_and_direction():
     assert check.rising(waves["time"], waves["v"], LEVEL) == pytest.approx([2 * NS, 7 * NS], abs=1e-14)
 
 
-def test_high_pulses_start_and_width():
-    waves = sample(10 * NS, v=[2 * NS, 2.5 * NS, 6 * NS, 7.2 * NS, 9 * NS])
-    found = check.high_pulses(waves["time"], waves["v"], LEVEL)
-    assert [start for start, _ in found] == pytest.approx([2 * NS, 6 * NS], abs=1e-14)
-    assert [width for _, width in found] == pytest.approx([0.5 * NS, 1.2 * NS], abs=1e-14)
+def test_slip_in_whole_ring_periods_with_sign():
+    edges = np.array([10 * P, 20 * P, 30 * P])
+    assert check.slip(edges, 20.3 * P, P) == 0
+    assert check.slip(edges, 21.1 * P, P) == -1
+    assert check.slip(edges, 18.9 * P, P) == 1
+    assert check.slip(np.array([]), 20 * P, P) == check.DIVIDE
 
 
 # ------------------------------------------------------------------------------
-# Measurements
+# Stepped runs
 # ------------------------------------------------------------------------------
 
-def test_ring_period_counts_rising_edges_only():
-    waves = free_run()
-    assert check.swing_level(waves) == pytest.approx(LEVEL, abs=0.01)
-    assert check.ring_period(waves, LEVEL) == pytest.approx(P, rel=1e-9)
+def test_free_period():
+    assert check.free_period(free_run(), LEVEL) == pytest.approx(P, rel=1e-9)
 
 
-def test_flat_tap_and_missing_wraps_refused():
-    waves = free_run()
-    with pytest.raises(check.CheckError, match="never swings"):
-        check.swing_level(dict(waves, o=np.zeros_like(waves["o"])))
-    with pytest.raises(check.CheckError, match="fewer than two wraps"):
-        check.settled(dict(waves, fbn=np.zeros_like(waves["fbn"])), LEVEL)
+@pytest.mark.parametrize("offset", [0.4, -0.2])
+def test_offset_sign_and_size(offset):
+    result = check.judge_point(point_run(offset), LEVEL, "x")
+    assert result["offset"] == pytest.approx(offset, abs=1e-6)
+    assert result["period"] == pytest.approx(P, rel=1e-9)
+    assert result["captured"]
 
 
-def test_slow_start_with_two_wraps():
-    """A slow corner latches its band late and holds two wraps in the free run."""
-    end = 48 * NS
-    fbn, starts = wraps(end, 0.9 * NS)
-    waves = sample(end, o=square(end), fbn=fbn[4:])
-    assert check.settled(waves, LEVEL) == pytest.approx(starts[3], abs=1e-14)
-    assert check.ring_period(waves, LEVEL) == pytest.approx(P, rel=1e-9)
+@pytest.mark.parametrize("fbn_slip, div_slip", [(1, 0), (-1, 0), (0, 1), (0, -1)])
+def test_slip_of_fbn_or_div_is_not_captured(fbn_slip, div_slip):
+    result = check.judge_point(point_run(0.3, fbn_slip=fbn_slip, div_slip=div_slip), LEVEL, "x")
+    assert (result["fbn_slip"], result["div_slip"]) == (fbn_slip, div_slip)
+    assert not result["captured"]
 
 
-@pytest.mark.parametrize("index", [20, 21, 90, 91])
-def test_shortest_phase_early_and_late_high_and_low(index):
-    end = 100 * NS
-    fbn, _ = wraps(end, 0.9 * NS)
-    waves = sample(end, m=ring_with_short_phase(end, index, 0.3 * NS), fbn=fbn)
-    assert check.shortest_phase(waves, LEVEL, "x") == pytest.approx(0.3 * NS, abs=1e-14)
+def test_miss_after_the_first_injected_edge_is_not_captured():
+    misses = [START + 2 * TZ + 0.6 * P]
+    result = check.judge_point(point_run(-0.2, misses=misses), LEVEL, "x")
+    assert result["misses"] == 1
+    assert not result["captured"]
 
 
-def test_shortest_phase_ignores_start_before_second_wrap():
-    end = 100 * NS
-    fbn, _ = wraps(end, 0.9 * NS)
-    waves = sample(end, m=ring_with_short_phase(end, 3, 0.1 * NS), fbn=fbn)
-    assert check.shortest_phase(waves, LEVEL, "x") == pytest.approx(P / 2, abs=1e-14)
+@pytest.mark.parametrize("toggle", [0, 1])
+def test_shortest_tap_phase_high_and_low(toggle):
+    index = tap_toggle_after(START + 2 * TZ) + toggle
+    result = check.judge_point(point_run(0.2, short=(index, 0.3 * P / 2)), LEVEL, "x")
+    assert result["pulse_o1"] == pytest.approx(0.3, abs=1e-6)
 
 
-def test_offset_counts_after_the_switch():
-    waves = offset_run([20 * NS, 30 * NS, 60 * NS, 70 * NS, 80 * NS], [35 * NS, 65 * NS, 85 * NS], 30, None)
-    assert check.offset_counts(waves, LEVEL, "early") == (3, 2)
-    waves = offset_run([54 * NS, 56 * NS], [20 * NS, 30 * NS, 54 * NS, 57 * NS], 30, None)
-    assert check.offset_counts(waves, LEVEL, "late") == (1, 1)
+def test_first_edge_without_feedback_refused():
+    waves = point_run(0.2)
+    waves["fbn"] = np.zeros_like(waves["fbn"])
+    with pytest.raises(check.CheckError, match="0 fbn rises at the first injected edge"):
+        check.judge_point(waves, LEVEL, "x")
 
 
-def test_fb_delay_from_the_rising_tap_edge():
-    end = 100 * NS
-    fbn, _ = wraps(end, 0.9 * NS)
-    waves = sample(end, o=square(end), fbn=fbn)
-    delays = check.fb_delays(waves, LEVEL)
-    assert len(delays) == 6
-    assert delays == pytest.approx([0.9 * NS] * 6, abs=1e-14)
+def test_capture_below_the_smallest_slip_in_both_orders():
+    points = [dict(offset=0.2, captured=True), dict(offset=0.5, captured=False),
+              dict(offset=0.35, captured=True), dict(offset=0.425, captured=False)]
+    assert check.capture(points) == (pytest.approx(0.35), pytest.approx(0.425))
+    assert check.capture(points[::-1]) == (pytest.approx(0.35), pytest.approx(0.425))
 
 
-@pytest.mark.parametrize("up, dn", [
-    (((100 * NS, 0.5 * NS),), ((900 * NS, 0.7 * NS),)),
-    (((900 * NS, 0.7 * NS),), ((100 * NS, 0.5 * NS),)),
-    (((100 * NS, 0.7 * NS), (900 * NS, 0.5 * NS)), ()),
-    ((), ((100 * NS, 0.5 * NS), (900 * NS, 0.7 * NS))),
-])
-def test_longest_detector_pulse_in_the_stop(up, dn):
-    waves = stop_run(up=((20 * NS, 2 * NS),) + up, dn=((1070 * NS, 3 * NS),) + dn)
-    figures = check.stop_figures(waves, LEVEL, P)
-    assert figures["updn_max_ps"] == pytest.approx(700, abs=1e-3)
+def test_capture_ignores_a_captured_point_above_a_slip():
+    points = [dict(offset=-0.1, captured=True), dict(offset=-0.2, captured=False),
+              dict(offset=-0.3, captured=True)]
+    assert check.capture(points) == (pytest.approx(0.1), pytest.approx(0.2))
 
+
+def test_capture_zero_when_every_point_slips_and_no_limit_without_slip():
+    assert check.capture([dict(offset=0.3, captured=False)]) == (0.0, pytest.approx(0.3))
+    assert check.capture([dict(offset=0.3, captured=True)]) == (pytest.approx(0.3), None)
+
+
+# ------------------------------------------------------------------------------
+# Stopped reference
+# ------------------------------------------------------------------------------
 
 def test_stop_figures():
-    figures = check.stop_figures(stop_run(), LEVEL, P)
-    stopped = 2 * NS + 82 * TZ - (2 * NS + 3.5 * TZ)
-    assert figures["stop_us"] == pytest.approx(stopped * 1e6, abs=1e-9)
-    assert figures["div_stop_edges"] == 5
-    assert figures["div_stop_expected"] == pytest.approx(78.5, abs=1e-6)
-    assert figures["miss_count"] == 3
-    assert figures["windows_after_restart"] == 3
-    assert figures["start_offset_pct"] == pytest.approx(-62.5, abs=1e-6)
+    found = check.stop_figures(stop_run(), LEVEL)
+    assert found["stop_ns"] == pytest.approx(2.5 * TZ / NS, rel=1e-6)
+    assert found["div_stop_edges"] == 2
+    assert found["div_stop_expected"] == pytest.approx(2.5, rel=1e-6)
+    assert found["miss_count"] == 2
+    assert found["updn_max_ps"] == pytest.approx(200, abs=0.01)
+    assert found["windows_after_restart"] == 2
+    assert found["restart_slips"] == 0
 
 
-def test_stop_without_gap_refused():
-    waves = offset_run([20 * NS], [], 30, None)
+def test_stop_run_without_a_gap_refused():
     with pytest.raises(check.CheckError, match="no stopped reference"):
-        check.stop_figures(waves, LEVEL, P)
-
-
-def test_all_figures():
-    found = check.figures(all_runs())
-    assert found["t_ring_ps"] == pytest.approx(1600, abs=1e-6)
-    assert found["min_pulse_early_pct"] == pytest.approx(40, abs=1e-6)
-    assert found["min_pulse_early3_pct"] == pytest.approx(100, abs=1e-6)
-    assert found["min_pulse_late_pct"] == pytest.approx(60, abs=1e-6)
-    assert found["min_pulse_stop_pct"] == pytest.approx(80, abs=1e-6)
-    assert found["min_pulse_pct"] == pytest.approx(40, abs=1e-6)
-    assert (found["windows_early"], found["miss_early"]) == (3, 2)
-    assert (found["windows_early3"], found["miss_early3"]) == (4, 0)
-    assert (found["windows_late"], found["miss_late"]) == (1, 3)
-    assert found["fb_delay_ps"] == pytest.approx((2 * 900 + 6 * 1000) / 8, abs=1e-6)
-    assert found["fb_delay_max_ps"] == pytest.approx(1000, abs=1e-6)
-    assert found["fb_width_min_ps"] == pytest.approx(300, abs=1e-6)
+        check.stop_figures(point_run(0.1), LEVEL)
 
 
 # ------------------------------------------------------------------------------
-# Input
+# Whole script
 # ------------------------------------------------------------------------------
 
-def test_load_reads_columns(tmp_path):
-    write_run(tmp_path, "free", free_run())
-    waves = check.load(str(tmp_path), "free", check.RUNS["free"])
-    assert set(waves) == {"time", "o", "m", "fbn", "div"}
-    assert check.ring_period(waves, LEVEL) == pytest.approx(P, rel=1e-6)
-
-
-@pytest.mark.parametrize("edit, message", [
-    (lambda lines: lines[:1], "fewer than two rows"),
-    (lambda lines: [lines[0].replace("v(fbn)", "v(fb)")] + lines[1:], "has columns"),
-    (lambda lines: lines[:50] + [lines[50].replace("e", "x", 1)] + lines[51:], "garbled"),
-    (lambda lines: lines[:50] + [lines[50].rstrip().rsplit(" ", 1)[0] + " nan\n"] + lines[51:], "non-numeric"),
-    (lambda lines: lines[:50] + [lines[52], lines[51]] + lines[53:], "does not increase"),
-    (lambda lines: [], "empty file"),
-])
-def test_load_refuses_garbled_file(tmp_path, edit, message):
-    write_run(tmp_path, "free", free_run())
-    path = tmp_path / "counter_free.txt"
-    lines = path.read_text().splitlines(keepends=True)
-    path.write_text("".join(edit(lines)))
-    with pytest.raises(check.CheckError, match=message):
-        check.load(str(tmp_path), "free", check.RUNS["free"])
-
-
-def test_load_refuses_missing_file(tmp_path):
-    with pytest.raises(check.CheckError, match="no such file"):
-        check.load(str(tmp_path), "free", check.RUNS["free"])
-
-
-def test_log_with_simulator_failure_refused(tmp_path):
-    (tmp_path / "run.log").write_text("Circuit: counter\nf_ring_mhz = 660\n")
-    check.check_log(str(tmp_path))
-    (tmp_path / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-08\n")
-    with pytest.raises(check.CheckError, match="simulation failed"):
-        check.check_log(str(tmp_path))
-
-
-# ------------------------------------------------------------------------------
-# Script end to end
-# ------------------------------------------------------------------------------
-
-@pytest.fixture(scope="module")
-def run_folder(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("counter")
-    write_all(folder)
-    return folder
-
-
-def test_script_end_to_end(run_folder):
-    result, figures = run_script(env={"SIGNOFF_DIR": str(run_folder)})
+def test_known_answers(tmp_path):
+    write_all(tmp_path)
+    result, figures = run_script("--dir", str(tmp_path))
     assert result.returncode == 0, result.stderr
-    assert list(figures) == [
-        "t_ring_ps", "min_pulse_early_pct", "min_pulse_early3_pct", "min_pulse_late_pct", "min_pulse_stop_pct",
-        "min_pulse_pct", "windows_early", "miss_early", "windows_early3", "miss_early3", "windows_late",
-        "miss_late", "fb_delay_ps", "fb_delay_max_ps", "fb_width_min_ps", "stop_us", "div_stop_edges",
-        "div_stop_expected", "miss_count", "updn_max_ps", "windows_after_restart", "start_offset_pct"]
-    assert figures["t_ring_ps"] == pytest.approx(1600, abs=0.5)
-    assert figures["min_pulse_pct"] == pytest.approx(40, abs=0.01)
-    assert figures["div_stop_edges"] == 5
-    assert figures["miss_count"] == 3
-    assert figures["updn_max_ps"] == pytest.approx(700, abs=0.5)
-    assert figures["start_offset_pct"] == pytest.approx(-62.5, abs=0.01)
-    result, same = run_script("--dir", str(run_folder))
-    assert result.returncode == 0 and same == figures
+    assert figures["t_ring_ps"] == pytest.approx(P * 1e12, rel=1e-6)
+    assert figures["capture_early"] == pytest.approx(0.375, abs=1e-4)
+    assert figures["not_captured_early"] == pytest.approx(0.45, abs=1e-4)
+    assert figures["capture_late"] == pytest.approx(0.225, abs=1e-4)
+    assert figures["not_captured_late"] == pytest.approx(0.3, abs=1e-4)
+    assert figures["miss_count"] == 2
+    assert figures["min_pulse_pct"] == pytest.approx(100, abs=0.1)
 
 
-def test_script_refuses_missing_file_and_folder(run_folder, tmp_path):
-    for run in ("free", "early", "early3", "late"):
-        (tmp_path / ("counter_%s.txt" % run)).write_bytes((run_folder / ("counter_%s.txt" % run)).read_bytes())
+def test_point_order_does_not_matter(tmp_path):
+    write_all(tmp_path, points=POINTS[::-1])
     result, figures = run_script("--dir", str(tmp_path))
-    assert result.returncode != 0 and "counter_stop.txt: no such file" in result.stderr
-    assert figures == {}
-    result, figures = run_script()
-    assert result.returncode != 0 and "no run folder" in result.stderr
+    assert result.returncode == 0, result.stderr
+    assert figures["capture_early"] == pytest.approx(0.375, abs=1e-4)
+    assert figures["capture_late"] == pytest.approx(0.225, abs=1e-4)
 
 
-def test_script_refuses_failed_simulation(run_folder, tmp_path):
-    for path in run_folder.iterdir():
-        (tmp_path / path.name).write_bytes(path.read_bytes())
-    (tmp_path / "run.log").write_text("Error: measure  tr1  when(WHEN) : out of interval\n")
+@pytest.mark.parametrize("order", [1, -1])
+def test_min_pulse_takes_the_shortest_captured_run(tmp_path, order):
+    index = tap_toggle_after(START + 2 * TZ)
+    points = [dict(offset=0.2, short=(index, 0.45 * P / 2)), dict(offset=-0.1, short=(index, 0.3 * P / 2)),
+              dict(offset=0.4, fbn_slip=-1, short=(index, 0.1 * P / 2))][::order]
+    write_all(tmp_path, points=points)
     result, figures = run_script("--dir", str(tmp_path))
-    assert result.returncode != 0 and "simulation failed" in result.stderr
-    assert figures == {}
+    assert result.returncode == 0, result.stderr
+    assert figures["min_pulse_pct"] == pytest.approx(30, abs=0.01)
 
 
-@pytest.mark.parametrize("run", ["early3", "late", "stop"])
-def test_shortest_over_runs(run):
-    runs = all_runs()
-    waves = runs[run]
-    end = waves["time"][-1]
-    toggles = ring_with_short_phase(end, 50, 0.16 * NS)
-    time = np.unique(np.round(np.concatenate([waves["time"], [p[0] for p in corners(toggles, end)]]), 16))
-    runs[run] = {name: np.interp(time, waves["time"], value) for name, value in waves.items()}
-    times, levels = zip(*corners(toggles, end))
-    runs[run]["m"] = np.interp(time, times, levels)
-    found = check.figures(runs)
-    assert found["min_pulse_%s_pct" % run] == pytest.approx(20, abs=1e-6)
-    assert found["min_pulse_pct"] == pytest.approx(20, abs=1e-6)
+def test_one_sided_points_refused(tmp_path):
+    write_all(tmp_path, points=[dict(offset=0.3), dict(offset=0.15)])
+    result, _ = run_script("--dir", str(tmp_path))
+    assert result.returncode == 1
+    assert "both sides" in result.stderr
+
+
+@pytest.mark.parametrize("name", ["counter_free.txt", "counter_stop.txt", "counter_point2.txt"])
+def test_missing_file_refused(tmp_path, name):
+    write_all(tmp_path)
+    (tmp_path / name).unlink()
+    result, figures = run_script("--dir", str(tmp_path))
+    assert result.returncode == 1
+    assert not figures
+    assert "counter_check:" in result.stderr
+
+
+def test_garbled_file_refused(tmp_path):
+    write_all(tmp_path)
+    path = tmp_path / "counter_point1.txt"
+    lines = path.read_text().splitlines()
+    lines[50] = lines[50].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    result, _ = run_script("--dir", str(tmp_path))
+    assert result.returncode == 1
+    assert "garbled" in result.stderr
+
+
+def test_wrong_columns_refused(tmp_path):
+    write_all(tmp_path)
+    write_table(tmp_path / "counter_stop.txt", check.FREE, free_run())
+    result, _ = run_script("--dir", str(tmp_path))
+    assert result.returncode == 1
+    assert "columns" in result.stderr
+
+
+def test_failed_simulation_in_log_refused(tmp_path):
+    write_all(tmp_path)
+    (tmp_path / "run.log").write_text("ok\nError: timestep too small\n")
+    result, _ = run_script("--dir", str(tmp_path))
+    assert result.returncode == 1
+    assert "simulation failed" in result.stderr
+
+
+def test_no_folder_refused(tmp_path):
+    result, _ = run_script()
+    assert result.returncode == 1
+    assert "no run folder" in result.stderr
+    result, _ = run_script("--dir", str(tmp_path / "absent"))
+    assert result.returncode == 1
