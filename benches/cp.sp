@@ -1,46 +1,54 @@
 Charge pump testbench
 *------------------------------------------------------------------------------
 * cp.sp
-* Pump currents, preset taps and hold drift
+* Pump currents, compliance, pulse charge and Cf
 *------------------------------------------------------------------------------
 
 .include ../spice/seltrim_cp.spice
+.include ../spice/seltrim_v2i.spice
 
 * A tight truncation error resolves the switch edges, which the pulse charge
 * needs; the default lets 50 ps steps miss about 0.6 fC.
 .option method=trap trtol=1
+
+* held control voltage, and the width of the balance pulses (the PFD's reset
+* pulse, which the model bench passes from its own PFD run)
+.param vmid     = 0.85
+.param pulse_ps = 190
 
 .subckt bench_inv a y vdd vss
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends bench_inv
 
-* V-to-I input device as the vctrl load
-.subckt bench_load g vss
-xn vss g vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends bench_load
-
 vdrv drv 0 {vdd}
 vhi  hi  0 {vdd}
 vlo  lo  0 0
 
 *==============================================================================
-* Held vctrl: static currents, then charge per pulse
+* Held vctrl: static currents, leakage and pulse charge
 *==============================================================================
 
-* The sweep source holds both outputs. Each driver input is a step in series
-* with a pulse train, so the DC sweep sees a static level and the transient
-* sees single pulses from 100 ns.
-vc  vsw 0 0.85
+* Held outputs. The first transient ramps the held voltage from 0 to vdd in
+* 100 us with up held on in xa and down in xb, and the second holds vmid for
+* one pulse at 30 ns. A driver input is a level in series with a pulse, and
+* the control section sets the levels and waveforms for each transient.
+vc  vsw 0 pwl(0 0 100u {vdd})
 vma vsw va 0
 vmb vsw vb 0
+vmc vsw vcn 0
+vmidset midset 0 {vmid}
 
-vson  son  0 pwl(0 0 10n 0 10.05n {vdd})
-vsonb sonb 0 pwl(0 {vdd} 10n {vdd} 10.05n 0)
-vpul  pul_in  son  pulse(0 {-vdd} 100n 50p 50p 250p 13.3333n)
-vpulb pulb_in sonb pulse(0 {vdd} 100n 50p 50p 250p 13.3333n)
+vson  son  0 0
+vsonb sonb 0 {vdd}
+vpul  pul_in  son  pulse(0 {-vdd} 30n 50p 50p {pulse_ps * 1p - 50p} 1)
+vpulb pulb_in sonb pulse(0 {vdd}  30n 50p 50p {pulse_ps * 1p - 50p} 1)
+vsof  sof  0 {vdd}
+vsofb sofb 0 0
+vcul  cul_in  sof  pulse(0 {-vdd} 30n 50p 50p {pulse_ps * 1p - 50p} 1)
+vculb culb_in sofb pulse(0 {vdd}  30n 50p 50p {pulse_ps * 1p - 50p} 1)
 
-* up on
+* up on, then one up pulse
 vdda vdda 0 {vdd}
 xau  pul_in  ua  drv 0 bench_inv
 xaub pulb_in uba drv 0 bench_inv
@@ -52,9 +60,8 @@ xa0  hi a0  drv 0 bench_inv
 xa1  hi a1  drv 0 bench_inv
 xa2  hi a2  drv 0 bench_inv
 xa ua uba da dba ea pa a0 a1 a2 va vdda 0 seltrim_cp
-xal va 0 bench_load
 
-* down on
+* down on, then one down pulse
 vddb vddb 0 {vdd}
 xbu  hi ub  drv 0 bench_inv
 xbub lo ubb drv 0 bench_inv
@@ -66,168 +73,258 @@ xb0  hi b0  drv 0 bench_inv
 xb1  hi b1  drv 0 bench_inv
 xb2  hi b2  drv 0 bench_inv
 xb ub ubb db dbb eb pb b0 b1 b2 vb vddb 0 seltrim_cp
-xbl vb 0 bench_load
+
+* both off, the reference for Cf's current in the ramp and for leakage, then
+* equal up and down pulses as in lock
+vddc vddc 0 {vdd}
+xcu  cul_in  uc  drv 0 bench_inv
+xcub culb_in ucb drv 0 bench_inv
+xcd  cul_in  dc  drv 0 bench_inv
+xcdb culb_in dcb drv 0 bench_inv
+xce  lo ec  drv 0 bench_inv
+xcp  hi pc  drv 0 bench_inv
+xc0  hi c0  drv 0 bench_inv
+xc1  hi c1  drv 0 bench_inv
+xc2  hi c2  drv 0 bench_inv
+xc uc ucb dc dcb ec pc c0 c1 c2 vcn vddc 0 seltrim_cp
 
 *==============================================================================
-* Preset taps and drift, vctrl on Cf
+* Free vctrl on Cf: ladder taps, then up and down slopes
 *==============================================================================
 
-* Taps 0 to 7 for 150 ns each, tap 3 again, then release at 1350 ns.
-* Equal up and down pulses from 1400 ns, en low at 1672 ns.
-* Sources drive inverters, so they carry the inverted level.
-vtp  tp_in  0 pwl(0 0 1350n 0 1350.05n {vdd})
-vt0  t0_in  0 pwl(0 {vdd} 150n {vdd} 150.05n 0 300n 0 300.05n {vdd} 450n {vdd} 450.05n 0
-+                 600n 0 600.05n {vdd} 750n {vdd} 750.05n 0 900n 0 900.05n {vdd} 1050n {vdd} 1050.05n 0)
-vt1  t1_in  0 pwl(0 {vdd} 300n {vdd} 300.05n 0 600n 0 600.05n {vdd} 900n {vdd} 900.05n 0)
-vt2  t2_in  0 pwl(0 {vdd} 600n {vdd} 600.05n 0 1200n 0 1200.05n {vdd})
-vte  te_in  0 pwl(0 0 1672n 0 1672.05n {vdd})
-vtu  tu_in  0 pulse({vdd} 0 1400n 50p 50p 250p 13.3333n)
-vtub tub_in 0 pulse(0 {vdd} 1400n 50p 50p 250p 13.3333n)
+* During the ramp, preset on and taps 0, 7 and 4 for 10, 10 and 80 us. In
+* the second transient, preset at tap 4 until 2 ns, up on from 8 to 28 ns,
+* down on from 33 to 53 ns. Sources drive inverters, so they carry the
+* inverted level.
+vtp  tp_in  0 pwl(0 0 1 0)
+vtu  tu_in  0 pwl(0 {vdd} 8n {vdd} 8.05n 0 28n 0 28.05n {vdd})
+vtub tub_in 0 pwl(0 0 8n 0 8.05n {vdd} 28n {vdd} 28.05n 0)
+vtd  td_in  0 pwl(0 {vdd} 33n {vdd} 33.05n 0 53n 0 53.05n {vdd})
+vtdb tdb_in 0 pwl(0 0 33n 0 33.05n {vdd} 53n {vdd} 53.05n 0)
+vt0  t0_in  0 pwl(0 {vdd} 10u {vdd} 10.01u 0 20u 0 20.01u {vdd})
+vt1  t1_in  0 pwl(0 {vdd} 10u {vdd} 10.01u 0 20u 0 20.01u {vdd})
+vt2  t2_in  0 pwl(0 {vdd} 10u {vdd} 10.01u 0)
 
 vddt vddt 0 {vdd}
 xtu  tu_in  tu  drv 0 bench_inv
 xtub tub_in tub drv 0 bench_inv
-xtd  tu_in  td  drv 0 bench_inv
-xtdb tub_in tdb drv 0 bench_inv
-xte  te_in  te  drv 0 bench_inv
+xtd  td_in  td  drv 0 bench_inv
+xtdb tdb_in tdb drv 0 bench_inv
+xte  lo te  drv 0 bench_inv
 xtp  tp_in  tp  drv 0 bench_inv
 xt0  t0_in  t0  drv 0 bench_inv
 xt1  t1_in  t1  drv 0 bench_inv
 xt2  t2_in  t2  drv 0 bench_inv
 xt tu tub td tdb te tp t0 t1 t2 vt vddt 0 seltrim_cp
-xtl vt 0 bench_load
+
+* vctrl wire, 250 um of met3 to the V-to-I
+cwt1 vt 0 19f
+rwt  vt vtv 40
+cwt2 vtv 0 19f
+
+* V-to-I with a core's bias diode on each output
+xv2i vtv hi ib1 ib2 ib3 ib4 drv 0 seltrim_v2i
+xd1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control
 set num_threads=1
-save v(vsw) i(vma) i(vmb) v(vt) i(vddt)
+save v(vsw) i(vma) i(vmb) i(vmc) v(vt) i(vddt) i(vddc) v(ua) v(db)
+
+* Bookkeeping lives in the const plot, because every analysis makes a new one.
+setplot const
+let vsup = @vdrv[dc]
+let vmid = @vmidset[dc]
 
 *==============================================================================
-* Static sweep
+* Ramp: compliance and ladder taps
 *==============================================================================
 
-dc vc 0.3 1.5 0.01
+* The held voltage ramps instead of a DC sweep, because under the sign-off's
+* HSPICE compatibility mode every DC point of this cell falls back to gmin
+* stepping. Cf's current in the ramp (36 nA) is taken off with xc's.
+tran 50n 100u 0 50n
+
+let vtap0 = -1
+let vtap7 = -1
+let vtap4 = -1
+let ipre = 0
+meas tran vtap0 find v(vt) at=9.9u
+meas tran vtap7 find v(vt) at=19.9u
+meas tran vtap4 find v(vt) at=99.9u
+meas tran ipre find i(vddt) at=99.9u
+let idd_preset_ua = -1e6 * ipre
+
 let vs = v(vsw)
-let iu = -i(vma)
-let id = i(vmb)
+let iu = -(i(vma) - i(vmc))
+let id = i(vmb) - i(vmc)
 let n = length(vs)
 
+let kmid = 0
 let k = 0
-let k85 = 0
 while k < n
-  if vs[k] < 0.855
-    let k85 = k
+  if abs(vs[k] - vmid) < abs(vs[kmid] - vmid)
+    let kmid = k
   end
   let k = k + 1
 end
-let iu0 = iu[k85]
-let id0 = id[k85]
+let iu0 = iu[kmid]
+let id0 = id[kmid]
+if iu0 lt 1e-6 or id0 lt 1e-6
+  echo "cp: no up or no down current at vmid"
+  quit 1
+end
 
-* walk out from 0.85 V while both currents stay within 10 %
-let klo = k85
-let k = k85
+* walk out from vmid while both currents stay within 10 %
+let klo = kmid
+let k = kmid
 while k > 0
   let k = k - 1
-  if abs(iu[k] / iu0 - 1) > 0.1
-    break
-  end
-  if abs(id[k] / id0 - 1) > 0.1
+  if abs(iu[k] / iu0 - 1) > 0.1 or abs(id[k] / id0 - 1) > 0.1
     break
   end
   let klo = k
 end
-let khi = k85
-let k = k85
+let khi = kmid
+let k = kmid
 while k < n - 1
   let k = k + 1
-  if abs(iu[k] / iu0 - 1) > 0.1
-    break
-  end
-  if abs(id[k] / id0 - 1) > 0.1
+  if abs(iu[k] / iu0 - 1) > 0.1 or abs(id[k] / id0 - 1) > 0.1
     break
   end
   let khi = k
 end
 
 let mis = 0
-let k = 0
-while k < n
-  if vs[k] > 0.445
-    if vs[k] < 1.255
-      let m = 200 * abs(iu[k] - id[k]) / (iu[k] + id[k])
-      if m > mis
-        let mis = m
-      end
-    end
+let k = klo
+while k le khi
+  let m = 200 * abs(iu[k] - id[k]) / (iu[k] + id[k])
+  if m > mis
+    let mis = m
   end
   let k = k + 1
 end
 
-let icp_up_ua = iu0 * 1e6
-let icp_dn_ua = id0 * 1e6
-let compliance_low_v = vs[klo]
-let compliance_high_v = vs[khi]
+let icp_up_ua = 1e6 * iu0
+let icp_dn_ua = 1e6 * id0
+let comp_lo_v = vs[klo]
+let comp_hi_v = vs[khi]
 let mismatch_pct = mis
 echo "icp_up_ua = $&icp_up_ua"
 echo "icp_dn_ua = $&icp_dn_ua"
-echo "compliance_low_v = $&compliance_low_v"
-echo "compliance_high_v = $&compliance_high_v"
+echo "comp_lo_v = $&comp_lo_v"
+echo "comp_hi_v = $&comp_hi_v"
 echo "mismatch_pct = $&mismatch_pct"
+if vtap0 lt 0 or vtap7 lt 0 or vtap4 lt 0
+  echo "cp: a ladder tap was not measured"
+  quit 1
+end
+let tap0_v = vtap0
+let tap4_v = vtap4
+let tap7_v = vtap7
+echo "tap0_v = $&tap0_v"
+echo "tap4_v = $&tap4_v"
+echo "tap7_v = $&tap7_v"
+echo "idd_preset_ua = $&idd_preset_ua"
+
+* the ramp stays for the slopes' own operating points
+set ramp_plot = "$curplot"
 
 *==============================================================================
-* Transient
+* Pulses and slopes
 *==============================================================================
 
-tran 20p 1950n 0 50p
+alter @vc[pwl] = [ 0 $&vmid 1 $&vmid ]
+alter @vson[dc] = $&vsup
+alter @vsonb[dc] = 0
+alter @vtp[pwl] = [ 0 0 2e-9 0 2.05e-9 $&vsup ]
+alter @vt0[pwl] = [ 0 $&vsup 1 $&vsup ]
+alter @vt1[pwl] = [ 0 $&vsup 1 $&vsup ]
+alter @vt2[pwl] = [ 0 0 1 0 ]
+tran 20p 60n 0 20p
 
-meas tran tap0 find v(vt) at=149n
-meas tran tap1 find v(vt) at=299n
-meas tran tap2 find v(vt) at=449n
-meas tran tap3 find v(vt) at=599n
-meas tran tap4 find v(vt) at=749n
-meas tran tap5 find v(vt) at=899n
-meas tran tap6 find v(vt) at=1049n
-meas tran tap7 find v(vt) at=1199n
-echo "tap0_v = $&tap0"
-echo "tap1_v = $&tap1"
-echo "tap2_v = $&tap2"
-echo "tap3_v = $&tap3"
-echo "tap4_v = $&tap4"
-echo "tap5_v = $&tap5"
-echo "tap6_v = $&tap6"
-echo "tap7_v = $&tap7"
+* leakage and hold current of the idle pump at vmid
+meas tran ileak avg i(vmc) from=15n to=29n
+meas tran ihold avg i(vddc) from=15n to=29n
+let leak_na = -1e9 * ileak
+let idd_hold_ua = -1e6 * ihold
+echo "leak_na = $&leak_na"
+echo "idd_hold_ua = $&idd_hold_ua"
 
-* settling from tap 7 back to tap 3, to within 5 mV
-meas tran vfin find v(vt) at=1349n
-let thr = vfin + 0.005
-meas tran tset when v(vt)=$&thr fall=last from=1200n to=1349n
-let preset_settle_ns = 1e9 * tset - 1200
-echo "preset_settle_ns = $&preset_settle_ns"
+* pulse widths as the pump sees them
+let vhalf = vsup / 2
+let ton_up = -1
+let toff_up = -1
+let ton_dn = -1
+let toff_dn = -1
+meas tran ton_up when v(ua)=$&vhalf rise=1 from=25n
+meas tran toff_up when v(ua)=$&vhalf fall=1 from=25n
+meas tran ton_dn when v(db)=$&vhalf rise=1 from=25n
+meas tran toff_dn when v(db)=$&vhalf fall=1 from=25n
+if ton_up le 0 or toff_up le 0 or ton_dn le 0 or toff_dn le 0
+  echo "cp: a balance pulse edge was not found"
+  quit 1
+end
+let up_width_ps = 1e12 * (toff_up - ton_up)
+let dn_width_ps = 1e12 * (toff_dn - ton_dn)
 
-* same phase, 20 pulse pairs apart
-meas tran vb0 find v(vt) at=1399n
-meas tran vb1 find v(vt) at=1665.667n
-meas tran vc0 find v(vt) at=1679n
-meas tran vc1 find v(vt) at=1945.667n
-let drift_mv = 1000 * (vb1 - vb0)
-let drift_en_off_mv = 1000 * (vc1 - vc0)
-echo "hold_v = $&vb0"
-echo "drift_mv = $&drift_mv"
-echo "drift_en_off_mv = $&drift_en_off_mv"
-
-* ten pulses, from the tenth
-meas tran qu10 integ i(vma) from=232.333n to=365.667n
-meas tran qd10 integ i(vmb) from=232.333n to=365.667n
-let q_up_fc = -1e14 * qu10
-let q_dn_fc = 1e14 * qd10
+* one pulse each, less the same length of quiet current before it
+meas tran qa integ i(vma) from=29n to=34n
+meas tran qa0 integ i(vma) from=24n to=29n
+meas tran qb integ i(vmb) from=29n to=34n
+meas tran qb0 integ i(vmb) from=24n to=29n
+meas tran qc integ i(vmc) from=29n to=34n
+meas tran qc0 integ i(vmc) from=24n to=29n
+let q_up_fc = -1e15 * (qa - qa0)
+let q_dn_fc = 1e15 * (qb - qb0)
+let q_lock_fc = -1e15 * (qc - qc0)
+let balance_pct = 100 * q_lock_fc / ((q_up_fc + q_dn_fc) / 2)
+echo "up_width_ps = $&up_width_ps"
+echo "dn_width_ps = $&dn_width_ps"
 echo "q_up_fc = $&q_up_fc"
 echo "q_dn_fc = $&q_dn_fc"
+echo "q_lock_fc = $&q_lock_fc"
+echo "balance_pct = $&balance_pct"
 
-meas tran ihold avg i(vddt) from=1360n to=1399n
-meas tran ipre avg i(vddt) from=1000n to=1199n
-let idd_hold_ua = -1e6 * ihold
-let idd_preset_ua = -1e6 * ipre
-echo "idd_hold_ua = $&idd_hold_ua"
-echo "idd_preset_ua = $&idd_preset_ua"
+* slopes on Cf, 10 ns windows well inside each ramp
+meas tran vu1 find v(vt) at=14n
+meas tran vu2 find v(vt) at=24n
+meas tran vd1 find v(vt) at=39n
+meas tran vd2 find v(vt) at=49n
+let up_slope_v_per_us = (vu2 - vu1) / 10e-3
+let dn_slope_v_per_us = (vd1 - vd2) / 10e-3
+let icp_over_cf_v_per_us = (up_slope_v_per_us + dn_slope_v_per_us) / 2
+echo "up_slope_v_per_us = $&up_slope_v_per_us"
+echo "dn_slope_v_per_us = $&dn_slope_v_per_us"
+echo "icp_over_cf_v_per_us = $&icp_over_cf_v_per_us"
+let vramp_up = (vu1 + vu2) / 2
+let vramp_dn = (vd1 + vd2) / 2
+set up_text = "$&vramp_up"
+set dn_text = "$&vramp_dn"
+set up_slope_text = "$&up_slope_v_per_us"
+set dn_slope_text = "$&dn_slope_v_per_us"
+
+* Cf from the two slopes and the static currents at each ramp's mean voltage,
+* so the pump's output resistance does not enter. At tt the up ramp runs
+* about 10 % faster than the down ramp at equal static currents, so the
+* slopes are summed rather than used one at a time.
+setplot $ramp_plot
+let ku = 0
+let kd = 0
+let k = 0
+while k < n
+  if abs(vs[k] - $up_text) < abs(vs[ku] - $up_text)
+    let ku = k
+  end
+  if abs(vs[k] - $dn_text) < abs(vs[kd] - $dn_text)
+    let kd = k
+  end
+  let k = k + 1
+end
+let cf_pf = 1e6 * (iu[ku] + id[kd]) / ($up_slope_text + $dn_slope_text)
+echo "cf_pf = $&cf_pf"
 .endc
 
 .end

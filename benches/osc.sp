@@ -7,6 +7,7 @@ seltrim oscillator tuning curves
 .include ../spice/seltrim_array.spice
 .include ../spice/seltrim_v2i.spice
 .include ../spice/seltrim_outbuf.spice
+.include ../spice/seltrim_cp.spice
 
 .option method=trap
 
@@ -66,35 +67,158 @@ ct3 t3 0 2f
 ct4 t4 0 2f
 
 *------------------------------------------------------------------------------
+* Pump for the compliance range
+*------------------------------------------------------------------------------
+* One pump on a held control voltage, up on and then down on, from static
+* levels through 1 kohm. It stays in the circuit, unpowered, through the ring
+* transients and adds about half to their cost. A second pump would double
+* it, and an .if around the pump breaks the kit's model parameters.
+* The held voltage ramps from 0 to vdd in 100 us, as in the pump bench.
+vdp   vddp   0 {vdd}
+vcp   vcpsrc 0 pwl(0 0 100u {vdd})
+vmp   vcpsrc vcp 0
+vup   upsrc  0 {vdd}
+vupb  upbsrc 0 0
+vdn   dnsrc  0 0
+vdnb  dnbsrc 0 {vdd}
+rup   upsrc  up   1k
+rupb  upbsrc upb  1k
+rdn   dnsrc  dn   1k
+rdnb  dnbsrc dnb  1k
+ren1  vddp   pen  1k
+rpre  0      ppre 1k
+xpump up upb dn dnb pen ppre 0 0 0 vcp vddp 0 seltrim_cp
+
+*------------------------------------------------------------------------------
 * Sweep
 *------------------------------------------------------------------------------
 .control
 set num_threads=1
+save v(clk1) v(vdd) v(vcpsrc) i(vmp)
 echo "band vctrl_v f_mhz" > osc_points.txt
 
-* Bookkeeping lives in the const plot, and every transient plot is dropped after its point.
+* Bookkeeping lives in the const plot, and every analysis plot is dropped after use.
 setplot const
 let vsup = @vdd[dc]
+
+*==============================================================================
+* Compliance range
+*==============================================================================
+
+* Up on, then down on. Each current must stay within 10 % of its value at
+* vnom, and the range is where both do. The held voltage ramps instead of a
+* DC sweep, because under the sign-off's HSPICE compatibility mode every DC
+* point of the pump falls back to gmin stepping. Cf's current in the ramp
+* (36 nA) is left in, which moves the range's ends by about 1 mV. The V-to-I
+* is off, so the rings stand still during the ramps.
+alter @ven[dc] = 0
+let vnom = 0.85
+let limits = vector(4)
+let pass = 0
+while pass < 2
+  if pass = 1
+    alter @vup[dc] = 0
+    alter @vupb[dc] = $&vsup
+    alter @vdn[dc] = $&vsup
+    alter @vdnb[dc] = 0
+  end
+  tran 50n 100u 0 50n
+  let vs = v(vcpsrc)
+  let ip = abs(i(vmp))
+  let n = length(vs)
+  let kmid = 0
+  let k = 0
+  while k < n
+    if abs(vs[k] - vnom) < abs(vs[kmid] - vnom)
+      let kmid = k
+    end
+    let k = k + 1
+  end
+  if ip[kmid] lt 1e-6
+    echo "osc: no pump current at vnom"
+    quit 1
+  end
+  let klo = kmid
+  let k = kmid
+  while k > 0
+    let k = k - 1
+    if abs(ip[k] / ip[kmid] - 1) > 0.1
+      break
+    end
+    let klo = k
+  end
+  let khi = kmid
+  let k = kmid
+  while k < n - 1
+    let k = k + 1
+    if abs(ip[k] / ip[kmid] - 1) > 0.1
+      break
+    end
+    let khi = k
+  end
+  let lo = vs[klo]
+  let hi = vs[khi]
+  set lo_text = "$&lo"
+  set hi_text = "$&hi"
+  set ramp_plot = "$curplot"
+  setplot const
+  destroy $ramp_plot
+  let limits[2 * pass] = $lo_text
+  let limits[2 * pass + 1] = $hi_text
+  let pass = pass + 1
+end
+let comp_lo_v = limits[0]
+if limits[2] gt comp_lo_v
+  let comp_lo_v = limits[2]
+end
+let comp_hi_v = limits[1]
+if limits[3] lt comp_hi_v
+  let comp_hi_v = limits[3]
+end
+
+alter @vdp[dc] = 0
+alter @vup[dc] = 0
+alter @vupb[dc] = 0
+alter @vdn[dc] = 0
+alter @vdnb[dc] = 0
+alter @vcp[pwl] = [ 0 0 1 0 ]
+alter @ven[dc] = $&vsup
+
+*==============================================================================
+* Sweep
+*==============================================================================
+
+* five control voltages from the top of the range down
 let controls = vector(5)
-let controls[0] = 1.25
-let controls[1] = 1.05
-let controls[2] = 0.85
-let controls[3] = 0.65
-let controls[4] = 0.45
+let j = 0
+while j < 5
+  let controls[j] = comp_hi_v - j * (comp_hi_v - comp_lo_v) / 4
+  let j = j + 1
+end
 let fmin = vector(8)
 let fmax = vector(8)
 
-* Each run lasts 17 estimated periods and steps at 1/50 of one. The estimate is the last
-* measured period times the last step's period ratio, because the curves steepen towards
-* the floor. A run with fewer than 15 rises at clk1 is repeated 1.4 times longer, at most
-* twice more. Rises 7 to 15 are timed.
-let band_period = 0.75e-9
+* Each run lasts 11 estimated periods and steps at 1/65 of one. Every
+* estimate errs long: a band's top at 1.35 times the last band's top, the
+* next voltage down at the last step's period ratio times 1.25, and at least
+* 1.3 times the last period. A run with fewer than 10 rises at clk1 is
+* repeated 1.4 times longer, and one with fewer than 50 steps a period at the
+* measured period, each at most twice more. Rises 4 to 10 are timed.
+let band_period = 0.6e-9
 let b = 0
 while b < 8
-  let period = band_period * 1.3
   let ratio = 1
   let k = 0
   while k < 5
+    if k = 0
+      let estimate = band_period * 1.35
+    else
+      let step_ratio = ratio * 1.25
+      if step_ratio lt 1.3
+        let step_ratio = 1.3
+      end
+      let estimate = last_period * step_ratio
+    end
     let vc = controls[k]
     let bit0 = vsup * (b - 2 * floor(b / 2))
     let bit1 = vsup * (floor(b / 2) - 2 * floor(b / 4))
@@ -104,12 +228,12 @@ while b < 8
     alter @vb2[dc] = $&bit2
     alter @vctrl[dc] = $&vc
 
-    let tstop = 0.5e-9 + 17 * period
-    let tstep = period / 50
-    let rises = 0
+    let measured = 0
     let tries = 0
-    while rises lt 15 and tries lt 3
-      destroy all
+    let done = 0
+    while done = 0 and tries lt 3
+      let tstop = 0.5e-9 + 11 * estimate
+      let tstep = estimate / 65
       tran $&tstep $&tstop 0 $&tstep
       set run_plot = "$curplot"
       let vhalf = mean(v(vdd)) / 2
@@ -120,36 +244,47 @@ while b < 8
       set before = "$&before"
       let edges = above[1,$last] - above[0,$before]
       let count = mean(edges gt 0) * length(edges)
-      set count = "$&count"
+      let tfirst = 0
+      let tlast = 0
+      if count ge 10
+        meas tran tfirst when v(clk1)=$&vhalf rise=4
+        meas tran tlast when v(clk1)=$&vhalf rise=10
+      end
+      let period_run = (tlast - tfirst) / 6
+      set count_text = "$&count"
+      set period_text = "$&period_run"
       setplot const
-      let rises = $count
-      let tstop = tstop * 1.4
+      destroy $run_plot
       let tries = tries + 1
+      if $count_text lt 10
+        let estimate = estimate * 1.4
+      else
+        let measured = $period_text
+        if measured lt 50 * tstep
+          let estimate = measured
+        else
+          let done = 1
+        end
+      end
+    end
+    if done = 0
+      echo "osc: band $&b at $&vc V gave no clean period in three runs"
+      quit 1
     end
 
-    * a ring that never made 15 rises fails these measures, and the run with them
-    setplot $run_plot
-    meas tran tfirst when v(clk1)=$&vhalf rise=7
-    meas tran tlast when v(clk1)=$&vhalf rise=15
-    let measured = (tlast - tfirst) / 8
-    set point_period = "$&measured"
-    setplot const
-    destroy all
-    let period = $point_period
-    let f = 1e-6 / period
+    let f = 1e-6 / measured
     echo "$&b $&vc $&f" >> osc_points.txt
     if k eq 0
       let fmax[b] = f
-      let band_period = period
+      let band_period = measured
     end
     if k eq 4
       let fmin[b] = f
     end
     if k gt 0
-      let ratio = period / last_period
+      let ratio = measured / last_period
     end
-    let last_period = period
-    let period = period * ratio
+    let last_period = measured
     let k = k + 1
   end
   let b = b + 1
@@ -164,6 +299,8 @@ while j < 7
   let j = j + 1
 end
 let overlap_pct = vecmin(overlap)
+echo "comp_lo_v = $&comp_lo_v"
+echo "comp_hi_v = $&comp_hi_v"
 echo "f_low_mhz = $&f_low_mhz"
 echo "f_high_mhz = $&f_high_mhz"
 echo "overlap_pct = $&overlap_pct"

@@ -14,18 +14,24 @@ pfd phase error sweep testbench
 *------------------------------------------------------------------------------
 vdd   vdd  0  {vdd}
 
-* 75 MHz, 100 ps edges, each through a minimum inverter (a falling source edge is a rising input edge)
-vsr   sr   0  pulse({vdd} {vdd*(1-refon)} 2n 100p 100p 6.5667n 13.3333n)
-vsf   sf   0  pulse({vdd} 0 {2e-9+err*1e-12} 100p 100p 6.5667n 13.3333n)
+* One comparison a run. En low holds the detector clear until 0.2 ns, and
+* the clear's weak pull-up takes most of a nanosecond to release, so the
+* edges come at 1.3 ns (1.0 ns at the earliest), where they meet the state
+* that every later pair meets. 100 ps edges through a minimum inverter (a
+* falling source edge is a rising input edge).
+vsr   sr   0  pwl(0 {vdd} 1.3n {vdd} 1.4n {vdd*(1-refon)})
+vsf   sf   0  pwl(0 {vdd} {1.3e-9+err*1e-12} {vdd} {1.4e-9+err*1e-12} 0)
 xpr   ref  sr  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnr   ref  sr  0   0   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpf   fb   sf  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnf   fb   sf  0   0   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* enable after start-up, miss pulse after the second feedback edge
-ven   sen  0  pulse(0 {vdd*enon} 0.5n 100p 100p 100n 200n)
+* Enable, and a miss pulse for the missing-reference run. The miss pulse
+* comes 1.1 ns after the feedback edge, because dn takes up to 0.4 ns to
+* rise at ss.
+ven   sen  0  pwl(0 0 0.1n 0 0.2n {vdd*enon})
 ren   sen  en  1k
-vmi   smi  0  pulse(0 {vdd*misson} 16.5n 100p 100p 500p 100n)
+vmi   smi  0  pulse(0 {vdd*misson} 2.4n 100p 100p 400p 100n)
 rmi   smi  miss 1k
 
 *------------------------------------------------------------------------------
@@ -41,164 +47,224 @@ xldb  0 dnb  0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.
 * logic input and its route
 cwin  inwin 0 10f
 
-* two reference cycles, measured on the second comparison
-.tran 5p 20.9n
+.tran 5p 2.9n 0 5p
 
 .control
 set num_threads=1
 
-let errs = vector(9)
-let errs[0] = -1000
-let errs[1] = -300
+*------------------------------------------------------------------------------
+* Error sweep
+*------------------------------------------------------------------------------
+
+* Error is the feedback edge minus the reference edge: positive means the
+* ring is late and up is the longer pulse.
+let errs = vector(11)
+let errs[0] = -300
+let errs[1] = -150
 let errs[2] = -100
-let errs[3] = -30
-let errs[4] = 0
-let errs[5] = 30
-let errs[6] = 100
-let errs[7] = 300
-let errs[8] = 1000
+let errs[3] = -50
+let errs[4] = -5
+let errs[5] = 0
+let errs[6] = 5
+let errs[7] = 50
+let errs[8] = 100
+let errs[9] = 150
+let errs[10] = 300
 let nerr = length(errs)
+let emeas = vector(nerr)
 let wup = vector(nerr)
 let wdn = vector(nerr)
-let emeas = vector(nerr)
 let win = vector(nerr)
 let skew = 0
-let reset_ps = 0
-let gain_ok = 0
-let window_ps = 0
-let en_off_ok = 0
-let miss_ok = 0
-let elo = 0
-let ehi = 0
-let emid = 0
-let hiout = 0
-let iter = 0
+let bad = 0
 
-* phase error sweep
+* Results live in the const plot, and each run's plot is dropped after it.
+setplot const
 let k = 0
 while k lt nerr
   let e = errs[k]
   alterparam err = $&e
   reset
   run
-  let vh = v(vdd)[0]/2
-  let tr = 0
-  let tf = 0
-  let ur = 0
-  let uf = 0
-  let dr = 0
-  let df = 0
-  let ubf = 0
-  let ubr = 0
-  let w = 0
-  meas tran tr when v(ref)=$&vh rise=1 td=10n
-  meas tran tf when v(fb)=$&vh rise=1 td=10n
-  meas tran ur when v(up)=$&vh rise=1 td=10n
-  meas tran uf when v(up)=$&vh fall=1 td=10n
-  meas tran dr when v(dn)=$&vh rise=1 td=10n
-  meas tran df when v(dn)=$&vh fall=1 td=10n
-  meas tran ubf when v(upb)=$&vh fall=1 td=10n
-  meas tran ubr when v(upb)=$&vh rise=1 td=10n
-  meas tran w find v(inwin) at=20.5n
-  let emeas[k] = (tf - tr)*1e12
-  let wup[k] = (uf - ur)*1e12
-  let wdn[k] = (df - dr)*1e12
-  let win[k] = w gt vh
-  let s1 = abs(ubf - ur)*1e12
-  let s2 = abs(ubr - uf)*1e12
-  if s1 gt skew
-    let skew = s1
+  let vh = v(vdd)[0] / 2
+  let tr = -1
+  let tf = -1
+  let ur = -1
+  let uf = -1
+  let dr = -1
+  let df = -1
+  let ubf = -1
+  let ubr = -1
+  let w = -1
+  meas tran tr when v(ref)=$&vh rise=1
+  meas tran tf when v(fb)=$&vh rise=1
+  meas tran ur when v(up)=$&vh rise=1
+  meas tran uf when v(up)=$&vh fall=1
+  meas tran dr when v(dn)=$&vh rise=1
+  meas tran df when v(dn)=$&vh fall=1
+  meas tran ubf when v(upb)=$&vh fall=1
+  meas tran ubr when v(upb)=$&vh rise=1
+  meas tran w find v(inwin) at=2.8n
+  let found = (tr gt 0) and (tf gt 0) and (ur gt 0) and (uf gt 0) and (dr gt 0) and (df gt 0) and (ubf gt 0) and (ubr gt 0) and (w gt -1)
+  let ek = 1e12 * (tf - tr)
+  let uk = 1e12 * (uf - ur)
+  let dk = 1e12 * (df - dr)
+  let ik = w gt vh
+  let s1 = 1e12 * abs(ubf - ur)
+  let s2 = 1e12 * abs(ubr - uf)
+  set run_plot = "$curplot"
+  set ftext = "$&found"
+  set etext = "$&ek"
+  set utext = "$&uk"
+  set dtext = "$&dk"
+  set itext = "$&ik"
+  set s1text = "$&s1"
+  set s2text = "$&s2"
+  setplot const
+  destroy $run_plot
+  if $ftext = 0
+    let bad = 1
   end
-  if s2 gt skew
-    let skew = s2
+  let emeas[k] = $etext
+  let wup[k] = $utext
+  let wdn[k] = $dtext
+  let win[k] = $itext
+  if $s1text gt skew
+    let skew = $s1text
   end
-  let ek = emeas[k]
-  let uk = wup[k]
-  let dk = wdn[k]
-  let ik = win[k]
-  echo "error $&ek ps: up $&uk ps, dn $&dk ps, inwin $&ik"
+  if $s2text gt skew
+    let skew = $s2text
+  end
+  echo "error $etext ps: up $utext ps, dn $dtext ps, inwin $itext"
   let k = k + 1
 end
-
-* reset pulse at zero error
-let reset_ps = wup[4]
-if wdn[4] lt wup[4]
-  let reset_ps = wdn[4]
+if bad = 1
+  echo "pfd: an edge of the sweep was not found"
+  quit 1
 end
 
-* gain: sign everywhere, 10 % at +-300 ps
-let gain_ok = 1
-let k = 0
-while k lt nerr
-  let d = wup[k] - wdn[k]
-  if errs[k] gt 0
-    if d le 0
-      let gain_ok = 0
-    end
-  end
-  if errs[k] lt 0
-    if d ge 0
-      let gain_ok = 0
-    end
-  end
-  if abs(errs[k]) = 300
-    if abs(d - emeas[k]) gt 0.1*abs(emeas[k])
-      let gain_ok = 0
-    end
-  end
-  let k = k + 1
-end
+*------------------------------------------------------------------------------
+* Reset pulse, gain and dead zone
+*------------------------------------------------------------------------------
 
-* lock window, bisected on each side between zero error and 300 ps
-if win[4] = 1
-  if win[1] = 0
-    if win[7] = 0
-      let window_ps = 1e6
-      foreach side -1 1
-        let elo = 0
-        let ehi = 300
-        let hiout = 300
-        let iter = 0
-        while iter lt 7
-          let emid = (elo + ehi)/2
-          let e = $side*emid
-          alterparam err = $&e
-          reset
-          run
-          let vh = v(vdd)[0]/2
-          let tr = 0
-          let tf = 0
-          let w = 0
-          meas tran tr when v(ref)=$&vh rise=1 td=10n
-          meas tran tf when v(fb)=$&vh rise=1 td=10n
-          meas tran w find v(inwin) at=20.5n
-          if w gt vh
-            let elo = emid
-          else
-            let ehi = emid
-            let hiout = abs(tf - tr)*1e12
-          end
-          let iter = iter + 1
-        end
-        if hiout lt window_ps
-          let window_ps = hiout
-        end
+* reset pulse: the shorter output at zero error
+let reset_ps = wup[5]
+if wdn[5] lt reset_ps
+  let reset_ps = wdn[5]
+end
+let net0_ps = wup[5] - wdn[5]
+
+* gain: least-squares slope of the net pulse width on the measured error
+let net = wup - wdn
+let emean = mean(emeas)
+let nmean = mean(net)
+let gain = mean((emeas - emean) * (net - nmean)) / mean((emeas - emean) * (emeas - emean))
+
+* Gain between -5 ps and +5 ps. A dead zone shows here as a value well
+* under the large-signal gain.
+let gain_5ps = (net[6] - net[4]) / (emeas[6] - emeas[4])
+
+*------------------------------------------------------------------------------
+* Lock window, bisected on each side
+*------------------------------------------------------------------------------
+
+* Each side starts from the sweep's last error inside and first error outside
+* the window, and four halvings follow. The edge is the mean of the last
+* measured errors inside and outside.
+if win[5] = 0
+  echo "pfd: zero error is outside the lock window"
+  quit 1
+end
+let edge = vector(2)
+let side = 0
+while side lt 2
+  let sign = 2 * side - 1
+  let lo = 0
+  let hi = 0
+  let mlo = 0
+  let mhi = 0
+  let k = 5
+  while k ge 0 and k lt nerr
+    if hi = 0
+      if win[k] = 1
+        let lo = abs(errs[k])
+        let mlo = abs(emeas[k])
+      else
+        let hi = abs(errs[k])
+        let mhi = abs(emeas[k])
       end
     end
+    let k = k + sign
   end
+  if hi = 0
+    echo "pfd: the lock window reaches past 300 ps"
+    quit 1
+  end
+
+  let iter = 0
+  while iter lt 4
+    let mid = (lo + hi) / 2
+    let e = sign * mid
+    alterparam err = $&e
+    reset
+    run
+    let vh = v(vdd)[0] / 2
+    let tr = -1
+    let tf = -1
+    let w = -1
+    meas tran tr when v(ref)=$&vh rise=1
+    meas tran tf when v(fb)=$&vh rise=1
+    meas tran w find v(inwin) at=2.8n
+    let found = (tr gt 0) and (tf gt 0) and (w gt -1)
+    let em = 1e12 * abs(tf - tr)
+    let ik = w gt vh
+    set run_plot = "$curplot"
+    set ftext = "$&found"
+    set mtext = "$&em"
+    set itext = "$&ik"
+    setplot const
+    destroy $run_plot
+    if $ftext = 0
+      echo "pfd: an edge of the window search was not found"
+      quit 1
+    end
+    if $itext = 1
+      let lo = mid
+      let mlo = $mtext
+    else
+      let hi = mid
+      let mhi = $mtext
+    end
+    let iter = iter + 1
+  end
+  let edge[side] = (mlo + mhi) / 2
+  let side = side + 1
 end
+let window_early_ps = edge[0]
+let window_late_ps = edge[1]
+let window_ps = window_early_ps
+if window_late_ps lt window_ps
+  let window_ps = window_late_ps
+end
+
+*------------------------------------------------------------------------------
+* Clears
+*------------------------------------------------------------------------------
 
 * enable held low
 alterparam err = 300
 alterparam enon = 0
 reset
 run
-let vh = v(vdd)[0]/2
-let umax = 0
-let dmax = 0
-meas tran umax max v(up) from=1n to=20.9n
-meas tran dmax max v(dn) from=1n to=20.9n
-let en_off_ok = (umax lt vh) and (dmax lt vh)
+let vh = v(vdd)[0] / 2
+let umax = 2 * vh
+let dmax = 2 * vh
+meas tran umax max v(up) from=0.5n to=2.9n
+meas tran dmax max v(dn) from=0.5n to=2.9n
+let ok = (umax lt vh) and (dmax lt vh)
+set oktext = "$&ok"
+setplot const
+let en_off_ok = $oktext
 
 * missing reference, cleared by miss
 alterparam err = 0
@@ -206,16 +272,23 @@ alterparam enon = 1
 alterparam refon = 0
 alterparam misson = 1
 reset
-run
-let vh = v(vdd)[0]/2
+tran 5p 3.3n 0 5p
+let vh = v(vdd)[0] / 2
 let dbefore = 0
-let dafter = 0
-meas tran dbefore find v(dn) at=16.4n
-meas tran dafter find v(dn) at=18n
-let miss_ok = (dbefore gt vh) and (dafter lt vh)
+let dafter = 2 * vh
+meas tran dbefore find v(dn) at=2.35n
+meas tran dafter find v(dn) at=3.2n
+let ok = (dbefore gt vh) and (dafter lt vh)
+set oktext = "$&ok"
+setplot const
+let miss_ok = $oktext
 
 echo "reset_ps = $&reset_ps"
-echo "gain_ok = $&gain_ok"
+echo "net0_ps = $&net0_ps"
+echo "gain = $&gain"
+echo "gain_5ps = $&gain_5ps"
+echo "window_early_ps = $&window_early_ps"
+echo "window_late_ps = $&window_late_ps"
 echo "window_ps = $&window_ps"
 echo "en_off_ok = $&en_off_ok"
 echo "miss_ok = $&miss_ok"

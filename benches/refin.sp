@@ -15,8 +15,11 @@ refin trim delay testbench
 *------------------------------------------------------------------------------
 vdd   vdd  0  {vdd}
 
-* 75 MHz reference, 100 ps edges through 1 kohm
-vsrc  src  0  pulse(0 {vdd} 1n 100p 100p 6.5667n 13.3333n)
+* One rising reference edge at 1 ns, 100 ps through 1 kohm. The input has
+* been low since the operating point, which is the state that every edge of
+* a 75 MHz reference meets, because the branches settle well within its low
+* half period.
+vsrc  src  0  pwl(0 0 1n 0 1.1n {vdd})
 rsrc  src  ref  1k
 
 * static trim code through 1 kohm
@@ -47,8 +50,7 @@ cdn   dn   0  5f
 cdnb  dnb  0  5f
 cwin  inwin 0 5f
 
-* two reference cycles, measured on the second rising edge
-.tran 5p 16.5n
+.tran 5p 2.5n 0 5p
 
 .control
 set num_threads=1
@@ -69,14 +71,22 @@ while code lt 16
   reset
   run
   let vh = v(vdd)[0]/2
-  let dp = 0
-  meas tran dp trig v(ref) val=$&vh rise=2 targ v(ref_pfd) val=$&vh rise=2
+  let dp = -1
+  meas tran dp trig v(ref) val=$&vh rise=1 targ v(ref_pfd) val=$&vh rise=1
   let dpfd[code] = dp
+  if dp le 0
+    echo "refin: no ref_pfd edge at code $&code"
+    quit 1
+  end
   if code eq 8
-    let di = 0
-    let dc = 0
-    meas tran di trig v(ref) val=$&vh rise=2 targ v(ref_inj) val=$&vh rise=2
-    meas tran dc trig v(ref) val=$&vh rise=2 targ v(ref_clk) val=$&vh rise=2
+    let di = -1
+    let dc = -1
+    meas tran di trig v(ref) val=$&vh rise=1 targ v(ref_inj) val=$&vh rise=1
+    meas tran dc trig v(ref) val=$&vh rise=1 targ v(ref_clk) val=$&vh rise=1
+    if di le 0 or dc le 0
+      echo "refin: no ref_inj or ref_clk edge"
+      quit 1
+    end
     let dinj = di
     let dclk = dc
   end

@@ -8,9 +8,9 @@
 * Cores at the quadrant centres
 *------------------------------------------------------------------------------
 xcore1 ref sel b0 b1 b2 ibc1 m1 a1 oc1 vdd vss seltrim_core
-xcore2 vss vss b0 b1 b2 ibc2 m2 a2 oc2 vdd vss seltrim_core
-xcore3 vss vss b0 b1 b2 ibc3 m3 a3 oc3 vdd vss seltrim_core
-xcore4 vss vss b0 b1 b2 ibc4 m4 a4 oc4 vdd vss seltrim_core
+xcore2 vss vss b0c2 b1c2 b2c2 ibc2 m2 a2 oc2 vdd vss seltrim_core
+xcore3 vss vss b0c3 b1c3 b2c3 ibc3 m3 a3 oc3 vdd vss seltrim_core
+xcore4 vss vss b0c4 b1c4 b2c4 ibc4 m4 a4 oc4 vdd vss seltrim_core
 
 *------------------------------------------------------------------------------
 * Coupling resistors, 1 kohm on every ring node
@@ -95,6 +95,38 @@ cb3b ibc3 vss 37.5f
 cb4a ib4  vss 18.75f
 rb4  ib4  ibc4 40
 cb4b ibc4 vss 18.75f
+
+*------------------------------------------------------------------------------
+* Band bus from the counter at core 1 (met2)
+*------------------------------------------------------------------------------
+* The bus runs 250 um to core 2 and on to core 3, and 250 um the other way to
+* core 4. Each 250 um piece of minimum-width met2 is a pi of 37.5 fF and
+* 223 ohm. The bus is static between band changes, and its delay of a few
+* tens of ps is small against a ring period.
+cbus0a b0   vss 18.75f
+rbus0a b0   b0c2 223
+cbus0b b0c2 vss 37.5f
+rbus0b b0c2 b0c3 223
+cbus0c b0c3 vss 18.75f
+cbus0d b0   vss 18.75f
+rbus0d b0   b0c4 223
+cbus0e b0c4 vss 18.75f
+cbus1a b1   vss 18.75f
+rbus1a b1   b1c2 223
+cbus1b b1c2 vss 37.5f
+rbus1b b1c2 b1c3 223
+cbus1c b1c3 vss 18.75f
+cbus1d b1   vss 18.75f
+rbus1d b1   b1c4 223
+cbus1e b1c4 vss 18.75f
+cbus2a b2   vss 18.75f
+rbus2a b2   b2c2 223
+cbus2b b2c2 vss 37.5f
+rbus2b b2c2 b2c3 223
+cbus2c b2c3 vss 18.75f
+cbus2d b2   vss 18.75f
+rbus2d b2   b2c4 223
+cbus2e b2c4 vss 18.75f
 
 *------------------------------------------------------------------------------
 * Tap wires to the buffers, 50 um of met3 each

@@ -6,7 +6,7 @@
 + clk1 clk2 clk3 clk4 div inwin ref_clk vdd vss
 
 * reference path
-xrefin ref t0 t1 t2 t3 ref_inj ref_pfd ref_clk vdd vss seltrim_refin
+xrefin ref t0 t1 t2 t3 ref_inj ref_pfd_out ref_clk vdd vss seltrim_refin
 
 * detector and pump
 xpfd ref_pfd fbn cp_en miss up upb dn dnb inwin vdd vss seltrim_pfd
@@ -14,7 +14,7 @@ xcp up upb dn dnb cp_en preset p0 p1 p2 vctrl vdd vss seltrim_cp
 xv2i vctrl_v2i bias_en ib1 ib2 ib3 ib4 vdd vss seltrim_v2i
 
 * counter at core 1
-xcounter o1 nsel0 nsel1 nsel2 bin0 bin1 bin2 inj_en ref_inj_c1 sel b0 b1 b2 fbn div miss ib1 vdd vss seltrim_counter
+xcounter o1 nsel0 nsel1 nsel2 bin0 bin1 bin2 inj_en ref_inj_c1 sel b0 b1 b2 fbn_out div miss ib1 vdd vss seltrim_counter
 
 * array and outputs
 xarray ref_inj_c1 sel b0 b1 b2 ib1 ib2 ib3 ib4 o1 o2 o3 o4 vdd vss seltrim_array
@@ -40,4 +40,16 @@ cwri2 ref_inj_c1 vss 7.5f
 cwvc1 vctrl vss 19f
 rwvc vctrl vctrl_v2i 40
 cwvc2 vctrl_v2i vss 19f
+* The PFD sits beside the pump, so that its 190 ps up and down pulses
+* travel no distance, and both detector inputs come from far away. Their
+* wires are routed alike, 250 um of minimum-width met2 each (37.5 fF,
+* 223 ohm), so that the detector sees two equal loads.
+* fbn: from the counter at core 1
+cwfb1 fbn_out vss 18.75f
+rwfb fbn_out fbn 223
+cwfb2 fbn vss 18.75f
+* ref_pfd: from refin
+cwrp1 ref_pfd_out vss 18.75f
+rwrp ref_pfd_out ref_pfd 223
+cwrp2 ref_pfd vss 18.75f
 .ends seltrim_top

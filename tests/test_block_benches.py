@@ -1,0 +1,381 @@
+# ------------------------------------------------------------------------------
+# test_block_benches.py
+# Block bench measurements on stand-in cells
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT    = Path(__file__).resolve().parents[1]
+KIT     = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+FIGURE  = re.compile(r"^([A-Za-z_]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+INCLUDE = re.compile(r"^\s*\.include\s+\S*spice/seltrim_\w+\.spice\s*$", re.IGNORECASE)
+
+# The benches' own drivers and loads are kit devices, so the stand-ins run
+# with the kit's typical models, as signoff's header gives them.
+HEADER = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+          ".param process_mc_factor=1", ".param mismatch_factor=1"]
+HEADER += [f".include {KIT}/{name}" for name in (
+    "continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice",
+    "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
+    "continuous/models_fet.spice", "continuous/models_bjt.spice",
+    "continuous/models_diodes.spice", "continuous/models_resistors.spice",
+    "continuous/models_capacitors.spice", "corners/tt.spice",
+    "corners/tt/specialized_cells.spice", "rescap/res_typical__cap_typical.spice",
+    "rescap/res_typical__cap_typical__lin.spice")]
+HEADER += [".temp 25", ".param vdd=1.8"]
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+
+def run_bench(deck, cells, folder, params=None):
+    """Run benches/DECK with the stand-in CELLS in place of spice/; returns (exit code, figures, log)."""
+    assert (KIT / "corners" / "tt.spice").is_file(), f"no SKY130 combined models under {KIT}"
+    lines = (ROOT / "benches" / deck).read_text().splitlines()
+    body = [line for line in lines[1:] if not INCLUDE.match(line)]
+    for name, value in (params or {}).items():
+        pattern = re.compile(rf"^\.param\s+{name}\s*=.*$")
+        hits = [i for i, line in enumerate(body) if pattern.match(line)]
+        assert hits, f"{deck} has no .param line for {name}"
+        for i in hits:
+            body[i] = f".param {name} = {value}"
+
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "run.sp").write_text("\n".join([lines[0]] + HEADER + [cells] + body) + "\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                              text=True, timeout=600)
+    except FileNotFoundError:
+        pytest.fail("ngspice is not on PATH")
+    log = done.stdout + done.stderr
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return done.returncode, figures, log
+
+
+# ------------------------------------------------------------------------------
+# Pump
+# ------------------------------------------------------------------------------
+
+# Ideal pump: up and down currents full inside their own windows and half
+# outside, a ladder of 0.4 V + 0.1 V a tap through 1 kohm, a known leak and
+# 2 pF. The bench adds 38 fF of vctrl wire and the stand-in V-to-I adds none.
+PUMP = """
+.subckt seltrim_cp up upb dn dnb en preset p0 p1 p2 vctrl vdd vss
+bup  vdd vctrl i = (v(up) > 0.9 && v(en) > 0.9 && v(preset) < 0.9) ? {IUP} * ((v(vctrl) > {ULO} && v(vctrl) < {UHI}) ? 1 : 0.5) : 0
+bdn  vctrl vss i = (v(dn) > 0.9 && v(en) > 0.9 && v(preset) < 0.9) ? {IDN} * ((v(vctrl) > {DLO} && v(vctrl) < {DHI}) ? 1 : 0.5) : 0
+bpre vdd vctrl i = v(preset) > 0.9 ? (0.4 + 0.1 * ((v(p0) > 0.9) + 2 * (v(p1) > 0.9) + 4 * (v(p2) > 0.9)) - v(vctrl)) / 1k : 0
+ileak vdd vctrl 1n
+cf   vctrl vss 2p
+.ends seltrim_cp
+
+.subckt seltrim_v2i vctrl en ib1 ib2 ib3 ib4 vdd vss
+r1 ib1 vdd 100k
+r2 ib2 vdd 100k
+r3 ib3 vdd 100k
+r4 ib4 vdd 100k
+.ends seltrim_v2i
+"""
+
+
+def pump(iup=25e-6, idn=27.5e-6, up=(0.3025, 1.4975), dn=(0.3525, 1.4475)):
+    return (PUMP.replace("{IUP}", repr(iup)).replace("{IDN}", repr(idn))
+            .replace("{ULO}", repr(up[0])).replace("{UHI}", repr(up[1]))
+            .replace("{DLO}", repr(dn[0])).replace("{DHI}", repr(dn[1])))
+
+
+def test_cp_known_pump(tmp_path):
+    code, figures, log = run_bench("cp.sp", pump(), tmp_path)
+    assert code == 0, log[-2000:]
+    assert figures["icp_up_ua"] == pytest.approx(25.0, rel=1e-3)
+    assert figures["icp_dn_ua"] == pytest.approx(27.5, rel=1e-3)
+
+    # the range is where both currents hold, on the ramp's 0.9 mV grid
+    assert figures["comp_lo_v"] == pytest.approx(0.3530, abs=1e-3)
+    assert figures["comp_hi_v"] == pytest.approx(1.4470, abs=1e-3)
+
+    # Down is the larger current, so the lock pulses lower vctrl. The ideal
+    # pump switches within one time step, so its charge is good to a few %.
+    q = 0.5 * (figures["q_up_fc"] + figures["q_dn_fc"])
+    assert figures["q_up_fc"] == pytest.approx(25e-6 * figures["up_width_ps"] * 1e-12 * 1e15, rel=0.05)
+    assert figures["q_dn_fc"] == pytest.approx(27.5e-6 * figures["dn_width_ps"] * 1e-12 * 1e15, rel=0.05)
+    assert figures["balance_pct"] == pytest.approx(100 * (25 - 27.5) / 26.25, abs=2)
+    assert figures["q_lock_fc"] == pytest.approx(figures["balance_pct"] / 100 * q, abs=0.01)
+
+    assert figures["cf_pf"] == pytest.approx(2.038, rel=0.01)
+    assert figures["up_slope_v_per_us"] == pytest.approx(25 / 2.038, rel=0.01)
+    assert figures["dn_slope_v_per_us"] == pytest.approx(27.5 / 2.038, rel=0.01)
+    assert figures["leak_na"] == pytest.approx(1.0, rel=0.01)
+    assert figures["tap0_v"] == pytest.approx(0.4, abs=1e-3)
+    assert figures["tap4_v"] == pytest.approx(0.8, abs=1e-3)
+    assert figures["tap7_v"] == pytest.approx(1.1, abs=1e-3)
+
+
+def test_cp_swapped_currents_and_windows(tmp_path):
+    code, figures, log = run_bench("cp.sp", pump(iup=27.5e-6, idn=25e-6, up=(0.3525, 1.4475),
+                                                 dn=(0.3025, 1.4975)), tmp_path)
+    assert code == 0, log[-2000:]
+    assert figures["icp_up_ua"] == pytest.approx(27.5, rel=1e-3)
+    assert figures["icp_dn_ua"] == pytest.approx(25.0, rel=1e-3)
+    assert figures["comp_lo_v"] == pytest.approx(0.3530, abs=1e-3)
+    assert figures["comp_hi_v"] == pytest.approx(1.4470, abs=1e-3)
+    assert figures["balance_pct"] == pytest.approx(100 * (27.5 - 25) / 26.25, abs=2)
+
+
+def test_cp_dead_down_current_fails(tmp_path):
+    code, figures, log = run_bench("cp.sp", pump(idn=0.0), tmp_path)
+    assert code != 0
+    assert "cp: no up or no down current at vmid" in log
+    assert "icp_up_ua" not in figures
+
+
+# ------------------------------------------------------------------------------
+# Reference input
+# ------------------------------------------------------------------------------
+
+# Ideal delays from matched lossless lines: 150 ps to ref_inj, 100 ps to
+# ref_clk, and BASE + STEP per trim code to ref_pfd. The code is read from
+# the bench's own trim parameters.
+REFIN = """
+.subckt seltrim_refin ref t0 t1 t2 t3 ref_inj ref_pfd ref_clk vdd vss
+bin  a vss v = v(ref)
+rsi  a si 50
+tinj si vss so vss z0=50 td=150p
+rli  so vss 50
+binj ref_inj vss v = 2 * v(so)
+rsc  a sc 50
+tclk sc vss co vss z0=50 td=100p
+rlc  co vss 50
+bclk ref_clk vss v = 2 * v(co)
+rsp  a sp 50
+tpfd sp vss po vss z0=50 td={(BASE + STEP * (b0 + 2 * b1 + 4 * b2 + 8 * b3)) * 1p}
+rlp  po vss 50
+bpfd ref_pfd vss v = {GAIN} * v(po)
+.ends seltrim_refin
+
+.subckt seltrim_pfd ref fb en miss up upb dn dnb inwin vdd vss
+rin ref vss 1meg
+.ends seltrim_pfd
+"""
+
+
+def refin(base=300, step=10, gain=2):
+    return REFIN.replace("BASE", str(base)).replace("STEP", str(step)).replace("{GAIN}", str(gain))
+
+
+def test_refin_known_delays(tmp_path):
+    code, figures, log = run_bench("refin.sp", refin(), tmp_path)
+    assert code == 0, log[-2000:]
+    assert figures["trim_step_ps"] == pytest.approx(10.0, abs=0.1)
+    assert figures["trim_range_ps"] == pytest.approx(150.0, abs=1.0)
+    assert figures["inj_delay_ps"] == pytest.approx(150.0, abs=1.0)
+    assert figures["clk_delay_ps"] == pytest.approx(100.0, abs=1.0)
+    assert figures["pfd_delay8_ps"] == pytest.approx(380.0, abs=1.0)
+
+    # positive: ref_pfd later than ref_inj
+    assert figures["offset_code8_ps"] == pytest.approx(230.0, abs=1.0)
+    assert figures["monotonic"] == 1
+
+
+def test_refin_falling_trim_is_negative(tmp_path):
+    code, figures, log = run_bench("refin.sp", refin(base=400, step=-10), tmp_path)
+    assert code == 0, log[-2000:]
+    assert figures["trim_step_ps"] == pytest.approx(-10.0, abs=0.1)
+    assert figures["offset_code8_ps"] == pytest.approx(400 - 80 - 150, abs=1.0)
+    assert figures["monotonic"] == 0
+
+
+def test_refin_missing_edge_fails(tmp_path):
+    code, figures, log = run_bench("refin.sp", refin(gain=0), tmp_path)
+    assert code != 0
+    assert "refin: no ref_pfd edge at code 0" in log
+    assert "trim_step_ps" not in figures
+
+
+# ------------------------------------------------------------------------------
+# Detector
+# ------------------------------------------------------------------------------
+
+# Continuous logic on the inputs' own ramps (min for AND, max for OR), so the
+# outputs cross at exactly the times the inputs set. Both outputs clear RESET
+# after the later edge. The window flag falls, and stays down, once one edge
+# leads the other by more than LATE (feedback late) or EARLY (feedback early).
+# Miss and en low clear the outputs.
+DETECTOR = """
+.subckt seltrim_pfd ref fb en miss up upb dn dnb inwin vdd vss
+bboth a vss v = min(v(ref), v(fb))
+rsb  a sb 50
+tclr sb vss cb vss z0=50 td={RESET}p
+rlb  cb vss 50
+brl  b vss v = v(ref)
+rsr  b sr 50
+tref sr vss cr vss z0=50 td={LATE}p
+rlr  cr vss 50
+bfl  c vss v = v(fb)
+rsf  c sf 50
+tfb  sf vss cf vss z0=50 td={EARLY}p
+rlf  cf vss 50
+
+* latches: miss seen, an edge outside the window
+bml  vss ml i = (v(miss) > 0.9 && v(ml) < 1.8) ? 1m : 0
+cml  ml vss 1f
+bwl  vss wl i = ((min(2 * v(cr), 1.8 - v(fb)) > 0.9 || min(2 * v(cf), 1.8 - v(ref)) > 0.9) && v(wl) < 1.8) ? 1m : 0
+cwl  wl vss 1f
+
+bclr clr vss v = max(2 * v(cb), max(v(ml), 1.8 - v(en)))
+bup  up  vss v = min(v(ref), 1.8 - v(clr))
+bupb upb vss v = 1.8 - v(up)
+bdn  dn  vss v = min(v(fb), 1.8 - v(clr))
+bdnb dnb vss v = 1.8 - v(dn)
+bwin inwin vss v = (v(en) > 0.9 && v(wl) < 0.9) ? 1.8 : 0
+.ends seltrim_pfd
+"""
+
+
+def detector(reset=200, late=120, early=80):
+    return (DETECTOR.replace("{RESET}", str(reset)).replace("{LATE}", str(late))
+            .replace("{EARLY}", str(early)))
+
+
+def test_pfd_known_detector(tmp_path):
+    code, figures, log = run_bench("pfd.sp", detector(), tmp_path)
+    assert code == 0, log[-2000:]
+    assert figures["reset_ps"] == pytest.approx(200.0, abs=0.5)
+    assert figures["net0_ps"] == pytest.approx(0.0, abs=0.5)
+    assert figures["gain"] == pytest.approx(1.0, abs=0.01)
+    assert figures["gain_5ps"] == pytest.approx(1.0, abs=0.05)
+
+    # Feedback late: up leads, window 120 ps. Feedback early: 80 ps. The
+    # stand-in's window latch is sampled at the bench's 5 ps steps, so an
+    # error within about 7 ps of its edge can land on either side.
+    assert figures["window_late_ps"] == pytest.approx(120.0, abs=8.0)
+    assert figures["window_early_ps"] == pytest.approx(80.0, abs=8.0)
+    assert figures["window_ps"] == figures["window_early_ps"]
+    assert figures["en_off_ok"] == 1
+    assert figures["miss_ok"] == 1
+
+
+def test_pfd_swapped_window(tmp_path):
+    code, figures, log = run_bench("pfd.sp", detector(late=80, early=120), tmp_path)
+    assert code == 0, log[-2000:]
+    assert figures["window_late_ps"] == pytest.approx(80.0, abs=8.0)
+    assert figures["window_early_ps"] == pytest.approx(120.0, abs=8.0)
+    assert figures["window_ps"] == figures["window_late_ps"]
+
+
+def test_pfd_wide_window_fails(tmp_path):
+    code, figures, log = run_bench("pfd.sp", detector(late=400, early=400), tmp_path)
+    assert code != 0
+    assert "pfd: the lock window reaches past 300 ps" in log
+    assert "window_ps" not in figures
+
+
+# ------------------------------------------------------------------------------
+# Oscillator points
+# ------------------------------------------------------------------------------
+
+# A sine at f = (200 + 400 vctrl) MHz / (1 + 0.2 band) on every tap, with
+# vctrl passed through the V-to-I's first output. The V-to-I off stops it,
+# or the ramps would run at the sine's time step.
+# The pump is the ideal one above, so the range is 0.3525 to 1.4475 V on
+# the ramp's 0.9 mV grid.
+RING = """
+.subckt seltrim_v2i vctrl en ib1 ib2 ib3 ib4 vdd vss
+bout ib1 vss v = v(en) > 0.9 ? v(vctrl) : 0
+r2 ib2 vss 1k
+r3 ib3 vss 1k
+r4 ib4 vss 1k
+.ends seltrim_v2i
+
+.subckt seltrim_array ref sel b0 b1 b2 ib1 ib2 ib3 ib4 o1 o2 o3 o4 vdd vss
+bf  f vss v = v(ib1) > 0.01 ? (200e6 + 400e6 * v(ib1)) / (1 + 0.2 * ((v(b0) > 0.9) + 2 * (v(b1) > 0.9) + 4 * (v(b2) > 0.9))) : 0
+bo1 o1 vss v = 0.9 * (1 + sin(6.283185307179586 * v(f) * time))
+bo2 o2 vss v = v(o1)
+bo3 o3 vss v = v(o1)
+bo4 o4 vss v = v(o1)
+rm1 m1 vss 1k
+ra1 a1 vss 1k
+rc1 oc1 vss 1k
+rm2 m2 vss 1k
+ra2 a2 vss 1k
+rc2 oc2 vss 1k
+rm3 m3 vss 1k
+ra3 a3 vss 1k
+rc3 oc3 vss 1k
+rm4 m4 vss 1k
+ra4 a4 vss 1k
+rc4 oc4 vss 1k
+.ends seltrim_array
+
+.subckt seltrim_outbuf in out vdd vss
+bout out vss v = v(in)
+.ends seltrim_outbuf
+"""
+
+
+def ring_mhz(vctrl, band):
+    return (200 + 400 * vctrl) / (1 + 0.2 * band)
+
+
+def test_osc_points_known_ring(tmp_path):
+    code, figures, log = run_bench("osc_points.sp", RING + pump(), tmp_path)
+    assert code == 0, log[-2000:]
+    assert figures["comp_lo_v"] == pytest.approx(0.3525, abs=2e-3)
+    assert figures["comp_hi_v"] == pytest.approx(1.4475, abs=2e-3)
+    middle = 0.5 * (figures["comp_lo_v"] + figures["comp_hi_v"])
+    assert figures["vmid_v"] == pytest.approx(middle, abs=1e-5)
+    for band in range(8):
+        assert figures[f"f{band}_mhz"] == pytest.approx(ring_mhz(middle, band), rel=1e-3)
+
+    # shape band 3 from comp_lo_v to comp_hi_v, rising with vctrl
+    assert figures["shape_band"] == 3
+    step = (figures["comp_hi_v"] - figures["comp_lo_v"]) / 4
+    for k in range(5):
+        volts = figures["comp_lo_v"] + k * step
+        assert figures[f"v{k}_v"] == pytest.approx(volts, abs=1e-5)
+        assert figures[f"fs{k}_mhz"] == pytest.approx(ring_mhz(volts, 3), rel=1e-3)
+    assert figures["temp_used_c"] == 25
+    assert figures["vsup_v"] == 1.8
+
+
+def test_osc_points_overrides(tmp_path):
+    code, figures, log = run_bench("osc_points.sp", RING + pump(), tmp_path,
+                                   params={"vsup": 1.7, "temp_c": 60, "shape_band": 5})
+    assert code == 0, log[-2000:]
+    assert figures["temp_used_c"] == pytest.approx(60)
+    assert figures["vsup_v"] == pytest.approx(1.7)
+    assert figures["shape_band"] == 5
+    assert figures["fs0_mhz"] == pytest.approx(ring_mhz(figures["v0_v"], 5), rel=1e-3)
+    assert figures["fs2_mhz"] == pytest.approx(figures["f5_mhz"], rel=1e-9)
+
+
+def test_osc_points_dead_pump_fails(tmp_path):
+    code, figures, log = run_bench("osc_points.sp", RING + pump(iup=0.0), tmp_path)
+    assert code != 0
+    assert "osc_points: no pump current at vnom" in log
+    assert "f0_mhz" not in figures
+
+
+def test_osc_known_ring(tmp_path):
+    code, figures, log = run_bench("osc.sp", RING + pump(), tmp_path)
+    assert code == 0, log[-2000:]
+    lo, hi = figures["comp_lo_v"], figures["comp_hi_v"]
+    assert lo == pytest.approx(0.3525, abs=2e-3)
+    assert hi == pytest.approx(1.4475, abs=2e-3)
+    assert figures["f_low_mhz"] == pytest.approx(ring_mhz(lo, 7), rel=1e-3)
+    assert figures["f_high_mhz"] == pytest.approx(ring_mhz(hi, 0), rel=1e-3)
+
+    # worst overlap of consecutive bands, top of the slower over bottom of the faster
+    overlaps = [ring_mhz(hi, band + 1) / ring_mhz(lo, band) - 1 for band in range(7)]
+    assert figures["overlap_pct"] == pytest.approx(100 * min(overlaps), abs=0.2)
+    points = (tmp_path / "osc_points.txt").read_text().split("\n")
+    assert points[0] == "band vctrl_v f_mhz"
+    assert len([line for line in points[1:] if line.strip()]) == 40
