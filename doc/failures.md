@@ -199,3 +199,124 @@ Each failure met while building the loop is kept here with its symptom, its caus
   edge. The slips average the detector's error to about zero, and the pump loses its frequency information.
 - Fix: none in the circuit yet. The bench starts 244 ps out, inside capture, and locks. Starts further out are the
   open case SR-1 of doc/design_review.rst.
+
+### 7.5 Pinned counter start lost lock
+- Symptom: with the counter started at count 0, band 1 and ratio 7 latched, the loop began 382 ps out and slipped
+  (hold -2.3 ns).
+- Cause: the operating point had settled the counter with its latches cleared and miss, skip and the lost-rise flag
+  set, and another start moves the ring's phase at tstart.
+- Fix: that power-up state is pinned by .ic in benches/loop.sp. The loop locks with identical figures under KLU
+  and Sparse.
+
+### 7.6 Solvers apart on a slipping run
+- Symptom: KLU and Sparse edges differed by up to 5.9 ps.
+- Cause: slips amplify rounding differences.
+- Fix: the solvers are compared on a run that locks, where they agree within 0.001 ps.
+
+### 7.7 fbn and ref_pfd wires move the detector's timing
+- Symptom: with 250 um wires on fbn and ref_pfd the tt loop holds 29.1 ps (was 19.4 ps) and its spur is
+  -29.2 dBc (was -27.7 dBc).
+- Cause: the counter's NOR2 drives fbn's wire 176 ps late, refin's inverter drives ref_pfd's 55 ps late, so the
+  detector sees the ring about 121 ps later, beyond the 4-bit trim's range at tt and ff.
+- Fix: none yet. An fbn driver sized for the wire, or the PFD placed by the counter, is needed with the 5-bit trim.
+
+## 8 Block benches for the model
+
+### 8.1 DC sweeps stall under signoff's settings
+- Symptom: the osc bench never finished its first DC sweep of the pump.
+- Cause: with ngbehavior=hsa every DC point of seltrim_cp falls back to gmin stepping, about 1.4 s a point.
+- Fix: a slow transient ramp of the held voltage replaces the DC sweep.
+
+### 8.2 Top of the pump's range depends on history
+- Symptom: the top of the compliance range read 1.725 V from a DC sweep, 1.652 V from a 100 us upward ramp and
+  1.675 V from a 1 ms ramp; coming down from vdd the up current overshot to 2.3 times nominal.
+- Cause: the replica amplifier saturates near the top and recovers slowly.
+- Fix: the upward 100 us ramp is the measurement. The pump is not changed yet.
+
+### 8.3 Pump range and matching apart from the plan
+- Symptom: the 10 % range is 0.27 to 1.65 V at tt and up/down mismatch reaches 11 % over it, against 0.45 to
+  1.25 V and 3 % in the plan. The eight ladder taps cover 0.46 to 1.23 V.
+- Cause: the range is defined on each current alone, and the replica tracks less well near the ends.
+- Fix: none yet. The model takes the measured range and currents.
+
+### 8.4 Pulse charge read low
+- Symptom: the old cp bench gave 3.82 fC for an up pulse where 4.77 fC was due.
+- Cause: the pulse came 20 ns after a static-on phase, before the up source had recovered.
+- Fix: pulses now run from an idle pump.
+
+### 8.5 Miss clear checked too early at ss
+- Symptom: miss_ok was 0 at ss.
+- Cause: dn rises about 380 ps after fb there, after the bench's miss pulse.
+- Fix: the miss pulse comes 1.1 ns after the feedback edge.
+
+### 8.6 An .if around an instance breaks the kit's models
+- Symptom: ngspice 45 reported the kit's model parameters as undefined.
+- Cause: an .if block around an instance line in the deck.
+- Fix: no .if in the decks. Options reach .control through dummy sources.
+
+### 8.7 Capture bisection read a timed-out window as captured
+- Symptom: the counter deck took a reference 0.6 ring period late as captured, but its waveforms showed two misses.
+- Fix: the deck's test subtracts misses after the first injected edge.
+
+### 8.8 One slip after a stopped reference returns
+- Symptom: after two missing reference edges, fbn came one ring period early at the second returned edge, with a
+  miss, at tt, ss and ff.
+- Cause: each timed-out window holds core 1's mux on the low reference, which stretches that ring cycle by about
+  8 %, so fbn follows the returning edge about 0.23 ring period later, at the edge of late capture (0.20).
+- Fix: none in the counter. The logic restarts the loop after a loss of reference.
+
+## 9 Jitter budget
+
+### 9.1 Noise analysis aborted
+- Symptom: every .noise stopped with "ac input not found".
+- Fix: `ac 1` on the input source of each noise deck.
+
+### 9.2 Noise files never written
+- Cause: ngspice read `$k.txt` as a variable named `k.txt`.
+- Fix: the noise files have no extension.
+
+### 9.3 Kicks covered a fifth of the cycle
+- Symptom: the kicks on one node landed only between phases 0.61 and 0.82.
+- Cause: they were scheduled on the nominal 600 MHz period while the ring ran at 596 MHz.
+- Fix: the schedule follows a quiet run's measured period.
+
+### 9.4 Ring noise set by the bias mirror
+- Symptom: the ring's phase noise at 1 MHz is -88.6 dBc/Hz free-running, against -107 dBc/Hz from the stages'
+  white noise.
+- Cause: flicker of each core's small bias mirror (4/1 and 8/1 um), shared by its three stages.
+- Fix: none yet. A larger mirror area or an RC on the mirror gates would cut the ring's term.
+
+## 10 Logic
+
+### 10.1 Start from a stale table
+- Symptom: cal_fail on a good part.
+- Cause: the start read the table on the edge that wrote its last entry.
+- Fix: a state that ends the table before the start.
+
+### 10.2 False loss of reference during the band search
+- Symptom: lor rose again and again and restarted the search.
+- Cause: a div slower than the reference sampled the reference's activity toggle at the same level every time.
+- Fix: a 4-bit Gray count of reference cycles crosses to the div domain, and the search runs at N = 8.
+
+### 10.3 Band counts off by one or two
+- Cause: 4 cycles of settling were shorter than the counter's wrap latency (up to about 5 cycles) plus 3 cycles
+  of sampling lag.
+- Fix: 8 cycles before every count.
+
+### 10.4 locked stuck high with the loop off
+- Cause: div stops with the ring and froze the div-domain flag.
+- Fix: the pin is the div-domain flag ANDed with the reference-domain flag.
+
+### 10.5 Endless band search at an impossible ratio
+- Cause: a correction beyond the ladder started a search at every start.
+- Fix: once only, and never after cal_fail.
+
+### 10.6 Corrections passed between ratios
+- Symptom: 278 to 304 of 320 relocks needed a second count.
+- Cause: shifting every ratio's tap by one ratio's correction carried that ratio's table error to the others.
+- Fix: a correction moves only the ratios that have had no count of their own (doc/logic.md, section 5).
+
+### 10.7 Final jump landed slow and slipped
+- Symptom: no lock, then the failed-relock path (4.5 us).
+- Cause: the straight-segment slope overshoots far from the middle tap.
+- Fix: downward jumps take three quarters of the step.
