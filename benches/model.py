@@ -20,6 +20,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 from decks import DeckError, figures as printed, simulate  # noqa: E402
 from model.fit import F_REF, FitError, fit, opposite, pump, tuning  # noqa: E402
 from model.params import save, shape_ratio  # noqa: E402
+from model.release import feedback_figures  # noqa: E402
 
 TARGET = 600e6
 
@@ -225,7 +226,9 @@ def parameter_figures(figures, point, fitted):
                          ("pfd", ["reset_ps", "window_ps"]), ("refin", ["trim_step_ps"])):
         out.update({name: figures[bench][name] for name in names if name in figures.get(bench, {})})
     if fitted:
-        out.update(release_ps=fitted[0].release_ps, trim_offset_ps=fitted[0].trim_offset_ps)
+        out.update(counter_hold=int(fitted[0].hold), trim_offset_ps=fitted[0].trim_offset_ps)
+        if fitted[0].hold:
+            out["release_ps"] = fitted[0].release_ps
     return out
 
 
@@ -276,11 +279,24 @@ def run(partial=False, only=None):
     point = attempt("operating point", operating_point, figures) if "osc_points" in figures else None
     name, deck, script, expect = STEPS[-1]
     from_counter = all(figure in figures.get("counter", {}) for figure in expect)
+    hold = attempt("hold", counter_holds, os.environ["SIGNOFF_NETLIST"])
     if from_counter:
         say("release: taken from the counter bench")
-    elif not attempt("release", counter_holds, os.environ["SIGNOFF_NETLIST"]):
-        errors.append("release: seltrim_counter has no hold output, so the in-phase release after a hold "
-                      "(release_ps) cannot be measured")
+    elif hold is None:
+        pass
+    elif not hold:
+        # Without a hold a start realigns core 1 alone, which the model takes
+        # from beta and the starting phase; the feedback delay comes from the
+        # counter bench's own waveforms.
+        say("release: seltrim_counter has no hold, so the model starts each ratio from core 1's realignment")
+        if "counter" in figures:
+            runs = sorted((folder / "counter").glob("counter_point*.txt"))
+            if not runs:
+                errors.append("feedback delay: the counter bench saved no counter_point*.txt")
+            else:
+                delay = attempt("feedback delay", feedback_figures, runs[0])
+                if delay:
+                    figures["counter"].update(delay)
     elif point and (not only or name in only):
         bits = {f"bb{k}": (point[0] >> k) & 1 for k in range(3)}
         done = attempt(name, step, name, deck, script, expect, folder / name, dict(vc=round(point[1], 4), **bits))
@@ -310,7 +326,7 @@ def run(partial=False, only=None):
     cf = None
     if "cp" in figures and not ({"cf_pf", "icp_over_cf_v_per_us"} & set(figures["cp"])):
         cf = attempt("cf", cf_from_netlist, os.environ["SIGNOFF_NETLIST"], folder / "cf")
-    fitted = attempt("fit", fit, figures, corner, vdd, temp, cf_netlist=cf)
+    fitted = attempt("fit", fit, figures, corner, vdd, temp, cf_netlist=cf, hold=bool(hold))
     result = None
     if fitted and far:
         params, notes = fitted

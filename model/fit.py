@@ -129,18 +129,20 @@ def start_bench(figures, name):
     return "counter" if has(figures, "counter", name) else "release"
 
 
-def injection(figures):
+def injection(figures, hold=True):
+    """beta and capture; release_ps only where the counter holds the cores at a start."""
     early = need(figures, "counter", "capture_early")
     late = need(figures, "counter", "capture_late")
+    release = need(figures, start_bench(figures, "release_ps"), "release_ps") if hold else 0.0
     return dict(beta=need(figures, "array", "beta"), capture_early=early, capture_late=late,
-                release_ps=need(figures, start_bench(figures, "release_ps"), "release_ps"))
+                release_ps=release, hold=hold)
 
 
 # ------------------------------------------------------------------------------
 # Whole corner
 # ------------------------------------------------------------------------------
 
-def fit(figures, corner, vdd, temp, cf_netlist=None, f_ref=F_REF):
+def fit(figures, corner, vdd, temp, cf_netlist=None, f_ref=F_REF, hold=True):
     """Params of one corner and a note on where each non-obvious value came from."""
     values = dict(corner=corner, vdd=float(vdd), temp=float(temp), f_ref=f_ref)
     pumped, notes = pump(figures, cf_netlist)
@@ -148,7 +150,7 @@ def fit(figures, corner, vdd, temp, cf_netlist=None, f_ref=F_REF):
     values.update(tuning(figures))
     values.update(detector(figures))
     values.update(trim(figures))
-    values.update(injection(figures))
+    values.update(injection(figures, hold))
 
     # the pump's own compliance bounds the ladder; the osc run's is a cross-check
     values["comp_lo"], values["comp_hi"] = pumped["comp_lo"], pumped["comp_hi"]

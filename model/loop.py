@@ -125,6 +125,22 @@ class Loop:
         self._pfd_flow(t)
         self.pfd_state = 0
 
+    def _start_error(self, t_k):
+        """In-phase mode's error at the first edge of a start (s, positive: ring late).
+
+        A counter with a hold releases all four cores together, release_ps from
+        the reference edge. Without one, the start realigns core 1 alone on the
+        reference edge while cores 2 to 4 run on, so the in-phase mode keeps
+        (1 - beta) of the ring's phase against that edge, wrapped to half a
+        period.
+        """
+        p = self.params
+        if p.hold:
+            return p.release_ps * PS
+        period = self.period()
+        phase = ((self.mode_time - t_k) / period + 0.5) % 1.0 - 0.5
+        return (1.0 - p.beta) * phase * period
+
     # ------------------------------------------------------------------------------
     # One reference cycle
     # ------------------------------------------------------------------------------
@@ -182,7 +198,7 @@ class Loop:
         # in-phase release of a held array, which the counter takes as a wrap
         if self.running and self.held and ref_on:
             self.held = False
-            self.mode_time = t_k + p.release_ps * PS
+            self.mode_time = t_k + self._start_error(t_k)
             self.edges_left = self.count
             if ref_pfd <= self.mode_time:
                 error = _first(error, self._pfd_edge(ref_pfd, +1))

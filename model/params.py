@@ -36,6 +36,7 @@ class Params:
     trim_step_ps:   float
     trim_offset_ps: float
     release_ps:     float
+    hold:           bool = True
 
     def __post_init__(self):
         check(self)
@@ -123,6 +124,8 @@ def check(params):
     """Type and range checks; every error names its field."""
     if not isinstance(params.corner, str) or not params.corner:
         raise ValueError(f"parameter corner must be a non-empty string, got {params.corner!r}")
+    if not isinstance(params.hold, bool):
+        raise ValueError(f"parameter hold must be true or false, got {params.hold!r}")
 
     for name in ("vdd", "temp", "f_ref", "comp_lo", "comp_hi", "icp_up", "icp_dn", "cf", "leak",
                  "beta", "capture_early", "capture_late", "reset_ps", "window_ps",
@@ -208,7 +211,7 @@ _TT = dict(
     icp_up=25.0e-6, icp_dn=25.0e-6, cf=2.0e-12, leak=0.0,
     beta=0.344, capture_early=0.50, capture_late=0.20,
     reset_ps=190.0, window_ps=94.0,
-    trim_step_ps=7.2, trim_offset_ps=69.0, release_ps=20.0,
+    trim_step_ps=7.2, trim_offset_ps=69.0, release_ps=20.0, hold=True,
 )
 
 _SCALE = {

@@ -95,6 +95,39 @@ def edges(ref, taps, fbn, count=COUNT):
     }
 
 
+def feedback_delay(tap, fbn):
+    """Median delay (s) from each fbn rising edge back to the core 1 tap edge before it."""
+    tap, fbn = np.asarray(tap), np.asarray(fbn)
+    if len(tap) < 2:
+        raise ReleaseError(f"{len(tap)} edges of core 1 are too few for a feedback delay")
+    period = np.median(np.diff(tap))
+    delays = []
+    for t in fbn:
+        source = tap[tap <= t]
+        if len(source) and t - source[-1] < period:
+            delays.append(t - source[-1])
+    if not delays:
+        raise ReleaseError("no fbn edge follows a core 1 edge within a ring period")
+    return float(np.median(delays))
+
+
+def feedback_figures(path):
+    """fbn_delay_ps from a counter bench run that saved o1 and fbn."""
+    try:
+        data = read_wrdata(path)
+    except MeasureError as error:
+        raise ReleaseError(str(error)) from None
+    missing = [name for name in ("time", "o1", "fbn") if column_key(name) not in data]
+    if missing:
+        raise ReleaseError(f"{path} has no column {missing[0]}")
+    try:
+        tap = crossings(data["time"], data["o1"])
+        fbn = crossings(data["time"], data["fbn"])
+    except MeasureError as error:
+        raise ReleaseError(f"{path}: {error}") from None
+    return {"fbn_delay_ps": feedback_delay(tap, fbn) * 1e12}
+
+
 def main(argv=None):
     args = sys.argv[1:] if argv is None else argv
     if len(args) != 1:
