@@ -7,7 +7,8 @@ import math
 import random
 from dataclasses import dataclass, field
 
-PS = 1e-12
+PS          = 1e-12
+COUNT_PHASE = 0.47
 
 
 @dataclass
@@ -52,6 +53,7 @@ class Loop:
         self.edges_left = 0
         self.slot_recorded = False
         self.late = 0
+        self.carry = 0
 
         # detector: 0 idle, +1 up, -1 down
         self.pfd_state = 0
@@ -285,8 +287,16 @@ class Loop:
         def local(times):
             return sorted(min(max(t - t_k, 0.0), t_ref * (1 - 1e-9)) for t in times)
 
-        out = Cycle(ring_edges=len(edges) if bias_en else 0, div_edges=local(divs), late=self.late,
-                    vctrl=self.vctrl)
+        # Edges are counted up to t_k + 0.47 T_ref, so an edge is never counted in
+        # two cycles or none. In lock, edges sit at multiples of T_ref / N, and
+        # 0.47 lies at least 0.04 T_ref from every one of them for N = 4 to 8.
+        boundary = t_k + COUNT_PHASE * t_ref
+        if bias_en:
+            counted = self.carry + sum(1 for t in edges if t < boundary)
+            self.carry = sum(1 for t in edges if t >= boundary)
+        else:
+            counted = self.carry = 0
+        out = Cycle(ring_edges=counted, div_edges=local(divs), late=self.late, vctrl=self.vctrl)
         if error is not None:
             out.error_ps = error / PS
             out.inwin = int(abs(out.error_ps) <= p.window_ps)

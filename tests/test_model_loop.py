@@ -123,7 +123,12 @@ def test_start_inside_capture_holds(fraction):
     errors = np.array([out.error_ps for out in outs])
     assert np.max(np.abs(errors)) < abs(fraction) * period / PS * 1.01
     assert abs(errors[-1]) < 1.0
-    assert all(out.ring_edges == 8 for out in outs[1:])
+
+    # a moving edge may cross the counting window's boundary once each way
+    counts = [out.ring_edges for out in outs[1:]]
+    assert set(counts) <= {7, 8, 9}
+    assert sum(counts) == pytest.approx(8 * len(counts), abs=1)
+    assert counts[-20:] == [8] * 20
 
 
 def test_capture_sides_are_not_swapped():
@@ -327,3 +332,15 @@ def test_params_garbled_file(tmp_path):
     path.write_text(json.dumps(dict(example("tt").to_dict(), bogus=1)))
     with pytest.raises(ValueError, match="bogus"):
         load(path)
+
+
+@pytest.mark.parametrize("tap", [20, 30, 40])
+def test_free_running_count_tracks_frequency(tap):
+    # edges are counted once each, so 32 cycles read N f / f_ref within one edge
+    params = example("tt")
+    plant = Loop(params, seed=1)
+    state = dict(bias_en=1, preset=1, tap=tap, band=6, nsel=3, inj_en=0, cp_en=0, trim=16)
+    counts = [plant.cycle(**state).ring_edges for _ in range(60)]
+    expected = 32 * params.frequency(6, params.tap_voltage(tap)) / params.f_ref
+    assert sum(counts[-32:]) == pytest.approx(expected, abs=1.0)
+    assert max(counts[-32:]) - min(counts[-32:]) <= 1
