@@ -65,6 +65,7 @@ module seltrim_sequencer #(
         START_SETTLE,
         START_COUNT,
         START_FIX,
+        START_SECANT,
         INJECT,
         RUN,
         TRIM,
@@ -142,9 +143,12 @@ module seltrim_sequencer #(
     logic trim_start;
     logic trim_abort;
     logic trim_busy;
+    logic trim_run;
+
+    assign trim_run = state == TRIM;
 
     seltrim_trim trim_search (
-        .clk(clk), .reset(reset), .start(trim_start), .abort(trim_abort),
+        .clk(clk), .reset(reset), .start(trim_start), .run(trim_run), .abort(trim_abort),
         .late(late_sync), .load(trim_write), .load_code(trim_value),
         .code(trim_code), .busy(trim_busy)
     );
@@ -294,9 +298,28 @@ module seltrim_sequencer #(
     logic               from_loss;
     logic               correct_up;
     logic [1:0]         fix_step;
+    logic               use_secant;
+    logic [5:0]         last_tap;
+    logic [8:0]         last_count;
+    logic [8:0]         miss;
+    logic [5:0]         tap_distance;
+    logic [8:0]         count_distance;
+    logic               secant_ok;
+    logic [16:0]        secant_numerator;
+    logic [8:0]         secant_divisor;
+    logic [8:0]         secant_remainder;
+    logic [7:0]         secant_low;
+    logic [7:0]         secant_quotient;
+    logic [1:0]         secant_step;
+    logic               secant_overflow;
+    logic [8:0]         next_remainder;
+    logic [7:0]         next_low;
+    logic [7:0]         next_quotient;
     logic [11:0]        shift4;
+    logic [10:0]        chord_shift;
+    logic [10:0]        secant_shift;
     logic [10:0]        shift_full;
-    logic [10:0]        shift16;
+    logic [11:0]        shift16;
     logic signed [13:0] corrected16;
     logic [5:0]         corrected_tap;
     logic signed [7:0]  tap_delta;
@@ -310,15 +333,50 @@ module seltrim_sequencer #(
     assign in_window   = (count_value >= target) && (count_value - target <= 9'(WINDOW_HI));
 
     assign shift4        = (product[27:20] != 8'd0) ? 12'hfff : product[19:8];
-    assign shift_full    = (product[27:17] != 11'd0) ? 11'h7ff : product[16:6];
+    assign chord_shift   = (product[27:17] != 11'd0) ? 11'h7ff : product[16:6];
 
-    // The straight-segment slope can overshoot far from the middle tap, so a
-    // downward jump takes three quarters of the step. That keeps the ring on
-    // the fast side, where capture is wider, and the last jump is released
-    // without a count.
-    assign shift16       = correct_up ? shift_full : shift_full - (shift_full >> 2);
-    assign corrected16   = correct_up ? $signed({4'b0000, tap, 4'b0000}) + $signed({3'b000, shift16})
-                                      : $signed({4'b0000, tap, 4'b0000}) - $signed({3'b000, shift16});
+    // secant through the last two counts, in taps with 4 fraction bits
+    assign miss           = count_error < 0 ? 9'(-count_error) : 9'(count_error);
+    assign tap_distance   = (tap >= last_tap) ? tap - last_tap : last_tap - tap;
+    assign count_distance = (count_value >= last_count) ? count_value - last_count : last_count - count_value;
+    assign secant_ok      = (tap != last_tap) && (count_value != last_count) &&
+                            ((tap > last_tap) == (count_value > last_count));
+    assign secant_numerator = {15'(miss) * 15'(tap_distance), 2'b00};
+
+    // two restoring steps a cycle give the 8-bit quotient (2 fraction bits)
+    // in the four cycles that the chord's products take
+    always_comb begin
+        logic [9:0] shifted;
+        next_remainder = secant_remainder;
+        next_low       = secant_low;
+        next_quotient  = secant_quotient;
+        for (int i = 0; i < 2; i++) begin
+            shifted       = {next_remainder, next_low[7]};
+            next_low      = {next_low[6:0], 1'b0};
+            next_quotient = {next_quotient[6:0], shifted >= {1'b0, secant_divisor}};
+            next_remainder = (shifted >= {1'b0, secant_divisor}) ? 9'(shifted - {1'b0, secant_divisor})
+                                                                 : shifted[8:0];
+        end
+    end
+
+    assign secant_shift   = secant_overflow ? 11'h7ff : {1'b0, next_quotient, 2'b00};
+    assign shift_full     = use_secant ? secant_shift : chord_shift;
+
+    // Jumps lean to the fast side, where capture is wider. A downward jump
+    // takes three quarters of the step. The last jump upward, which is
+    // released without a count, takes one and a half, because the tuning curve
+    // flattens toward the top of the ladder and the secant then falls short.
+    always_comb begin
+        if (!correct_up)
+            shift16 = {1'b0, shift_full - (shift_full >> 2)};
+        else if (count_number != 2'd0)
+            shift16 = {1'b0, shift_full} + {2'b00, shift_full[10:1]};
+        else
+            shift16 = {1'b0, shift_full};
+    end
+
+    assign corrected16   = correct_up ? $signed({4'b0000, tap, 4'b0000}) + $signed({2'b00, shift16})
+                                      : $signed({4'b0000, tap, 4'b0000}) - $signed({2'b00, shift16});
     assign corrected_tap = fast_tap(corrected16);
     assign tap_delta     = $signed({2'b00, corrected_tap}) - $signed({2'b00, tap});
 
@@ -446,6 +504,15 @@ module seltrim_sequencer #(
             from_loss     <= 1'b0;
             correct_up    <= 1'b0;
             fix_step      <= '0;
+            use_secant    <= 1'b0;
+            last_tap      <= '0;
+            last_count    <= '0;
+            secant_divisor   <= '0;
+            secant_remainder <= '0;
+            secant_low       <= '0;
+            secant_quotient  <= '0;
+            secant_step      <= '0;
+            secant_overflow  <= 1'b0;
             hold_mode     <= 1'b0;
             inside_cycles <= '0;
             outside_cycles <= '0;
@@ -510,7 +577,6 @@ module seltrim_sequencer #(
             end else if (lost_event) begin
                 acknowledge <= lost_sync;
                 locked      <= 1'b0;
-                trim_abort  <= trim_busy;
                 case (state)
                     IDLE:                                          ;
                     BIAS, CAL_SETTLE, CAL_COUNT, CAL_FINISH, TABLE, TABLE_END: enter_cal();
@@ -525,7 +591,6 @@ module seltrim_sequencer #(
             end else if ((ratio_pending || ratio_write) && state >= START_SETTLE) begin
                 fail_count <= 1'b0;
                 cal_fail   <= 1'b0;
-                trim_abort <= trim_busy;
                 enter_start(1'b0);
             end else begin
                 case (state)
@@ -634,11 +699,31 @@ module seltrim_sequencer #(
                                 else
                                     enter_inject();
                             end else begin
-                                multiply_a <= reciprocal[band];
-                                multiply_b <= 12'(count_error < 0 ? -count_error : count_error);
+                                last_tap   <= tap;
+                                last_count <= count_value;
                                 correct_up <= count_error > 0;
-                                fix_step   <= '0;
-                                state      <= START_FIX;
+
+                                // After the first count the slope comes from the
+                                // counts themselves, because the table's straight
+                                // segments can be several times off away from the
+                                // middle tap, most of all with a table taken at the
+                                // other temperature end.
+                                if (count_number != 2'd0 && secant_ok) begin
+                                    use_secant       <= 1'b1;
+                                    secant_divisor   <= count_distance;
+                                    secant_remainder <= secant_numerator[16:8];
+                                    secant_low       <= secant_numerator[7:0];
+                                    secant_quotient  <= '0;
+                                    secant_overflow  <= secant_numerator[16:8] >= count_distance;
+                                    secant_step      <= '0;
+                                    state            <= START_SECANT;
+                                end else begin
+                                    use_secant <= 1'b0;
+                                    multiply_a <= reciprocal[band];
+                                    multiply_b <= 12'(miss);
+                                    fix_step   <= '0;
+                                    state      <= START_FIX;
+                                end
                             end
                         end
                     end
@@ -649,35 +734,17 @@ module seltrim_sequencer #(
                             multiply_a <= {4'd0, shift4};
                             multiply_b <= (tap >= MID_TAP) ? slope_up : slope_down;
                         end
-                        if (fix_step == 2'd3) begin
-                            // Ratios not yet confirmed by a count of their own share the
-                            // table as their reference, so a first correction at one of
-                            // them moves the others too. A confirmed ratio keeps its own
-                            // tap, because moving it by another ratio's correction only
-                            // carries that ratio's table error across.
-                            for (int n = 0; n < 5; n++) begin
-                                if (3'(n) == ratio_index)
-                                    table_tap[n] <= corrected_tap;
-                                else if (count_number == 2'd0 && !confirmed[ratio_index] && !confirmed[n])
-                                    table_tap[n] <= shift_tap(table_tap[n], tap_delta);
-                            end
-                            tap                    <= corrected_tap;
-                            confirmed[ratio_index] <= 1'b1;
+                        if (fix_step == 2'd3)
+                            apply_correction();
+                    end
 
-                            // A tap beyond the ladder means the band is wrong, so the
-                            // bands are measured again. That counts as the one retry.
-                            if (beyond_range && !hold_mode && !fail_count) begin
-                                fail_count <= 1'b1;
-                                enter_cal();
-                            end else if (from_loss && outer_tap(corrected_tap)) begin
-                                enter_cal();
-                            end else begin
-                                final_jump   <= count_number != 2'd0;
-                                count_number <= count_number + 2'd1;
-                                timer        <= 8'(JUMP_SETTLE - 1);
-                                state        <= START_SETTLE;
-                            end
-                        end
+                    START_SECANT: begin
+                        secant_remainder <= next_remainder;
+                        secant_low       <= next_low;
+                        secant_quotient  <= next_quotient;
+                        secant_step      <= secant_step + 2'd1;
+                        if (secant_step == 2'd3)
+                            apply_correction();
                     end
 
                     // -- release: cp_en follows inj_en by one cycle
@@ -693,8 +760,11 @@ module seltrim_sequencer #(
                         if (locked) begin
                             fail_count <= 1'b0;
                             if (need_trim && trim_auto) begin
+                                need_trim  <= 1'b0;
                                 trim_start <= 1'b1;
                                 state      <= TRIM;
+                            end else if (trim_busy && trim_auto) begin
+                                state <= TRIM;
                             end else begin
                                 state <= LOCKED;
                             end
@@ -710,14 +780,14 @@ module seltrim_sequencer #(
                     end
 
                     // -- trim search after the first lock
+                    // A search left by a start keeps its code and resumes at the
+                    // next lock. Only a band search asked for on the bus, or a
+                    // cold start, begins a new one from code 16.
                     TRIM: begin
-                        if (lock_lost) begin
-                            trim_abort <= 1'b1;
+                        if (lock_lost)
                             enter_start(1'b1);
-                        end else if (!trim_busy && !trim_start) begin
-                            need_trim <= 1'b0;
-                            state     <= LOCKED;
-                        end
+                        else if (!trim_busy && !trim_start)
+                            state <= LOCKED;
                     end
 
                     LOCKED: begin
@@ -808,6 +878,36 @@ module seltrim_sequencer #(
         timer         <= 8'(SETTLE - 1);
         if (!table_ok[ratio_index])
             cal_fail <= 1'b1;
+    endtask
+
+    task automatic apply_correction();
+        // Ratios not yet confirmed by a count of their own share the table as
+        // their reference, so a first correction at one of them moves the
+        // others too. A confirmed ratio keeps its own tap, because moving it by
+        // another ratio's correction only carries that ratio's table error
+        // across.
+        for (int n = 0; n < 5; n++) begin
+            if (3'(n) == ratio_index)
+                table_tap[n] <= corrected_tap;
+            else if (count_number == 2'd0 && !confirmed[ratio_index] && !confirmed[n])
+                table_tap[n] <= shift_tap(table_tap[n], tap_delta);
+        end
+        tap                    <= corrected_tap;
+        confirmed[ratio_index] <= 1'b1;
+
+        // A tap beyond the ladder means the band is wrong, so the bands are
+        // measured again. That counts as the one retry.
+        if (beyond_range && !hold_mode && !fail_count) begin
+            fail_count <= 1'b1;
+            enter_cal();
+        end else if (from_loss && outer_tap(corrected_tap)) begin
+            enter_cal();
+        end else begin
+            final_jump   <= count_number != 2'd0;
+            count_number <= count_number + 2'd1;
+            timer        <= 8'(JUMP_SETTLE - 1);
+            state        <= START_SETTLE;
+        end
     endtask
 
     task automatic enter_inject();

@@ -4,10 +4,11 @@
 # ------------------------------------------------------------------------------
 
 import dataclasses
+import math
 
 import cocotb
 
-from figures import ratio_walk, settle
+from figures import LOCK_PS, ratio_walk, settle
 from harness import CONTROL, LOCK_COUNT, RATIO, STATUS, TRIM, Bench
 from model.params import example
 
@@ -260,6 +261,45 @@ async def table_from_opposite_end(dut):
     dut._log.info("relock %s us", ", ".join(f"{time:.2f}" for time in times))
 
 
+def knee_ends():
+    """Slow-corner stand-ins at the cold and hot ends. The hot end's tuning gain
+    above the middle of the ladder is half the cold end's or less."""
+    base = example("ss")
+    cold = dataclasses.replace(
+        base, vdd=1.89, temp=-40.0, comp_lo=0.194, comp_hi=1.705,
+        band_f_mid=[710.4e6, 528.2e6, 427.6e6, 355.1e6, 311.5e6, 271.4e6, 242.9e6, 217.9e6],
+        shape_v=[0.194, 0.572, 0.950, 1.327, 1.705], shape_ratio=[0.473, 0.540, 1.0, 1.416, 1.655])
+    hot = dataclasses.replace(
+        base, vdd=1.71, temp=125.0, comp_lo=0.278, comp_hi=1.592,
+        band_f_mid=[629.6e6, 495.8e6, 412.8e6, 349.7e6, 310.2e6, 273.4e6, 246.1e6, 222.3e6],
+        shape_v=[0.279, 0.607, 0.935, 1.263, 1.591], shape_ratio=[0.547, 0.717, 1.0, 1.173, 1.254])
+    return cold, hot
+
+
+@cocotb.test()
+async def table_across_knee(dut):
+    """Table from the cold end used at the hot end: N = 8 needs 17 taps more than its
+    table entry, where the table's slope is 2 to 5 times too steep. The counts'
+    own secant must bring the release to the fast side or near it."""
+    cold, hot = knee_ends()
+    bench = Bench(dut, cold)
+    await cold_start(bench)
+    bench.plant.retune(hot)
+    await bench.run(SETTLE_TAIL)
+
+    await relock(bench, 4, "to N = 4: ")
+    mark = bench.cycle
+    await relock(bench, 8, "to N = 8: ", timed=False)
+    release = bench.records[starts(bench.records[mark:])[0]]
+    speed = hot.frequency(release.band, hot.tap_voltage(release.tap)) / (8 * hot.f_ref) - 1
+    dut._log.info("N = 8 released at tap %d, %.2f %% from the target", release.tap, 100 * speed)
+    taken, ended = settle(bench.errors(), mark)
+    check(not any(record.preset and record.tap == 0 and record.band == 3 for record in bench.records[mark:]),
+          "the bands were measured again")
+    check(ended and bench.microseconds(taken) <= RELOCK_US,
+          f"relock to N = 8 took {bench.microseconds(taken):.2f} us")
+
+
 @cocotb.test()
 async def taps_straddle_window(dut):
     """Counts one below, at the top of and one above the window at the start's tap."""
@@ -315,6 +355,65 @@ async def trim_code_boundary_below(dut):
     """The same boundary from below gives code 18."""
     below = await trim_case(dut, 7.2 * 3 - 0.2, 18)
     check(7.0 <= below <= 7.2, f"static error {below:.2f} ps at code 18")
+
+
+def worst_error(records):
+    values = [abs(record.error_ps) for record in records if not math.isnan(record.error_ps)]
+    check(values, "no detector comparison in the records")
+    return max(values)
+
+
+@cocotb.test()
+async def trim_steps_in_window(dut):
+    """Offset 69 ps, search from code 16: no decision moves the error out of 50 ps."""
+    bench = Bench(dut, example("tt"))
+    await cold_start(bench)
+    first = next(record.cycle for record in bench.records if record.trim != 16)
+    worst = worst_error(bench.records[first:])
+    dut._log.info("worst detector error %.1f ps over the search from cycle %d", worst, first)
+    check(worst <= LOCK_PS, f"the trim search moved the detector error to {worst:.1f} ps")
+
+
+@cocotb.test()
+async def trim_through_ratio_changes(dut):
+    """Ratio changes written during the trim search: every relock ends, and the
+    search ends afterwards at the code it finds without them."""
+    params = example("tt")
+    bench = Bench(dut, params)
+    await bench.reset()
+    check(await bench.until(lambda record: record.locked, COLD_LIMIT) is not None, "no lock at the cold start")
+    await bench.run(30)
+    check(bench.records[-1].trim != 16, "the search made no decision before the first change")
+
+    for ratio in (6, 8, 5, 8):
+        await relock(bench, ratio, f"to N = {ratio}: ")
+    await bench.run(TRIM_CYCLES)
+    status = await bench.read(STATUS)
+    code = bench.records[-1].trim
+    check(status & 0x0f == 0x01, f"status {status:#04x} after the search, expected locked alone")
+    check(0 < static_error(params, code) <= params.trim_step_ps,
+          f"trim code {code} leaves {static_error(params, code):.1f} ps")
+
+
+@cocotb.test()
+async def steady_error_outside_window(dut):
+    """Leakage holds the loop at a steady error three windows wide: no lock is declared."""
+    base = example("tt")
+    bench = Bench(dut, base)
+    await cold_start(bench)
+
+    # the pump cancels the leak at e = leak T_ref / Icp
+    steady_ps = 3 * base.window_ps
+    bench.plant.retune(dataclasses.replace(base, leak=base.icp_dn * steady_ps * 1e-12 / base.t_ref))
+    mark = bench.cycle
+    await bench.run(120)
+    errors = [record.error_ps for record in bench.records[-40:]]
+    dut._log.info("detector error %.1f to %.1f ps", min(errors), max(errors))
+    check(not any(math.isnan(value) for value in errors), "the detector stopped comparing")
+    check(min(abs(value) for value in errors) > base.window_ps, "the steady error fell inside the window")
+    check(max(errors) - min(errors) < 0.2 * base.window_ps, "the error is not steady")
+    check(not any(record.locked for record in bench.records[mark + 20:]),
+          "lock declared on a steady error outside the window")
 
 
 @cocotb.test()
@@ -434,8 +533,9 @@ async def registers(dut):
     first_lock = next(record.cycle for record in bench.records if record.locked)
     check(first_lock - release >= 40, f"lock after {first_lock - release} cycles with a lock count of 40")
 
+    # the code slews 2 codes a cycle, so a move of up to 16 codes needs 8 cycles
     bench.write(TRIM, 9)
-    await bench.run(4)
+    await bench.run(12)
     check(bench.records[-1].trim == 9 and await bench.read(TRIM) == 9, "trim override not applied")
     check(await bench.read(CONTROL) & 0x02 == 0, "trim override left the search enabled")
 

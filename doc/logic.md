@@ -17,7 +17,7 @@ The modules are listed below with their function.
 | seltrim_sequencer | band search, band table, starts, lock detection, failed relock, loss of lock |
 | seltrim_counts | two-flop sampling of the Gray ring count rc0 to rc3, 32-cycle edge count |
 | seltrim_divider | serial restoring divider, one quotient bit a cycle |
-| seltrim_trim | 5-bit trim search on the early/late latch |
+| seltrim_trim | 5-bit trim search on the early/late latch, code slewed 2 codes a cycle |
 | seltrim_watchdog | div domain: reference activity, lor, locked pin, enable gate |
 | seltrim_regs | register block on an 8-bit bus |
 | seltrim_sync | two-flop synchroniser |
@@ -60,7 +60,7 @@ stopped. Writes are taken at the rising edge of ref_clk.
 |---|---|---|---|---|
 | 0 | CONTROL | read/write | 0x03 | 0 enable, 1 trim search after a band search, 2 band search now (write 1), 3 trim search now (write 1) |
 | 1 | RATIO | read/write | 0x07 | 2:0 N - 1; a write of 3 to 7 starts a ratio change, other values are ignored |
-| 2 | TRIM | read/write | 0x10 | 4:0 trim code; a write sets the code and clears CONTROL bit 1 |
+| 2 | TRIM | read/write | 0x10 | 4:0 trim code at the pins; a write sets the code, reached at 2 codes a cycle, and clears CONTROL bit 1 |
 | 3 | LOCK_COUNT | read/write | 0x10 | cycles inside the window before lock is declared (0 acts as 1) |
 | 4 | STATUS | read | | 0 locked, 1 lor, 2 cal_fail, 3 busy, 6:4 band in use |
 | 5 | TABLE_INDEX | read/write | 0x00 | 4:0 entry of the band table shown in TABLE_DATA |
@@ -89,10 +89,10 @@ times that follow a release belong to the loop and are given in section 8.
 | Band search | ten counts with N = 8 and preset on: band 3 at taps 32, 0 and 63, then the other seven bands at tap 32; each count follows 8 cycles of settling | about 420 |
 | Table | for each ratio and band, the tap that sets the count to 32 N, the band needing the most central tap, and its acceptance | 45 |
 | Start | inj_en and cp_en off, band, N and the ratio's tap with preset; 8 cycles of settling and a 32-cycle count; release if the count is in the window | 45 |
-| Correction | a count outside the window gives the corrected tap; 4 cycles of settling and a second count; a second miss jumps once more and releases without a count | 90 with the second count |
+| Correction | a count outside the window gives the corrected tap; 4 cycles of settling and a second count; a second miss jumps once more along the secant of the two counts and releases without a count | 90 with the second count |
 | Release | inj_en, then cp_en one cycle later with preset off (the counter holds all four cores at inj_en and releases them in phase) | 2 |
 | Lock | lock declared after LOCK_COUNT consecutive cycles with inwin, lost after 8 consecutive cycles without it | 16 |
-| Trim | after the first lock that follows a band search, five decisions from code 16, each the majority of 8 late readings after 16 cycles of settling | 120 |
+| Trim | after the first lock that follows a cold start or a band search asked for on the bus, five decisions from code 16, each the majority of 8 late readings after 16 cycles of settling; a start pauses the search, which resumes at the next lock | 120 while locked |
 | Ratio change | a RATIO write runs a start for the new ratio from any running state | as a start |
 | Loss of lock | a start for the current ratio; if its tap lies in the outer eighth of the ladder (below 8 or above 55), a band search and a start | as a start |
 | Failed relock | not locked 150 cycles (2 us) after cp_en: a band search and a start; a second failure sets cal_fail and holds the band with the loop running | |
@@ -105,6 +105,20 @@ stands for vctrl in the outer-eighth test.
 The count window is 0 to 4 counts above the target 32 N, the same number of counts at every ratio, because the
 start's frequency error times N must stay below a fixed fraction of a ring period (about 2 % at N = 8). A count below
 the target is always corrected, so every start is on the fast side.
+
+The trim search keeps the rules of the Seltrim design review, RP-2: a 5-bit binary search from code 16, each decision
+the majority of 8 latch readings after 16 cycles of settling, and saturating ends. Two rules were added. The code at
+the pins follows the search by at most 2 codes (about 14 ps) a cycle, because the first decision moves it by 8 codes
+(58 ps at 7.2 ps a step), which in one step moves the detector error out of the 50 ps relock window. A decision's ramp
+takes at most 4 of the 16 settling cycles, and the return to code 16 at the start of a search at most 8, so the search
+is no longer. The search advances only in the TRIM state. A ratio change, a loss of lock or a returning reference
+pauses it with its decided bits and code, and the decision under way settles again once the next lock is declared.
+Ratio changes written more often than the search's 120 cycles therefore cannot keep it from ending. A new search from
+code 16 begins only after a cold start, a band search asked for through CONTROL, or a retrim.
+
+The lock detector counts consecutive cycles with inwin and clears the count on any cycle without it. A steady error
+outside the window, such as a slip cycle that repeats every reference period, never raises inwin and so never declares
+lock. The count is also cleared whenever cp_en is low.
 
 ## 5 Band table arithmetic
 
@@ -125,10 +139,16 @@ product a band, pipelined at one band a cycle, and tap estimates carry 4 fractio
 - The shape is refused, and every ratio with it, when A_63 - A_32 or A_32 - A_0 is under 4 counts.
 
 A count outside the window at a start gives the correction (T - C) A_32 / C_b in band-3 counts, which the slope of
-the segment under the present tap turns into taps. Far from the middle tap the straight segment can overstate the
-slope, so a downward jump takes three quarters of the step and the ring stays on the fast side, where capture is
-wider. The corrected tap is written back to the ratio's entry, so the next start at that ratio begins there. A tap
-more than two taps beyond the ladder means the band is wrong, and the bands are measured again once.
+the segment under the present tap turns into taps. A second count outside the window is corrected along the secant
+through the two counts, (T - C_2) (p_2 - p_1) / (C_2 - C_1) taps from the present tap p_2, because the straight
+segments can be several times off away from the middle tap, most of all with a table taken at the other temperature
+end. A small divider in the sequencer forms it with 2 fraction bits at two quotient bits a cycle, in the same four
+cycles as the first correction's products. Where the two counts did not move with the taps, the segment's slope is
+used again. Every jump leans to the fast side, where capture is wider. A downward jump takes three quarters of the
+step. The second jump upward, which is released without a count, takes one and a half times the step, because the
+tuning curve flattens toward the top of the ladder and the secant then falls short. The corrected tap is written back
+to the ratio's entry, so the next start at that ratio begins there. A tap more than two taps beyond the ladder means
+the band is wrong, and the bands are measured again once.
 
 A ratio counts as confirmed once a count has been made at it. Ratios not yet confirmed share the table as their
 reference, so the first correction at one of them moves the taps of the others by the same number of taps. This
@@ -180,11 +200,15 @@ The cases are listed below.
 | trim_saturates | offset of 200 ps stops at code 31 (RP-2) |
 | trim_code_boundary | offset just above code 19's boundary gives code 19 (RP-2) |
 | trim_code_boundary_below | offset just below it gives code 18 (RP-2) |
+| trim_steps_in_window | offset of 69 ps searched from code 16: the detector error stays within 50 ps through every decision |
+| trim_through_ratio_changes | ratio changes written from the first decision of the search on: every relock within 1.5 us, then the search ends within one step |
+| steady_error_outside_window | leakage holds a steady error of three windows: no lock declared |
+| table_across_knee | table from the cold end of slow stand-ins used at the hot end, where N = 8 needs 17 taps more and the table's slope is 2 to 5 times too steep: relock within 1.5 us without a band search |
 | compliance_edge | the ring slows until band 1 runs out of range: lock lost near the compliance edge, band search, lock in band 0 (SR-5) |
 | reference_stopped | reference stopped for 1 us: lor and not locked at the pins and in STATUS while stopped, enables off, vctrl held, start and relock on return (DR-3, SR-6) |
 | every_ratio_change | all 20 ratio changes between 4 and 8: relock within 1.5 us, band and N from the table, band and N change only with inj_en and cp_en off, cp_en one cycle after inj_en (SR-4, RP-4) |
 | relock_never | leakage beyond the pump after lock: one band search, then cal_fail with the band held and no further retry (DR-8) |
-| registers | reset values, lock count, trim override, a refused ratio, enable off and on |
+| registers | reset values, lock count, trim override (checked 12 cycles after the write, as the code slews), a refused ratio, enable off and on |
 
 The reset test (tests/logic/reset_tb.sv) asserts reset before the first clock edge, holds it for 100 ns with both
 clocks running, releases it and samples every output at four points. It counts the output bits that are x or z.
@@ -197,32 +221,51 @@ corner alone.
 
 ## 8 Results
 
-The figures below come from the model with the stand-in parameters of model.params.example, not from measured corner
-parameters, and the synthesis figures from Yosys's generic cells. The two ends used by the model runs are the typical
-stand-in with every band scaled by 0.88 (hot, low supply) and by 1.12 (cold, high supply), 27 % apart.
+The logic bench figures below come from the model with the stand-in parameters of model.params.example, and the
+synthesis figures from Yosys's generic cells. The model runs use the parameters that the model bench fitted on the
+schematic at tt (25 C, 1.8 V, with the table taken at -40 C, 1.89 V) and at ss (125 C, 1.71 V, with the table taken at
+-40 C, 1.89 V). The tt set is run twice, once with the counter's hold and once without it, as the counter is today.
 
 | Figure | Value | Run |
 |---|---|---|
-| cases, failures, reset_x | 19, 0, 0 | `signoff sim signoff/seltrim.toml logic --corner tt`, 14 s wall |
-| cold start, typical stand-in | 7.91 us on the detector error, lock flag at 7.60 us | cold_start_lock |
+| cases, failures, reset_x | 23, 0, 0 | `build/venv/bin/python benches/logic.py`, 17 to 22 s wall |
+| cold start, typical stand-in | 7.31 us on the detector error, lock flag at 7.60 us | cold_start_lock |
 | worst relock over the 20 changes, typical stand-in | 0.68 us | every_ratio_change |
 | relock with a table 22 % off | 1.32, 1.40 and 0.76 us | table_from_opposite_end |
-| worst relock, hot end with the table from the cold end | 1.37 us (8 to 4, phase 0); 6 of 320 relocks needed a second count | `benches/logic_model.py`, 22 s wall |
-| worst relock, cold end with the table from the hot end | 1.31 us (8 to 4, phase 0); 4 of 320 needed a second count | `benches/logic_model.py`, 20 s wall |
-| cold start at the hot and the cold end | 8.65 us and 7.93 us, no cal_fail | `benches/logic_model.py` |
-| synthesis | 5727 generic cells | `yosys -p "read_slang rtl/*.sv --top seltrim_logic; synth -top seltrim_logic"` |
+| detector error through the trim search | at most 40.3 ps | trim_steps_in_window |
+| synthesis | 6561 generic cells | `yosys -p "read_slang rtl/*.sv --top seltrim_logic; synth -top seltrim_logic"` |
 | lint | no warning | `verilator --lint-only -Wall rtl/*.sv --top-module seltrim_logic` |
 
-Three lint_off pragmas in seltrim_sequencer cover bits that are unused by design: the low product bits below every
-fixed-point result, the low bits of the ratio times reciprocal product, and bit 8 of a table count, which is read
-through index 11. Yosys reports no warning of its own. Its log carries one line from ABC, "The network is
-combinational", which ABC prints for a logic cone it is given without flip-flops and which does not concern the design.
+The model runs (`benches/logic_model.py`, 23 to 27 s wall each) give the figures below, with the logic as it stood
+before the trim and secant rules of sections 4 and 5 for comparison. Each relock sweep holds 320 ratio changes, and a
+relock ends when the detector error stays within 50 ps for 32 cycles.
+
+| Parameters | Worst relock | Relocks ended | Cold start | Before: worst relock, ended, cold start |
+|---|---|---|---|---|
+| tt, no hold | 1.40 us (8 to 4, phase 0) | 320 | 8.03 us | 2.19 us, 0, 8.56 us |
+| tt, hold | 1.39 us (8 to 4, phase 0) | 320 | 7.93 us | 1.39 us, 320, 8.53 us |
+| ss, hold | 1.51 us (4 to 8, phase 0) | 320 | 8.73 us | 4.53 us, 318, 8.71 us |
+
+Without the hold, the cold start at the opposite end took 15.7 us before, because the last correction released the
+ring 1.5 % slow, it slipped, and the failed relock measured the bands again. It now takes 8.11 us.
 
 ## 9 Limitations
 
-The model's ring-edge count per reference cycle can place an edge in the neighbouring cycle, so a 32-cycle count of an
-exact rate reads up to two counts either way. The tie case therefore runs fixed seeds until the two bands read equal,
-and the count window carries that noise. A table taken at another process corner (the ss and ff stand-ins, about 45 %
-apart) is beyond the correction at some ratios: the tap falls off the ladder, the bands are measured again, and that
-relock takes about 4.5 us. The relock with two counts takes 1.2 to 1.4 us in these runs, close to the 1.5 us of the
-specification, so the count window and the settling times should be checked again with the measured parameters.
+The tie case runs fixed seeds until the two bands read equal, because the reading of a rate that lies between two
+counts depends on the ring's starting phase. A table taken at another process corner (the ss and ff stand-ins, about
+45 % apart) is beyond the correction at some ratios: the tap falls off the ladder, the bands are measured again, and
+that relock takes about 4.5 us.
+
+One relock of the ss run misses the 1.5 us limit by one reference cycle (1.51 us, 4 to 8 at phase 0, the first visit
+to N = 8 after the retune). N = 8 was confirmed at the cold end and so was not moved by the drift found at N = 5 to 7,
+and at the hot end it needs tap 55 against the table's 38. The first correction reaches tap 45, the secant tap 54
+(0.4 % slow), and the loop pulls in from the slow side. Before the secant rule this relock released at tap 48 (2.8 %
+slow), slipped and measured the bands again (4.5 us).
+
+The secant and the one-and-a-half upward step were set on the model's tuning shape, which interpolates the log of the
+frequency linearly between five points, so its knees are sharper than the circuit's. Both should be checked again on
+the osc bench's measured curves at ss and ff.
+
+The model reports inwin low for a cycle without a comparison, while the detector's flag holds its last comparison. If
+the detector stopped comparing while the reference ran, the lock count would go on counting in the circuit, so that
+case is covered only by the watchdog for a stopped reference.
