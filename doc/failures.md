@@ -320,3 +320,35 @@ Each failure met while building the loop is kept here with its symptom, its caus
 - Symptom: no lock, then the failed-relock path (4.5 us).
 - Cause: the straight-segment slope overshoots far from the middle tap.
 - Fix: downward jumps take three quarters of the step.
+
+### 10.8 Trim search restarted by every start
+- Symptom: in the model runs at tt without a hold, none of 320 relocks ended, with detector steps of about
+  +-58 ps after each lock.
+- Cause: an aborted search left its request set, so every later lock restarted it from code 16. Its first step
+  of 8 codes left the 50 ps window, and the next ratio write aborted it again.
+- Fix: a start pauses the search and keeps its code, the search resumes at the next lock, and the code at the pins
+  moves by at most 2 codes a cycle.
+
+### 10.9 Last correction released on the slow side
+- Symptom: at ss, with a table taken at the cold end, 4 to 8 at phase 0 never relocked and 8 to 5 failed after it.
+- Cause: the table's straight-line tuning shape was 2 to 5 times too steep at the hot end above the middle tap, so
+  two chord corrections left the ring 2.8 % slow, and it slipped.
+- Fix: the second correction follows the secant through the start's two counts, and the last upward jump takes
+  1.5 times the step. The worst case is now 1.507 us (doc/logic.md, section 9).
+
+## 11 Model
+
+### 11.1 Ring edges split unevenly between reference cycles
+- Symptom: at a steady 4.06 edges a cycle the plant gave 5, 3, 5, 3, so a 32-cycle count of an exact rate read
+  up to two counts off.
+- Cause: slot edges were counted in the window where slots are handled, and free-running edges over the reference
+  period, so an edge near a boundary fell into two counts or none.
+- Fix: every edge is counted once, from one count boundary (0.47 of a reference period after the reference edge)
+  to the next, which lies at least 0.04 of a period from every locked edge for N = 4 to 8.
+
+### 11.2 No hold in the counter
+- Symptom: the model bench could not measure the in-phase error at a release, because today's counter realigns
+  core 1 alone and holds no core.
+- Cause: the hold and in-phase release of the plan's section 6 are a circuit change not made yet.
+- Fix: the model takes a start without a hold as core 1 realigned on the reference edge and cores 2 to 4 running
+  on, so the in-phase mode keeps (1 - beta) of the ring's phase. The model bench prints counter_hold = 0.
