@@ -31,8 +31,8 @@ for none, the test or run that covers it, and whether that test exists yet.
      - serious
      - The loop is analysed as two states per reference cycle, and beta is
        measured on the array bench at each corner for the model.
-     - array bench (beta); loop bench model_agreement row
-     - array: yes; model_agreement: no (model not built)
+     - array bench (beta); model bench; loop bench model_agreement row
+     - array and model: yes; model_agreement: no
    * - DR-2
      - A mux select that switches while ref and core 1's edge differ cuts a runt
        (0.15 ns, 18 % of the half period for a late ring).
@@ -54,7 +54,7 @@ for none, the test or run that covers it, and whether that test exists yet.
        loss and return of the reference. At tt every missed window raised miss
        (71 of 71), the longest up or dn pulse was 1.57 ns (one ring period)
        and div kept running, about 15 % slow.
-     - counter: yes; logic: no
+     - counter and logic bench (ref_stop_status): yes
    * - DR-4
      - A band table taken as one count at vdd/2 reports cal_fail for a band that
        covers 600 MHz at ss 125 C and starts the loop outside capture.
@@ -63,7 +63,7 @@ for none, the test or run that covers it, and whether that test exists yet.
        the common tuning shape, and one retry before cal_fail.
      - logic bench cases at the range ends; model cold start and relock at every
        corner; loop bench started from a band and tap
-     - loop: yes; logic and model: no
+     - yes
    * - DR-5
      - The plan's per-run targets over the corners and samples add up to about
        309 core-minutes, and the whole-loop benches were priced below the loop's
@@ -86,22 +86,22 @@ for none, the test or run that covers it, and whether that test exists yet.
        count apart set cal_fail on a good part or tie.
      - moderate
      - Acceptance at half a step plus two counts, ties to the slower band.
-     - logic bench cases with bands a count apart and on a tie
-     - no
+     - logic bench cases bands_a_count_apart, bands_tied, bands_dr7_readings
+     - yes
    * - DR-8
      - A failed relock retried forever, so a part that cannot lock never said so.
      - moderate
      - One retry, then cal_fail with the best band held.
-     - logic bench case where relock never succeeds
-     - no
+     - logic bench case relock_never
+     - yes
 
 2 Second review
 ---------------
 
 A second reading of the plan raised six more cases. The table keeps each case that
 held, in the same form. SR-1 was shown on transistors (doc/failures.md, 7.4). The
-others bear on the logic, which is not built yet, so each stands in signoff/pending
-with the rule that the logic must follow.
+others bear on the logic, whose bench now holds a case for each, and SR-1 and SR-3
+stay in signoff/pending for the circuits they need.
 
 .. list-table::
    :header-rows: 1
@@ -123,8 +123,9 @@ with the rule that the logic must follow.
      - Open. The loop bench starts 244 ps out and locks. Holding the cores and
        releasing them on the reference edge, or more ladder taps, are the
        candidate fixes.
-     - relock bench sweeping the starting phase (model and transistors)
-     - no
+     - model relock from 16 starting phases (model bench); transistor loop
+       from the model's worst phase
+     - model: yes; transistors: no
    * - SR-2
      - The band table goes stale as the tile warms and the supply falls, so a
        later ratio change starts outside capture and waits for a failed relock.
@@ -132,35 +133,186 @@ with the rule that the logic must follow.
      - Logic rule: count ring edges for about 16 reference cycles before each
        start and correct band and tap.
      - model relock with a table taken at the opposite temperature and supply
-     - no
+       (model bench); logic bench cases table_from_opposite_end and
+       table_across_knee
+     - yes
    * - SR-3
      - Nothing on the chip finds the trim code: inwin reads the error after the
        trim delay, which the loop drives to zero at any code.
      - serious
      - Logic and circuit rule: an early/late latch comparing ref_inj with core
        1's own edge at the mux, which the logic steps the trim from.
-     - static bench using the code that the logic finds
-     - no
+     - logic bench trim cases; static bench using the code that the logic
+       finds
+     - logic: yes; latch circuit and static bench: no
    * - SR-4
      - The reference edge that releases the counter also clocks an enabled PFD,
        whose UP pulse then lasts until fbn, N ring periods later.
      - serious
      - Logic rule: cp_en follows inj_en by one reference cycle. The loop bench
        already drives this sequence.
-     - loop bench (sequence); logic bench case
-     - loop: yes; logic: no
+     - loop bench (sequence); logic bench case every_ratio_change
+     - yes
    * - SR-5
      - Choosing the band whose estimate is nearest the target can put lock at
        the edge of the pump's range, with no room for drift.
      - moderate
      - Logic rule: pick the band that needs the most central vctrl, then its
        nearest tap; search again when lock is lost later.
-     - model case drifting temperature and supply while locked
-     - no
+     - logic bench case compliance_edge
+     - yes
    * - SR-6
      - Loss of reference cannot reach status while the reference is lost,
        because the status register is clocked by the reference.
      - moderate
      - Logic rule: lor and locked as direct outputs from the div domain.
-     - logic bench case read while the reference is stopped
-     - no
+     - logic bench case reference_stopped
+     - yes
+
+3 Review of the first loop
+--------------------------
+
+The first transistor loop was read against its netlists, its lock waveform,
+four loop runs from other starting phases, a pump run at ss and a profile of
+the simulation cost. The table keeps its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 22 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Exists
+   * - LR-1
+     - Capture is narrower than a start needs. At tt a start 0.30 ring period
+       late slipped at once and one 0.55 period early overshot and slipped,
+       while one ladder tap of 8.8 % leaves up to 4.4 % of frequency error
+       against the 2 % that N = 8 allows.
+     - serious
+     - All four cores are held and released in phase at every start, the
+       preset comes from a 64-tap ladder on the fast side and is confirmed by
+       a 32-cycle ring-edge count, and capture on each side is measured.
+     - counter bench (capture_early, capture_late) in the model bench; model
+       relock over 20 ratio changes and 16 starting phases; transistor loop
+       from the model's worst phase at every corner
+     - counter bench on the array and model relock sweep: yes (model bench, every corner); transistor loop from the model's worst phase: no
+   * - LR-2
+     - The counter bench drove a lone core from a minimum inverter pair, so
+       beta was near 1 and the mux's Miller charge moved the reference edge.
+     - serious
+     - The counter bench holds the array and refin's injection branch, and
+       runs inside the model bench at every corner.
+     - counter bench, model bench
+     - yes
+   * - LR-3
+     - The cp, pfd and refin benches were outside the configuration, so their
+       figures could not be reproduced and nothing checked them at ss or ff.
+     - serious
+     - The three benches join signoff/seltrim.toml and serve the model bench
+       at each corner.
+     - cp, pfd and refin benches through signoff sim; model bench
+     - yes
+   * - LR-4
+     - The whole loop ran 36 s a reference cycle through signoff, and the
+       benches still to come would not fit a 2-core machine's 120 minutes.
+     - serious
+     - KLU for transient benches once its edges match Sparse, a counter and
+       PFD of customary size, whole-loop runs started near lock.
+     - doc/runs.md (rate, core-minutes and wall time of every CI run)
+     - KLU and doc/runs.md: yes; smaller counter and PFD: no
+   * - LR-5
+     - The lock transient rings, and the ringing was never measured on a
+       clean phase step because the start also carried a frequency error.
+     - moderate
+     - g stays 0.17 for the 2 MHz tracking bandwidth, and the model is fitted
+       on a clean phase step.
+     - loop bench phase step (model_agreement)
+     - no, the loop bench's phase step is not built yet
+   * - LR-6
+     - The static error is untrimmed (about 69 ps at code 8), and the trim
+       units with the MIM perimeter counted make code 7 to 8 only 0.41 of a
+       step.
+     - moderate
+     - Trim search from the early/late latch, and weights recomputed.
+     - static bench with the logic's code and five mismatch samples
+     - logic trim search and its cases: yes; static bench: no
+   * - LR-7
+     - A new user's make ran 24.5 minutes without a word and then failed,
+       because matplotlib lived only in the venv that .ci/run made.
+     - moderate
+     - The Makefile makes its own venv, the one .ci/run uses, and the main
+       job reports its progress every minute.
+     - make and make test in a clean clone with an empty HOME
+     - yes
+   * - LR-8
+     - No wire load on the band bus to cores 2 to 4, on fbn or on ref_pfd, and
+       README and pending disagreed on the skew samples.
+     - minor
+     - Wire loads added, one skew figure in README and pending.
+     - osc, array and loop benches
+     - yes
+
+4 Review of the revised plan
+----------------------------
+
+The revised plan was read again against the findings above. Its five cases
+follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 22 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Exists
+   * - RP-1
+     - Priced at the measured rate, the revised benches and faults came to 380
+       to 550 core-minutes against the 180 claimed.
+     - serious
+     - Runs and minutes written out per bench, the static bench cut to 24
+       cycles, faults aimed at short benches, the arithmetic redone with the
+       measured rate before a bench is added.
+     - doc/runs.md
+     - yes
+   * - RP-2
+     - One trim LSB every 16 cycles needs 154 cycles for 69 ps, the 4-bit range
+       from the middle reaches only -64 ps, and a trim step moves ref_pfd so
+       the error follows the pump and a 16-cycle majority can step once too
+       often.
+     - serious
+     - 5-bit binary search, each decision the majority of 8 readings after 16
+       cycles of settling, saturating at the ends; 5-bit trim of at least
+       180 ps.
+     - logic bench trim cases; static bench with five mismatch samples
+     - logic bench trim cases: yes; static bench: no
+   * - RP-3
+     - A 16-cycle count resolves 0.78 % at 600 MHz while 32 taps are 2.2 %
+       apart, so the 0 to 2 % window is one tap wide and the search either
+       admits a start too far out or never settles.
+     - serious
+     - 64 taps, a jump to the computed tap, a 32-cycle count, the window from
+       the model at the worst beta, at most two counts.
+     - logic bench case with taps straddling the window; model relock with
+       the table from the opposite end
+     - yes (logic bench case, model relock in the model bench)
+   * - RP-4
+     - Holding core 1 alone while cores 2 to 4 run leaves them up to 0.42 ring
+       period ahead, so the in-phase mode starts 0.3 period early.
+     - serious
+     - All four cores are held through their own muxes and released together.
+     - counter-and-array bench held at spread phases, printing the in-phase
+       error at release
+     - no, the hold of cores 2 to 4 is a circuit change not made yet
+   * - RP-5
+     - g of 0.05 to 0.1 misses the 2 MHz tracking bandwidth, and the ringing
+       behind it was not measured on a clean step.
+     - moderate
+     - g stays 0.17.
+     - loop bench phase step
+     - no, the loop bench's phase step is not built yet

@@ -1,8 +1,9 @@
 # Seltrim datasheet
 
 Seltrim multiplies a 75 MHz reference by N = 4 to 8 with four coupled ring cores, core 1 injected. This datasheet
-describes the analog loop as it stands (schematic, first-cut sizes). The logic, the model and the layout are not
-built yet, so the control ports below are driven by the testbench.
+describes the analog loop (schematic, first-cut sizes), the logic that calibrates and starts it (doc/logic.md) and the
+phase-domain model that predicts its dynamics. The transistor benches still drive the control ports of seltrim_top
+from sources, because the logic does not yet run inside the transistor loop. The layout is not drawn yet.
 
 ## 1 Ports of seltrim_top
 
@@ -27,22 +28,92 @@ The level above the blocks is spice/seltrim_top.spice. Its ports are listed in s
 
 ## 2 Blocks
 
-Each block is one subcircuit in spice/, sized for a first cut. The table gives the main sizes. Its figures are
-schematic results at tt: the refin, pfd and cp figures come from `signoff sim` runs of benches/refin.sp,
-benches/pfd.sp and benches/cp.sp, and the V-to-I currents from a DC sweep made while sizing, which is not a
-committed bench.
+Each block is one subcircuit in spice/, sized for a first cut. The table gives the main sizes and figures at tt.
 
 | Block | Contents | Main sizes |
 |---|---|---|
 | seltrim_core | inverting 2:1 mux, two starved inverters, 3-bit MIM bank on m, a and o | nfet 7/0.3, pfet_01v8_lvt 14/0.35, starving 15x the 4/1 bias diode, Cu about 30 fF |
-| seltrim_array | four cores, twelve res_high_po coupling resistors, wire loads | R about 1.0 kohm (1.41 x 3.15 um), 250 um met3 pi models |
+| seltrim_array | four cores, twelve res_high_po coupling resistors, wire loads | R about 1.0 kohm (1.41 x 3.15 um), 250 um met3 pi models, band bus on met2 |
 | seltrim_v2i | lvt nfet with res_high_po degeneration, floor resistor, four lvt pfet mirrors | 17.9, 35.6, 59.9 uA at 0.45, 0.85, 1.25 V (tt) |
 | seltrim_counter | TSPC modulo-N counter, latches, injection window, replica timeout | 442 FETs |
 | seltrim_refin | input squarer, injection and logic branches, fixed lag and 4-bit RC trim | step 7.2 ps, range 108 ps (tt) |
-| seltrim_pfd | two edge-triggered flip-flops, AOI clear, inwin flip-flop | reset 190 ps, window 94 ps (tt) |
+| seltrim_pfd | two edge-triggered flip-flops, AOI clear, inwin flip-flop | reset 191 ps, window 95 ps (tt) |
 | seltrim_cp | replica-biased current-steering pump, dump buffer, Cf 2 pF, 8-tap ladder | 25.1 uA up and down at tt, taps 0.46 to 1.23 V |
 | seltrim_outbuf | four-stage tapered chain | 3/1.5 to 24/12 |
 
-## 3 Results
+The block benches give the figures below at each corner. They are schematic results of `signoff sim
+signoff/seltrim.toml BENCH --corner CORNER` (benches cp, pfd, refin and osc_points), and the model bench runs the same
+decks at every corner of `signoff run`. The pump's compliance range is where its up and down currents stay within
+10 % of nominal, measured on an upward ramp of the held voltage.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Pump current up / down (uA) | 25.14 / 25.14 | 20.31 / 20.30 | 31.11 / 31.12 |
+| Charge balance of one up and one down pulse (%) | -3.39 | +2.69 | -2.46 |
+| Compliance range (V) | 0.269 to 1.652 | 0.278 to 1.592 | 0.252 to 1.730 |
+| Cf from the pump's slopes (pF) | 1.967 | 2.234 | 1.728 |
+| Up/down mismatch over the range (%) | 10.97 | 10.73 | 11.37 |
+| PFD reset pulse (ps) | 190.7 | 240.5 | 153.1 |
+| PFD lock window, early / late (ps) | 95.3 / 107.8 | 120.4 / 145.4 | 86.0 / 95.3 |
+| PFD gain | 1.013 | 1.020 | 1.011 |
+| Trim step / range (ps) | 7.22 / 108.2 | 10.39 / 155.9 | 4.87 / 73.0 |
+| Band 0 / band 7 at mid range (MHz) | 788.8 / 290.0 | 629.6 / 222.3 | 976.5 / 381.2 |
+| Capture, ring early / late (ring periods) | 0.546 / 0.204 | 0.596 / 0.204 | 0.445 / 0.207 |
+| beta | 0.348 | 0.321 | MODEL_FF_BETA |
+
+The capture figures come from the counter bench on the array (`signoff sim signoff/seltrim.toml counter --corner
+CORNER`, 0.05 ring period resolution), and beta from the array bench (`make array CORNER=...`).
+
+## 3 Logic
+
+The logic is described in doc/logic.md: its ports, registers, sequences, band-table arithmetic, clock domains and
+the cases of its cocotb bench. It synthesises with Yosys (read_slang) to about 6,600 generic cells. The kit's
+OpenROAD flow has not been run on it yet.
+
+## 4 Model
+
+model/ holds the phase-domain model. The loop is computed once per reference cycle (model/loop.py). The ring period
+follows from the band's frequency at the middle of the compliance range and the common tuning shape. The detector
+compares core 1's Nth edge with the trimmed reference, the pump moves vctrl by its measured up and down currents into
+the measured Cf, and an injection removes a fraction beta of the in-phase error where the error lies inside the
+window's capture on each side, while an error outside it slips the counter by one ring edge. For small errors this is
+the two-state loop
+
+    e = x + u,    x' = (1 - beta) e,    u' = u - g e,    g = Icp T_ref s / Cf
+
+whose poles are the roots of z^2 - (2 - beta - g) z + (1 - beta). The array (model/array.py) is computed once per
+ring edge, with four phases, resistive coupling, per-core offsets and the injection on core 1.
+
+The counter of today holds no core at a start. It realigns core 1 alone on the reference edge while cores 2 to 4 run
+on, so the model starts the in-phase mode with (1 - beta) of the ring's phase against that edge (counter_hold = 0 in
+the model bench). The hold and in-phase release of all four cores (Seltrim architecture, section 6) is a circuit
+change still to be made.
+
+The model bench (`signoff sim signoff/seltrim.toml model --corner CORNER`, benches/model.py) measures every parameter
+at the corner from the block benches, fits the model, and runs the logic around it in Icarus through cocotb. The
+band table is taken at the opposite temperature and supply end (-40 C and 1.89 V for tt and ss, 125 C and 1.71 V for
+ff), and relock is the worst of the 20 ratio changes between 4 and 8, each from 16 starting phases. The fitted
+parameters at the 600 MHz operating point are given below.
+
+MODEL_TABLE
+
+## 5 Random jitter
+
+Random jitter is a budget, an estimate from simulated sensitivities and device noise: ngspice has no periodic noise
+analysis and its devices are silent in transient. The ring's impulse sensitivity function comes from 36 small charge
+kicks on core 1's nodes in one transient of the free-running array (benches/isf.sp), and the device noise from
+.noise at 24 bias points of the measured cycle (benches/noise_ring.sp), of the pump while on (benches/noise_cp.sp),
+of the V-to-I (benches/noise_v2i.sp) and of the reference path and output buffers (benches/noise_path.sp). Each
+source is shaped by the loop's transfer with the measured beta and g and integrated from 10 kHz to 37.5 MHz at
+600 MHz (model/jitter.py). The budget below comes from the model bench at each corner.
+
+JITTER_TABLE
+
+The ring's term is set by the flicker noise of each core's bias mirror, which its three stages share, and the loop's
+peaking near 5 MHz (complex poles of radius sqrt(1 - beta)) carries most of the integrated jitter. The phase noise
+by source at tt is drawn in doc/phase_noise.png (run build/jitter/tt2, `benches/jitter.py --corner tt`, schematic,
+with the first loop's beta and g).
+
+## 6 Results
 
 The results are in the table of README.md, each with the run that made it.

@@ -27,7 +27,26 @@ f = I / (3 C vdd)), then with the transistor pump alone, then with every block o
 loop locked from every one of eight starting phases a ring period apart (build/mix/sweep0 to sweep7), in 30 to 35
 cycles, because its stand-in counter never slips an edge. The transistor loop did not (doc/failures.md, 7.4).
 
-## 3 CI
+## 3 Solver
+
+The transient decks (loop, array and counter) run with `.option klu`, and every .noise deck keeps the default
+Sparse solver. Two copies of the loop bench were run side by side at tt with ngspice 45, one thread each, over
+583 ns (43.7 reference cycles), from the counter's pinned power-up state and the netlists of that time. Their wall
+times on the shared 8-core machine are given below.
+
+| Run | Solver | Wall time | Rate |
+|---|---|---|---|
+| build/counter/loop_sparse | Sparse | 1259 s | 28.8 s a cycle |
+| build/counter/loop_klu | KLU | 872 s | 19.9 s a cycle |
+
+The rising edges of fbn, ref_pfd and clk1 over the last ten reference cycles agree within 0.001 ps, and the loop's
+post script gives the same figures from both (hold 19.4 ps, start error 244 ps, settled in 187 ns, -27.7 dBc,
+7.30 mW). An earlier pair, started from a counter state that slipped, differed by up to 5.9 ps once the slips
+began (doc/failures.md, 7.6). Through `signoff sim` with KLU and the netlists that carry the new fbn and ref_pfd
+wires, the tt loop bench took 852 s (19.5 s a cycle) and gave hold 29.1 ps, start error 154 ps, -29.2 dBc and
+7.31 mW.
+
+## 4 CI (first loop)
 
 `bash .ci/run` in a clean clone with an empty HOME, on the 8-core machine of this work, took 1650 s (27.5 minutes)
 for `make test` in its first run and 1596 s in a second run of a later commit, with the same figures. In the first: 10 s of unit tests, then `signoff run signoff/seltrim.toml` for 1639 s with its verdict SIGNOFF OPEN
