@@ -13,12 +13,15 @@ seltrim array under injection
 * late by step.
 .param tref=13.3333n tring={tref/8} tfirst=2n step=0 inject=0
 .param lead=0.25 width=0.55
+* runs=1 makes run A alone, for skew; the model bench asks for run B too, for beta
+.param runs=1
 .option method=trap klu
 
 *------------------------------------------------------------------------------
 * Supplies and static controls
 *------------------------------------------------------------------------------
 vdd   vdd   0 {vdd}
+vruns nruns 0 {runs}
 vctrl vcsrc 0 0.85
 rctrl vcsrc vctrl 1k
 ven   ensrc 0 {vdd}
@@ -99,6 +102,7 @@ set wr_vecnames
 * Bookkeeping lives in the const plot, and every transient plot is dropped after use.
 setplot const
 let vsup = @vdd[dc]
+let runs = @vruns[dc]
 let vhalf = vsup / 2
 let ftarget = 600e6
 let tring = 1 / ftarget
@@ -269,13 +273,13 @@ set bit2 = "$&bit2"
 set vc = "$&vc"
 
 *------------------------------------------------------------------------------
-* Runs A (steady) and B (20 ps step at edge 12)
+* Runs A (steady) and, with runs=2, B (20 ps step at edge 12)
 *------------------------------------------------------------------------------
 * 20 reference cycles each at 30 ps steps, 55 a ring cycle. At reference edges 14 and 19
 * the window must open while ref_inj and o1 are low and close once both are high.
 alterparam inject=1
 let run = 0
-while run lt 2
+while run lt runs
   if run eq 0
     set datafile = array_a.txt
   else

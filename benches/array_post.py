@@ -25,6 +25,8 @@ def options(argv):
     parser.add_argument("--step-ps", type=float, default=20.0, help="reference step of run B (ps)")
     parser.add_argument("--step-edge", type=int, default=12,
                         help="first delayed reference edge of run B, counted from 0")
+    parser.add_argument("--skew-only", action="store_true",
+                        help="run A alone (the deck's runs=1): skew, and no beta")
     return parser.parse_args(argv)
 
 
@@ -41,7 +43,8 @@ def main(argv=None):
     args = options(argv)
     try:
         ref_a, outputs_a = rising_edges(args.dir / "array_a.txt")
-        ref_b, outputs_b = rising_edges(args.dir / "array_b.txt")
+        if not args.skew_only:
+            ref_b, outputs_b = rising_edges(args.dir / "array_b.txt")
     except MeasureError as problem:
         print(f"array_post: {problem}", file=sys.stderr)
         return 1
@@ -56,11 +59,14 @@ def main(argv=None):
         figures["skew_ps"] = skew(outputs_a, ref_a[first], ref_a[last + 1]) * 1e12
     except MeasureError as problem:
         failures.append(f"skew_ps: {problem}")
-    try:
-        figures["beta"] = beta(ref_a, ref_b, outputs_a, outputs_b,
-                               args.step_ps * 1e-12, args.step_edge)
-    except MeasureError as problem:
-        failures.append(f"beta: {problem}")
+    if args.skew_only:
+        print("array_post: run B was not made, so beta is not measured", file=sys.stderr)
+    else:
+        try:
+            figures["beta"] = beta(ref_a, ref_b, outputs_a, outputs_b,
+                                   args.step_ps * 1e-12, args.step_edge)
+        except MeasureError as problem:
+            failures.append(f"beta: {problem}")
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

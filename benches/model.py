@@ -40,10 +40,18 @@ STEPS = [
     ("refin",      "benches/refin.sp",      None,                         ["trim_step_ps"]),
     ("osc_points", "benches/osc_points.sp", None,                         ["comp_lo_v", "comp_hi_v", "f0_mhz", "f7_mhz"]),
     ("array",      "benches/array.sp",      ["benches/array_post.py"],    ["beta"]),
-    ("counter",    "benches/counter.sp",    ["benches/counter_check.py"], ["capture_early", "capture_late"]),
+    ("counter",    "benches/counter.sp",    ["benches/counter_check.py", "--no-stop"],
+                                                                          ["capture_early", "capture_late"]),
     ("release",    "model/release.sp",      ["model/release.py", "{dir}/release.txt"],
                                                                           ["release_ps", "fbn_delay_ps"]),
 ]
+
+# deck parameters of the model's own runs: run B of the array for beta, and the
+# counter's capture at 0.1 ring period without its stopped-reference run
+DECK_PARAMS = {
+    "array":   {"runs": 2},
+    "counter": {"capture_steps": 2, "stop_run": 0},
+}
 
 PIECES = [deck for _, deck, _, _ in STEPS] + [post[0] for _, _, post, _ in STEPS if post] + [
     "benches/jitter.py", "model/jitter.py", "benches/logic_model.py"]
@@ -271,7 +279,7 @@ def run(partial=False, only=None):
         if not (ROOT / deck).is_file():
             errors.append(f"{name}: {deck} does not exist")
             continue
-        done = attempt(name, step, name, deck, script, expect, folder / name)
+        done = attempt(name, step, name, deck, script, expect, folder / name, DECK_PARAMS.get(name))
         if done:
             figures[name], seconds[name] = done
 

@@ -242,3 +242,15 @@ def test_array_post_refuses_garbled_and_missing(array_run, tmp_path):
     result, figures = run("array_post.py", tmp_path)
     assert result.returncode != 0 and "array_b.txt:50: non-numeric" in result.stderr
     assert figures == {}
+
+
+def test_array_post_skew_only(array_run, tmp_path):
+    (tmp_path / "array_a.txt").write_bytes((array_run / "array_a.txt").read_bytes())
+    result, figures = run("array_post.py", tmp_path, "--skew-only")
+    assert result.returncode == 0, result.stderr
+    assert figures == {"skew_ps": pytest.approx(9.0, abs=0.01)}
+    assert "beta is not measured" in result.stderr
+
+    # without the flag a missing run B is still an error
+    result, figures = run("array_post.py", tmp_path)
+    assert result.returncode != 0 and "array_b.txt: no such file" in result.stderr
