@@ -11,9 +11,13 @@ Seltrim counter on the array: capture of a stepped reference, stopped reference
 .include ../spice/seltrim_v2i.spice
 .include ../spice/seltrim_outbuf.spice
 
-* Train A holds nfirst reference edges from tfirst, train B runs from tsecond on.
-.param tfirst=35n tref=13.3333n nfirst=3 tsecond=1 injon=0
+* Train A holds nfirst reference edges from tfirst (0 for no end), train B runs from
+* tsecond on. The values are the free run's, and .control moves the trains by alter.
+.param tfirst=30n tref=13.3333n nfirst=0 tsecond=1 injon=0
 .option method=trap klu
+
+* Bisection steps a side (3 gives 0.05 ring period, 2 gives 0.1) and the stop run on or off
+.param capture_steps=3 stop_run=1
 
 *------------------------------------------------------------------------------
 * Supplies and controls through 1 kohm
@@ -40,6 +44,10 @@ rinj   injsrc inj_en  1k
 rbias  hi     bias_en 1k
 rcpen  hi     cp_en   1k
 rctrl  vcsrc  vctrl   1k
+
+* run options, read in .control
+vsteps steps_in 0 {capture_steps}
+vstop  stop_in  0 {stop_run}
 
 *------------------------------------------------------------------------------
 * Reference, two trains through an inverter pair into the reference input
@@ -148,7 +156,20 @@ option numdgt=7
 setplot const
 let vsup = @vdd[dc]
 let vhalf = vsup / 2
-let steps = 3
+let steps = floor(@vsteps[dc] + 0.5)
+let stopped = floor(@vstop[dc] + 0.5)
+
+* A param read back through a source need not be an exact whole number.
+if (steps lt 1) or (steps gt 6) or (abs(steps - @vsteps[dc]) gt 1e-6)
+  echo "counter: capture_steps must be a whole number from 1 to 6"
+  quit 1
+end
+if (stopped lt 0) or (stopped gt 1) or (abs(stopped - @vstop[dc]) gt 1e-6)
+  echo "counter: stop_run must be 0 or 1"
+  quit 1
+end
+
+* bisection bounds, early side then late side
 let lowest = vector(2)
 let highest = vector(2)
 let lowest[0] = 0.35
@@ -162,12 +183,6 @@ let highest[1] = 0.4
 * The reference stays low past tap rise 9, where the stepped runs place their first
 * edge, because its level loads m1 through the mux and moves the ring's timing. The
 * period is timed over 8 rises with the reference toggling, as in the stepped runs.
-alterparam injon=0
-alterparam tfirst=30n
-alterparam tref=13.3333n
-alterparam nfirst=0
-alterparam tsecond=1
-reset
 tran 30p 52n 0 30p
 set free_plot = "$curplot"
 meas tran tnatural when v(o1)=$&vhalf rise=9
@@ -188,10 +203,11 @@ let fring = 1e-6 / tring
 echo "f_ring_mhz = $&fring"
 
 * Every later run starts as the free run did and places its first reference edge at
-* the natural tap rise 9, which the counter takes as its realignment edge.
-alterparam injon=1
-alterparam tfirst=$&talign
-alterparam tref=$&tmatched
+* the natural tap rise 9, which the counter takes as its realignment edge. The sources
+* are changed by alter rather than alterparam, because a reset reloads the whole deck
+* (about 7 s a run).
+let halfwidth = tmatched / 2 - 50e-12
+alter @vinj[dc] = $&vsup
 
 *------------------------------------------------------------------------------
 * Stepped runs: edge 2 early or late by a fraction of a ring period
@@ -219,9 +235,8 @@ while side lt 2
       let shift = -shift
     end
     let tsecondv = talign + 2 * tmatched + shift
-    alterparam nfirst=2
-    alterparam tsecond=$&tsecondv
-    reset
+    alter @vrefa[pulse] = [ 0 $&vsup $&talign 50e-12 50e-12 $&halfwidth $&tmatched 2 ]
+    alter @vrefb[pulse] = [ 0 $&vsup $&tsecondv 50e-12 50e-12 $&halfwidth $&tmatched ]
     tran 30p $&tend 0 30p
     set run_plot = "$curplot"
     set pointname = "$&point"
@@ -268,12 +283,15 @@ end
 *------------------------------------------------------------------------------
 * Stopped reference: two edges, two missing, two after its return
 *------------------------------------------------------------------------------
-let tsecondv = talign + 4 * tmatched
-let tend = talign + 5.5 * tmatched
-alterparam nfirst=2
-alterparam tsecond=$&tsecondv
-reset
-tran 30p $&tend 0 30p
-wrdata counter_stop.txt v(o1) v(xarray.m1) v(ref_inj_c1) v(sel) v(fbn) v(div) v(miss) v(up) v(dn)
+if stopped eq 1
+  let tsecondv = talign + 4 * tmatched
+  let tend = talign + 5.5 * tmatched
+  alter @vrefa[pulse] = [ 0 $&vsup $&talign 50e-12 50e-12 $&halfwidth $&tmatched 2 ]
+  alter @vrefb[pulse] = [ 0 $&vsup $&tsecondv 50e-12 50e-12 $&halfwidth $&tmatched ]
+  tran 30p $&tend 0 30p
+  wrdata counter_stop.txt v(o1) v(xarray.m1) v(ref_inj_c1) v(sel) v(fbn) v(div) v(miss) v(up) v(dn)
+else
+  echo "counter: stop run not made (stop_run=0)"
+end
 .endc
 .end

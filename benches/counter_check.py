@@ -233,7 +233,8 @@ def stop_figures(waves, level):
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
-def figures(free, points, stop):
+def figures(free, points, stop=None):
+    """Every figure; stop is None for a folder made without the stop run."""
     level = swing_level(free)
     found = {"t_ring_ps": free_period(free, level) * 1e12}
 
@@ -255,11 +256,17 @@ def figures(free, points, stop):
             found["not_captured_%s" % side] = limit
 
     # shortest pulses over the captured runs and the stop run
-    stopped = stop_figures(stop, level)
+    stopped = stop_figures(stop, level) if stop is not None else {}
     captured = [point for point in judged if point["captured"]]
-    found["min_pulse_pct"] = min([100 * point["pulse_o1"] for point in captured] + [stopped["min_pulse_stop_pct"]])
-    found["min_pulse_mux_pct"] = min([100 * point["pulse_m1"] for point in captured]
-                                     + [stopped["min_pulse_mux_stop_pct"]])
+    taps = [100 * point["pulse_o1"] for point in captured]
+    muxes = [100 * point["pulse_m1"] for point in captured]
+    if stopped:
+        taps.append(stopped["min_pulse_stop_pct"])
+        muxes.append(stopped["min_pulse_mux_stop_pct"])
+    if not taps:
+        raise CheckError("no stepped run was captured and there is no stop run, so no shortest pulse")
+    found["min_pulse_pct"] = min(taps)
+    found["min_pulse_mux_pct"] = min(muxes)
     found.update(stopped)
     return found
 
@@ -268,6 +275,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of the counter testbench")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--no-stop", action="store_true",
+                        help="folder made with stop_run=0: no counter_stop.txt and no stop figures")
     options = parser.parse_args(argv)
     try:
         if not options.dir:
@@ -277,11 +286,19 @@ def main(argv=None):
         check_log(options.dir)
         free = load(os.path.join(options.dir, "counter_free.txt"), FREE)
         points = [load(path, PROBES) for path in point_files(options.dir)]
-        stop = load(os.path.join(options.dir, "counter_stop.txt"), PROBES)
+        stop_path = os.path.join(options.dir, "counter_stop.txt")
+        if not options.no_stop:
+            stop = load(stop_path, PROBES)
+        elif os.path.exists(stop_path):
+            raise CheckError("%s exists but --no-stop was given" % stop_path)
+        else:
+            stop = None
         found = figures(free, points, stop)
     except CheckError as error:
         print("counter_check: %s" % error, file=sys.stderr)
         return 1
+    if stop is None:
+        print("counter_check: the stop run was not made (--no-stop), so no stop figures are given", file=sys.stderr)
     for name, value in found.items():
         if isinstance(value, (int, np.integer)):
             print("%s = %d" % (name, value))

@@ -96,13 +96,14 @@ def point_run(offset, fbn_slip=0, div_slip=0, misses=(), short=None):
                   up=[], dn=[])
 
 
-def stop_run(misses=2):
+def stop_run(misses=2, short=None):
     """Edges 0 and 1, edges 2 and 3 missing, edges 4 and 5 after the return."""
     every = START + TZ * np.arange(6)
     references = every[[0, 1, 4, 5]]
     end = every[-1] + 2 * P
     missed = (every[2:2 + misses] + 0.6 * P) if misses else []
-    return sample(end, o1=square(end), m1=square(end, first=0.5 * NS),
+    toggle, width = short if short else (None, None)
+    return sample(end, o1=square(end, short=toggle, width=width), m1=square(end, first=0.5 * NS),
                   ref_inj_c1=pulses(references, TZ / 2), sel=pulses(every - 0.25 * P, 0.55 * P),
                   fbn=pulses(every + FBN, 0.5 * P), div=pulses(every + DIV, 3 * P),
                   miss=pulses(missed, 0.5 * P), up=[], dn=pulses(every[2:4] + FBN, 200e-12))
@@ -120,11 +121,12 @@ def write_table(path, names, waves):
     np.savetxt(path, table, fmt="% .12e", header=header, comments="")
 
 
-def write_all(folder, points=POINTS, stop=None):
+def write_all(folder, points=POINTS, stop=None, with_stop=True):
     write_table(folder / "counter_free.txt", check.FREE, free_run())
     for index, point in enumerate(points):
         write_table(folder / ("counter_point%d.txt" % index), check.PROBES, point_run(**point))
-    write_table(folder / "counter_stop.txt", check.PROBES, stop if stop is not None else stop_run())
+    if with_stop:
+        write_table(folder / "counter_stop.txt", check.PROBES, stop if stop is not None else stop_run())
 
 
 def run_script(*options, env=None):
@@ -138,6 +140,10 @@ def run_script(*options, env=None):
         name, _, value = line.partition(" = ")
         figures[name.strip()] = float(value)
     return result, figures
+
+
+STOP_FIGURES = ["stop_ns", "div_stop_edges", "div_stop_expected", "miss_count", "updn_max_ps",
+                "windows_after_restart", "restart_slips", "min_pulse_stop_pct", "min_pulse_mux_stop_pct"]
 
 
 # ------------------------------------------------------------------------------
@@ -328,3 +334,68 @@ def test_no_folder_refused(tmp_path):
     assert "no run folder" in result.stderr
     result, _ = run_script("--dir", str(tmp_path / "absent"))
     assert result.returncode == 1
+
+
+# ------------------------------------------------------------------------------
+# Folder without the stop run
+# ------------------------------------------------------------------------------
+
+def test_no_stop_known_answers(tmp_path):
+    write_all(tmp_path, with_stop=False)
+    result, figures = run_script("--dir", str(tmp_path), "--no-stop")
+    assert result.returncode == 0, result.stderr
+    assert figures["capture_early"] == pytest.approx(0.375, abs=1e-4)
+    assert figures["not_captured_early"] == pytest.approx(0.45, abs=1e-4)
+    assert figures["capture_late"] == pytest.approx(0.225, abs=1e-4)
+    assert figures["not_captured_late"] == pytest.approx(0.3, abs=1e-4)
+    assert figures["min_pulse_pct"] == pytest.approx(100, abs=0.1)
+    assert not set(STOP_FIGURES) & set(figures)
+    assert "stop run was not made" in result.stderr
+
+
+def test_full_mode_prints_every_stop_figure(tmp_path):
+    write_all(tmp_path)
+    result, figures = run_script("--dir", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert set(STOP_FIGURES) <= set(figures)
+    assert "not made" not in result.stderr
+
+
+def test_missing_stop_without_the_flag_refused(tmp_path):
+    write_all(tmp_path, with_stop=False)
+    result, figures = run_script("--dir", str(tmp_path))
+    assert result.returncode == 1
+    assert not figures
+    assert "counter_stop.txt: no such file" in result.stderr
+
+
+def test_stop_file_with_the_flag_refused(tmp_path):
+    write_all(tmp_path)
+    result, figures = run_script("--dir", str(tmp_path), "--no-stop")
+    assert result.returncode == 1
+    assert not figures
+    assert "--no-stop" in result.stderr
+
+
+@pytest.mark.parametrize("stop_width, point_width", [(0.25, 0.3), (0.3, 0.25)])
+def test_min_pulse_with_and_without_the_stop_run(tmp_path, stop_width, point_width):
+    index = tap_toggle_after(START + 2 * TZ)
+    points = [dict(offset=0.2, short=(index, point_width * P / 2)), dict(offset=-0.1)]
+    write_all(tmp_path, points=points, stop=stop_run(short=(index, stop_width * P / 2)))
+    result, figures = run_script("--dir", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert figures["min_pulse_pct"] == pytest.approx(100 * min(stop_width, point_width), abs=0.01)
+
+    (tmp_path / "counter_stop.txt").unlink()
+    result, figures = run_script("--dir", str(tmp_path), "--no-stop")
+    assert result.returncode == 0, result.stderr
+    assert figures["min_pulse_pct"] == pytest.approx(100 * point_width, abs=0.01)
+
+
+def test_no_capture_and_no_stop_run_refused(tmp_path):
+    points = [dict(offset=0.4, fbn_slip=-1), dict(offset=-0.3, fbn_slip=1)]
+    write_all(tmp_path, points=points, with_stop=False)
+    result, figures = run_script("--dir", str(tmp_path), "--no-stop")
+    assert result.returncode == 1
+    assert not figures
+    assert "no shortest pulse" in result.stderr
