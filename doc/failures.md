@@ -352,3 +352,19 @@ Each failure met while building the loop is kept here with its symptom, its caus
 - Cause: the hold and in-phase release of the plan's section 6 are a circuit change not made yet.
 - Fix: the model takes a start without a hold as core 1 realigned on the reference edge and cores 2 to 4 running
   on, so the in-phase mode keeps (1 - beta) of the ring's phase. The model bench prints counter_hold = 0.
+
+### 8.9 Counter deck refused its own default
+- Symptom: the deck quit with "capture_steps must be a whole number" at the default of 3.
+- Cause: the value read back through its dummy source lay just below 3.
+- Fix: the deck rounds it and compares with a tolerance of 1e-6.
+
+### 8.10 Maximum step sets the counter bench's accuracy
+- Symptom: a 100 ps maximum step moved ring edges by 300 ps over 50 ns and flipped a capture point; bypass=1 moved
+  them by 45 ps.
+- Fix: the 30 ps cap stays. The short capture mode (two bisection steps a side, no stop run) runs 5.7 minutes a
+  corner at tt and ss and 8.5 at ff, against the 3.5 aimed at.
+
+### 8.11 Saved states cannot branch runs
+- Symptom: after `alter`, ngspice 45's `resume` from a state saved with snsave ignored the new source value, and
+  snload ran the deck's .control again.
+- Fix: none. Every capture point runs from the start.
