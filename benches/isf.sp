@@ -13,7 +13,8 @@ seltrim ring impulse sensitivity
 * a whole number of ring periods by one period over kicks, so its kicks walk once
 * through the cycle.
 .param band=1 vctrl=0.9 qkick=8f kicks=12 spacing=4 tring=1.6667n quiet=24
-.param dvctrl=0.02 sweep=20 steps=150
+* 100 steps a ring period move Gamma_rms by under 1 % from 150 or 300 (build/jitter/isf_check_tt)
+.param dvctrl=0.02 sweep=20 steps=100
 .param tpulse=15p ikick={qkick/tpulse} period={(3*spacing+1/kicks)*tring}
 .param tfirst={quiet*tring}
 .option method=trap
