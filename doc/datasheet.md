@@ -59,10 +59,11 @@ decks at every corner of `signoff run`. The pump's compliance range is where its
 | Trim step / range (ps) | 7.22 / 108.2 | 10.39 / 155.9 | 4.87 / 73.0 |
 | Band 0 / band 7 at mid range (MHz) | 788.8 / 290.0 | 629.6 / 222.3 | 976.5 / 381.2 |
 | Capture, ring early / late (ring periods) | 0.546 / 0.204 | 0.596 / 0.204 | 0.445 / 0.207 |
-| beta | 0.348 | 0.321 | MODEL_FF_BETA |
+| beta | 0.348 | 0.321 | 0.419 |
 
 The capture figures come from the counter bench on the array (`signoff sim signoff/seltrim.toml counter --corner
-CORNER`, 0.05 ring period resolution), and beta from the array bench (`make array CORNER=...`).
+CORNER`, 0.05 ring period resolution), and beta from the array bench's stepped run, which the model bench makes
+(benches/array.sp with runs=2).
 
 ## 3 Logic
 
@@ -95,7 +96,24 @@ band table is taken at the opposite temperature and supply end (-40 C and 1.89 V
 ff), and relock is the worst of the 20 ratio changes between 4 and 8, each from 16 starting phases. The fitted
 parameters at the 600 MHz operating point are given below.
 
-MODEL_TABLE
+| Parameter | tt | ss | ff |
+|---|---|---|---|
+| 600 MHz point, band and vctrl | band 1, 0.922 V | band 0, 0.888 V | band 3, 1.033 V |
+| beta | 0.348 | 0.321 | 0.419 |
+| g at that point | 0.210 | 0.123 | 0.173 |
+| Pump current up / down (uA) | 25.14 / 25.14 | 20.31 / 20.30 | 31.11 / 31.12 |
+| Cf (pF) | 1.967 | 2.234 | 1.728 |
+| Capture, ring early / late (ring periods) | 0.546 / 0.204 | 0.546 / 0.204 | 0.445 / 0.207 |
+| Injected edge's error at the middle trim code (ps) | 135.3 | 136.7 | 130.4 |
+| Relock, worst of 320 (us) | 1.40 | 4.53, 6 never end | 4.53, 1 never ends |
+| Cold start (us) | 8.03 | 8.72 | 7.40 |
+
+These figures come from the model bench of the CI run on commit e06cd24 (`signoff run`, schematic parameters). The
+capture figures there use the counter bench's short mode (0.1 ring period resolution). With the table from the
+opposite end, the relocks that never end at ss and ff come after the retune, where the table's tuning shape is
+furthest from the ring's, and they end in a failed relock and a new band search (doc/logic.md, section 9). The
+injected edge's error at the middle code is core 1's path to fbn less refin's offset between ref_pfd and ref_inj,
+and it lies beyond the 4-bit trim's range (doc/failures.md, 7.7).
 
 ## 5 Random jitter
 
@@ -105,9 +123,16 @@ kicks on core 1's nodes in one transient of the free-running array (benches/isf.
 .noise at 24 bias points of the measured cycle (benches/noise_ring.sp), of the pump while on (benches/noise_cp.sp),
 of the V-to-I (benches/noise_v2i.sp) and of the reference path and output buffers (benches/noise_path.sp). Each
 source is shaped by the loop's transfer with the measured beta and g and integrated from 10 kHz to 37.5 MHz at
-600 MHz (model/jitter.py). The budget below comes from the model bench at each corner.
+600 MHz (model/jitter.py). The budget below comes from the model bench of the same CI run at each corner.
 
-JITTER_TABLE
+| Source (ps rms) | tt | ss | ff |
+|---|---|---|---|
+| Ring cores | 5.11 | 4.98 | 4.44 |
+| V-to-I | 3.99 | 3.70 | 3.15 |
+| Pump | 0.94 | 0.97 | 0.65 |
+| Reference path | 0.16 | 0.20 | 0.15 |
+| Output buffer | 0.05 | 0.06 | 0.04 |
+| Total, root sum of squares | 6.56 | 6.29 | 5.48 |
 
 The ring's term is set by the flicker noise of each core's bias mirror, which its three stages share, and the loop's
 peaking near 5 MHz (complex poles of radius sqrt(1 - beta)) carries most of the integrated jitter. The phase noise
