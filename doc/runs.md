@@ -58,3 +58,50 @@ cores.
 
 The counter bench is not part of that run (no row uses it). Through `signoff sim` it took 21.8 minutes at tt and
 20.5 minutes at ss, with other runs on the machine.
+
+## 5 CI with the logic and the model
+
+`bash .ci/run` in a clean clone of commit e06cd24, with an empty HOME and a copy of the shared documents beside it, on
+the 8-core machine of this work, took 2594 s (43.2 minutes) for `make test` and exited 0. The unit tests (304, with
+the block decks on stand-in cells) took 69 s, then `signoff run signoff/seltrim.toml` gave SIGNOFF OPEN: lock passed,
+10 of 24 spec items met and every other one pending, and both faults caught. The spec check took 1403 s and the faults
+check 1086 s of wall time. The shell's `time` gave 204.5 minutes of user time and 1.5 of system time for the whole of
+.ci/run, so the run used about 206 core-minutes, over the 200 that a 2-core machine can afford in its 120 minutes
+(about 103 minutes there, not tried). The table below gives the wall time of every run, added up by bench from the
+run folders' file times.
+
+| Bench | Runs | Core-minutes | Each |
+|---|---|---|---|
+| osc | 6 | 30.2 | 5.0 min |
+| loop, 30 reference cycles | 3 | 39.3 | 13.1 min |
+| array, run A alone | 30 | 36.8 | 1.2 min |
+| model | 3 | 51.7 | 15.7 to 19.7 min |
+| logic | 1 | 0.3 | 18 s |
+| fault pump_filter_slip (model bench at every corner) | 3 | 46.4 | 15.5 min |
+| fault logic_ratio_change (logic bench) | 1 | 0.2 | 12 s |
+| Total | 47 | 205 | |
+
+Inside the model bench at tt (984 s) the steps took: cp 51 s, pfd 51 s, refin 44 s, osc_points 118 s, array with its
+stepped run 155 s, counter capture 376 s, osc_points at the opposite end 131 s, jitter 110 s and the logic around the
+model 25 s. At ff the counter took 554 s and the whole bench 1179 s.
+
+## 6 Budget arithmetic
+
+The plan's section 9 priced CI at about 190 core-minutes with the loop near 9 s a reference cycle. The measured
+rates differ as follows.
+
+- The loop runs 19.5 to 26 s a reference cycle with KLU (852 s for 43.7 cycles alone, 13.1 minutes for 33 cycles in
+  CI), against the 9 s that the plan takes after all three levers. KLU is in, the smaller counter and PFD are not,
+  and the ss and ff runs, which do not lock yet, run their whole length.
+- The counter bench on the array runs 1.2 s a simulated nanosecond at tt and 1.8 at ff. Its short capture mode
+  (0.1 ring period, no stop run) takes 6 to 9 minutes, so the model bench takes 16 to 20 minutes a corner against the
+  plan's 6, and the pump fault repeats it at every corner.
+- The osc bench takes 5 minutes a run against 2, because the pump that measures its compliance range runs beside
+  every ring run.
+
+At 22 s a reference cycle the benches still to come would add about 150 core-minutes: ratio 3 runs of 25 cycles
+(28), static 8 runs of 24 cycles (70), modes 12 runs of 1 minute (12), ten more loop cycles for the phase step at
+three corners (11), and the band-bank fault on the osc bench's 6 runs (30). The counter of customary
+size (under half of today's 442 transistors) is the lever that the plan's section 9 names next: it shortens the
+loop, the counter capture inside the model bench and its fault rerun together. Before those benches are added, the
+arithmetic must be redone with the rate of the smaller counter.
