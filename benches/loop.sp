@@ -20,7 +20,7 @@ Seltrim closed loop at N = 8 from a preset band and tap
 * first reference edge; it sets the starting phase error
 .param tedge = 16.45n
 * reference cycles after the start
-.param cycles = 30
+.param cycles = 25
 .param tstart = {tedge + 2.5 * tref}
 .param tstop = {tstart + cycles * tref}
 

@@ -188,11 +188,11 @@ alter @ven[dc] = $&vsup
 * Sweep
 *==============================================================================
 
-* five control voltages from the top of the range down
-let controls = vector(5)
+* three control voltages from the top of the range down; the rows need the ends
+let controls = vector(3)
 let j = 0
-while j < 5
-  let controls[j] = comp_hi_v - j * (comp_hi_v - comp_lo_v) / 4
+while j < 3
+  let controls[j] = comp_hi_v - j * (comp_hi_v - comp_lo_v) / 2
   let j = j + 1
 end
 let fmin = vector(8)
@@ -200,24 +200,24 @@ let fmax = vector(8)
 
 * Each run lasts 11 estimated periods and steps at 1/65 of one. Every
 * estimate errs long: a band's top at 1.35 times the last band's top, the
-* next voltage down at the last step's period ratio times 1.25, and at least
-* 1.3 times the last period. A run with fewer than 10 rises at clk1 is
-* repeated 1.4 times longer, and one with fewer than 50 steps a period at the
-* measured period, each at most twice more. Rises 4 to 10 are timed.
+* middle at 1.8 times the top's period and the bottom at 2.5 times the
+* middle's, against measured ratios of 1.25 to 1.47 and 1.83 to 2.12. A run
+* with fewer than 10 rises at clk1 is repeated 1.4 times longer, and one with
+* fewer than 50 steps a period at the measured period, each at most twice
+* more. Rises 4 to 10 are timed.
 let band_period = 0.6e-9
 let b = 0
 while b < 8
-  let ratio = 1
   let k = 0
-  while k < 5
+  while k < 3
     if k = 0
       let estimate = band_period * 1.35
-    else
-      let step_ratio = ratio * 1.25
-      if step_ratio lt 1.3
-        let step_ratio = 1.3
-      end
-      let estimate = last_period * step_ratio
+    end
+    if k = 1
+      let estimate = last_period * 1.8
+    end
+    if k = 2
+      let estimate = last_period * 2.5
     end
     let vc = controls[k]
     let bit0 = vsup * (b - 2 * floor(b / 2))
@@ -278,11 +278,8 @@ while b < 8
       let fmax[b] = f
       let band_period = measured
     end
-    if k eq 4
+    if k eq 2
       let fmin[b] = f
-    end
-    if k gt 0
-      let ratio = measured / last_period
     end
     let last_period = measured
     let k = k + 1

@@ -75,7 +75,7 @@ The simulation rate and CI's wall time and core-minutes are in doc/runs.md.
 ## 3 Use
 
 `make` runs the main job on its embedded default: the whole transistor loop at the typical corner, started from
-band 1 and ladder tap 4 with a phase error and run for 30 reference cycles. It reports its progress every minute,
+band 1 and ladder tap 4 with a phase error and run for 25 reference cycles. It reports its progress every minute,
 prints the loop's figures and draws the lock transient in build/lock_transient.png. It takes about 15 minutes on one
 core.
 
