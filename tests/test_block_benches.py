@@ -378,4 +378,4 @@ def test_osc_known_ring(tmp_path):
     assert figures["overlap_pct"] == pytest.approx(100 * min(overlaps), abs=0.2)
     points = (tmp_path / "osc_points.txt").read_text().split("\n")
     assert points[0] == "band vctrl_v f_mhz"
-    assert len([line for line in points[1:] if line.strip()]) == 40
+    assert len([line for line in points[1:] if line.strip()]) == 24
