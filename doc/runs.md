@@ -85,6 +85,10 @@ Inside the model bench at tt (984 s) the steps took: cp 51 s, pfd 51 s, refin 44
 stepped run 155 s, counter capture 376 s, osc_points at the opposite end 131 s, jitter 110 s and the logic around the
 model 25 s. At ff the counter took 554 s and the whole bench 1179 s.
 
+`make` in a clean clone of commit 96c45eb with an empty HOME made its venv, reported the loop's progress every
+minute, and finished in 11.6 minutes with the tt loop's figures (hold 32.1 ps, start error 154 ps, settled in 133 ns,
+-29.3 dBc, 7.31 mW, 30 cycles) and build/lock_transient.png.
+
 ## 6 Budget arithmetic
 
 The plan's section 9 priced CI at about 190 core-minutes with the loop near 9 s a reference cycle. The measured
