@@ -38,7 +38,7 @@ from sources, because the logic runs around the model and not yet inside the tra
 ## 2 Results
 
 The table gives every row of the specification with its figure. Unless the row says otherwise, each figure comes
-from `signoff run signoff/seltrim.toml` in a clean clone (the run that .ci/run makes, here on commit e06cd24), on the schematic with
+from `signoff run signoff/seltrim.toml` in a clean clone (the run that .ci/run makes, here on commit 905b012), on the schematic with
 estimated wire loads. Nothing is extracted yet. Model figures come from the model bench, whose parameters are measured
 on the schematic at the same corner. Rows marked open stand in signoff/pending with their reasons.
 
@@ -54,8 +54,8 @@ on the schematic at the same corner. Rows marked open stand in signoff/pending w
 | lock_tt | at most 50 ps | 32.1 ps over the last ten reference cycles | loop bench, tt | met |
 | lock_all | at most 50 ps | no lock at ss or ff from the typical corner's band and tap (errors of 4.6 and 3.6 ns) | loop bench, ss and ff | open |
 | lock_detect | lock declared | none: the logic does not yet run inside the transistor loop | loop bench | open |
-| spur | at most -32 dBc | -29.3 dBc at tt | loop bench, tt | open |
-| power | at most 12 mW | 7.31 mW | loop bench, tt | met |
+| spur | at most -32 dBc | -29.4 dBc at tt | loop bench, tt | open |
+| power | at most 12 mW | 7.32 mW | loop bench, tt | met |
 | model_agreement | at most 20 % | none: the loop bench's phase step is not built | loop bench | open |
 | glitch_free | at least 40 % | none | ratio bench, not built | open |
 | static_error, static_error_mismatch | at most 30 ps | none | static bench, not built | open |

@@ -108,7 +108,7 @@ parameters at the 600 MHz operating point are given below.
 | Relock, worst of 320 (us) | 1.40 | 4.53, 6 never end | 4.53, 1 never ends |
 | Cold start (us) | 8.03 | 8.72 | 7.40 |
 
-These figures come from the model bench of the CI run on commit e06cd24 (`signoff run`, schematic parameters). The
+These figures come from the model bench of the CI run on commit 905b012 (`signoff run`, schematic parameters). The
 capture figures there use the counter bench's short mode (0.1 ring period resolution). With the table from the
 opposite end, the relocks that never end at ss and ff come after the retune, where the table's tuning shape is
 furthest from the ring's, and they end in a failed relock and a new band search (doc/logic.md, section 9). The
