@@ -279,8 +279,8 @@ follow.
        cycles, faults aimed at short benches, the arithmetic redone with the
        measured rate before a bench is added.
      - doc/runs.md
-     - yes; the last CI run used about 206 core-minutes against 200
-       (doc/runs.md, section 5), so the case stays open
+     - yes; the CI run of 905b012 used about 180 core-minutes (doc/runs.md,
+       section 5)
    * - RP-2
      - One trim LSB every 16 cycles needs 154 cycles for 69 ps, the 4-bit range
        from the middle reaches only -64 ps, and a trim step moves ref_pfd so

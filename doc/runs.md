@@ -61,29 +61,30 @@ The counter bench is not part of that run (no row uses it). Through `signoff sim
 
 ## 5 CI with the logic and the model
 
-`bash .ci/run` in a clean clone of commit e06cd24, with an empty HOME and a copy of the shared documents beside it, on
-the 8-core machine of this work, took 2594 s (43.2 minutes) for `make test` and exited 0. The unit tests (304, with
-the block decks on stand-in cells) took 69 s, then `signoff run signoff/seltrim.toml` gave SIGNOFF OPEN: lock passed,
-10 of 24 spec items met and every other one pending, and both faults caught. The spec check took 1403 s and the faults
-check 1086 s of wall time. The shell's `time` gave 204.5 minutes of user time and 1.5 of system time for the whole of
-.ci/run, so the run used about 206 core-minutes, over the 200 that a 2-core machine can afford in its 120 minutes
-(about 103 minutes there, not tried). The table below gives the wall time of every run, added up by bench from the
-run folders' file times.
+`bash .ci/run` in a clean clone of commit 905b012, with an empty HOME and a copy of the shared documents beside it,
+on the 8-core machine of this work, took 2384 s (39.7 minutes) for `make test` and exited 0. The unit tests (304)
+passed, then `signoff run signoff/seltrim.toml` gave SIGNOFF OPEN: lock passed, 10 of 24 spec items met and every
+other one pending, and both faults caught. The spec check took 1206 s and the faults check 1090 s of wall time. The
+shell's `time` gave 178.9 minutes of user time and 1.4 of system time for the whole of .ci/run, so the run used about
+180 core-minutes, under 200 (a 2-core machine would need about 90 minutes, not tried). The table below gives the wall
+time of every run, added up by bench from the run folders' file times.
 
 | Bench | Runs | Core-minutes | Each |
 |---|---|---|---|
-| osc | 6 | 30.2 | 5.0 min |
-| loop, 30 reference cycles | 3 | 39.3 | 13.1 min |
-| array, run A alone | 30 | 36.8 | 1.2 min |
-| model | 3 | 51.7 | 15.7 to 19.7 min |
-| logic | 1 | 0.3 | 18 s |
-| fault pump_filter_slip (model bench at every corner) | 3 | 46.4 | 15.5 min |
+| osc, three control voltages a band | 6 | 23.9 | 4.0 min |
+| loop, 25 reference cycles | 3 | 30.2 | 10.1 min |
+| array, run A alone | 30 | 31.4 | 1.0 min |
+| model | 3 | 46.4 | 14.5 to 16.9 min |
+| logic | 1 | 0.2 | 12 s |
+| fault pump_filter_slip (model bench at every corner) | 3 | 47.1 | 15.7 min |
 | fault logic_ratio_change (logic bench) | 1 | 0.2 | 12 s |
-| Total | 47 | 205 | |
+| Total | 47 | 179 | |
 
-Inside the model bench at tt (984 s) the steps took: cp 51 s, pfd 51 s, refin 44 s, osc_points 118 s, array with its
-stepped run 155 s, counter capture 376 s, osc_points at the opposite end 131 s, jitter 110 s and the logic around the
-model 25 s. At ff the counter took 554 s and the whole bench 1179 s.
+An earlier run of commit e06cd24, with five control voltages a band in the osc bench and 30 loop cycles, used about
+206 core-minutes (osc 30.2, loop 39.3, array 36.8, model 51.7, pump fault 46.4) with the same verdict and figures.
+Inside its model bench at tt (984 s) the steps took: cp 51 s, pfd 51 s, refin 44 s, osc_points 118 s, array with
+its stepped run 155 s, counter capture 376 s, osc_points at the opposite end 131 s, jitter 110 s and the logic around
+the model 25 s.
 
 `make` in a clean clone of commit 96c45eb with an empty HOME made its venv, reported the loop's progress every
 minute, and finished in 11.6 minutes with the tt loop's figures (hold 32.1 ps, start error 154 ps, settled in 133 ns,
