@@ -99,9 +99,9 @@ rates differ as follows.
   CI), against the 9 s that the plan takes after all three levers. KLU is in, the smaller counter and PFD are not,
   and the ss and ff runs, which do not lock yet, run their whole length.
 - The counter bench on the array runs 1.2 s a simulated nanosecond at tt and 1.8 at ff. Its short capture mode
-  (0.1 ring period, no stop run) takes 6 to 9 minutes, so the model bench takes 16 to 20 minutes a corner against the
+  (0.1 ring period, no stop run) takes 6 to 9 minutes, so the model bench takes 15 to 17 minutes a corner against the
   plan's 6, and the pump fault repeats it at every corner.
-- The osc bench takes 5 minutes a run against 2, because the pump that measures its compliance range runs beside
+- The osc bench takes 4 minutes a run against 2, because the pump that measures its compliance range runs beside
   every ring run.
 
 At 22 s a reference cycle the benches still to come would add about 150 core-minutes: ratio 3 runs of 25 cycles
