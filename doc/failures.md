@@ -368,3 +368,20 @@ Each failure met while building the loop is kept here with its symptom, its caus
 - Symptom: after `alter`, ngspice 45's `resume` from a state saved with snsave ignored the new source value, and
   snload ran the deck's .control again.
 - Fix: none. Every capture point runs from the start.
+
+### 11.3 Plant's detector error always zero
+- Cause: the charge step of an open pump pulse overwrote the pulse's start time.
+- Fix: the first edge of a pulse is kept apart from the charge bookkeeping.
+
+### 11.4 Early-ring phase step off the closed form
+- Symptom: about 10 % of the step off the two-state loop after four cycles.
+- Cause: ring edges were generated before the reference edge closed the down pulse.
+- Fix: events are handled strictly in time order.
+
+### 11.5 Pump-mismatch offset of the wrong sign
+- Cause: the error's sign was inverted for a pulse closed by the reference.
+- Fix: that branch corrected; a test holds the sign.
+
+### 11.6 Deck runner took echo lines for errors
+- Symptom: benches/decks.py refused runs whose title or echo lines held the word "error".
+- Fix: only ngspice's own error forms count.
