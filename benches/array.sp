@@ -66,7 +66,7 @@ rsel  selsrc sel 2k
 * Array, bias and loads
 *------------------------------------------------------------------------------
 xv2i   vctrl en ib1 ib2 ib3 ib4 vdd 0 seltrim_v2i
-xarray ref_inj sel b0 b1 b2 ib1 ib2 ib3 ib4 o1 o2 o3 o4 vdd 0 seltrim_array
+xarray ref_inj sel 0 b0 b1 b2 ib1 ib2 ib3 ib4 o1 o2 o3 o4 vdd 0 seltrim_array
 
 xbuf1 o1 clk1 vdd 0 seltrim_outbuf
 xbuf2 o2 clk2 vdd 0 seltrim_outbuf

@@ -70,7 +70,7 @@ cwri2  ref_inj_c1 0 7.5f
 * Array, bias, counter and detector
 *------------------------------------------------------------------------------
 xv2i   vctrl bias_en ib1 ib2 ib3 ib4 vdd 0 seltrim_v2i
-xarray ref_inj_c1 sel b0 b1 b2 ib1 ib2 ib3 ib4 o1 o2 o3 o4 vdd 0 seltrim_array
+xarray ref_inj_c1 sel 0 b0 b1 b2 ib1 ib2 ib3 ib4 o1 o2 o3 o4 vdd 0 seltrim_array
 xcnt   o1 nsel0 nsel1 nsel2 bin0 bin1 bin2 inj_en ref_inj_c1 sel b0 b1 b2 fbn div miss ib1 vdd 0
 +      seltrim_counter
 xpfd   ref_pfd_far fbn_pfd cp_en miss up upb dn dnb inwin vdd 0 seltrim_pfd

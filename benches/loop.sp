@@ -84,8 +84,8 @@ rcpen scpen cp_en 1k
 *------------------------------------------------------------------------------
 * Loop and loads
 *------------------------------------------------------------------------------
-xtop ref t0 t1 t2 t3 nsel0 nsel1 nsel2 bin0 bin1 bin2 inj_en cp_en preset p0 p1 p2 bias_en
-+ clk1 clk2 clk3 clk4 div inwin ref_clk vdd 0 seltrim_top
+xtop ref t0 t1 t2 t3 0 nsel0 nsel1 nsel2 bin0 bin1 bin2 inj_en cp_en preset p0 p1 p2 0 0
++ 0 bias_en clk1 clk2 clk3 clk4 div inwin rc0 rc1 rc2 rc3 late ref_clk vdd 0 seltrim_top
 cclk1 clk1 0 100f
 cclk2 clk2 0 100f
 cclk3 clk3 0 100f

@@ -2,15 +2,15 @@
 * seltrim_array.spice
 * Four resistively coupled ring cores with wire loads
 *------------------------------------------------------------------------------
-.subckt seltrim_array ref sel b0 b1 b2 ib1 ib2 ib3 ib4 o1 o2 o3 o4 vdd vss
+.subckt seltrim_array ref sel hold b0 b1 b2 ib1 ib2 ib3 ib4 o1 o2 o3 o4 vdd vss
 
 *------------------------------------------------------------------------------
 * Cores at the quadrant centres
 *------------------------------------------------------------------------------
 xcore1 ref sel b0 b1 b2 ibc1 m1 a1 oc1 vdd vss seltrim_core
-xcore2 vss vss b0c2 b1c2 b2c2 ibc2 m2 a2 oc2 vdd vss seltrim_core
-xcore3 vss vss b0c3 b1c3 b2c3 ibc3 m3 a3 oc3 vdd vss seltrim_core
-xcore4 vss vss b0c4 b1c4 b2c4 ibc4 m4 a4 oc4 vdd vss seltrim_core
+xcore2 vss holdc2 b0c2 b1c2 b2c2 ibc2 m2 a2 oc2 vdd vss seltrim_core
+xcore3 vss holdc3 b0c3 b1c3 b2c3 ibc3 m3 a3 oc3 vdd vss seltrim_core
+xcore4 vss holdc4 b0c4 b1c4 b2c4 ibc4 m4 a4 oc4 vdd vss seltrim_core
 
 *------------------------------------------------------------------------------
 * Coupling resistors, 1 kohm on every ring node
@@ -127,6 +127,20 @@ cbus2c b2c3 vss 18.75f
 cbus2d b2   vss 18.75f
 rbus2d b2   b2c4 223
 cbus2e b2c4 vss 18.75f
+
+*------------------------------------------------------------------------------
+* Hold line from the counter at core 1 (met2)
+*------------------------------------------------------------------------------
+* Routed beside the band bus, so it sees the same pieces. Cores 2 to 4 stall
+* on their mux select while hold is high, with ref tied low.
+choa hold   vss 18.75f
+rhoa hold   holdc2 223
+chob holdc2 vss 37.5f
+rhob holdc2 holdc3 223
+choc holdc3 vss 18.75f
+chod hold   vss 18.75f
+rhod hold   holdc4 223
+choe holdc4 vss 18.75f
 
 *------------------------------------------------------------------------------
 * Tap wires to the buffers, 50 um of met3 each

@@ -295,7 +295,7 @@ r3 ib3 vss 1k
 r4 ib4 vss 1k
 .ends seltrim_v2i
 
-.subckt seltrim_array ref sel b0 b1 b2 ib1 ib2 ib3 ib4 o1 o2 o3 o4 vdd vss
+.subckt seltrim_array ref sel hold b0 b1 b2 ib1 ib2 ib3 ib4 o1 o2 o3 o4 vdd vss
 bf  f vss v = v(ib1) > 0.01 ? (200e6 + 400e6 * v(ib1)) / (1 + 0.2 * ((v(b0) > 0.9) + 2 * (v(b1) > 0.9) + 4 * (v(b2) > 0.9))) : 0
 bo1 o1 vss v = 0.9 * (1 + sin(6.283185307179586 * v(f) * time))
 bo2 o2 vss v = v(o1)

@@ -2,12 +2,12 @@
 * seltrim_array.spice (behavioural)
 * Four stand-in cores coupled through 1 kohm on every node
 *------------------------------------------------------------------------------
-.subckt seltrim_array ref sel b0 b1 b2 ib1 ib2 ib3 ib4 o1 o2 o3 o4 vdd vss
+.subckt seltrim_array ref sel hold b0 b1 b2 ib1 ib2 ib3 ib4 o1 o2 o3 o4 vdd vss
 .param rc = 1k
 xcore1 ref sel b0 b1 b2 ib1 m1 a1 oc1 vdd vss seltrim_core
-xcore2 vss vss b0 b1 b2 ib2 m2 a2 oc2 vdd vss seltrim_core
-xcore3 vss vss b0 b1 b2 ib3 m3 a3 oc3 vdd vss seltrim_core
-xcore4 vss vss b0 b1 b2 ib4 m4 a4 oc4 vdd vss seltrim_core
+xcore2 vss hold b0 b1 b2 ib2 m2 a2 oc2 vdd vss seltrim_core
+xcore3 vss hold b0 b1 b2 ib3 m3 a3 oc3 vdd vss seltrim_core
+xcore4 vss hold b0 b1 b2 ib4 m4 a4 oc4 vdd vss seltrim_core
 
 * coupling
 rm12 m1 m2 {rc}
