@@ -21,7 +21,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/mplconfig
 START   := 62.6e-9
 POST    := $(PYTHON) benches/loop_post.py --start $(START)
 
-.PHONY: lock behav osc array counter model logic sim plots unit test venv clean
+.PHONY: lock behav osc array counter model logic sim crossings plots unit test venv clean
 
 #------------------------------------------------------------------------------
 # Main job: the transistor loop locking at the typical corner
@@ -61,6 +61,23 @@ sim: $(PYTHON)
 # one run without mismatch; the skew row itself runs ten samples
 array: $(PYTHON)
 	signoff sim signoff/seltrim.toml array --corner $(CORNER) --samples 0
+
+#------------------------------------------------------------------------------
+# Block benches at the crossings, outside CI (about 40 minutes on one core)
+#------------------------------------------------------------------------------
+CROSS      := benches/crossings.toml
+CROSSINGS  := $(shell awk '/^\[\[corner\]\]/ {c = 1} /^\[\[bench\]\]/ {c = 0} c && /^name/ {print $$3}' $(CROSS) | tr -d '"')
+CROSS_BENCHES := $(shell awk '/^\[\[bench\]\]/ {b = 1} /^\[\[corner\]\]/ {b = 0} b && /^name/ {print $$3}' $(CROSS) | tr -d '"')
+
+crossings: $(PYTHON)
+	@mkdir -p build/crossings
+	@for bench in $(CROSS_BENCHES); do for corner in $(CROSSINGS); do \
+	    log=build/crossings/$$bench.$$corner.log; \
+	    echo "== $$bench at $$corner"; \
+	    signoff sim $(CROSS) $$bench --corner $$corner --out build/crossings/$$bench.$$corner > $$log 2>&1 \
+	        || echo "make: $$bench at $$corner failed or printed an error, see $$log"; \
+	    grep -E "^$$bench $$corner:" $$log || echo "make: no figures from $$bench at $$corner"; \
+	done; done
 
 # committed plots, from runs of this tree
 plots: $(PYTHON)
