@@ -17,13 +17,17 @@ vmid mid 0 dc {vdd/2} ac 1
 *==============================================================================
 * Reference input switching, for the transition time of every stage
 *==============================================================================
-* 75 MHz through a 1 kohm source with 100 ps edges, trim at the middle code 8
+* 75 MHz through a 1 kohm source with 100 ps edges, trim at the middle code 16
 vsrc src 0 pulse(0 {vdd} 1n 100p 100p {tref/2-100p} {tref})
 rsrc src ref 1k
-xrt  ref 0 0 0 hi ref_inj ref_pfd ref_clk vdd 0 seltrim_refin
+xrt  ref 0 0 0 0 hi ref_inj ref_pfd ref_clk vdd 0 seltrim_refin
 cinj ref_inj 0 20f
 cclk ref_clk 0 20f
-xpfd ref_pfd 0 0 0 up upb dn dnb inwin vdd 0 seltrim_pfd
+* 250 um of met2 to the detector, estimated
+cwrp1 ref_pfd 0 18.75f
+rwrp ref_pfd ref_pfd_far 223
+cwrp2 ref_pfd_far 0 18.75f
+xpfd ref_pfd_far 0 0 0 up upb dn dnb inwin vdd 0 seltrim_pfd
 cup  up   0 5f
 cupb upb  0 5f
 cdn  dn   0 5f
@@ -38,32 +42,32 @@ cwin inwin 0 5f
 * and a 1 ohm transresistance turns it into a voltage.
 
 * injection branch: xin falls, xbf rises, xi1 falls, xi2 rises
-xr1 hi  0 0 0 hi r1inj r1pfd r1clk vdd 0 seltrim_refin
+xr1 hi  0 0 0 0 hi r1inj r1pfd r1clk vdd 0 seltrim_refin
 vf1 xr1.na mid 0
-xr2 hi  0 0 0 hi r2inj r2pfd r2clk vdd 0 seltrim_refin
+xr2 hi  0 0 0 0 hi r2inj r2pfd r2clk vdd 0 seltrim_refin
 vi2 xr2.na 0 0
 vf2 xr2.nb mid 0
-xr3 hi  0 0 0 hi r3inj r3pfd r3clk vdd 0 seltrim_refin
+xr3 hi  0 0 0 0 hi r3inj r3pfd r3clk vdd 0 seltrim_refin
 vi3 xr3.nb hi 0
 vf3 xr3.ni1 mid 0
-xr4 hi  0 0 0 hi r4inj r4pfd r4clk vdd 0 seltrim_refin
+xr4 hi  0 0 0 0 hi r4inj r4pfd r4clk vdd 0 seltrim_refin
 vi4 xr4.ni1 0 0
 vf4 xr4.ni2 mid 0
 
 * detector branch: xd1 rises, xd2 falls, xp1 rises, xp2 falls, xp3 rises
-xr5 hi  0 0 0 hi r5inj r5pfd r5clk vdd 0 seltrim_refin
+xr5 hi  0 0 0 0 hi r5inj r5pfd r5clk vdd 0 seltrim_refin
 vi5 xr5.na 0 0
 vf5 xr5.nd1 mid 0
-xr6 hi  0 0 0 hi r6inj r6pfd r6clk vdd 0 seltrim_refin
+xr6 hi  0 0 0 0 hi r6inj r6pfd r6clk vdd 0 seltrim_refin
 vi6 xr6.nd1 hi 0
 vf6 xr6.nd2 mid 0
-xr7 hi  0 0 0 hi r7inj r7pfd r7clk vdd 0 seltrim_refin
-vi7 xr7.nd2 0 0
+xr7 hi  0 0 0 0 hi r7inj r7pfd r7clk vdd 0 seltrim_refin
+vi7 xr7.nt 0 0
 vf7 xr7.np1 mid 0
-xr8 hi  0 0 0 hi r8inj r8pfd r8clk vdd 0 seltrim_refin
-vi8 xr8.nt hi 0
+xr8 hi  0 0 0 0 hi r8inj r8pfd r8clk vdd 0 seltrim_refin
+vi8 xr8.np1 hi 0
 vf8 xr8.np2 mid 0
-xr9 hi  0 0 0 hi r9inj r9pfd r9clk vdd 0 seltrim_refin
+xr9 hi  0 0 0 0 hi r9inj r9pfd r9clk vdd 0 seltrim_refin
 vi9 xr9.np2 0 0
 vf9 r9pfd mid 0
 
