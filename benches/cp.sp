@@ -7,9 +7,7 @@ Charge pump testbench
 .include ../spice/seltrim_cp.spice
 .include ../spice/seltrim_v2i.spice
 
-* A tight truncation error resolves the switch edges, which the pulse charge
-* needs; the default lets 50 ps steps miss about 0.6 fC.
-.option method=trap trtol=1
+.option method=trap
 
 * held control voltage, and the width of the balance pulses (the PFD's reset
 * pulse, which the model bench passes from its own PFD run)
@@ -57,9 +55,7 @@ xadb lo dba drv 0 bench_inv
 xae  lo ea  drv 0 bench_inv
 xap  hi pa  drv 0 bench_inv
 xa0  hi a0  drv 0 bench_inv
-xa1  hi a1  drv 0 bench_inv
-xa2  hi a2  drv 0 bench_inv
-xa ua uba da dba ea pa a0 a1 a2 va vdda 0 seltrim_cp
+xa ua uba da dba ea pa a0 a0 a0 a0 a0 a0 va vdda 0 seltrim_cp
 
 * down on, then one down pulse
 vddb vddb 0 {vdd}
@@ -70,9 +66,7 @@ xbdb pulb_in dbb drv 0 bench_inv
 xbe  lo eb  drv 0 bench_inv
 xbp  hi pb  drv 0 bench_inv
 xb0  hi b0  drv 0 bench_inv
-xb1  hi b1  drv 0 bench_inv
-xb2  hi b2  drv 0 bench_inv
-xb ub ubb db dbb eb pb b0 b1 b2 vb vddb 0 seltrim_cp
+xb ub ubb db dbb eb pb b0 b0 b0 b0 b0 b0 vb vddb 0 seltrim_cp
 
 * both off, the reference for Cf's current in the ramp and for leakage, then
 * equal up and down pulses as in lock
@@ -84,26 +78,27 @@ xcdb culb_in dcb drv 0 bench_inv
 xce  lo ec  drv 0 bench_inv
 xcp  hi pc  drv 0 bench_inv
 xc0  hi c0  drv 0 bench_inv
-xc1  hi c1  drv 0 bench_inv
-xc2  hi c2  drv 0 bench_inv
-xc uc ucb dc dcb ec pc c0 c1 c2 vcn vddc 0 seltrim_cp
+xc uc ucb dc dcb ec pc c0 c0 c0 c0 c0 c0 vcn vddc 0 seltrim_cp
 
 *==============================================================================
 * Free vctrl on Cf: ladder taps, then up and down slopes
 *==============================================================================
 
-* During the ramp, preset on and taps 0, 7 and 4 for 10, 10 and 80 us. In
-* the second transient, preset at tap 4 until 2 ns, up on from 8 to 28 ns,
-* down on from 33 to 53 ns. Sources drive inverters, so they carry the
-* inverted level.
+* During the ramp, preset on and the code counting up from 0 by one every
+* microsecond. In the second transient, preset at tap 32 until 2 ns, up on
+* from 8 to 28 ns, down on from 33 to 53 ns. Sources drive inverters, so
+* they carry the inverted level.
 vtp  tp_in  0 pwl(0 0 1 0)
 vtu  tu_in  0 pwl(0 {vdd} 8n {vdd} 8.05n 0 28n 0 28.05n {vdd})
 vtub tub_in 0 pwl(0 0 8n 0 8.05n {vdd} 28n {vdd} 28.05n 0)
 vtd  td_in  0 pwl(0 {vdd} 33n {vdd} 33.05n 0 53n 0 53.05n {vdd})
 vtdb tdb_in 0 pwl(0 0 33n 0 33.05n {vdd} 53n {vdd} 53.05n 0)
-vt0  t0_in  0 pwl(0 {vdd} 10u {vdd} 10.01u 0 20u 0 20.01u {vdd})
-vt1  t1_in  0 pwl(0 {vdd} 10u {vdd} 10.01u 0 20u 0 20.01u {vdd})
-vt2  t2_in  0 pwl(0 {vdd} 10u {vdd} 10.01u 0)
+vt0  t0_in  0 pulse({vdd} 0 1u  10n 10n 0.99u  2u)
+vt1  t1_in  0 pulse({vdd} 0 2u  10n 10n 1.99u  4u)
+vt2  t2_in  0 pulse({vdd} 0 4u  10n 10n 3.99u  8u)
+vt3  t3_in  0 pulse({vdd} 0 8u  10n 10n 7.99u  16u)
+vt4  t4_in  0 pulse({vdd} 0 16u 10n 10n 15.99u 32u)
+vt5  t5_in  0 pulse({vdd} 0 32u 10n 10n 31.99u 64u)
 
 vddt vddt 0 {vdd}
 xtu  tu_in  tu  drv 0 bench_inv
@@ -115,7 +110,10 @@ xtp  tp_in  tp  drv 0 bench_inv
 xt0  t0_in  t0  drv 0 bench_inv
 xt1  t1_in  t1  drv 0 bench_inv
 xt2  t2_in  t2  drv 0 bench_inv
-xt tu tub td tdb te tp t0 t1 t2 vt vddt 0 seltrim_cp
+xt3  t3_in  t3  drv 0 bench_inv
+xt4  t4_in  t4  drv 0 bench_inv
+xt5  t5_in  t5  drv 0 bench_inv
+xt tu tub td tdb te tp t0 t1 t2 t3 t4 t5 vt vddt 0 seltrim_cp
 
 * vctrl wire, 250 um of met3 to the V-to-I
 cwt1 vt 0 19f
@@ -145,15 +143,21 @@ let vmid = @vmidset[dc]
 * The held voltage ramps instead of a DC sweep, because under the sign-off's
 * HSPICE compatibility mode every DC point of this cell falls back to gmin
 * stepping. Cf's current in the ramp (36 nA) is taken off with xc's.
+option trtol=7
 tran 50n 100u 0 50n
 
-let vtap0 = -1
-let vtap7 = -1
-let vtap4 = -1
+* tap k at the end of its microsecond
+let ntap = 64
+let taps = vector(ntap)
+let k = 0
+while k lt ntap
+  let tk = (k + 0.95) * 1e-6
+  let vtap = -1
+  meas tran vtap find v(vt) at=$&tk
+  let taps[k] = vtap
+  let k = k + 1
+end
 let ipre = 0
-meas tran vtap0 find v(vt) at=9.9u
-meas tran vtap7 find v(vt) at=19.9u
-meas tran vtap4 find v(vt) at=99.9u
 meas tran ipre find i(vddt) at=99.9u
 let idd_preset_ua = -1e6 * ipre
 
@@ -207,6 +211,19 @@ while k le khi
   let k = k + 1
 end
 
+* and over the span of the ladder's taps, where a preset can start the loop
+let mis_taps = 0
+let k = klo
+while k le khi
+  if (vs[k] ge taps[0]) and (vs[k] le taps[63])
+    let m = 200 * abs(iu[k] - id[k]) / (iu[k] + id[k])
+    if m > mis_taps
+      let mis_taps = m
+    end
+  end
+  let k = k + 1
+end
+
 let icp_up_ua = 1e6 * iu0
 let icp_dn_ua = 1e6 * id0
 let comp_lo_v = vs[klo]
@@ -217,16 +234,45 @@ echo "icp_dn_ua = $&icp_dn_ua"
 echo "comp_lo_v = $&comp_lo_v"
 echo "comp_hi_v = $&comp_hi_v"
 echo "mismatch_pct = $&mismatch_pct"
-if vtap0 lt 0 or vtap7 lt 0 or vtap4 lt 0
+let mismatch_taps_pct = mis_taps
+echo "mismatch_taps_pct = $&mismatch_taps_pct"
+if vecmin(taps) lt 0
   echo "cp: a ladder tap was not measured"
   quit 1
 end
-let tap0_v = vtap0
-let tap4_v = vtap4
-let tap7_v = vtap7
+let tap0_v = taps[0]
+let tap32_v = taps[32]
+let tap63_v = taps[63]
+
+* Step error in LSB against the straight line through taps 0 and 63. A
+* step under zero means a code that does not rise.
+let lsb = (tap63_v - tap0_v) / 63
+if lsb le 0
+  echo "cp: tap 63 is not above tap 0"
+  quit 1
+end
+let tap_step_mv = 1e3 * lsb
+let step_err = 0
+let rising = 1
+let k = 0
+while k lt ntap - 1
+  let e = abs((taps[k + 1] - taps[k]) / lsb - 1)
+  if e gt step_err
+    let step_err = e
+  end
+  if taps[k + 1] le taps[k]
+    let rising = 0
+  end
+  let k = k + 1
+end
+let tap_step_err_lsb = step_err
+let tap_monotonic = rising
 echo "tap0_v = $&tap0_v"
-echo "tap4_v = $&tap4_v"
-echo "tap7_v = $&tap7_v"
+echo "tap32_v = $&tap32_v"
+echo "tap63_v = $&tap63_v"
+echo "tap_step_mv = $&tap_step_mv"
+echo "tap_step_err_lsb = $&tap_step_err_lsb"
+echo "tap_monotonic = $&tap_monotonic"
 echo "idd_preset_ua = $&idd_preset_ua"
 
 * the ramp stays for the slopes' own operating points
@@ -240,9 +286,16 @@ alter @vc[pwl] = [ 0 $&vmid 1 $&vmid ]
 alter @vson[dc] = $&vsup
 alter @vsonb[dc] = 0
 alter @vtp[pwl] = [ 0 0 2e-9 0 2.05e-9 $&vsup ]
-alter @vt0[pwl] = [ 0 $&vsup 1 $&vsup ]
-alter @vt1[pwl] = [ 0 $&vsup 1 $&vsup ]
-alter @vt2[pwl] = [ 0 0 1 0 ]
+alter @vt0[pulse] = [ $&vsup $&vsup 0 10n 10n 1u 2u ]
+alter @vt1[pulse] = [ $&vsup $&vsup 0 10n 10n 1u 2u ]
+alter @vt2[pulse] = [ $&vsup $&vsup 0 10n 10n 1u 2u ]
+alter @vt3[pulse] = [ $&vsup $&vsup 0 10n 10n 1u 2u ]
+alter @vt4[pulse] = [ $&vsup $&vsup 0 10n 10n 1u 2u ]
+alter @vt5[pulse] = [ 0 0 0 10n 10n 1u 2u ]
+* A tight truncation error resolves the switch edges, which the pulse charge
+* needs. The default lets 50 ps steps miss about 0.6 fC, but it serves the
+* ramp, which runs 2.5 times faster with it and moves by under 1 mV.
+option trtol=1
 tran 20p 60n 0 20p
 
 * leakage and hold current of the idle pump at vmid

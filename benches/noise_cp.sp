@@ -21,8 +21,11 @@ rpre 0   preset 1k
 rp0  0   p0  1k
 rp1  0   p1  1k
 rp2  0   p2  1k
+rp3  0   p3  1k
+rp4  0   p4  1k
+rp5  0   p5  1k
 
-xcp up upb dn dnb en preset p0 p1 p2 vctrl vdd 0 seltrim_cp
+xcp up upb dn dnb en preset p0 p1 p2 p3 p4 p5 vctrl vdd 0 seltrim_cp
 vfc  vctrl 0 dc {vctrl} ac 1
 hcp  ncp   0 vfc 1
 

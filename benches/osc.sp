@@ -87,7 +87,7 @@ rdn   dnsrc  dn   1k
 rdnb  dnbsrc dnb  1k
 ren1  vddp   pen  1k
 rpre  0      ppre 1k
-xpump up upb dn dnb pen ppre 0 0 0 vcp vddp 0 seltrim_cp
+xpump up upb dn dnb pen ppre 0 0 0 0 0 0 vcp vddp 0 seltrim_cp
 
 *------------------------------------------------------------------------------
 * Sweep

@@ -4,113 +4,43 @@
 *------------------------------------------------------------------------------
 
 *------------------------------------------------------------------------------
-* Gates
+* Phase flip-flop, true single phase, data tied high
 *------------------------------------------------------------------------------
-.subckt seltrim_pfd_inv a y vdd vss wp=1 wn=0.5 l=0.15
-* sized at the instance
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-* sized at the instance
-xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-.ends seltrim_pfd_inv
+* y falls on a rising ck and rises on rst. Three weak keepers hold the
+* nodes that would otherwise float for up to half a reference period: y
+* high while ck is low, x low while ck is high after a reset, and x high
+* while y is low.
+.subckt seltrim_pfd_ff ck rst y q vdd vss
+xp1 n1 rst vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xp2 x  ck  n1  vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xn1 x  rst vss vss sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+xp3 y  x   vdd vdd sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+xn2 y  ck  n2  vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+xn3 n2 x   vss vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 
-.subckt seltrim_pfd_nand2 a b y vdd vss wp=1 wn=1
-* parallel pull-up, sized at the instance
-xpa y  a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-* parallel pull-up, sized at the instance
-xpb y  b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-* stack of two, sized at the instance
-xna y  a m   vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-* stack of two, sized at the instance
-xnb m  b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-.ends seltrim_pfd_nand2
-
-.subckt seltrim_pfd_nand3 a b c y vdd vss wp=1 wn=1.5
-* parallel pull-up, sized at the instance
-xpa y  a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-* parallel pull-up, sized at the instance
-xpb y  b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-* parallel pull-up, sized at the instance
-xpc y  c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-* stack of three, sized at the instance
-xna y  a m1  vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-* stack of three, sized at the instance
-xnb m1 b m2  vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-* stack of three, sized at the instance
-xnc m2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-.ends seltrim_pfd_nand3
-
-.subckt seltrim_pfd_nor2 a b y vdd vss
-* stack of two, 2x a unit pfet
-xpa m  a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* stack of two, 2x a unit pfet
-xpb y  b m   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* parallel pull-down, unit
-xna y  a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* parallel pull-down, unit
-xnb y  b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-.ends seltrim_pfd_nor2
-
-* clear gate, y = not (a b + c + d); only its falling edge is timed
-.subckt seltrim_pfd_aoi211 a b c d y vdd vss
-* stack of three, release edge is not timed
-xpc n1 c vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* stack of three, release edge is not timed
-xpd n2 d n1  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* stack of three, release edge is not timed
-xpa y  a n2  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* stack of three, release edge is not timed
-xpb y  b n2  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* reset path, sets the reset pulse near 190 ps
-xna y  a m   vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* reset path, sets the reset pulse near 190 ps
-xnb m  b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* miss clear, not timed
-xnc y  c vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* enable clear, not timed
-xnd y  d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends seltrim_pfd_aoi211
-
-* always-on transmission gate, stands in for one inverter delay
-.subckt seltrim_pfd_tg a y vdd vss
-* sized to match the inverter it replaces
-xp y vss a vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-* sized to match the inverter it replaces
-xn y vdd a vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-.ends seltrim_pfd_tg
+* keepers
+xky y  q   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkl x  y   n3  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkc n3 ck  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkh x  y   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends seltrim_pfd_ff
 
 *------------------------------------------------------------------------------
-* Edge-triggered D flip-flop with clear, six NAND gates
+* Window flip-flop, true single phase, inverting
 *------------------------------------------------------------------------------
-.subckt seltrim_pfd_dff ck d rb q qb vdd vss
-* default size, off the timed paths
-xg1 dl b      a  vdd vss seltrim_pfd_nand2
-* clear to q runs through b as well as qb
-xg2 a  ck rb  b  vdd vss seltrim_pfd_nand3 wp=3 wn=3
-* default size, light load on the clock
-xg3 b  ck dl  c  vdd vss seltrim_pfd_nand3
-* default size, off the timed paths
-xg4 c  d  rb  dl vdd vss seltrim_pfd_nand3
-* light load on b
-xg5 b  qb     q  vdd vss seltrim_pfd_nand2 wp=2 wn=2
-* qb leads the clear and the outputs
-xg6 q  c  rb  qb vdd vss seltrim_pfd_nand3 wp=3 wn=3
-.ends seltrim_pfd_dff
-
-*------------------------------------------------------------------------------
-* Complementary output driver
-*------------------------------------------------------------------------------
-* The short path (inverter and pass gate) is timed to the long path (two
-* inverters), so out and outb cross within a few ps.
-.subckt seltrim_pfd_drv q out outb vdd vss
-* light load on the flip-flop output
-xa  q   na  vdd vss seltrim_pfd_inv wp=1 wn=0.5
-* drives a pump switch gate of a few fF
-xb  na  out vdd vss seltrim_pfd_inv wp=2 wn=1
-* same as xa, drives the pump switch gate through the pass gate
-xc  q   nc  vdd vss seltrim_pfd_inv wp=1 wn=0.5
-* sized inside to match xb
-xt  nc  outb vdd vss seltrim_pfd_tg
-.ends seltrim_pfd_drv
+* o is the inverse of d at the rising ck and floats while ck is low, so the
+* caller holds it with a weak gate.
+.subckt seltrim_pfd_wff ck d o vdd vss
+xwp1 n1 d   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xwp2 a  ck  n1  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xwn1 a  d   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xwp3 b  ck  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xwn2 b  a   n2  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xwn3 n2 ck  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xwp4 o  b   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xwn4 o  ck  n3  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xwn5 n3 b   vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends seltrim_pfd_wff
 
 *------------------------------------------------------------------------------
 * Detector
@@ -118,45 +48,59 @@ xt  nc  outb vdd vss seltrim_pfd_tg
 .subckt seltrim_pfd ref fb en miss up upb dn dnb inwin vdd vss
 
 * phase flip-flops
-xfu ref vdd clrb qu qub vdd vss seltrim_pfd_dff
-xfd fb  vdd clrb qd qdb vdd vss seltrim_pfd_dff
-
-* Reset and outputs take qb, which settles last on a set, so the lagging
-* flip-flop is fully set before the clear and both pulses end together.
-* drives the clear gate, the output driver and the window gate
-xbu qub  pu   vdd vss seltrim_pfd_inv wp=4 wn=2
-* drives the clear gate, the output driver and the window gate
-xbd qdb  pd   vdd vss seltrim_pfd_inv wp=4 wn=2
-
-* reset, cleared also by miss and by en low
-* unit inverter
-xeb en   enb  vdd vss seltrim_pfd_inv wp=1 wn=0.5
-* sized inside for the reset pulse
-xrn pu pd miss enb clrb vdd vss seltrim_pfd_aoi211
-* window flip-flop data
-xrb clrb both vdd vss seltrim_pfd_inv wp=1 wn=0.5
+xfu ref rst yu up vdd vss seltrim_pfd_ff
+xfd fb  rst yd dn vdd vss seltrim_pfd_ff
 
 * outputs
-xou pu up upb vdd vss seltrim_pfd_drv
-xod pd dn dnb vdd vss seltrim_pfd_drv
+xpu  up  yu  vdd vdd sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+xnu  up  yu  vss vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpd  dn  yd  vdd vdd sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+xnd  dn  yd  vss vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* lock window: both edges seen within the window delay of the first
-* fixed size, part of the window delay
-xwa pu   pd  anyb vdd vss seltrim_pfd_nor2
+* The complements pass y through an always-on gate, which matches the
+* inverter's delay within a few ps.
+xtpu upb vss yu  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xtnu upb vdd yu  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtpd dnb vss yd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xtnd dnb vdd yd  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* Reset on both set, on miss or while en is low. It rises through the
+* series pfets, whose edge spreads less over corners than an nfet edge, and
+* their width sets the reset pulse.
+xrpa ra   yu   vdd  vdd sky130_fd_pr__pfet_01v8 w=3.4  l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
+xrpb rst  yd   ra   vdd sky130_fd_pr__pfet_01v8 w=3.4  l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
+xrpm rst  missb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrpe rst  en   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrne rst  en   rn1  vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xrnm rn1  missb rn2 vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xrna rn2  yu   vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xrnb rn2  yd   vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xmp  missb miss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmn  missb miss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* lock window: the second edge must come before the delayed first
+xapa any  yu   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xapb any  yd   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xana any  yu   an   vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xanb an   yd   vss  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xbpa bp   yu   vdd  vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xbpb both yd   bp   vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xbna both yu   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbnb both yd   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * window delay
-xw1 anyb w1  vdd vss seltrim_pfd_inv wp=1 wn=0.5
-* long channel sets the window near 100 ps
-xw2 w1   w2  vdd vss seltrim_pfd_inv wp=1 wn=0.5 l=0.25
-* window delay
-xw3 w2   wck vdd vss seltrim_pfd_inv wp=1 wn=0.5
-* unit inverter
-xwe en   enx vdd vss seltrim_pfd_inv wp=1 wn=0.5
-* unit inverter
-xwf enx  enr vdd vss seltrim_pfd_inv wp=1 wn=0.5
-xfw wck both enr qw qwb vdd vss seltrim_pfd_dff
-* light load on the flip-flop
-xwo qw   wob vdd vss seltrim_pfd_inv wp=1 wn=0.5
-* drives the logic input
-xwp wob  inwin vdd vss seltrim_pfd_inv wp=2 wn=1
+xw1p w1   any  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xw1n w1   any  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xw2p wck  w1   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xw2n wck  w1   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xfw  wck  both wo   vdd vss seltrim_pfd_wff
+
+* The weak hold gate also clears the flag while en is low.
+xop  inwin wo  vdd  vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xon  inwin wo  vss  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xhpa wo   inwin vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhpe wo   en   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhna wo   inwin hn  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhne hn   en   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends seltrim_pfd
