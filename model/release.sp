@@ -12,7 +12,7 @@ Seltrim hold and in-phase release of the array
 .include ../spice/seltrim_outbuf.spice
 
 * The ring runs free for two wraps, then inj_en rises, the counter holds all four
-* cores at its next wrap and releases them on the following reference edge.
+* cores from the tap's next fall and releases them on the following reference edge.
 .param tfirst=5n tref=13.3333n tinj=30n vc=0.9 bb0=1 bb1=0 bb2=0
 .option method=trap
 *------------------------------------------------------------------------------
@@ -53,7 +53,7 @@ xrn1   refb   refsrc 0  0  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xrp2   ref    refb   vb vb sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrn2   ref    refb   0  0  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xrefin ref t0 t1 t2 t3 ref_inj ref_pfd ref_clk vdd 0 seltrim_refin
+xrefin ref t0 t1 t2 t0 t3 ref_inj ref_pfd ref_clk vdd 0 seltrim_refin
 
 * 100 um of met3 from the reference input to core 1, estimated
 cwri1  ref_inj    0 7.5f
@@ -64,9 +64,9 @@ cwri2  ref_inj_c1 0 7.5f
 * Array, bias, counter and detector
 *------------------------------------------------------------------------------
 xv2i   vctrl bias_en ib1 ib2 ib3 ib4 vdd 0 seltrim_v2i
-xarray ref_inj_c1 sel 0 b0 b1 b2 ib1 ib2 ib3 ib4 o1 o2 o3 o4 vdd 0 seltrim_array
-xcnt   o1 nsel0 nsel1 nsel2 bin0 bin1 bin2 inj_en ref_inj_c1 sel b0 b1 b2 fbn div miss ib1 vdd 0
-+      seltrim_counter
+xarray ref_inj_c1 sel hold b0 b1 b2 ib1 ib2 ib3 ib4 o1 o2 o3 o4 vdd 0 seltrim_array
+xcnt   o1 nsel0 nsel1 nsel2 bin0 bin1 bin2 inj_en ref_inj_c1 sel hold b0 b1 b2 fbn div miss rc0 rc1 rc2 rc3
++      late ib1 vdd 0 seltrim_counter
 xpfd   ref_pfd fbn cp_en miss up upb dn dnb inwin vdd 0 seltrim_pfd
 
 *------------------------------------------------------------------------------
@@ -97,6 +97,11 @@ cup    up      0 5f
 cupb   upb     0 5f
 cdn    dn      0 5f
 cdnb   dnb     0 5f
+crc0   rc0     0 10f
+crc1   rc1     0 10f
+crc2   rc2     0 10f
+crc3   rc3     0 10f
+clate  late    0 10f
 
 *------------------------------------------------------------------------------
 * Defined start
@@ -107,27 +112,18 @@ cdnb   dnb     0 5f
 .ic v(xarray.m3) = {vdd} v(xarray.a3) = 0 v(xarray.oc3) = 0
 .ic v(xarray.m4) = {vdd} v(xarray.a4) = 0 v(xarray.oc4) = 0
 
-* Counter at count 0 with the window closed, band and ratio latched and inj
-* latched low, so the first wrap with inj_en high sets wait.
-.ic v(xcnt.s0n) = {vdd} v(xcnt.s0) = 0
-.ic v(xcnt.s1n) = {vdd} v(xcnt.s1) = 0
-.ic v(xcnt.s2n) = {vdd} v(xcnt.s2) = 0
-.ic v(xcnt.waitn) = {vdd} v(xcnt.wait) = 0
-.ic v(xcnt.gon) = {vdd} v(xcnt.go) = 0
-.ic v(xcnt.armn) = {vdd} v(xcnt.arm) = 0
-.ic v(xcnt.xl0.x) = 0 v(xcnt.l0) = {vdd}
-.ic v(xcnt.xl1.x) = 0 v(xcnt.l1) = {vdd}
-.ic v(xcnt.xl2.x) = 0 v(xcnt.l2) = {vdd}
-.ic v(xcnt.xlb0.x) = {vdd*(1-bb0)} v(b0) = {vdd*bb0}
-.ic v(xcnt.xlb1.x) = {vdd*(1-bb1)} v(b1) = {vdd*bb1}
-.ic v(xcnt.xlb2.x) = {vdd*(1-bb2)} v(b2) = {vdd*bb2}
-.ic v(xcnt.xli.x) = {vdd} v(xcnt.inj) = 0
-.ic v(xcnt.seen) = 0 v(xcnt.seenb) = {vdd}
-.ic v(xcnt.divq) = 0 v(xcnt.divqb) = {vdd}
-.ic v(xcnt.riseq) = 0 v(xcnt.riseqb) = {vdd}
-.ic v(xcnt.skip) = 0 v(xcnt.skipqb) = {vdd}
+* Counter at count 2 with the window closed, inj latched low, no release yet,
+* the band latched and the ring count at 0.
+.ic v(xcnt.s0) = 0 v(xcnt.s0b) = {vdd} v(xcnt.s1) = {vdd} v(xcnt.s1b) = 0 v(xcnt.s2) = 0
+.ic v(xcnt.injn) = {vdd} v(xcnt.runq) = 0
 .ic v(sel) = 0 v(xcnt.selqb) = {vdd}
-.ic v(xcnt.missq) = 0 v(xcnt.missqb) = {vdd}
+.ic v(xcnt.b0x) = {vdd*(1-bb0)} v(b0) = {vdd*bb0}
+.ic v(xcnt.b1x) = {vdd*(1-bb1)} v(b1) = {vdd*bb1}
+.ic v(xcnt.b2x) = {vdd*(1-bb2)} v(b2) = {vdd*bb2}
+.ic v(xcnt.gan) = {vdd} v(rc0) = 0 v(xcnt.gxn) = {vdd} v(xcnt.gx) = 0 v(xcnt.g1n) = {vdd}
+.ic v(rc1) = 0 v(xcnt.gcn) = {vdd} v(rc2) = 0 v(xcnt.gdn) = {vdd} v(rc3) = 0
+.ic v(xcnt.xgc.xff.a) = {vdd} v(xcnt.xgc.xff.b) = 0 v(xcnt.xgd.xff.a) = {vdd} v(xcnt.xgd.xff.b) = 0
+.ic v(xcnt.xh0.a) = 0 v(xcnt.xh0.b) = {vdd}
 
 *------------------------------------------------------------------------------
 * Run

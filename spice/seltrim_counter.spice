@@ -1,420 +1,335 @@
 *------------------------------------------------------------------------------
 * seltrim_counter.spice
-* TSPC modulo-N counter with injection window
+* TSPC modulo-N counter, window, hold and ring count
 *------------------------------------------------------------------------------
 
 *------------------------------------------------------------------------------
 * Gates
 *------------------------------------------------------------------------------
-.subckt seltrim_counter_inv a y vdd vss wp=1 wn=0.5 l=0.15
-* sized at the instance
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-* sized at the instance
-xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.subckt seltrim_counter_inv a y vdd vss wp=1 wn=0.5
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends seltrim_counter_inv
 
 .subckt seltrim_counter_nand2 a b y vdd vss wp=1 wn=1
-* parallel pull-up, sized at the instance
 xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-* parallel pull-up, sized at the instance
 xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-* stack of two, sized at the instance
-xna y a m vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-* stack of two, sized at the instance
+xna y a m   vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xnb m b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends seltrim_counter_nand2
 
 .subckt seltrim_counter_nand3 a b c y vdd vss wp=1 wn=1.5
-* parallel pull-up, sized at the instance
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-* parallel pull-up, sized at the instance
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-* parallel pull-up, sized at the instance
-xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-* stack of three, sized at the instance
-xna y a m1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-* stack of three, sized at the instance
-xnb m1 b m2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-* stack of three, sized at the instance
+xpa y  a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb y  b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpc y  c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xna y  a m1  vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb m1 b m2  vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xnc m2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends seltrim_counter_nand3
 
+.subckt seltrim_counter_nand4 a b c d y vdd vss wp=1 wn=2
+xpa y  a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb y  b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpc y  c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpd y  d vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xna y  a m1  vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb m1 b m2  vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnc m2 c m3  vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnd m3 d vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends seltrim_counter_nand4
+
 .subckt seltrim_counter_nor2 a b y vdd vss wp=2 wn=0.5
-* stack of two, sized at the instance
 xpa m a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-* stack of two, sized at the instance
-xpb y b m vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-* parallel pull-down, sized at the instance
+xpb y b m   vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-* parallel pull-down, sized at the instance
 xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends seltrim_counter_nor2
 
 .subckt seltrim_counter_nor3 a b c y vdd vss
-* stack of three, 3x a unit pfet
-xpa m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* stack of three, 3x a unit pfet
-xpb m2 b m1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* stack of three, 3x a unit pfet
-xpc y c m2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* parallel pull-down, unit nfet
-xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* parallel pull-down, unit nfet
-xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* parallel pull-down, unit nfet
-xnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* three in series, 3x a unit pfet
+xpa m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+xpb m2 b m1  vdd sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+xpc y  c m2  vdd sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+xna y  a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnb y  b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnc y  c vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends seltrim_counter_nor3
 
-* y = not ((a or b) and c)
-.subckt seltrim_counter_oai21 a b c y vdd vss
-* stack of two, 2x a unit pfet
-xpa m a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* stack of two, 2x a unit pfet
-xpb y b m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* single pull-up, unit pfet
-xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* stack of two, 2x a unit nfet
-xnc y c n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* stack of two, 2x a unit nfet
-xna n a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* stack of two, 2x a unit nfet
-xnb n b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends seltrim_counter_oai21
+* y = not (s0b (zb + n0) hb), the next bit 0 inverted, forced to 0 by hb low
+.subckt seltrim_counter_next0 s0b zb n0 hb y vdd vss
+* three in series, 3x a unit nfet
+xna y  s0b a1  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnz a1 zb  a2  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnn a1 n0  a2  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnh a2 hb  vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* two in series, 2x a unit pfet
+xpa y  s0b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpz c1 zb  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpn y  n0  c1  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xph y  hb  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends seltrim_counter_next0
 
-* y = not ((a and b) or c)
-.subckt seltrim_counter_aoi21 a b c y vdd vss
-* stack of two, 2x a unit pfet
-xpa m a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* stack of two, 2x a unit pfet
-xpb m b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* stack of two, 2x a unit pfet
-xpc y c m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* stack of two, 2x a unit nfet
-xna y a n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* stack of two, 2x a unit nfet
-xnb n b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* single pull-down, unit nfet
-xnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-.ends seltrim_counter_aoi21
+* y = not ((s1 s0 + s1b s0b (s2 + n1)) hb), the next bit 1 inverted
+.subckt seltrim_counter_next1 s0 s0b s1 s1b s2 n1 hb y vdd vss
+* up to four in series, 4x a unit nfet
+xna1 y  s1  a1  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xna0 a1 s0  h   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb1 y  s1b b1  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb0 b1 s0b b2  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb2 b2 s2  h   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnbn b2 n1  h   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnh  h  hb  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* up to three in series, 3x a unit pfet
+xpa1 c1 s1  vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpa0 c1 s0  vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpb1 y  s1b c1  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpb0 y  s0b c1  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpb2 c2 s2  c1  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpbn y  n1  c2  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xph  y  hb  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends seltrim_counter_next1
 
-* y = not ((a and b) or (c and d))
-.subckt seltrim_counter_aoi22 a b c d y vdd vss
-* stack of two, 2x a unit pfet
-xpa m a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* stack of two, 2x a unit pfet
-xpb m b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* stack of two, 2x a unit pfet
-xpc y c m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* stack of two, 2x a unit pfet
-xpd y d m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* stack of two, 2x a unit nfet
-xna y a n1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* stack of two, 2x a unit nfet
-xnb n1 b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* stack of two, 2x a unit nfet
-xnc y c n2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* stack of two, 2x a unit nfet
-xnd n2 d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends seltrim_counter_aoi22
+* y = not ((s2 (s1 + s0) + z n2) hb), the next bit 2 inverted
+.subckt seltrim_counter_next2 s0 s1 s2 z n2 hb y vdd vss
+* three in series, 3x a unit nfet
+xna2 y  s2 a1  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xna1 a1 s1 h   vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xna0 a1 s0 h   vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnz  y  z  a2  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnn  a2 n2 h   vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnh  h  hb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* up to three in series, 3x a unit pfet
+xpa2 c1 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpa1 c2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpa0 c1 s0 c2  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpz  y  z  c1  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpn  y  n2 c1  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xph  y  hb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends seltrim_counter_next2
 
-* y = not ((a and b and c) or (d and e))
-.subckt seltrim_counter_aoi32 a b c d e y vdd vss
-* stack of two, 2x a unit pfet
-xpa m a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* stack of two, 2x a unit pfet
-xpb m b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* stack of two, 2x a unit pfet
-xpc m c vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* stack of two, 2x a unit pfet
-xpd y d m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* stack of two, 2x a unit pfet
-xpe y e m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* stack of three, 3x a unit nfet
-xna y a n1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* stack of three, 3x a unit nfet
-xnb n1 b n2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* stack of three, 3x a unit nfet
-xnc n2 c vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* stack of two, 2x a unit nfet
-xnd y d n3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* stack of two, 2x a unit nfet
-xne n3 e vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends seltrim_counter_aoi32
+* y = not (c1 c2 z (inj + hs)), the window's opening
+.subckt seltrim_counter_open c1 c2 z inj hs y vdd vss
+* four in series, 6x a unit nfet, the tap input nearest the output
+xn1 y  c1  a1  vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn2 a1 c2  a2  vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn3 a2 z   a3  vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xni a3 inj vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnh a3 hs  vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* unit pfets, two in series for the or
+xp1 y  c1  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2 y  c2  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp3 y  z   vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpi b1 inj vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xph y  hs  b1  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends seltrim_counter_open
 
-* inverting majority, mirror carry gate
-.subckt seltrim_counter_maji a b c y vdd vss
-* stack of two, 2x a unit pfet
-xp1 p1 a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* stack of two, 2x a unit pfet
-xp2 y b p1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* stack of two, 2x a unit pfet
-xp3 p2 a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* stack of two, 2x a unit pfet
-xp4 p2 b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* stack of two, 2x a unit pfet
-xp5 y c p2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* stack of two, 2x a unit nfet
-xn1 y a n1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* stack of two, 2x a unit nfet
-xn2 n1 b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* stack of two, 2x a unit nfet
-xn3 y c n2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* stack of two, 2x a unit nfet
-xn4 n2 a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* stack of two, 2x a unit nfet
-xn5 n2 b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends seltrim_counter_maji
+* y = not (sel runb + hs z ck refb), the hold window, set by the start's
+* opening ahead of sel and then kept by it
+.subckt seltrim_counter_holdwin sel runb hs z ck refb y vdd vss
+* two in series, 4x a unit nfet
+xna y  sel  a1  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb a1 runb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* four in series, 6x a unit nfet, for the fast set
+xnc y  ck   b1  vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnd b1 hs   b2  vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xne b2 z    b3  vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnf b3 refb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* two in series, unit pfets
+xpa c1 sel  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb c1 runb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc y  ck   c1  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd y  hs   c1  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpe y  z    c1  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpf y  refb c1  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends seltrim_counter_holdwin
 
 *------------------------------------------------------------------------------
 * Storage
 *------------------------------------------------------------------------------
-* positive-edge TSPC flip-flop, qn is the third stage and q its inverse
+* positive-edge TSPC flip-flop, qn = not d after the edge, no output buffer
+.subckt seltrim_counter_tspcn ck d qn vdd vss
+* stage 1, unit devices
+xp1 x  d  vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xp2 a  ck x   vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xn1 a  d  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* stage 2, precharged, unit devices
+xp3 b  ck vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xn2 b  a  y   vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xn3 y  ck vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+* stage 3, two in series below
+xp4 qn b  vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xn4 qn ck z   vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xn5 z  b  vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+.ends seltrim_counter_tspcn
+
+* the same with q = d, which keeps loads off the dynamic qn
 .subckt seltrim_counter_tspc ck d qn q vdd vss
-* unit pfet, stage 1
-xp1 x d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* unit pfet, stage 1
-xp2 a ck x vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* unit nfet, stage 1
-xn1 a d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* precharge, unit pfet
-xp3 b ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* stack of two, fast discharge of b
-xn2 b a y vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* stack of two, fast discharge of b
-xn3 y ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* unit pfet, stage 3
-xp4 qn b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* stack of two, 2x a unit nfet
-xn4 qn ck z vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* stack of two, 2x a unit nfet
-xn5 z b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* unit inverter
-* unit inverter keeps loads off the dynamic node
-xq qn q vdd vss seltrim_counter_inv wp=1 wn=0.5
+xff ck d qn vdd vss seltrim_counter_tspcn
+xq  qn q vdd vss seltrim_counter_inv
 .ends seltrim_counter_tspc
 
-* first two TSPC stages: pn is low while ck is high after an edge that saw d low, a holds not d
+* first two TSPC stages: a = not d, held while ck is high, and pn low while ck
+* is high after an edge that saw d low
 .subckt seltrim_counter_pulse ck d pn a vdd vss
-* unit pfet, stage 1
-xp1 x d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* unit pfet, stage 1
-xp2 a ck x vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* unit nfet, stage 1
-xn1 a d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* precharge, pn drives three gate inputs
-xp3 pn ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* stack of two, 2x for the heavier pn load
-xn2 pn a y vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* stack of two, 2x for the heavier pn load
-xn3 y ck vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1 x  d  vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xp2 a  ck x   vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xn1 a  d  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 2x, pn drives six gates
+xp3 pn ck vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+xn2 pn a  y   vss sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+xn3 y  ck vss vss sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 .ends seltrim_counter_pulse
 
-* static latch, transparent while en is high
-.subckt seltrim_counter_latch d en enb q vdd vss wp=1 wn=0.5
-* unit clocked inverter, input
-xp1 p1 d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* unit clocked inverter, input
-xp2 x enb p1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* unit clocked inverter, input
-xn2 x en n1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* unit clocked inverter, input
-xn1 n1 d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* minimum keeper, off while writing
-xp3 p3 q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* minimum keeper, off while writing
-xp4 x en p3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* minimum keeper, off while writing
-xn4 x enb n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* minimum keeper, off while writing
-xn3 n3 q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* unit inverter
-* output driver, sized at the instance
-xq x q vdd vss seltrim_counter_inv wp={wp} wn={wn}
+* clocked-inverter latch, transparent while en is high. Node x holds not d
+* dynamically, and the wrap refreshes it every N ring periods.
+.subckt seltrim_counter_latch d en enb q x vdd vss wp=1 wn=0.5
+xp1 p1 d   vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xp2 x  enb p1  vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xn2 x  en  n1  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xn1 n1 d   vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xq  x  q vdd vss seltrim_counter_inv wp={wp} wn={wn}
 .ends seltrim_counter_latch
 
 *------------------------------------------------------------------------------
-* Timeout stage, a scaled copy of one ring stage
+* Starved stage, a scaled copy of one ring stage
 *------------------------------------------------------------------------------
 .subckt seltrim_counter_delay in out b0 b1 b2 pbias ib vdd vss k=1
-* starving at k times the bias current, k sets the stage delay
+* starving at k times the bias current, k sets the delay
 xps sp pbias vdd vdd sky130_fd_pr__pfet_01v8 w={8*k} l=1 ad={0.29*8*k} as={0.29*8*k} pd={2*(8*k+0.29)} ps={2*(8*k+0.29)}
-* starving at k times the bias current, k sets the stage delay
-xns sn ib vss vss sky130_fd_pr__nfet_01v8 w={4*k} l=1 ad={0.29*4*k} as={0.29*4*k} pd={2*(4*k+0.29)} ps={2*(4*k+0.29)}
+xns sn ib    vss vss sky130_fd_pr__nfet_01v8 w={4*k} l=1 ad={0.29*4*k} as={0.29*4*k} pd={2*(4*k+0.29)} ps={2*(4*k+0.29)}
 * ring inverter scaled to 1/6 of its current
-xpi out in sp vdd sky130_fd_pr__pfet_01v8 w=1.7 l=0.3 ad=0.49 as=0.49 pd=3.98 ps=3.98
-* ring inverter scaled to 1/6 of its current
-xni out in sn vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.2 as=0.2 pd=1.98 ps=1.98
+xpi out in sp  vdd sky130_fd_pr__pfet_01v8 w=1.7 l=0.3 ad=0.49 as=0.49 pd=3.98 ps=3.98
+xni out in sn  vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.2  as=0.2  pd=1.98 ps=1.98
 
-* fixed part stands for the ring node's own load
+* fixed part for the ring node, band bank at about 0.4 of the core's
 xcf out vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-* band bank at about 0.4 of the core's
-xc0 out c0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc1 out c1 sky130_fd_pr__cap_mim_m3_1 w=2 l=4
-xc2 out c2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xc0 out c0  sky130_fd_pr__cap_mim_m3_1 w=2   l=2
+xc1 out c1  sky130_fd_pr__cap_mim_m3_1 w=2   l=4
+xc2 out c2  sky130_fd_pr__cap_mim_m3_1 w=4   l=4
 * switch widths scale with the cap as in the core
 xs0 c0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* switch widths scale with the cap as in the core
-xs1 c1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* switch widths scale with the cap as in the core
-xs2 c2 b2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1 c1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xs2 c2 b2 vss vss sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 .ends seltrim_counter_delay
 
 *------------------------------------------------------------------------------
 * Counter
 *------------------------------------------------------------------------------
-.subckt seltrim_counter ck nsel0 nsel1 nsel2 bin0 bin1 bin2 inj_en ref_inj sel b0 b1 b2 fbn div miss ib
-+ vdd vss
+.subckt seltrim_counter ck nsel0 nsel1 nsel2 bin0 bin1 bin2 inj_en ref_inj sel hold b0 b1 b2 fbn div
++ miss rc0 rc1 rc2 rc3 late ib vdd vss
 
-* ring tap, the same inverter as the dummies on cores 2 to 4
-xck1 ck ckb1 vdd vss seltrim_counter_inv wp=0.84 wn=0.42
-* light load on the tap inverter
-xck2 ckb1 clk0 vdd vss seltrim_counter_inv wp=1.2 wn=0.6
-* fanout of about three toward the clock driver
-xck3 clk0 ckb3 vdd vss seltrim_counter_inv wp=2 wn=1
-* drives every clock input but the wrap pulse
-xck4 ckb3 clk vdd vss seltrim_counter_inv wp=6 wn=3
-* light inverted clock, two loads
-xck5 clk ckb2 vdd vss seltrim_counter_inv wp=1 wn=0.5
+* ring tap, the same inverter as the dummies on cores 2 to 4, lightly loaded
+xck1 ck    ckb1 vdd vss seltrim_counter_inv wp=0.84 wn=0.42
+* clock chain, fanout of about three a stage
+xck2 ckb1  o1f  vdd vss seltrim_counter_inv wp=2    wn=1
+xck3 o1f   ckb2 vdd vss seltrim_counter_inv wp=4    wn=2
+xck4 ckb2  clk  vdd vss seltrim_counter_inv wp=8    wn=4
+* reference, two inverters as on the tap side for the early/late latch
+xrf1 ref_inj refb vdd vss seltrim_counter_inv
+xrf2 refb    refc vdd vss seltrim_counter_inv wp=2 wn=1
 
-* reference
-* light load on the reference net
-xrf1 ref_inj refb vdd vss seltrim_counter_inv wp=1 wn=0.5
-* drives the close gate, the close delay and the realignment flip-flop
-xrf2 refb reft vdd vss seltrim_counter_inv wp=2 wn=1
+* Down count from nsel, loaded when it reaches 0. It is cleared while a start
+* waits for its window, so the tap's rise in the hold loads nsel and the count
+* runs from the release. Unit flip-flops and gates.
+xs0 clk d0 s0 s0b vdd vss seltrim_counter_tspc
+xs1 clk d1 s1 s1b vdd vss seltrim_counter_tspc
+xs2 clk d2 s2     vdd vss seltrim_counter_tspcn
+xz  s0 s1 s2 z    vdd vss seltrim_counter_nor3
+xzb z zb          vdd vss seltrim_counter_inv
+xd0 s0b zb nsel0 hsb d0          vdd vss seltrim_counter_next0
+xd1 s0 s0b s1 s1b s2 nsel1 hsb d1 vdd vss seltrim_counter_next1
+xd2 s0 s1 s2 z nsel2 hsb d2       vdd vss seltrim_counter_next2
 
-* state, an up-count that wraps once it reaches the latched nsel
-xs0 clk next0 s0n s0 vdd vss seltrim_counter_tspc
-xs1 clk next1 s1n s1 vdd vss seltrim_counter_tspc
-xs2 clk next2 s2n s2 vdd vss seltrim_counter_tspc
-
-* wrap compare, s >= nsel as a borrow chain, so any start state wraps at once
-xg0 s0n l0 g0 vdd vss seltrim_counter_nand2
-xg1 s1 l1n g0 g1n vdd vss seltrim_counter_maji
-xg2 s2n l2 g1n ge vdd vss seltrim_counter_maji
-* unit inverter
-xgi ge gen vdd vss seltrim_counter_inv wp=1 wn=0.5
-
-* next state, cleared at the wrap, set to one when realigned or after a lost wrap edge
-xx1 s1 s0n s1n s0 xnor1 vdd vss seltrim_counter_aoi22
-xc1 s1 s0 c1n vdd vss seltrim_counter_nand2
-* unit inverter
-xc1i c1n c1 vdd vss seltrim_counter_inv wp=1 wn=0.5
-xx2 s2 c1n s2n c1 xnor2 vdd vss seltrim_counter_aoi22
-xn0 ge s0 forcen next0 vdd vss seltrim_counter_oai21
-xn1 ge force xnor1 next1 vdd vss seltrim_counter_nor3
-xn2 ge force xnor2 next2 vdd vss seltrim_counter_nor3
-
-* realignment after injection is enabled
-* wait is set at a wrap that enables injection and cleared on the edge that realigns
-xw0 ge inj_en injn wait gon waitx vdd vss seltrim_counter_aoi32
-* unit inverter
-xw2 waitx waitd vdd vss seltrim_counter_inv wp=1 wn=0.5
-* the held-high node of the flip-flop is waitn, so its clock glitch never clears seen
-xw1 clk waitd waitn wait vdd vss seltrim_counter_tspc
-* seen is set by a reference edge that finds wait high and cleared with wait, so a stale edge never realigns
-xr0 reft waitn seenpn seena vdd vss seltrim_counter_pulse
-xr1 seenpn seenb seen vdd vss seltrim_counter_nand2
-xr2 seen wait seenb vdd vss seltrim_counter_nand2
-xo0 ckb2 seen gon go vdd vss seltrim_counter_tspc
-xa0 wait go skip forcen vdd vss seltrim_counter_aoi21
-* unit inverter
-xa1 forcen force vdd vss seltrim_counter_inv wp=1 wn=0.5
-
-* wrap pulse, low while the tap is high after the wrap edge
-xp0 clk0 gen wrapn wrap vdd vss seltrim_counter_pulse
-* feedback edge straight from the tap inverter, gated by the held compare
-* unit inverter
-xfb0 wrap wrapb vdd vss seltrim_counter_inv wp=1 wn=0.5
-* drives the detector input, kept small on the tap inverter
-xfb1 ckb1 wrapb fbn vdd vss seltrim_counter_nor2 wp=2.5 wn=0.6
-* drives seven latch enables
-xle1 wrapn len vdd vss seltrim_counter_inv wp=2 wn=1
-* unit inverter
-xle2 len lenb vdd vss seltrim_counter_inv wp=2 wn=1
-
-* ratio, band and enable latched during the wrap pulse
-xl0 nsel0 len lenb l0 vdd vss seltrim_counter_latch
-xl1 nsel1 len lenb l1 vdd vss seltrim_counter_latch
-xl2 nsel2 len lenb l2 vdd vss seltrim_counter_latch
-* unit inverter
-xl1i l1 l1n vdd vss seltrim_counter_inv wp=1 wn=0.5
-* unit inverter
-xl2i l2 l2n vdd vss seltrim_counter_inv wp=1 wn=0.5
-* band outputs drive about 100 fF of switch gates and wire
-xlb0 bin0 len lenb b0 vdd vss seltrim_counter_latch wp=4 wn=2
-xlb1 bin1 len lenb b1 vdd vss seltrim_counter_latch wp=4 wn=2
-xlb2 bin2 len lenb b2 vdd vss seltrim_counter_latch wp=4 wn=2
-xli inj_en len lenb inj vdd vss seltrim_counter_latch
-* unit inverter
-xlii inj injn vdd vss seltrim_counter_inv wp=1 wn=0.5
-
-* divided clock, set at the wrap and cleared after 2 counts (N = 4) or 3 (N = 5 to 8)
-xd0 s1 l2 s1n l2n xsl vdd vss seltrim_counter_aoi22
-xd1 s2 xnor1 xsl divend vdd vss seltrim_counter_nor3
-* unit inverter
-xd2 divend divendn vdd vss seltrim_counter_inv wp=1 wn=0.5
-xp1 clk divendn clrn divarm vdd vss seltrim_counter_pulse
-xd3 wrapn divqb divq vdd vss seltrim_counter_nand2
-xd4 divq clrn divqb vdd vss seltrim_counter_nand2
-* unit inverter
-xd5 divq divb vdd vss seltrim_counter_inv wp=1 wn=0.5
+* wrap: z held through the wrap edge, and a pulse while the tap is high after it
+xw0 o1f   zb wrapn wrap vdd vss seltrim_counter_pulse
+* drives four latch enables
+xw2 wrapn en            vdd vss seltrim_counter_inv wp=2 wn=1
 * drives the logic input and its wire
-xd6 divb div vdd vss seltrim_counter_inv wp=2 wn=1
+xw3 wrapn div           vdd vss seltrim_counter_inv wp=2 wn=1
 
-* wrap armed one cycle ahead: the compare of the next state, registered with the state
-* unit inverter
-xa2 next0 next0n vdd vss seltrim_counter_inv wp=1 wn=0.5
-* unit inverter
-xa3 next2 next2n vdd vss seltrim_counter_inv wp=1 wn=0.5
-xa4 next0n l0 h0 vdd vss seltrim_counter_nand2
-xa5 next1 l1n h0 h1n vdd vss seltrim_counter_maji
-xa6 next2n l2 h1n armd vdd vss seltrim_counter_maji
-xa7 clk armd armn arm vdd vss seltrim_counter_tspc
+* feedback edge, the tap's rising edge at the wrap
+xf0 o1f   wrap fbxb     vdd vss seltrim_counter_nand2 wp=2 wn=2
+* as refin's ref_pfd driver, for the same 250 um of met2 (37.5 fF, 223 ohm)
+xf1 fbxb  fbn           vdd vss seltrim_counter_inv   wp=6 wn=3
 
-* injection window, opens while ring and reference are both low, closes once both are high
-xe0 arm inj waitn enwn vdd vss seltrim_counter_nand3
-* unit inverter
-xe1 enwn enw vdd vss seltrim_counter_inv wp=1 wn=0.5
-* strong pull-down, it opens the window on the tap's falling edge
-xe2 ckb1 enw refb openn vdd vss seltrim_counter_nand3 wp=1 wn=3
-* drives core 1's select inverter and mux enables directly, to open early
-xe4 openn selqb sel vdd vss seltrim_counter_nand2 wp=6 wn=6
-* drives the large select gate
-xe5 sel closen toutn selqb vdd vss seltrim_counter_nand3 wp=4 wn=4
+* band and injection enable, latched during the wrap pulse
+* band outputs drive about 100 fF of switch gates and wire, inj two gates
+xlb0 bin0   en wrapn b0  b0x  vdd vss seltrim_counter_latch wp=4 wn=2
+xlb1 bin1   en wrapn b1  b1x  vdd vss seltrim_counter_latch wp=4 wn=2
+xlb2 bin2   en wrapn b2  b2x  vdd vss seltrim_counter_latch wp=4 wn=2
+xli  inj_en en wrapn inj injn vdd vss seltrim_counter_latch
 
-* an early reference can leave the ring tap low, so the reference alone closes the window one starved stage later
-xe3 clk reft refd closen vdd vss seltrim_counter_aoi21
-xe6 reft refdn b0 b1 b2 pbias ib vdd vss seltrim_counter_delay k=2
-* unit inverter
-xe7 refdn refd vdd vss seltrim_counter_inv wp=1 wn=0.5
+*------------------------------------------------------------------------------
+* Injection window
+*------------------------------------------------------------------------------
+* Opens in the last count, or at a start, while tap and reference are both low,
+* straight from the tap inverter, because the opening delay sets how early a
+* reference can still be injected. 4-high stack at 6x a unit nfet.
+xo0 ckb1 refb z inj hs openn vdd vss seltrim_counter_open
+* drives core 1's select inverter and mux enables
+xo1 openn selqb sel       vdd vss seltrim_counter_nand2 wp=6 wn=6
+* 3x, selqb drives the 12 um select gate
+xo2 sel closen toutn selqb vdd vss seltrim_counter_nand3 wp=3 wn=3
+* Closes once the tap and the reference are both high, the reference through
+* one starved stage of about 1.5 ring stages. Closing at once cut core 1's
+* injected fall while its select inverter turned the ring branch on.
+xo3 o1f refd closen      vdd vss seltrim_counter_nand2
+xo4 refb refd b0 b1 b2 pbias ib vdd vss seltrim_counter_delay k=3.5
 
-* lost wrap edge: the reference closed the window before the ring tap rose, so the next edge counts twice
-xk0 clk sel riseqn vdd vss seltrim_counter_nand2
-xk1 riseqn riseqb riseq vdd vss seltrim_counter_nand2
-xk2 riseq openn riseqb vdd vss seltrim_counter_nand2
-xk3 refd sel riseqb killn vdd vss seltrim_counter_nand3
-xk4 killn skipqb skip vdd vss seltrim_counter_nand2
-xk5 skip ckb2 skipqb vdd vss seltrim_counter_nand2
-
-* timeout, three starved stages at about 1.3 ring periods in total
-* 1x copy of the bias into the PMOS diode
-xtb1 pbias ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* PMOS diode as in the core
+* timeout, one starved stage at about 1.2 ring periods (k = 0.5), counted only
+* while the reference is still low, so a late reference whose window is still
+* closing is no miss
+* 1x copy of the bias into the PMOS diode, as in the core
+xtb1 pbias ib    vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
 xtb2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xt1 sel t1 b0 b1 b2 pbias ib vdd vss seltrim_counter_delay k=2
-xt2 t1 t2 b0 b1 b2 pbias ib vdd vss seltrim_counter_delay k=2
-xt3 t2 t3 b0 b1 b2 pbias ib vdd vss seltrim_counter_delay k=2
-* unit inverter
-xt4 t3 tx vdd vss seltrim_counter_inv wp=1 wn=0.5
-* a window already closed lets the chain run out without a timeout
-xt5 tx sel toutn vdd vss seltrim_counter_nand2
-
-* miss, set by the timeout, cleared when the next window opens or with div
-xm0 toutn missqb missq vdd vss seltrim_counter_nand2
-xm1 missq openn clrn missqb vdd vss seltrim_counter_nand3
-* unit inverter
-xm2 missq missb vdd vss seltrim_counter_inv wp=1 wn=0.5
+xt1 sel t1 b0 b1 b2 pbias ib vdd vss seltrim_counter_delay k=0.5
+xt2 t1 tx               vdd vss seltrim_counter_inv
+xt3 tx sel run refb toutn vdd vss seltrim_counter_nand4 wn=1
+* miss, set by the timeout and cleared when the next window opens
+xm0 toutn missqb missq  vdd vss seltrim_counter_nand2
+xm1 missq openn missqb  vdd vss seltrim_counter_nand2
 * drives the detector's clear input
-xm3 missb miss vdd vss seltrim_counter_inv wp=2 wn=1
+xm2 missqb miss         vdd vss seltrim_counter_inv wp=2 wn=1
 
+*------------------------------------------------------------------------------
+* Hold and release at a start
+*------------------------------------------------------------------------------
+* run takes inj as each window closes and is cleared while inj is low, unit gates
+xh0 selqb injn runq     vdd vss seltrim_counter_tspcn
+xh1 runq inj runb       vdd vss seltrim_counter_nand2
+xh2 runb run            vdd vss seltrim_counter_inv
+* start pending: inj_en high, no release yet and the window still closed
+xh5 inj_en runb selqb hsb vdd vss seltrim_counter_nand3
+xh6 hsb hs              vdd vss seltrim_counter_inv
+xh3 sel runb hs z ckb2 refb holdwinb vdd vss seltrim_counter_holdwin
+* The release edge is the pull-down, gated by ref_inj itself so that cores 2
+* to 4 leave the hold one gate after core 1 takes the reference. The pull-up
+* drives 750 um of met2 and three select inputs (about 250 fF) within the
+* tap's low phase.
+xh4 ref_inj holdwinb hold vdd vss seltrim_counter_nor2 wp=20 wn=6
+
+*------------------------------------------------------------------------------
+* Early/late latch
+*------------------------------------------------------------------------------
+* Samples core 1's own edge, two inverters after its tap, at each reference
+* edge. The mux's ring input moves only two ring stages after an injected
+* edge, so the sample is of the natural edge. The clock takes two more
+* inverters after refc (2x), which match the tap inverter's load from the
+* window gate and centre the latch. Unit flip-flop.
+xe1 refc  lateck1       vdd vss seltrim_counter_inv wp=2 wn=1
+xe2 lateck1 lateck      vdd vss seltrim_counter_inv wp=2 wn=1
+xe0 lateck o1f lateqn late vdd vss seltrim_counter_tspc
+
+*------------------------------------------------------------------------------
+* Gray count of the tap's rising edges
+*------------------------------------------------------------------------------
+* Two twisted pairs and a toggle: rc0 and x step on the tap, rc1 on x rising,
+* rc2 and rc3 on x falling, so one bit moves a ring edge. The pairs keep any
+* start state, and the count runs down unless x = rc1 xor rc2 xor rc3 at the
+* start, so the start must be set. Unit flip-flops.
+xga clk  gxn gan rc0 vdd vss seltrim_counter_tspc
+xgb clk  rc0 gxn gx  vdd vss seltrim_counter_tspc
+xg1 gx   g1n g1n rc1 vdd vss seltrim_counter_tspc
+xgc gxn  gdn gcn rc2 vdd vss seltrim_counter_tspc
+xgd gxn  rc2 gdn rc3 vdd vss seltrim_counter_tspc
 .ends seltrim_counter

@@ -6,29 +6,21 @@
 + p5 bias_en clk1 clk2 clk3 clk4 div inwin rc0 rc1 rc2 rc3 late ref_clk vdd vss
 
 * reference path
-xrefin ref t0 t1 t2 t3 ref_inj ref_pfd_out ref_clk vdd vss seltrim_refin
+xrefin ref t0 t1 t2 t3 t4 ref_inj ref_pfd_out ref_clk vdd vss seltrim_refin
 
 * detector and pump
 xpfd ref_pfd fbn cp_en miss up upb dn dnb inwin vdd vss seltrim_pfd
-xcp up upb dn dnb cp_en preset p0 p1 p2 vctrl vdd vss seltrim_cp
+xcp up upb dn dnb cp_en preset p0 p1 p2 p3 p4 p5 vctrl vdd vss seltrim_cp
 xv2i vctrl_v2i bias_en ib1 ib2 ib3 ib4 vdd vss seltrim_v2i
 
 * counter at core 1
-xcounter o1 nsel0 nsel1 nsel2 bin0 bin1 bin2 inj_en ref_inj_c1 sel b0 b1 b2 fbn_out div miss ib1 vdd vss seltrim_counter
+xcounter o1 nsel0 nsel1 nsel2 bin0 bin1 bin2 inj_en ref_inj_c1 sel hold b0 b1 b2 fbn_out div miss rc0 rc1 rc2 rc3 late ib1 vdd
++ vss seltrim_counter
 
 * PLACEHOLDER until the counter, refin and pump have the ports below
-rph_t4 t4 vss 1g
-rph_p3 p3 vss 1g
-rph_p4 p4 vss 1g
-rph_p5 p5 vss 1g
-rph_rc0 rc0 vss 1g
-rph_rc1 rc1 vss 1g
-rph_rc2 rc2 vss 1g
-rph_rc3 rc3 vss 1g
-rph_late late vss 1g
 
 * array and outputs
-xarray ref_inj_c1 sel vss b0 b1 b2 ib1 ib2 ib3 ib4 o1 o2 o3 o4 vdd vss seltrim_array
+xarray ref_inj_c1 sel hold b0 b1 b2 ib1 ib2 ib3 ib4 o1 o2 o3 o4 vdd vss seltrim_array
 xbuf1 o1 clk1 vdd vss seltrim_outbuf
 xbuf2 o2 clk2 vdd vss seltrim_outbuf
 xbuf3 o3 clk3 vdd vss seltrim_outbuf
