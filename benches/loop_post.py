@@ -13,6 +13,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from model.phase import step_response  # noqa: E402
+
 from measure import (MeasureError, average_power, crossings, detector_errors,  # noqa: E402
                      hold, read_wrdata, settle, start_error, worst_spur)
 from measure.loop import window_edges  # noqa: E402
@@ -21,6 +23,8 @@ OUTPUTS    = ("clk1", "clk2", "clk3", "clk4")
 COLUMNS    = ("ref_pfd", "fbn", *OUTPUTS, "vctrl", "i(vvdd)")
 WINDOW     = 10     # reference cycles for hold, spur and power
 MIN_CYCLES = 12     # detector comparisons a run must have
+STEP_CYCLES = 10    # comparisons after a phase step
+BASELINE   = 3      # comparisons before the step that give the static error
 
 
 def options(argv):
@@ -32,7 +36,16 @@ def options(argv):
     parser.add_argument("--vdd", type=float, default=None, help="supply (V), default $SIGNOFF_VDD")
     parser.add_argument("--start", type=float, default=0.0,
                         help="ignore reference edges before this time (s)")
+    parser.add_argument("--stop", type=float, default=None,
+                        help="end the hold, spur and power window before this time (s)")
     parser.add_argument("--settle-ps", type=float, default=50.0, help="settling bound (ps)")
+    parser.add_argument("--locked", action="store_true",
+                        help="print the logic's lock flag at the end of the run (column locked)")
+    parser.add_argument("--step-time", type=float, default=None,
+                        help="time (s) after which the reference edges are delayed by --step-ps")
+    parser.add_argument("--step-ps", type=float, default=None, help="reference phase step (ps)")
+    parser.add_argument("--beta", type=float, default=None, help="model's beta for the step")
+    parser.add_argument("--g", type=float, default=None, help="model's loop gain g for the step")
     parser.add_argument("--plot", type=Path, default=None, help="lock transient PNG")
     return parser.parse_args(argv)
 
@@ -53,6 +66,25 @@ def supply(args):
     return vdd
 
 
+def step_pct(ref, fb, args):
+    """Largest difference between the measured and the model's step response, over the step."""
+    t, error = detector_errors(ref, fb)
+    before, after = error[t < args.step_time], error[t >= args.step_time]
+    if len(before) < BASELINE or len(after) < STEP_CYCLES:
+        raise MeasureError(f"{len(before)} comparisons before the step and {len(after)} after it, "
+                           f"at least {BASELINE} and {STEP_CYCLES} needed")
+    before, after = before[-BASELINE:], after[:STEP_CYCLES]
+    if not (np.isfinite(before).all() and np.isfinite(after).all()):
+        raise MeasureError("feedback slipped around the step")
+    static = np.mean(before)
+    step = args.step_ps * 1e-12
+    try:
+        model = step_response(args.beta, args.g, list(before[-2:] - static), step, STEP_CYCLES)
+    except ValueError as problem:
+        raise MeasureError(str(problem)) from None
+    return np.max(np.abs((after - static) - np.array(model))) / step
+
+
 def main(argv=None):
     args = options(argv)
     figures = {}
@@ -61,7 +93,13 @@ def main(argv=None):
         vdd = supply(args)
         if args.n < 2 or not args.fref > 0 or not args.settle_ps > 0:
             raise MeasureError("--n must be 2 or more, --fref and --settle-ps positive")
-        data = read_wrdata(args.dir / "loop.txt", COLUMNS)
+        stepped = [args.step_time, args.step_ps, args.beta, args.g]
+        if any(value is not None for value in stepped) and None in stepped:
+            raise MeasureError("a step needs --step-time, --step-ps, --beta and --g together")
+        if args.step_ps is not None and not args.step_ps > 0:
+            raise MeasureError("--step-ps must be positive")
+        columns = COLUMNS + (("locked",) if args.locked else ())
+        data = read_wrdata(args.dir / "loop.txt", columns)
         time = data["time"]
         tref = 1 / args.fref
         level = {"threshold": vdd / 2, "hysteresis": 0.1 * vdd}
@@ -81,8 +119,11 @@ def main(argv=None):
         if len(error) < MIN_CYCLES:
             raise MeasureError(f"{len(error)} detector comparisons, at least {MIN_CYCLES} needed")
 
-        # last whole reference cycles with data after them
+        # last whole reference cycles with data after them, before --stop
         usable = ref[ref <= time[-1] - tref / 2]
+        if args.stop is not None:
+            usable = usable[usable < args.stop]
+            t, error = t[t < args.stop], error[t < args.stop]
         if len(usable) < WINDOW + 1:
             raise MeasureError(f"{len(usable)} reference edges, {WINDOW + 1} needed for the window")
         start, stop = usable[-WINDOW - 1], usable[-1]
@@ -108,6 +149,10 @@ def main(argv=None):
     record("spur_dbc", spur_dbc)
     record("power_mw", lambda: average_power(time, data["vvdd#branch"], vdd, start, stop) * 1e3)
     figures["cycles"] = len(error)
+    if args.locked:
+        figures["locked"] = int(data["locked"][-1] > vdd / 2)
+    if args.step_time is not None:
+        record("step_pct", lambda: step_pct(ref, fb, args) * 100)
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

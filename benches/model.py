@@ -253,37 +253,38 @@ def counter_holds(netlist):
     return "hold" in [port.lower() for port in ports]
 
 
-def run(partial=False, only=None):
-    wall = time.time()
-    corner, vdd, temp, folder = environment()
-    missing = [piece for piece in PIECES if not (ROOT / piece).is_file()]
-    if missing and not partial:
-        raise BenchError("not built yet: " + ", ".join(missing))
+class Steps:
+    """Figures, wall times and failures of one bench's steps at one corner."""
 
-    far_vdd, far_temp = OPPOSITE[corner]
-    say(f"{corner} at {vdd:g} V, {temp:g} C; opposite end {far_vdd:g} V, {far_temp:g} C")
-    figures, seconds, errors = {}, {}, []
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.figures, self.seconds, self.errors = {}, {}, []
 
-    def attempt(label, function, *args, **keywords):
+    def attempt(self, label, function, *args, **keywords):
         try:
             return function(*args, **keywords)
         except (BenchError, DeckError, FitError, ValueError, OSError) as error:
-            errors.append(f"{label}: {error}")
+            self.errors.append(f"{label}: {error}")
             say(f"{label} failed: {error}")
             return None
 
-    # block decks at the corner
+
+def block_steps(steps, only=None):
+    """The block decks at the corner, all or those named in only."""
     for name, deck, script, expect in STEPS:
         if name == "release" or (only and name not in only):
             continue
         if not (ROOT / deck).is_file():
-            errors.append(f"{name}: {deck} does not exist")
+            steps.errors.append(f"{name}: {deck} does not exist")
             continue
-        done = attempt(name, step, name, deck, script, expect, folder / name, DECK_PARAMS.get(name))
+        done = steps.attempt(name, step, name, deck, script, expect, steps.folder / name, DECK_PARAMS.get(name))
         if done:
-            figures[name], seconds[name] = done
+            steps.figures[name], steps.seconds[name] = done
 
-    # release and feedback delay at the corner's 600 MHz point
+
+def start_steps(steps, only=None):
+    """Release and feedback delay at the corner's 600 MHz point; returns (point, hold)."""
+    figures, errors, attempt, folder = steps.figures, steps.errors, steps.attempt, steps.folder
     point = attempt("operating point", operating_point, figures) if "osc_points" in figures else None
     name, deck, script, expect = STEPS[-1]
     from_counter = all(figure in figures.get("counter", {}) for figure in expect)
@@ -309,7 +310,34 @@ def run(partial=False, only=None):
         bits = {f"bb{k}": (point[0] >> k) & 1 for k in range(3)}
         done = attempt(name, step, name, deck, script, expect, folder / name, dict(vc=round(point[1], 4), **bits))
         if done:
-            figures[name], seconds[name] = done
+            figures[name], steps.seconds[name] = done
+    return point, hold
+
+
+def fit_steps(steps, corner, vdd, temp, hold):
+    """Params of the corner from the steps' figures, or None with the failure recorded."""
+    figures, attempt = steps.figures, steps.attempt
+    cf = None
+    if "cp" in figures and not ({"cf_pf", "icp_over_cf_v_per_us"} & set(figures["cp"])):
+        cf = attempt("cf", cf_from_netlist, os.environ["SIGNOFF_NETLIST"], steps.folder / "cf")
+    return attempt("fit", fit, figures, corner, vdd, temp, cf_netlist=cf, hold=bool(hold))
+
+
+def run(partial=False, only=None):
+    wall = time.time()
+    corner, vdd, temp, folder = environment()
+    missing = [piece for piece in PIECES if not (ROOT / piece).is_file()]
+    if missing and not partial:
+        raise BenchError("not built yet: " + ", ".join(missing))
+
+    far_vdd, far_temp = OPPOSITE[corner]
+    say(f"{corner} at {vdd:g} V, {temp:g} C; opposite end {far_vdd:g} V, {far_temp:g} C")
+    steps = Steps(folder)
+    figures, seconds, errors, attempt = steps.figures, steps.seconds, steps.errors, steps.attempt
+
+    # block decks, then release and feedback delay at the corner's 600 MHz point
+    block_steps(steps, only)
+    point, hold = start_steps(steps, only)
 
     # tuning at the opposite end, through the deck's own supply and temperature
     far = None
@@ -331,10 +359,7 @@ def run(partial=False, only=None):
         seconds["jitter"] = time.time() - start
 
     # fit, then the logic around the model
-    cf = None
-    if "cp" in figures and not ({"cf_pf", "icp_over_cf_v_per_us"} & set(figures["cp"])):
-        cf = attempt("cf", cf_from_netlist, os.environ["SIGNOFF_NETLIST"], folder / "cf")
-    fitted = attempt("fit", fit, figures, corner, vdd, temp, cf_netlist=cf, hold=bool(hold))
+    fitted = fit_steps(steps, corner, vdd, temp, hold)
     result = None
     if fitted and far:
         params, notes = fitted

@@ -79,6 +79,15 @@ class Loop:
     def period(self):
         return 1.0 / self.params.frequency(self.band, self.vctrl)
 
+    def start_ring(self, band, count, vctrl, first_edge_s):
+        """Ring already running, as a transistor deck starts it, with its next edge at first_edge_s."""
+        _code("band", band, 0, 7)
+        _code("count", count, 4, 8)
+        self.running, self.held, self.injecting = True, False, False
+        self.band, self.count, self.vctrl = band, count, vctrl
+        self.mode_time = first_edge_s
+        self.edges_left = count
+
     # ------------------------------------------------------------------------------
     # Pump and filter
     # ------------------------------------------------------------------------------

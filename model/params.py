@@ -154,9 +154,11 @@ def check(params):
                          f"got {params.comp_lo} and {params.comp_hi}")
     if not 0 < params.beta <= 1:
         raise ValueError(f"parameter beta must lie in (0, 1], got {params.beta}")
+    # A counter bench that captures no start on one side at its resolution
+    # prints 0 there, and the plant then slips every such start.
     for name in ("capture_early", "capture_late"):
-        if not 0 < getattr(params, name) < 1:
-            raise ValueError(f"parameter {name} must lie in (0, 1) ring periods, got {getattr(params, name)}")
+        if not 0 <= getattr(params, name) < 1:
+            raise ValueError(f"parameter {name} must lie in [0, 1) ring periods, got {getattr(params, name)}")
 
 
 # ------------------------------------------------------------------------------

@@ -5,8 +5,8 @@
 .subckt seltrim_top ref t0 t1 t2 t3 t4 nsel0 nsel1 nsel2 bin0 bin1 bin2 inj_en cp_en preset p0 p1 p2 p3 p4
 + p5 bias_en clk1 clk2 clk3 clk4 div inwin rc0 rc1 rc2 rc3 late ref_clk vdd vss
 
-* reference path
-xrefin ref t0 t1 t2 t3 t4 ref_inj ref_pfd_out ref_clk vdd vss seltrim_refin
+* reference path, refin holds the 100 um ref_inj wire to core 1
+xrefin ref t0 t1 t2 t3 t4 ref_inj_c1 ref_pfd_out ref_clk vdd vss seltrim_refin
 
 * detector and pump
 xpfd ref_pfd fbn cp_en miss up upb dn dnb inwin vdd vss seltrim_pfd
@@ -16,8 +16,6 @@ xv2i vctrl_v2i bias_en ib1 ib2 ib3 ib4 vdd vss seltrim_v2i
 * counter at core 1
 xcounter o1 nsel0 nsel1 nsel2 bin0 bin1 bin2 inj_en ref_inj_c1 sel hold b0 b1 b2 fbn_out div miss rc0 rc1 rc2 rc3 late ib1 vdd
 + vss seltrim_counter
-
-* PLACEHOLDER until the counter, refin and pump have the ports below
 
 * array and outputs
 xarray ref_inj_c1 sel hold b0 b1 b2 ib1 ib2 ib3 ib4 o1 o2 o3 o4 vdd vss seltrim_array
@@ -35,10 +33,6 @@ xdummy4p dummy4 o4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24
 xdummy4n dummy4 o4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire loads, estimated until drawn
-* ref_inj: 100 um of met3 from refin to core 1
-cwri1 ref_inj vss 7.5f
-rwri ref_inj ref_inj_c1 16
-cwri2 ref_inj_c1 vss 7.5f
 * vctrl: 250 um of met3 from the pump to the V-to-I
 cwvc1 vctrl vss 19f
 rwvc vctrl vctrl_v2i 40

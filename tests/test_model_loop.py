@@ -312,7 +312,7 @@ def test_params_missing_key(tmp_path, key):
 
 @pytest.mark.parametrize("key, value", [("beta", "0.3"), ("beta", 1.5), ("band_f_mid", [1e9] * 7),
                                         ("shape_ratio", [1.0, 0.9, 0.8, 0.7, 0.6]), ("cf", None),
-                                        ("comp_hi", 0.2), ("capture_late", 0.0)])
+                                        ("comp_hi", 0.2), ("capture_late", -0.1), ("capture_early", 1.0)])
 def test_params_garbled_value(tmp_path, key, value):
     data = example("tt").to_dict()
     data[key] = value
@@ -344,3 +344,8 @@ def test_free_running_count_tracks_frequency(tap):
     expected = 32 * params.frequency(6, params.tap_voltage(tap)) / params.f_ref
     assert sum(counts[-32:]) == pytest.approx(expected, abs=1.0)
     assert max(counts[-32:]) - min(counts[-32:]) <= 1
+
+
+def test_params_take_a_side_that_captures_nothing():
+    params = replace(example("tt"), capture_late=0.0)
+    assert params.capture_late == 0.0

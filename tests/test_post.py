@@ -254,3 +254,89 @@ def test_array_post_skew_only(array_run, tmp_path):
     # without the flag a missing run B is still an error
     result, figures = run("array_post.py", tmp_path)
     assert result.returncode != 0 and "array_b.txt: no such file" in result.stderr
+
+
+# ------------------------------------------------------------------------------
+# loop_post.py: lock flag and phase step
+# ------------------------------------------------------------------------------
+
+STEP_PS    = 150.0
+STEP_AT    = 25
+STATIC     = 20e-12
+BETA, GAIN = 0.3, 0.2
+
+
+def model_step(cycles=12):
+    """Two-state response to a reference delayed by STEP_PS, from rest."""
+    x, u, out = -STEP_PS * 1e-12, 0.0, []
+    for _ in range(cycles):
+        e = x + u
+        out.append(e)
+        x, u = (1 - BETA) * e, u - GAIN * e
+    return np.array(out)
+
+
+def stepped_columns(response=1.0, references=40, locked_end=VDD):
+    """Locked loop with a static error, then the reference delayed by STEP_PS at edge STEP_AT."""
+    k = np.arange(references)
+    ref = 5e-9 + TREF * k + np.where(k >= STEP_AT, STEP_PS * 1e-12, 0.0)
+    error = np.full(references, STATIC)
+    after = k >= STEP_AT
+    error[after] += response * model_step(references - STEP_AT)
+    stop = ref[-1] + 0.6 * TREF
+    time = np.arange(0.0, stop, 20e-12)
+    j = np.arange(int((stop - 1e-9 - 5e-9) / TOUT))
+    columns = {"time": time, "v(ref_pfd)": pulses(ref, TREF / 2, time), "fbn": pulses(ref + error, 1e-9, time)}
+    for number in range(1, 5):
+        columns[f"clk{number}"] = pulses(5e-9 + j * TOUT, TOUT / 2, time)
+    columns["vctrl"] = np.full(len(time), 0.9)
+    columns["i(vvdd)"] = np.full(len(time), -2e-3)
+    columns["locked"] = np.where(time > ref[20], locked_end, 0.0)
+    return columns, 5e-9 + TREF * (STEP_AT - 0.25)
+
+
+def step_options(step_time):
+    return ("--vdd", "1.8", "--locked", "--stop", repr(step_time), "--step-time", repr(step_time),
+            "--step-ps", str(STEP_PS), "--beta", str(BETA), "--g", str(GAIN))
+
+
+@pytest.mark.parametrize("response, expected", [(1.0, 0.0), (0.5, 50.0), (-1.0, 200.0), (2.0, 100.0)])
+def test_loop_post_step_against_model(tmp_path, response, expected):
+    columns, step_time = stepped_columns(response)
+    write_wrdata(tmp_path / "loop.txt", columns)
+    result, figures = run("loop_post.py", tmp_path, *step_options(step_time))
+    assert result.returncode == 0, result.stderr
+    assert figures["step_pct"] == pytest.approx(expected, abs=0.5)
+
+
+def test_loop_post_window_ends_before_the_step(tmp_path):
+    columns, step_time = stepped_columns()
+    write_wrdata(tmp_path / "loop.txt", columns)
+    result, figures = run("loop_post.py", tmp_path, *step_options(step_time))
+    assert result.returncode == 0, result.stderr
+    assert figures["hold_ps"] == pytest.approx(STATIC * 1e12, abs=0.05)
+    assert figures["locked"] == 1
+
+
+def test_loop_post_lock_flag_low_at_end(tmp_path):
+    columns, step_time = stepped_columns(locked_end=0.0)
+    write_wrdata(tmp_path / "loop.txt", columns)
+    result, figures = run("loop_post.py", tmp_path, *step_options(step_time))
+    assert result.returncode == 0, result.stderr
+    assert figures["locked"] == 0
+
+
+def test_loop_post_step_refuses(tmp_path):
+    columns, step_time = stepped_columns()
+    write_wrdata(tmp_path / "loop.txt", columns)
+    result, figures = run("loop_post.py", tmp_path, "--vdd", "1.8", "--step-time", repr(step_time))
+    assert result.returncode != 0 and "together" in result.stderr and figures == {}
+
+    # too few comparisons after the step: the figure is missing and the script fails
+    result, figures = run("loop_post.py", tmp_path, *step_options(step_time + 8 * TREF))
+    assert result.returncode != 0 and "step_pct:" in result.stderr and "step_pct" not in figures
+
+    del columns["locked"]
+    write_wrdata(tmp_path / "loop.txt", columns)
+    result, _ = run("loop_post.py", tmp_path, *step_options(step_time))
+    assert result.returncode != 0 and "no column locked" in result.stderr

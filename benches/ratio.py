@@ -1,0 +1,122 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# ratio.py
+# Ratio bench: 8 to 4 and back, output pulses
+# ------------------------------------------------------------------------------
+
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches"), str(ROOT / "benches" / "cosim")]
+
+import loop as bench  # noqa: E402
+from decks import DeckError  # noqa: E402
+from measure import MeasureError, crossings, read_wrdata  # noqa: E402
+from model.fit import FitError  # noqa: E402
+
+OUTPUTS       = ("clk1", "clk2", "clk3", "clk4")
+RATIO         = 8
+OTHER         = 4
+RATIO_ADDRESS = 1
+SETTLE_CYCLES = 4        # cycles in lock before the first write
+AFTER_CYCLES  = 10       # cycles watched after each write
+
+
+def say(message):
+    print(f"ratio: {message}", file=sys.stderr, flush=True)
+
+
+# ------------------------------------------------------------------------------
+# Output pulses
+# ------------------------------------------------------------------------------
+
+def pulse_widths(time, voltage, start, stop, vdd):
+    """High and low phases that begin and end inside [start, stop]."""
+    level = {"threshold": vdd / 2, "hysteresis": 0.1 * vdd}
+    rising = crossings(time, voltage, "rising", **level)
+    falling = crossings(time, voltage, "falling", **level)
+    edges = sorted([(t, 1) for t in rising if start <= t <= stop] + [(t, 0) for t in falling if start <= t <= stop])
+    if len(edges) < 2:
+        raise MeasureError(f"fewer than two edges between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    for (_, kind), (when, following) in zip(edges, edges[1:]):
+        if kind == following:
+            raise MeasureError(f"two {'rising' if kind else 'falling'} edges in a row at {when * 1e9:.3f} ns")
+    return np.diff([t for t, _ in edges])
+
+
+def min_pulse_pct(data, windows, vdd, half_period):
+    """Shortest high or low phase over the outputs and windows, against half_period (%)."""
+    if not half_period > 0:
+        raise MeasureError("the nominal half period must be positive")
+    shortest = np.inf
+    for name in OUTPUTS:
+        for start, stop in windows:
+            shortest = min(shortest, pulse_widths(data["time"], data[name], start, stop, vdd).min())
+    return 100 * shortest / half_period
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def run():
+    wall = time.time()
+    corner, vdd, temp, folder = bench.model_bench.environment()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    say(f"{corner} at {vdd:g} V, {temp:g} C")
+
+    # model steps and the start in lock
+    steps = bench.model_bench.Steps(folder)
+    bench.model_bench.block_steps(steps, bench.STEPS)
+    _, hold = bench.model_bench.start_steps(steps, bench.STEPS + ["release"])
+    fitted = bench.model_bench.fit_steps(steps, corner, vdd, temp, hold)
+    if steps.errors or not fitted:
+        raise bench.BenchError("model steps failed:\n  " + "\n  ".join(steps.errors or ["no fit"]))
+    params = fitted[0]
+    bench.check_ladder(netlist)
+    start = bench.logic_start(params)
+    tap_v = params.tap_voltage(start.tap)
+
+    # writes on the reference's low phase, taken at the next rising edge
+    tref = params.t_ref
+    first = bench.TEDGE + (SETTLE_CYCLES + 0.5) * tref
+    second = first + (AFTER_CYCLES + 1) * tref
+    writes = [(first, RATIO_ADDRESS, OTHER - 1), (second, RATIO_ADDRESS, RATIO - 1)]
+    cycles = SETTLE_CYCLES + 2 * (AFTER_CYCLES + 1) + 2
+    settings = dict(tap_v=round(tap_v, 5), tref=tref, tedge=bench.TEDGE, cycles=cycles,
+                    step_cycle=cycles + 1, step_s=0.0, **{f"bb{k}": (start.band >> k) & 1 for k in range(3)})
+
+    run_folder = folder / "ratio"
+    bench.cosim.build(run_folder, start, writes=writes, locked=True)
+    say(f"whole loop in lock: band {start.band}, tap {start.tap}, {cycles} cycles, writes at "
+        f"{first * 1e9:.2f} and {second * 1e9:.2f} ns")
+    loop_seconds = bench.run_deck(run_folder, settings)
+
+    data = read_wrdata(run_folder / "loop.txt", OUTPUTS)
+    windows = [(first, first + (AFTER_CYCLES + 0.5) * tref), (second, second + (AFTER_CYCLES + 0.5) * tref)]
+    if data["time"][-1] < windows[-1][1]:
+        raise MeasureError("loop.txt ends before the last window")
+    half_period = 1 / (2 * RATIO * params.f_ref)
+    return dict(min_pulse_pct=min_pulse_pct(data, windows, vdd, half_period), band=start.band, tap=start.tap,
+                wall_loop_s=loop_seconds, wall_bench_s=time.time() - wall)
+
+
+def main():
+    try:
+        out = run()
+    except (bench.BenchError, DeckError, FitError, MeasureError, bench.cosim.BuildError, ValueError, OSError,
+            bench.model_bench.BenchError) as error:
+        say(str(error))
+        return 1
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,83 @@
+# ------------------------------------------------------------------------------
+# test_ratio.py
+# Output pulse widths of the ratio bench
+# ------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches"), str(ROOT / "benches" / "cosim")]
+
+import ratio  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+VDD  = 1.8
+HALF = 1 / (2 * 600e6)
+STEP = 5e-12
+
+
+def square(time, edges, start_high=False):
+    """Full-swing wave with 20 ps ramps that toggles at each edge time."""
+    level = np.full(len(time), VDD if start_high else 0.0)
+    for number, edge in enumerate(edges):
+        high = (number % 2 == 0) != start_high
+        ramp = np.clip((time - edge) / 20e-12 + 0.5, 0.0, 1.0)
+        level = np.where(time >= edge - 10e-12, VDD * ramp if high else VDD * (1 - ramp), level)
+    return level
+
+
+def outputs(short_at=None, width=0.3 * HALF, outputs_with_short=("clk3",)):
+    time = np.arange(0.0, 40e-9, STEP)
+    regular = list(1e-9 + HALF * np.arange(40))
+    data = {"time": time}
+    for name in ratio.OUTPUTS:
+        edges = list(regular)
+        if short_at is not None and name in outputs_with_short:
+            # a high phase cut short, then the wave carries on from the next edge
+            edges = [e for e in edges if e < short_at] + [short_at, short_at + width] + \
+                    [e + width + HALF for e in edges if e > short_at][1:]
+        data[name] = square(time, edges)
+    return data
+
+
+def test_regular_outputs_give_the_half_period():
+    data = outputs()
+    pct = ratio.min_pulse_pct(data, [(2e-9, 30e-9)], VDD, HALF)
+    assert pct == pytest.approx(100.0, abs=0.5)
+
+
+@pytest.mark.parametrize("name", ["clk1", "clk4"])
+def test_short_pulse_found_on_any_output(name):
+    short = 1e-9 + HALF * 11
+    data = outputs(short_at=short, outputs_with_short=(name,))
+    pct = ratio.min_pulse_pct(data, [(2e-9, 30e-9)], VDD, HALF)
+    assert pct == pytest.approx(30.0, abs=1.0)
+
+
+def test_worst_of_two_windows_in_both_orders():
+    short = 1e-9 + HALF * 31
+    data = outputs(short_at=short)
+    windows = [(2e-9, 10e-9), (20e-9, 35e-9)]
+    assert ratio.min_pulse_pct(data, windows, VDD, HALF) == pytest.approx(30.0, abs=1.0)
+    assert ratio.min_pulse_pct(data, windows[::-1], VDD, HALF) == pytest.approx(30.0, abs=1.0)
+    assert ratio.min_pulse_pct(data, windows[:1], VDD, HALF) == pytest.approx(100.0, abs=0.5)
+
+
+def test_pulse_widths_alternate_high_and_low():
+    time = np.arange(0.0, 10e-9, STEP)
+    wave = square(time, [1e-9, 1.5e-9, 3e-9, 3.2e-9])
+    widths = ratio.pulse_widths(time, wave, 0.5e-9, 9e-9, VDD)
+    assert widths == pytest.approx([0.5e-9, 1.5e-9, 0.2e-9], abs=2e-12)
+
+
+def test_refuses_a_quiet_output_and_a_bad_half_period():
+    data = outputs()
+    data["clk2"] = np.zeros(len(data["time"]))
+    with pytest.raises(MeasureError, match="fewer than two edges"):
+        ratio.min_pulse_pct(data, [(2e-9, 30e-9)], VDD, HALF)
+    with pytest.raises(MeasureError, match="positive"):
+        ratio.min_pulse_pct(outputs(), [(2e-9, 30e-9)], VDD, 0.0)
