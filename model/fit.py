@@ -71,7 +71,15 @@ def pump(figures, cf_netlist=None):
         raise FitError(f"Cf must be positive, got {cf}")
 
     leak = need(figures, "cp", "leak_na") * 1e-9
-    return dict(icp_up=icp_up, icp_dn=icp_dn, comp_lo=comp_lo, comp_hi=comp_hi, cf=cf, leak=leak), notes
+    values = dict(icp_up=icp_up, icp_dn=icp_dn, comp_lo=comp_lo, comp_hi=comp_hi, cf=cf, leak=leak)
+
+    # preset ladder ends, where the bench measured them
+    if has(figures, "cp", "tap0_v") or has(figures, "cp", "tap63_v"):
+        values["tap_lo"] = need(figures, "cp", "tap0_v")
+        values["tap_hi"] = need(figures, "cp", "tap63_v")
+        if not values["tap_lo"] < values["tap_hi"]:
+            raise FitError(f"cp.tap63_v ({values['tap_hi']}) must lie above cp.tap0_v ({values['tap_lo']})")
+    return values, notes
 
 
 def tuning(figures, bench="osc_points"):
@@ -169,6 +177,9 @@ def opposite(params, figures, vdd, temp):
     """
     values = params.to_dict()
     values.update(tuning(figures))
+    # the ladder divides the supply
+    if params.tap_lo is not None:
+        values.update(tap_lo=params.tap_lo * vdd / params.vdd, tap_hi=params.tap_hi * vdd / params.vdd)
     values.update(vdd=float(vdd), temp=float(temp))
     try:
         return Params(**values)

@@ -37,6 +37,8 @@ class Params:
     trim_offset_ps: float
     release_ps:     float
     hold:           bool = True
+    tap_lo:         float = None
+    tap_hi:         float = None
 
     def __post_init__(self):
         check(self)
@@ -54,10 +56,22 @@ class Params:
         return 0.5 * (self.comp_lo + self.comp_hi)
 
     def tap_voltage(self, tap):
-        """Ladder tap voltage (taps sit in the middle of 64 equal steps)."""
+        """Ladder tap voltage.
+
+        Equal steps between the measured end taps where the pump bench gave
+        them, otherwise the middles of 64 equal steps over the compliance range.
+        """
         if not 0 <= tap < TAPS:
             raise ValueError(f"tap {tap} outside 0 to {TAPS - 1}")
+        if self.tap_lo is not None:
+            return self.tap_lo + tap * (self.tap_hi - self.tap_lo) / (TAPS - 1)
         return self.comp_lo + (tap + 0.5) * (self.comp_hi - self.comp_lo) / TAPS
+
+    def tap_position(self, vctrl):
+        """Inverse of tap_voltage, in taps with a fraction."""
+        if self.tap_lo is not None:
+            return (vctrl - self.tap_lo) / ((self.tap_hi - self.tap_lo) / (TAPS - 1))
+        return (vctrl - self.comp_lo) / ((self.comp_hi - self.comp_lo) / TAPS) - 0.5
 
     def ratio(self, vctrl):
         """f(vctrl) / f(v_mid), the common tuning shape."""
@@ -152,6 +166,14 @@ def check(params):
     if not 0 < params.comp_lo < params.comp_hi < params.vdd:
         raise ValueError(f"parameters comp_lo and comp_hi must satisfy 0 < comp_lo < comp_hi < vdd, "
                          f"got {params.comp_lo} and {params.comp_hi}")
+    if (params.tap_lo is None) != (params.tap_hi is None):
+        raise ValueError("parameters tap_lo and tap_hi must both be given or both be left out")
+    if params.tap_lo is not None:
+        params.tap_lo = _number("tap_lo", params.tap_lo)
+        params.tap_hi = _number("tap_hi", params.tap_hi)
+        if not 0 < params.tap_lo < params.tap_hi < params.vdd:
+            raise ValueError(f"parameters tap_lo and tap_hi must satisfy 0 < tap_lo < tap_hi < vdd, "
+                             f"got {params.tap_lo} and {params.tap_hi}")
     if not 0 < params.beta <= 1:
         raise ValueError(f"parameter beta must lie in (0, 1], got {params.beta}")
     # A counter bench that captures no start on one side at its resolution
@@ -165,19 +187,20 @@ def check(params):
 # Files
 # ------------------------------------------------------------------------------
 
-FIELDS = [field.name for field in fields(Params)]
+FIELDS   = [field.name for field in fields(Params)]
+OPTIONAL = ("tap_lo", "tap_hi")
 
 
 def from_dict(data):
     if not isinstance(data, dict):
         raise ValueError(f"parameters must be a JSON object, got {type(data).__name__}")
     for name in FIELDS:
-        if name not in data:
+        if name not in data and name not in OPTIONAL:
             raise ValueError(f"parameter {name} is missing")
     unknown = sorted(set(data) - set(FIELDS))
     if unknown:
         raise ValueError(f"unknown parameter {unknown[0]}")
-    return Params(**{name: data[name] for name in FIELDS})
+    return Params(**{name: data[name] for name in FIELDS if name in data})
 
 
 def load(path):

@@ -35,12 +35,12 @@ def vctrl_for(params, band, f_target):
 
 
 def tap_estimate(params, vctrl):
-    """Ladder position of a control voltage in taps (tap k sits at k + 0.5 steps).
+    """Ladder position of a control voltage in taps.
 
     It carries 4 fraction bits, as the logic's estimates do, so that equal
     distances from the middle tie as they do there.
     """
-    return round(16 * ((vctrl - params.comp_lo) / ((params.comp_hi - params.comp_lo) / TAPS) - 0.5)) / 16
+    return round(16 * params.tap_position(vctrl)) / 16
 
 
 def preset(params, n):

@@ -140,3 +140,54 @@ def test_unusable_result_is_refused():
     data["osc_points"]["f3_mhz"] = 700.0
     with pytest.raises(FitError, match="band_f_mid"):
         fit(data, "tt", 1.8, 25)
+
+
+# ------------------------------------------------------------------------------
+# Preset ladder
+# ------------------------------------------------------------------------------
+
+def with_ladder(lo=0.306, hi=1.611):
+    data = figures()
+    data["cp"].update(tap0_v=lo, tap63_v=hi)
+    return data
+
+
+def test_ladder_ends_set_the_taps():
+    params, _ = fit(with_ladder(), "tt", 1.8, 25)
+    assert params.tap_voltage(0) == pytest.approx(0.306)
+    assert params.tap_voltage(63) == pytest.approx(1.611)
+    assert params.tap_voltage(32) == pytest.approx(0.306 + 32 * 1.305 / 63)
+
+
+def test_without_ladder_taps_span_the_compliance_range():
+    params, _ = fit(figures(), "tt", 1.8, 25)
+    assert params.tap_lo is None
+    assert params.tap_voltage(0) == pytest.approx(0.44 + 0.5 * 0.83 / 64)
+    assert params.tap_voltage(63) == pytest.approx(0.44 + 63.5 * 0.83 / 64)
+
+
+def test_ladder_scales_with_the_supply_at_the_opposite_end():
+    params, _ = fit(with_ladder(), "tt", 1.8, 25)
+    far = opposite(params, {"osc_points": figures()["osc_points"]}, 1.71, 125)
+    assert far.tap_voltage(0) == pytest.approx(0.306 * 1.71 / 1.8)
+    assert far.tap_voltage(63) == pytest.approx(1.611 * 1.71 / 1.8)
+
+
+@pytest.mark.parametrize("lo, hi", [(1.611, 0.306), (0.5, 0.5)])
+def test_falling_ladder_is_refused(lo, hi):
+    with pytest.raises(FitError, match="tap63_v"):
+        fit(with_ladder(lo, hi), "tt", 1.8, 25)
+
+
+def test_one_ladder_end_alone_is_refused():
+    data = figures()
+    data["cp"]["tap0_v"] = 0.3
+    with pytest.raises(FitError, match="tap63_v"):
+        fit(data, "tt", 1.8, 25)
+
+
+@pytest.mark.parametrize("ladder", [True, False])
+def test_tap_position_inverts_tap_voltage(ladder):
+    params, _ = fit(with_ladder() if ladder else figures(), "tt", 1.8, 25)
+    for tap in (0, 17, 63):
+        assert params.tap_position(params.tap_voltage(tap)) == pytest.approx(tap)
