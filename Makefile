@@ -5,9 +5,6 @@
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS    := build/signoff/seltrim.sim
-VDD_tt  := 1.8
-VDD_ss  := 1.71
-VDD_ff  := 1.89
 
 # own venv, the one .ci/run uses; signoff's post scripts and command benches
 # call python3, so the venv goes first on PATH
@@ -17,21 +14,19 @@ PACKAGES := numpy matplotlib pytest cocotb
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/mplconfig
 
-# first reference edge after cp_en in benches/loop.sp, as in signoff/seltrim.toml
-START   := 62.6e-9
-POST    := $(PYTHON) benches/loop_post.py --start $(START)
-
-.PHONY: lock behav osc array counter model logic sim crossings plots unit test venv clean
+.PHONY: lock osc array counter model logic sim crossings plots unit test venv clean
 
 #------------------------------------------------------------------------------
-# Main job: the transistor loop locking at the typical corner
+# Main job: the transistor loop with the logic at the typical corner
 #------------------------------------------------------------------------------
-# signoff sim exits 1 while any row of the bench misses, so the post script
-# judges the run itself from a fresh loop.txt
+# signoff sim exits 1 while any row of the bench misses, so the figures are
+# printed either way and the transient is copied from the run folder
+LOOP_RUN := $(RUNS).loop/spec/loop/$(CORNER)
+
 lock: $(PYTHON)
-	@echo "make: whole transistor loop at $(CORNER), N = 8, about 15 minutes on one core"
-	rm -f $(RUNS).loop/spec/loop/$(CORNER)/loop.txt
-	@signoff sim signoff/seltrim.toml loop --corner $(CORNER) > build/lock.log 2>&1 & pid=$$!; \
+	@echo "make: model steps, then the whole loop with the logic at $(CORNER), N = 8, about 25 minutes on one core"
+	rm -f $(LOOP_RUN)/loop/lock_transient.png
+	@signoff sim -j 1 signoff/seltrim.toml loop --corner $(CORNER) > build/lock.log 2>&1 & pid=$$!; \
 	start=$$(date +%s); \
 	while kill -0 $$pid 2>/dev/null; do \
 	    sleep 60; \
@@ -39,13 +34,8 @@ lock: $(PYTHON)
 	done; \
 	wait $$pid || echo "make: rows of the loop bench are missed or not measured yet"; \
 	cat build/lock.log
-	$(POST) --vdd $(VDD_$(CORNER)) --dir $(RUNS).loop/spec/loop/$(CORNER) --plot build/lock_transient.png
+	cp $(LOOP_RUN)/loop/lock_transient.png build/lock_transient.png
 	@echo "make: lock transient drawn in build/lock_transient.png"
-
-# behavioural loop, every block a stand-in, band 0 at its planned gain
-behav: $(PYTHON)
-	$(PYTHON) benches/loop_mix.py --behav core,array,counter,refin,pfd,cp,v2i,outbuf --dir build/mix/behav --set bb0=0 --set tap_v=0.907
-	$(POST) --vdd 1.8 --dir build/mix/behav
 
 #------------------------------------------------------------------------------
 # One bench at one corner
@@ -81,7 +71,7 @@ crossings: $(PYTHON)
 
 # committed plots, from runs of this tree
 plots: $(PYTHON)
-	$(POST) --vdd 1.8 --dir $(RUNS).loop/spec/loop/tt --plot doc/lock_transient.png
+	cp $(RUNS).loop/spec/loop/tt/loop/lock_transient.png doc/lock_transient.png
 	$(PYTHON) benches/osc_plot.py doc/tuning_curves.png $(wildcard $(RUNS).osc/spec/osc/*/osc_points.txt)
 
 #------------------------------------------------------------------------------

@@ -27,6 +27,10 @@ f = I / (3 C vdd)), then with the transistor pump alone, then with every block o
 loop locked from every one of eight starting phases a ring period apart (build/mix/sweep0 to sweep7), in 30 to 35
 cycles, because its stand-in counter never slips an edge. The transistor loop did not (doc/failures.md, 7.4).
 
+The behavioural stand-ins and their mixing script were removed once the counter, refin and pump took new ports
+and the loop bench took the logic in d_cosim, because they no longer matched the top. They are in the history up to
+commit 82e004d.
+
 ## 3 Solver
 
 The transient decks (loop, array and counter) run with `.option klu`, and every .noise deck keeps the default
