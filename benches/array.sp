@@ -136,11 +136,12 @@ while done eq 0
   alter @vb2[dc] = $&bit2
   alter @vctrl[dc] = $&vc
 
-  * Free run, timed from rise 5 of clk1. A run with too few rises is repeated 1.5 times
-  * longer, at most twice more.
+  * Free run, timed from rise 5 of clk1, long enough for the rises it needs plus half a
+  * period at the longest period expected. A run with too few rises is repeated 1.5 times
+  * longer, at most twice more. Only its end moves, so the figure stays the same.
   let cycles = 8 + 8 * stage
   let needed = 5 + cycles
-  let tstop = 0.5e-9 + (needed + 2) * longest
+  let tstop = 0.5e-9 + (needed + 0.5) * longest
   let tstep = shortest / 55
   let rises = 0
   let tries = 0
@@ -250,7 +251,7 @@ while done eq 0
       let flast = f
       let vc = vnext
       let steps = steps + 1
-      let longest = 1.1 / ftarget
+      let longest = 1.05 / ftarget
       let shortest = 1 / (1.15 * ftarget)
     end
   end
@@ -275,8 +276,14 @@ set vc = "$&vc"
 *------------------------------------------------------------------------------
 * Runs A (steady) and, with runs=2, B (20 ps step at edge 12)
 *------------------------------------------------------------------------------
-* 20 reference cycles each at 30 ps steps, 55 a ring cycle. At reference edges 14 and 19
-* the window must open while ref_inj and o1 are low and close once both are high.
+* 30 ps steps, 55 a ring cycle. The mean edge offsets settle within about 5 reference
+* cycles of the start, so skew is taken over cycles 8 to 13. Beta needs edges 12 and 13,
+* so both runs stop one ring period after reference edge 14. At edges 8 and 13 the
+* window must open while ref_inj and o1 are low and close once both are high.
+let tref = 8 * tring
+* as .param tfirst
+let tfirst = 2e-9
+let tstop = tfirst + 14 * tref + tring
 alterparam inject=1
 let run = 0
 while run lt runs
@@ -291,15 +298,15 @@ while run lt runs
   alter @vb1[dc] = $bit1
   alter @vb2[dc] = $bit2
   alter @vctrl[dc] = $vc
-  tran 30p 270n 0 30p
+  tran 30p $&tstop 0 30p
   wrdata $datafile v(ref_inj) v(sel) v(clk1) v(clk2) v(clk3) v(clk4)
 
   set run_plot = "$curplot"
   setplot const
   let margin = tring
   let checked = vector(2)
-  let checked[0] = 14
-  let checked[1] = 19
+  let checked[0] = 8
+  let checked[1] = 13
   let k = 0
   while k lt 2
     let number = checked[k]

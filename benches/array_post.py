@@ -15,7 +15,9 @@ from measure import MeasureError, beta, crossings, read_wrdata, skew  # noqa: E4
 
 OUTPUTS     = ("clk1", "clk2", "clk3", "clk4")
 COLUMNS     = ("ref_inj", *OUTPUTS)
-SKEW_CYCLES = (14, 19)   # first and last reference cycle, counted from 0
+# first and last reference cycle, counted from 0; the deck's runs end one ring
+# period after edge 14
+SKEW_CYCLES = (8, 13)
 
 
 def options(argv):
