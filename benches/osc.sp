@@ -11,6 +11,10 @@ seltrim oscillator tuning curves
 
 .option method=trap
 
+* KLU runs the rings about a fifth faster than the default solver. Its
+* periods agree with a Sparse run within 0.05 %.
+.option klu
+
 *------------------------------------------------------------------------------
 * Supplies and static controls
 *------------------------------------------------------------------------------
@@ -199,13 +203,17 @@ let fmin = vector(8)
 let fmax = vector(8)
 
 * Each run lasts 11 estimated periods and steps at 1/65 of one. Every
-* estimate errs long: a band's top at 1.35 times the last band's top, the
-* middle at 1.8 times the top's period and the bottom at 2.5 times the
-* middle's, against measured ratios of 1.25 to 1.47 and 1.83 to 2.12. A run
-* with fewer than 10 rises at clk1 is repeated 1.4 times longer, and one with
-* fewer than 50 steps a period at the measured period, each at most twice
-* more. Rises 4 to 10 are timed.
+* estimate errs long: a band's top at 1.35 times the last band's top, and
+* its middle and bottom at 1.2 times the last band's ratios to its top and
+* middle. Band 0 takes ratios of 1.8 and 2.5, against measured ones of 1.2
+* to 1.7 and 1.5 to 2.1. A run with fewer than 10 rises at clk1 is repeated
+* 1.4 times longer, and one with fewer than 50 steps a period at the
+* measured period, each at most twice more. Rises 4 to 10 are timed,
+* because at the bottom of the range the period still drifts by 1 % over
+* rises 4 to 7.
 let band_period = 0.6e-9
+let middle_ratio = 1.8
+let bottom_ratio = 2.5
 let b = 0
 while b < 8
   let k = 0
@@ -214,10 +222,10 @@ while b < 8
       let estimate = band_period * 1.35
     end
     if k = 1
-      let estimate = last_period * 1.8
+      let estimate = last_period * middle_ratio
     end
     if k = 2
-      let estimate = last_period * 2.5
+      let estimate = last_period * bottom_ratio
     end
     let vc = controls[k]
     let bit0 = vsup * (b - 2 * floor(b / 2))
@@ -278,8 +286,12 @@ while b < 8
       let fmax[b] = f
       let band_period = measured
     end
+    if k eq 1
+      let middle_ratio = 1.2 * measured / last_period
+    end
     if k eq 2
       let fmin[b] = f
+      let bottom_ratio = 1.2 * measured / last_period
     end
     let last_period = measured
     let k = k + 1

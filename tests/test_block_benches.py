@@ -66,13 +66,15 @@ def run_bench(deck, cells, folder, params=None):
 # ------------------------------------------------------------------------------
 
 # Ideal pump: up and down currents full inside their own windows and half
-# outside, a ladder of 0.4 V + 0.1 V a tap through 1 kohm, a known leak and
-# 2 pF. The bench adds 38 fF of vctrl wire and the stand-in V-to-I adds none.
+# outside, the up current rising by RISE per volt above 0.85 V and by FALL
+# per volt below it, a ladder of 0.4 V + STEP a tap (plus BUMP from tap 32
+# up) through 1 kohm, a known leak and 2 pF. The bench adds 38 fF of vctrl wire and the stand-in V-to-I
+# adds none.
 PUMP = """
-.subckt seltrim_cp up upb dn dnb en preset p0 p1 p2 vctrl vdd vss
-bup  vdd vctrl i = (v(up) > 0.9 && v(en) > 0.9 && v(preset) < 0.9) ? {IUP} * ((v(vctrl) > {ULO} && v(vctrl) < {UHI}) ? 1 : 0.5) : 0
+.subckt seltrim_cp up upb dn dnb en preset p0 p1 p2 p3 p4 p5 vctrl vdd vss
+bup  vdd vctrl i = (v(up) > 0.9 && v(en) > 0.9 && v(preset) < 0.9) ? {IUP} * (1 + {RISE} * max(v(vctrl) - 0.85, 0) + {FALL} * max(0.85 - v(vctrl), 0)) * ((v(vctrl) > {ULO} && v(vctrl) < {UHI}) ? 1 : 0.5) : 0
 bdn  vctrl vss i = (v(dn) > 0.9 && v(en) > 0.9 && v(preset) < 0.9) ? {IDN} * ((v(vctrl) > {DLO} && v(vctrl) < {DHI}) ? 1 : 0.5) : 0
-bpre vdd vctrl i = v(preset) > 0.9 ? (0.4 + 0.1 * ((v(p0) > 0.9) + 2 * (v(p1) > 0.9) + 4 * (v(p2) > 0.9)) - v(vctrl)) / 1k : 0
+bpre vdd vctrl i = v(preset) > 0.9 ? (0.4 + {STEP} * ((v(p0) > 0.9) + 2 * (v(p1) > 0.9) + 4 * (v(p2) > 0.9) + 8 * (v(p3) > 0.9) + 16 * (v(p4) > 0.9) + 32 * (v(p5) > 0.9)) + {BUMP} * (v(p5) > 0.9) - v(vctrl)) / 1k : 0
 ileak vdd vctrl 1n
 cf   vctrl vss 2p
 .ends seltrim_cp
@@ -86,10 +88,17 @@ r4 ib4 vdd 100k
 """
 
 
-def pump(iup=25e-6, idn=27.5e-6, up=(0.3025, 1.4975), dn=(0.3525, 1.4475)):
+def pump(iup=25e-6, idn=27.5e-6, up=(0.3025, 1.4975), dn=(0.3525, 1.4475), rise=0.0, fall=0.0, bump=0.0, step=0.015):
     return (PUMP.replace("{IUP}", repr(iup)).replace("{IDN}", repr(idn))
             .replace("{ULO}", repr(up[0])).replace("{UHI}", repr(up[1]))
-            .replace("{DLO}", repr(dn[0])).replace("{DHI}", repr(dn[1])))
+            .replace("{DLO}", repr(dn[0])).replace("{DHI}", repr(dn[1]))
+            .replace("{RISE}", repr(rise)).replace("{FALL}", repr(fall))
+            .replace("{STEP}", repr(step)).replace("{BUMP}", repr(bump)))
+
+
+def mismatch_pct(volts, rise, fall):
+    up = 1 + rise * max(volts - 0.85, 0) + fall * max(0.85 - volts, 0)
+    return 200 * abs(up - 1) / (up + 1)
 
 
 def test_cp_known_pump(tmp_path):
@@ -101,6 +110,8 @@ def test_cp_known_pump(tmp_path):
     # the range is where both currents hold, on the ramp's 0.9 mV grid
     assert figures["comp_lo_v"] == pytest.approx(0.3530, abs=1e-3)
     assert figures["comp_hi_v"] == pytest.approx(1.4470, abs=1e-3)
+    assert figures["mismatch_pct"] == pytest.approx(200 * 2.5 / 52.5, abs=0.01)
+    assert figures["mismatch_taps_pct"] == pytest.approx(200 * 2.5 / 52.5, abs=0.01)
 
     # Down is the larger current, so the lock pulses lower vctrl. The ideal
     # pump switches within one time step, so its charge is good to a few %.
@@ -114,9 +125,13 @@ def test_cp_known_pump(tmp_path):
     assert figures["up_slope_v_per_us"] == pytest.approx(25 / 2.038, rel=0.01)
     assert figures["dn_slope_v_per_us"] == pytest.approx(27.5 / 2.038, rel=0.01)
     assert figures["leak_na"] == pytest.approx(1.0, rel=0.01)
-    assert figures["tap0_v"] == pytest.approx(0.4, abs=1e-3)
-    assert figures["tap4_v"] == pytest.approx(0.8, abs=1e-3)
-    assert figures["tap7_v"] == pytest.approx(1.1, abs=1e-3)
+
+    assert figures["tap0_v"] == pytest.approx(0.400, abs=2e-3)
+    assert figures["tap32_v"] == pytest.approx(0.880, abs=2e-3)
+    assert figures["tap63_v"] == pytest.approx(1.345, abs=2e-3)
+    assert figures["tap_step_mv"] == pytest.approx(15.0, abs=0.05)
+    assert figures["tap_step_err_lsb"] < 0.02
+    assert figures["tap_monotonic"] == 1
 
 
 def test_cp_swapped_currents_and_windows(tmp_path):
@@ -130,6 +145,40 @@ def test_cp_swapped_currents_and_windows(tmp_path):
     assert figures["balance_pct"] == pytest.approx(100 * (27.5 - 25) / 26.25, abs=2)
 
 
+@pytest.mark.parametrize("rise, fall, worst, worst_taps", [
+    # worst at the top of the range and of the taps
+    (0.05, 0.02, 1.4470, 1.345),
+    # worst at the bottom of each
+    (0.02, 0.05, 0.3530, 0.400),
+])
+def test_cp_worst_mismatch_either_end(tmp_path, rise, fall, worst, worst_taps):
+    code, figures, log = run_bench("cp.sp", pump(idn=25e-6, rise=rise, fall=fall), tmp_path)
+    assert code == 0, log[-2000:]
+    assert figures["mismatch_pct"] == pytest.approx(mismatch_pct(worst, rise, fall), abs=0.02)
+    assert figures["mismatch_taps_pct"] == pytest.approx(mismatch_pct(worst_taps, rise, fall), abs=0.02)
+
+
+def test_cp_ladder_step_errors(tmp_path):
+    # a half-step jump at tap 32 moves the line through taps 0 and 63 too
+    code, figures, log = run_bench("cp.sp", pump(bump=0.0075), tmp_path)
+    assert code == 0, log[-2000:]
+    lsb = (63 * 0.015 + 0.0075) / 63
+    assert figures["tap_step_mv"] == pytest.approx(1e3 * lsb, abs=0.05)
+    assert figures["tap_step_err_lsb"] == pytest.approx(0.0225 / lsb - 1, abs=0.01)
+    assert figures["tap_monotonic"] == 1
+
+    code, figures, log = run_bench("cp.sp", pump(bump=-0.02), tmp_path / "falling")
+    assert code == 0, log[-2000:]
+    assert figures["tap_monotonic"] == 0
+
+
+def test_cp_flat_ladder_fails(tmp_path):
+    code, figures, log = run_bench("cp.sp", pump(step=0.0), tmp_path)
+    assert code != 0
+    assert "cp: tap 63 is not above tap 0" in log
+    assert "tap_step_mv" not in figures
+
+
 def test_cp_dead_down_current_fails(tmp_path):
     code, figures, log = run_bench("cp.sp", pump(idn=0.0), tmp_path)
     assert code != 0
@@ -141,22 +190,22 @@ def test_cp_dead_down_current_fails(tmp_path):
 # Reference input
 # ------------------------------------------------------------------------------
 
-# Ideal delays from matched lossless lines: 150 ps to ref_inj, 100 ps to
-# ref_clk, and BASE + STEP per trim code to ref_pfd. The code is read from
-# the bench's own trim parameters.
+# Ideal delays from matched lossless lines: 150 ps (plus SHIFT at bit 4) to
+# ref_inj, 100 ps to ref_clk, and BASE + STEP times the weighted code to
+# ref_pfd. The code is read from the bench's own trim parameters.
 REFIN = """
-.subckt seltrim_refin ref t0 t1 t2 t3 ref_inj ref_pfd ref_clk vdd vss
+.subckt seltrim_refin ref t0 t1 t2 t3 t4 ref_inj ref_pfd ref_clk vdd vss
 bin  a vss v = v(ref)
 rsi  a si 50
-tinj si vss so vss z0=50 td=150p
+tinj si vss so vss z0=50 td={(150 + SHIFT * b4) * 1p}
 rli  so vss 50
-binj ref_inj vss v = 2 * v(so)
+binj ref_inj vss v = {INJGAIN} * v(so)
 rsc  a sc 50
 tclk sc vss co vss z0=50 td=100p
 rlc  co vss 50
 bclk ref_clk vss v = 2 * v(co)
 rsp  a sp 50
-tpfd sp vss po vss z0=50 td={(BASE + STEP * (b0 + 2 * b1 + 4 * b2 + 8 * b3)) * 1p}
+tpfd sp vss po vss z0=50 td={(BASE + STEP * (W0 * b0 + W1 * b1 + W2 * b2 + W3 * b3 + W4 * b4)) * 1p}
 rlp  po vss 50
 bpfd ref_pfd vss v = {GAIN} * v(po)
 .ends seltrim_refin
@@ -166,37 +215,85 @@ rin ref vss 1meg
 .ends seltrim_pfd
 """
 
+BINARY = (1, 2, 4, 8, 16)
 
-def refin(base=300, step=10, gain=2):
-    return REFIN.replace("BASE", str(base)).replace("STEP", str(step)).replace("{GAIN}", str(gain))
+
+def refin(base=300, step=10, weights=BINARY, shift=0, gain=2, inj_gain=2):
+    text = REFIN.replace("BASE", str(base)).replace("STEP", str(step)).replace("SHIFT", str(shift))
+    for bit, weight in enumerate(weights):
+        text = text.replace(f"W{bit}", str(weight))
+    return text.replace("{GAIN}", str(gain)).replace("{INJGAIN}", str(inj_gain))
+
+
+def trim_answer(base, step, weights):
+    """Mean step, largest step and largest departure from the mean (ps) of the ideal stand-in."""
+    delay = [base + step * sum(w for bit, w in enumerate(weights) if code >> bit & 1) for code in range(32)]
+    steps = [delay[k + 1] - delay[k] for k in range(31)]
+    mean = (delay[31] - delay[0]) / 31
+    return mean, max(steps), max(abs(s - mean) for s in steps), int(min(steps) > 0)
 
 
 def test_refin_known_delays(tmp_path):
     code, figures, log = run_bench("refin.sp", refin(), tmp_path)
     assert code == 0, log[-2000:]
-    assert figures["trim_step_ps"] == pytest.approx(10.0, abs=0.1)
-    assert figures["trim_range_ps"] == pytest.approx(150.0, abs=1.0)
+    assert figures["trim_step_ps"] == pytest.approx(10.0, abs=0.05)
+    assert figures["trim_range_ps"] == pytest.approx(310.0, abs=1.0)
+    assert figures["trim_step_max_ps"] == pytest.approx(10.0, abs=0.5)
+    assert figures["trim_step_error_ps"] < 0.5
     assert figures["inj_delay_ps"] == pytest.approx(150.0, abs=1.0)
+    assert figures["inj_shift_ps"] < 0.5
     assert figures["clk_delay_ps"] == pytest.approx(100.0, abs=1.0)
-    assert figures["pfd_delay8_ps"] == pytest.approx(380.0, abs=1.0)
+    assert figures["pfd_delay0_ps"] == pytest.approx(300.0, abs=1.0)
+    assert figures["pfd_delay16_ps"] == pytest.approx(460.0, abs=1.0)
+    assert figures["pfd_delay31_ps"] == pytest.approx(610.0, abs=1.0)
 
     # positive: ref_pfd later than ref_inj
-    assert figures["offset_code8_ps"] == pytest.approx(230.0, abs=1.0)
+    assert figures["offset_code16_ps"] == pytest.approx(310.0, abs=1.0)
     assert figures["monotonic"] == 1
+
+
+@pytest.mark.parametrize("weights", [(1, 2, 4, 8, 17), (1, 2.6, 4, 8, 16)])
+def test_refin_step_error_late_and_early(tmp_path, weights):
+    # a heavy MSB puts the worst step at 15 to 16, a heavy bit 1 at 1 to 2
+    code, figures, log = run_bench("refin.sp", refin(weights=weights), tmp_path)
+    assert code == 0, log[-2000:]
+    mean, largest, error, monotonic = trim_answer(300, 10, weights)
+    assert figures["trim_step_ps"] == pytest.approx(mean, abs=0.05)
+    assert figures["trim_step_max_ps"] == pytest.approx(largest, abs=0.5)
+    assert figures["trim_step_error_ps"] == pytest.approx(error, abs=0.5)
+    assert figures["monotonic"] == monotonic == 1
+
+
+def test_refin_light_msb_is_not_monotonic(tmp_path):
+    code, figures, log = run_bench("refin.sp", refin(weights=(1, 2, 4, 8, 14)), tmp_path)
+    assert code == 0, log[-2000:]
+    mean, largest, error, monotonic = trim_answer(300, 10, (1, 2, 4, 8, 14))
+    assert figures["trim_step_error_ps"] == pytest.approx(error, abs=0.5)
+    assert figures["monotonic"] == monotonic == 0
 
 
 def test_refin_falling_trim_is_negative(tmp_path):
     code, figures, log = run_bench("refin.sp", refin(base=400, step=-10), tmp_path)
     assert code == 0, log[-2000:]
-    assert figures["trim_step_ps"] == pytest.approx(-10.0, abs=0.1)
-    assert figures["offset_code8_ps"] == pytest.approx(400 - 80 - 150, abs=1.0)
+    assert figures["trim_step_ps"] == pytest.approx(-10.0, abs=0.05)
+    assert figures["offset_code16_ps"] == pytest.approx(400 - 160 - 150, abs=1.0)
     assert figures["monotonic"] == 0
 
 
-def test_refin_missing_edge_fails(tmp_path):
-    code, figures, log = run_bench("refin.sp", refin(gain=0), tmp_path)
+def test_refin_injection_moving_with_code(tmp_path):
+    code, figures, log = run_bench("refin.sp", refin(shift=3), tmp_path)
+    assert code == 0, log[-2000:]
+    assert figures["inj_shift_ps"] == pytest.approx(3.0, abs=0.5)
+    assert figures["inj_delay_ps"] == pytest.approx(153.0, abs=1.0)
+    assert figures["offset_code16_ps"] == pytest.approx(307.0, abs=1.0)
+
+
+@pytest.mark.parametrize("gains, message", [((0, 2), "refin: no ref_pfd edge at code 0"),
+                                            ((2, 0), "refin: no ref_inj edge at code 0")])
+def test_refin_missing_edge_fails(tmp_path, gains, message):
+    code, figures, log = run_bench("refin.sp", refin(gain=gains[0], inj_gain=gains[1]), tmp_path)
     assert code != 0
-    assert "refin: no ref_pfd edge at code 0" in log
+    assert message in log
     assert "trim_step_ps" not in figures
 
 
@@ -379,3 +476,6 @@ def test_osc_known_ring(tmp_path):
     points = (tmp_path / "osc_points.txt").read_text().split("\n")
     assert points[0] == "band vctrl_v f_mhz"
     assert len([line for line in points[1:] if line.strip()]) == 24
+
+    # two ramps, 24 points, and a second run of band 0's top and bottom alone
+    assert log.count("No. of Data Rows") == 2 + 24 + 2
