@@ -21,9 +21,8 @@ VENV = ROOT / "build" / "venv" / "bin" / "python"
 
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
-from decks import DeckError, faults, prepare, simulate  # noqa: E402
+from decks import DeckError, faults, prepare  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from model.fit import FitError, tuning  # noqa: E402
 from model.params import example, shape_ratio  # noqa: E402
 from static_post import (balance, delay, detector_errors, injections, latch_bracket, latch_readings,  # noqa: E402
                          load, pump_steps, rising, settled, settled_error, slot_delay)
@@ -36,13 +35,15 @@ F_REF     = 75e6
 T_REF     = 1 / F_REF
 RATIO     = 8
 TARGET    = RATIO * F_REF
-CYCLES    = 12
+CYCLES    = 8
 LOGIC_MID = 16
 
 # free-running points: first reference edge, run length, start-up left out,
 # smallest secant step
+# The stand-in's first point can run 10 % slow, so the run leaves room for
+# RATIO + 1 ring edges at 540 MHz after the start-up.
 FREE_EDGE   = 3e-9
-FREE_STOP   = 24e-9
+FREE_STOP   = 26e-9
 FREE_SETTLE = 9e-9
 MIN_DV      = 0.015
 
@@ -170,13 +171,29 @@ def code_for_refin(logic_code, bits):
 # Lock voltage
 # ------------------------------------------------------------------------------
 
-def operating_point(osc, target=TARGET):
-    """Band whose target vctrl is most central, that vctrl and d ln f / d vctrl there."""
+def stand_in(process):
+    """Band frequencies, tuning shape, compliance and beta of the model's stand-in at a corner.
+
+    They choose the band and the first free-running point only. The lock
+    voltage comes from the two measured free-running points.
+    """
     try:
-        tune = tuning({"osc_points": osc})
-    except FitError as error:
+        params = example(process)
+    except ValueError as error:
         raise BenchError(str(error)) from None
+    return dict(band_f_mid=list(params.band_f_mid), shape_v=list(params.shape_v),
+                shape_ratio=list(params.shape_ratio), comp_lo=params.comp_lo, comp_hi=params.comp_hi,
+                beta=params.beta)
+
+
+def operating_point(tune, target=TARGET):
+    """Band whose target vctrl is most central, that vctrl and d ln f / d vctrl there."""
+    missing = [name for name in ("band_f_mid", "shape_v", "shape_ratio", "comp_lo", "comp_hi") if name not in tune]
+    if missing:
+        raise BenchError(f"tuning lacks {', '.join(missing)}")
     v, ratio = tune["shape_v"], tune["shape_ratio"]
+    if len(v) < 2 or len(v) != len(ratio) or min(ratio) <= 0:
+        raise BenchError(f"tuning shape of {len(v)} voltages and {len(ratio)} ratios cannot be used")
     logs = [math.log(r) for r in ratio]
     middle = 0.5 * (tune["comp_lo"] + tune["comp_hi"])
     best = None
@@ -430,25 +447,19 @@ def bench():
     say(f"{process} at {vdd} V: {bits}-bit trim, counter with{'out' if counter == 'no hold' else ''} a hold, "
         f"late {'from the counter' if wired else 'not driven by the counter'}")
 
-    # band and first vctrl from the free-running array
-    osc = simulate(ROOT / "benches" / "osc_points.sp", folder / "osc_points",
-                   expect=["comp_lo_v", "comp_hi_v", "f0_mhz"])
-    point = operating_point(osc)
-    say(f"osc_points: band {point['band']}, {point['vctrl']:.3f} V for {TARGET / 1e6:.0f} MHz "
-        f"({time.time() - started:.0f} s)")
+    # band and first vctrl
+    # The stand-in's beta only sets the start frequency (see pulled_target),
+    # so an error in it, or in its tuning, costs settling, not accuracy.
+    tune = stand_in(process)
+    point = operating_point(tune)
+    say(f"stand-in tuning: band {point['band']}, {point['vctrl']:.3f} V for {TARGET / 1e6:.0f} MHz")
 
     # four runs in one ngspice session
     run_folder = folder / "loop"
     run_folder.mkdir(parents=True, exist_ok=True)
-    # The stand-in beta only sets the start frequency (see pulled_target), so
-    # an error in it costs settling, not accuracy.
-    try:
-        beta = example(process).beta
-    except ValueError as error:
-        raise BenchError(str(error)) from None
     state = dict(stage=0, process=process, vdd=vdd, bits=bits, counter=counter, band=point["band"],
                  v0=point["vctrl"], gain=point["gain"], comp_lo=point["comp_lo"], comp_hi=point["comp_hi"],
-                 beta=beta)
+                 beta=tune["beta"])
     (run_folder / "state.json").write_text(json.dumps(state, indent=1) + "\n")
     path = deck(run_folder, counter)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=run_folder, capture_output=True, text=True)

@@ -16,8 +16,10 @@ from measure import MeasureError, crossings, read_wrdata  # noqa: E402
 COLUMNS = ("ref_inj", "natural", "sel", "fbn", "ref_pfd", "vctrl", "late_pin")
 
 # injections averaged for a figure, and latch readings taken, at the end of a run
+# An 8-cycle locked run has 7 readings because the release of the held array
+# has no own edge of core 1 to compare with.
 SETTLED  = 4
-READINGS = 8
+READINGS = 7
 
 # detector error span below which a run counts as settled
 SPREAD = 20e-12

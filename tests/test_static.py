@@ -110,9 +110,9 @@ def test_settled_error_needs_enough_injections():
 def test_latch_readings_take_the_latched_level():
     data = locked_run([30e-12] * 10)
     found = post.injections(data, VDD)
-    high = [edge for edge, _ in found[-8:]][::2]
+    high = [edge for edge, _ in found[-post.READINGS:]][::2]
     data["late_pin"] = square(data["time"], [edge + 0.1e-9 for edge in high], 0.8 * T_REF)
-    assert post.latch_readings(data, found, VDD, T_REF) == [1, 0, 1, 0, 1, 0, 1, 0]
+    assert post.latch_readings(data, found, VDD, T_REF) == [(k + 1) % 2 for k in range(post.READINGS)]
 
 
 def test_latch_readings_past_the_run_fail():
@@ -191,16 +191,23 @@ def test_second_point_steps_toward_the_target():
 
 
 def test_operating_point_picks_the_central_band():
-    osc = {"comp_lo_v": 0.3, "comp_hi_v": 1.6, "v0_v": 0.3, "v1_v": 0.95, "v2_v": 1.6,
-           "fs0_mhz": 300.0, "fs1_mhz": 450.0, "fs2_mhz": 600.0}
-    bands = [800, 620, 520, 450, 400, 350, 320, 290]
-    osc.update({f"f{b}_mhz": value for b, value in enumerate(bands)})
-    point = static.operating_point(osc)
+    tune = dict(comp_lo=0.3, comp_hi=1.6, shape_v=[0.3, 0.95, 1.6], shape_ratio=[300 / 450, 1.0, 600 / 450],
+                band_f_mid=[800e6, 620e6, 520e6, 450e6, 400e6, 350e6, 320e6, 290e6])
+    point = static.operating_point(tune)
     assert point["band"] == 1
     assert 0.3 < point["vctrl"] < 0.95
-    assert point["gain"] > 0
-    with pytest.raises(static.BenchError):
-        static.operating_point({name: value for name, value in osc.items() if name != "f3_mhz"})
+    assert point["gain"] == pytest.approx(math.log(450 / 300) / 0.65, rel=1e-3)
+    with pytest.raises(static.BenchError, match="lacks band_f_mid"):
+        static.operating_point({name: value for name, value in tune.items() if name != "band_f_mid"})
+    with pytest.raises(static.BenchError, match="cannot be used"):
+        static.operating_point(dict(tune, shape_ratio=[1.0, 1.2]))
+
+
+def test_stand_in_bands_follow_the_corner_speed():
+    bands = {corner: static.operating_point(static.stand_in(corner))["band"] for corner in ("ss", "tt", "ff")}
+    assert bands == {"ss": 0, "tt": 1, "ff": 2}
+    with pytest.raises(static.BenchError, match="nokit"):
+        static.stand_in("nokit")
 
 
 def test_first_edge_sets_the_phase():
@@ -339,6 +346,28 @@ def test_free_point_leaves_out_the_start(tmp_path):
     assert point["slot"] == pytest.approx(naturals[8], abs=0.5e-12)
     with pytest.raises(static.BenchError, match="ring edges"):
         static.free_point(path, VDD, 3e-9, settle=10e-9)
+
+
+def test_free_run_fits_a_slow_ring(tmp_path):
+    # 540 MHz with an edge just before the start-up ends, the worst phase
+    period = 1 / 540e6
+    time = np.arange(0, static.FREE_STOP, 2e-12)
+    naturals = [static.FREE_SETTLE - 0.05e-9 - k * period for k in range(5, 0, -1)]
+    naturals += [static.FREE_SETTLE - 0.05e-9 + k * period for k in range(12)]
+    refs = [3e-9 + 0.2e-9, 3e-9 + 0.2e-9 + T_REF]
+    data = {
+        "time": time,
+        "ref_inj": square(time, refs, T_REF / 2),
+        "natural": square(time, naturals, period / 2),
+        "sel": np.zeros_like(time),
+        "fbn": np.zeros_like(time),
+        "ref_pfd": square(time, [ref + 0.15e-9 for ref in refs], T_REF / 2),
+        "vctrl": np.full_like(time, 0.9),
+        "late_pin": np.zeros_like(time),
+    }
+    path = tmp_path / "free.txt"
+    write(path, data)
+    assert static.free_point(path, VDD, 3e-9)["f"] == pytest.approx(540e6, rel=1e-4)
 
 
 # ------------------------------------------------------------------------------
