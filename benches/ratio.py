@@ -23,7 +23,7 @@ OUTPUTS       = ("clk1", "clk2", "clk3", "clk4")
 RATIO         = 8
 OTHER         = 4
 RATIO_ADDRESS = 1
-SETTLE_CYCLES = 4        # cycles in lock before the first write
+SETTLE_CYCLES = 2        # cycles in lock before the first write
 AFTER_CYCLES  = 10       # cycles watched after each write
 
 
@@ -60,6 +60,15 @@ def min_pulse_pct(data, windows, vdd, half_period):
     return 100 * shortest / half_period
 
 
+def change_summary(data, window, vdd, half_period):
+    """Shortest and longest phase (% of half_period) and edge count of each output in one window."""
+    summary = {}
+    for name in OUTPUTS:
+        widths = pulse_widths(data["time"], data[name], *window, vdd)
+        summary[name] = (100 * widths.min() / half_period, 100 * widths.max() / half_period, len(widths) + 1)
+    return summary
+
+
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
@@ -87,7 +96,7 @@ def run():
     first = bench.TEDGE + (SETTLE_CYCLES + 0.5) * tref
     second = first + (AFTER_CYCLES + 1) * tref
     writes = [(first, RATIO_ADDRESS, OTHER - 1), (second, RATIO_ADDRESS, RATIO - 1)]
-    cycles = SETTLE_CYCLES + 2 * (AFTER_CYCLES + 1) + 2
+    cycles = SETTLE_CYCLES + 2 * AFTER_CYCLES + 3
     settings = dict(tap_v=round(tap_v, 5), tref=tref, tedge=bench.TEDGE, cycles=cycles,
                     step_cycle=cycles + 1, step_s=0.0, **{f"bb{k}": (start.band >> k) & 1 for k in range(3)})
 
@@ -102,8 +111,19 @@ def run():
     if data["time"][-1] < windows[-1][1]:
         raise MeasureError("loop.txt ends before the last window")
     half_period = 1 / (2 * RATIO * params.f_ref)
-    return dict(min_pulse_pct=min_pulse_pct(data, windows, vdd, half_period), band=start.band, tap=start.tap,
-                wall_loop_s=loop_seconds, wall_bench_s=time.time() - wall)
+    out = dict(min_pulse_pct=min_pulse_pct(data, windows, vdd, half_period))
+
+    # each change by output
+    for label, window in zip(("down", "up"), windows):
+        summary = change_summary(data, window, vdd, half_period)
+        for name, (shortest, longest, edges) in summary.items():
+            say(f"{label} change, {name}: {edges} edges, phases {shortest:.1f} to {longest:.1f} % of the half period")
+        out[f"{label}_min_pct"] = min(shortest for shortest, _, _ in summary.values())
+        out[f"{label}_max_pct"] = max(longest for _, longest, _ in summary.values())
+
+    out.update(band=start.band, tap=start.tap, cycles=cycles, wall_loop_s=loop_seconds,
+               wall_bench_s=time.time() - wall)
+    return out
 
 
 def main():

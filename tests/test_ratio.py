@@ -81,3 +81,22 @@ def test_refuses_a_quiet_output_and_a_bad_half_period():
         ratio.min_pulse_pct(data, [(2e-9, 30e-9)], VDD, HALF)
     with pytest.raises(MeasureError, match="positive"):
         ratio.min_pulse_pct(outputs(), [(2e-9, 30e-9)], VDD, 0.0)
+
+
+def test_change_summary_gives_each_output_its_shortest_and_longest_phase():
+    short = 1e-9 + HALF * 11
+    data = outputs(short_at=short, outputs_with_short=("clk3",))
+    summary = ratio.change_summary(data, (2e-9, 30e-9), VDD, HALF)
+    assert summary["clk3"][0] == pytest.approx(30.0, abs=1.0)
+    assert summary["clk3"][1] == pytest.approx(300.0, abs=1.0)
+    for name in ("clk1", "clk2", "clk4"):
+        shortest, longest, edges = summary[name]
+        assert shortest == pytest.approx(100.0, abs=0.5) and longest == pytest.approx(100.0, abs=0.5)
+        assert edges == 33
+
+
+def test_change_summary_refuses_a_stalled_output():
+    data = outputs()
+    data["clk4"] = np.full(len(data["time"]), VDD)
+    with pytest.raises(MeasureError, match="fewer than two edges"):
+        ratio.change_summary(data, (2e-9, 30e-9), VDD, HALF)
