@@ -43,7 +43,8 @@ for none, the test or run that covers it, and whether that test exists yet.
        (glitch_free). The counter bench (make counter) shows no pulse under
        49 % of a half period at tt, but a reference early by 0.4 ring period
        is not captured, which stays open (signoff/pending).
-     - counter: yes; ratio: no
+     - yes; the ratio bench gave 82.5 % at tt (no output phase under 82.5 %
+       of the shorter half period)
    * - DR-3
      - With the reference lost, a feedback edge sets DN with nothing to reset it
        and drives Vctrl past the compliance floor before the watchdog acts.
@@ -120,12 +121,14 @@ stay in signoff/pending for the circuits they need.
        that leaves a few percent of frequency error, is not captured. On
        transistors a start 666 ps out slipped counter edges and never locked.
      - serious
-     - Open. The loop bench starts 244 ps out and locks. Holding the cores and
-       releasing them on the reference edge, or more ladder taps, are the
-       candidate fixes.
-     - model relock from 16 starting phases (model bench); transistor loop
-       from the model's worst phase
-     - model: yes; transistors: no
+     - The counter holds all four cores and releases them on the reference
+       edge, and the preset comes from a 64-tap ladder. Open: cores 2 to 4
+       leave the hold about 250 ps after core 1, which uses up the late-side
+       capture of 0.17 to 0.20 ring period (signoff/pending, review.SR-1).
+     - model relock from 16 starting phases (model bench); loop bench with the
+       logic from the model's worst phase at every corner
+     - yes at tt and ss through signoff sim; no value at ff yet (the loop
+       bench hit its time-out in the CI run of 47d880f)
    * - SR-2
      - The band table goes stale as the tile warms and the supply falls, so a
        later ratio change starts outside capture and waits for a failed relock.
@@ -144,7 +147,9 @@ stay in signoff/pending for the circuits they need.
        1's own edge at the mux, which the logic steps the trim from.
      - logic bench trim cases; static bench using the code that the logic
        finds
-     - logic: yes; latch circuit and static bench: no
+     - yes; the search around the model assumes an ideal latch, while the
+       transistor latch switches between about -28 and +30 ps over five
+       mismatch samples (signoff/pending, review.SR-3)
    * - SR-4
      - The reference edge that releases the counter also clocks an enabled PFD,
        whose UP pulse then lasts until fbn, N ring periods later.
@@ -198,7 +203,7 @@ the simulation cost. The table keeps its findings.
      - counter bench (capture_early, capture_late) in the model bench; model
        relock over 20 ratio changes and 16 starting phases; transistor loop
        from the model's worst phase at every corner
-     - counter bench on the array and model relock sweep: yes (model bench, every corner); transistor loop from the model's worst phase: no
+     - yes (counter and model benches at every corner; loop bench from the model's worst phase)
    * - LR-2
      - The counter bench drove a lone core from a minimum inverter pair, so
        beta was near 1 and the mux's Miller charge moved the reference edge.
@@ -222,7 +227,9 @@ the simulation cost. The table keeps its findings.
      - KLU for transient benches once its edges match Sparse, a counter and
        PFD of customary size, whole-loop runs started near lock.
      - doc/runs.md (rate, core-minutes and wall time of every CI run)
-     - KLU and doc/runs.md: yes; smaller counter and PFD: no
+     - yes; the counter has 294 FETs (plan: under 221) and the PFD 65, and the
+       whole loop still runs 23 to 26 s a reference cycle (doc/runs.md,
+       section 7)
    * - LR-5
      - The lock transient rings, and the ringing was never measured on a
        clean phase step because the start also carried a frequency error.
@@ -230,15 +237,18 @@ the simulation cost. The table keeps its findings.
      - g stays 0.17 for the 2 MHz tracking bandwidth, and the model is fitted
        on a clean phase step.
      - loop bench phase step (model_agreement)
-     - no, the loop bench's phase step is not built yet
+     - yes; 17 to 18 % at tt and ss against 20 %
    * - LR-6
      - The static error is untrimmed (about 69 ps at code 8), and the trim
        units with the MIM perimeter counted make code 7 to 8 only 0.41 of a
        step.
      - moderate
-     - Trim search from the early/late latch, and weights recomputed.
-     - static bench with the logic's code and five mismatch samples
-     - logic trim search and its cases: yes; static bench: no
+     - Trim search from the early/late latch; the 5-bit trim is built from
+       identical gate-capacitor units, so area and edge terms scale together
+       and the weights are binary at every corner.
+     - static bench with the logic's code and five mismatch samples; refin
+       bench (largest step error 0.3 ps at tt)
+     - yes
    * - LR-7
      - A new user's make ran 24.5 minutes without a word and then failed,
        because matplotlib lived only in the venv that .ci/run made.
@@ -291,7 +301,8 @@ follow.
        cycles of settling, saturating at the ends; 5-bit trim of at least
        180 ps.
      - logic bench trim cases; static bench with five mismatch samples
-     - logic bench trim cases: yes; static bench: no
+     - yes; single steps reach 8.28 ps at ss (signoff/pending,
+       plan.refin_trim)
    * - RP-3
      - A 16-cycle count resolves 0.78 % at 600 MHz while 32 taps are 2.2 %
        apart, so the 0 to 2 % window is one tap wide and the search either
@@ -309,11 +320,12 @@ follow.
      - All four cores are held through their own muxes and released together.
      - counter-and-array bench held at spread phases, printing the in-phase
        error at release
-     - no, the hold of cores 2 to 4 is a circuit change not made yet
+     - yes (counter bench, release_ps at four phases a ring period apart)
    * - RP-5
      - g of 0.05 to 0.1 misses the 2 MHz tracking bandwidth, and the ringing
        behind it was not measured on a clean step.
      - moderate
      - g stays 0.17.
      - loop bench phase step
-     - no, the loop bench's phase step is not built yet
+     - yes; g is 0.255 at tt's 600 MHz point, and the step response agrees
+       with the model within 17 to 18 %

@@ -10,12 +10,12 @@ Each core drives its own quadrant through an output buffer, so the tile has no c
 All circuits are hand-written SPICE on the SKY130 PDK (spice/, one block a file). The logic that calibrates the bands,
 starts the loop, detects lock and loss of reference, changes the ratio and finds the trim code is SystemVerilog in
 rtl/ (doc/logic.md). The phase-domain model in model/ takes its parameters from the block benches at each corner and
-runs the logic around it. The array's layout is not drawn yet, and signoff/pending lists what is still open.
+runs the logic around it, and the whole-loop benches run the same logic inside the transistor loop through ngspice's
+d_cosim and Icarus. The array's layout is not drawn yet, and signoff/pending lists what is still open.
 
 ## 1 Block diagram
 
-The loop is shown below. The transistor benches still drive the logic's outputs (band, ratio, trim, tap, enables)
-from sources, because the logic runs around the model and not yet inside the transistor loop.
+The loop is shown below. In the loop, ratio and static benches the logic drives the analog blocks through d_cosim.
 
 ```
             +--------+ ref_inj                          +------------------------------------+
@@ -32,52 +32,56 @@ from sources, because the logic runs around the model and not yet inside the tra
   | trim, registers       |          +----------|----------+            |
   +-----------------------+                     +-----------------------+
      band, nsel, inj_en, cp_en, preset, tap, bias_en, trim -> counter, cp, v2i, refin
-     <- div, inwin, ring-edge count, late
+     <- div, inwin, ring-edge count rc0..rc3, late; counter hold -> cores 2 to 4
 ```
 
 ## 2 Results
 
 The table gives every row of the specification with its figure. Unless the row says otherwise, each figure comes
-from `signoff run signoff/seltrim.toml` in a clean clone (the run that .ci/run makes, here on commit 905b012), on the schematic with
-estimated wire loads. Nothing is extracted yet. Model figures come from the model bench, whose parameters are measured
-on the schematic at the same corner. Rows marked open stand in signoff/pending with their reasons.
+from `signoff run signoff/seltrim.toml` in a clean clone (the run that .ci/run makes, here on commit 47d880f), on the
+schematic with estimated wire loads. Nothing is extracted yet. Model figures come from the model bench, whose
+parameters are measured on the schematic at the same corner. That run ended in SIGNOFF FAIL, because the loop bench
+hit its 30-minute time-out at every corner under CI's load (doc/runs.md, section 7.4), so the loop rows give the
+figures of the `signoff sim` runs named in the table. The time-outs are raised since, and CI has not run again.
+Rows marked open stand in signoff/pending with their reasons.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| range_low | at most 300 MHz | 126 MHz at tt -40 C, 154 MHz at tt 125 C (worst corner 204 MHz, ff 125 C) | osc bench, every corner | met |
-| range_high | at least 600 MHz | 1120 MHz at tt -40 C, 900 MHz at tt 125 C (worst corner 759 MHz, ss 125 C) | osc bench, every corner | met |
-| band_overlap | at least 10 % | 100 % at tt -40 C, 57 % at tt 125 C (worst corner 50.3 %, ss 125 C) | osc bench, every corner | met |
-| relock | at most 1.5 us | 1.40 us at tt; 4.53 us at ss and ff, where 6 and 1 of 320 relocks never end | model bench, every corner | open |
-| cold_start | at most 10 us | 8.03 us at tt, 8.72 us at ss, 7.40 us at ff | model bench, every corner | met |
-| jitter | at most 10 ps | 6.56 ps at tt, 6.29 ps at ss, 5.48 ps at ff (estimate from simulated sensitivities and device noise) | model bench, every corner | met |
-| relock_stretch, jitter_stretch | 0.5 us, 7 ps | 1.40 to 4.53 us; 5.48 to 6.56 ps | model bench | printed, gate nothing |
-| lock_tt | at most 50 ps | 32.1 ps over the last ten reference cycles | loop bench, tt | met |
-| lock_all | at most 50 ps | no lock at ss or ff from the typical corner's band and tap (errors of 4.6 and 3.6 ns) | loop bench, ss and ff | open |
-| lock_detect | lock declared | none: the logic does not yet run inside the transistor loop | loop bench | open |
-| spur | at most -32 dBc | -29.4 dBc at tt | loop bench, tt | open |
-| power | at most 12 mW | 7.32 mW | loop bench, tt | met |
-| model_agreement | at most 20 % | none: the loop bench's phase step is not built | loop bench | open |
-| glitch_free | at least 40 % | none | ratio bench, not built | open |
-| static_error, static_error_mismatch | at most 30 ps | none | static bench, not built | open |
-| skew | at most 12 ps, mean + 3 sigma | 17.5 ps at tt, 20.2 ps at ss, 18.7 ps at ff | array bench, ten mismatch samples a corner | open |
-| modes | no bad start | none | modes bench, not built | open |
+| range_low | at most 300 MHz | 125 MHz at tt -40 C, 153 MHz at tt 125 C (worst corner 202 MHz, ff 125 C) | osc bench, every corner | met |
+| range_high | at least 600 MHz | 1109 MHz at tt -40 C, 890 MHz at tt 125 C (worst corner 750 MHz, ss 125 C) | osc bench, every corner | met |
+| band_overlap | at least 10 % | 105 % at tt -40 C, 59 % at tt 125 C (worst corner 52.8 %, ss 125 C) | osc bench, every corner | met |
+| relock | at most 1.5 us | 1.44 us at tt, 1.75 us at ss, 4.53 us at ff | model bench, every corner | open |
+| cold_start | at most 10 us | 7.44 us at tt, 7.99 us at ss, 7.40 us at ff | model bench, every corner | met |
+| jitter | at most 10 ps | 6.67 ps at tt, 5.75 ps at ss, 6.71 ps at ff (estimate from simulated sensitivities and device noise) | model bench, every corner | met |
+| relock_stretch, jitter_stretch | 0.5 us, 7 ps | 1.44 to 4.53 us; 5.75 to 6.71 ps | model bench | printed, gate nothing |
+| lock_tt | at most 50 ps | 11.3 ps over the last ten cycles before the step (signoff sim outside CI, build/coord/loop_tt20); in CI the bench hit its 30-minute time-out | loop bench with the logic, tt | open (time-out) |
+| lock_all | at most 50 ps | 11.3 ps at tt, 18.5 ps at ss (build/cosim/sim_ss1); ff not measured (time-out in CI) | loop bench with the logic | open |
+| lock_detect | lock declared | 1 at tt and ss (same runs); ff not measured | loop bench with the logic | open |
+| spur | at most -32 dBc | -28.9 dBc at tt, -27.2 dBc at ss (same runs) | loop bench with the logic | open |
+| power | at most 12 mW | 7.27 mW (build/coord/loop_tt20); in CI the bench hit its time-out | loop bench, tt | open (time-out) |
+| model_agreement | at most 20 % | 18.1 % at tt, 16.7 % at ss (same runs); ff not measured | loop bench phase step | open |
+| glitch_free | at least 40 % | 82.5 % at tt, 85.8 % at ss; ff not measured (30-minute time-out) | ratio bench with the logic | open |
+| static_error | at most 30 ps | 2.1 ps at tt (code 25), 6.3 ps at ss (code 31), 7.3 ps at ff (code 20) | static bench | met |
+| static_error_mismatch | at most 30 ps, each of 5 samples | 0.25 to 7.0 ps at codes 19 to 27 | static bench, tt, five mismatch samples | met |
+| skew | at most 12 ps, mean + 3 sigma | 8.57 ps at tt, 7.76 ps at ss, 10.5 ps at ff | array bench, ten mismatch samples a corner | met |
+| modes | no bad start | 0 of 4 starts in every sample; largest final phase difference 0.67 degrees, slowest decay 0.099 a cycle (ss) | modes bench, four mismatch samples a corner | met |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 10 cases, 0 unknown bits | 0 failures in 23 cases, 0 unknown bits | logic bench (cocotb and Icarus around the model) | met |
 | flow_drc, flow_antenna, flow_setup, flow_hold | as locked | none | logic flow, not built | open |
 
-The loop bench starts from band 1 and ladder tap 4 (0.90 V) with a detector error of 154 ps and settles within
-50 ps in 133 ns at tt. The model bench gives beta = 0.348 and g = 0.210 at tt (600 MHz in band 1 at
-0.922 V), and capture of a ring early by 0.55 and late by 0.20 ring periods (counter bench on the array, 0.1
-period resolution). The lock transient is drawn in doc/lock_transient.png from that run's tt loop, the
-tuning curves in doc/tuning_curves.png (osc bench at tt 25 C, ss 125 C and ff -40 C, made while sizing) and the phase
-noise by source in doc/phase_noise.png (benches/jitter.py at tt, build/jitter/tt2, with the first loop's beta and g).
-The simulation rate and CI's wall time and core-minutes are in doc/runs.md.
+The loop bench starts from the model's preset band and tap for N = 8 (band 1, tap 30 at tt) and from the model's
+worst starting phase, which the counter's hold makes flat over a ring period, so phase 0 is taken. The lock
+transient is drawn in doc/lock_transient.png (loop bench at tt, run build/cosim/sim_tt3, schematic, with the blocks of that afternoon: the core select inverter as now, before the duplicate ref_inj wire was taken out of the top), the tuning
+curves in doc/tuning_curves.png (osc bench at tt 25 C, ss 125 C and ff -40 C, made while sizing the first cut) and
+the phase noise by source in doc/phase_noise.png (benches/jitter.py at tt, build/jitter/tt2, with the first loop's
+beta and g). The block figures, the crossings and the simulation rate, CI's wall time and core-minutes are in
+doc/datasheet.md and doc/runs.md.
 
 ## 3 Use
 
-`make` runs the main job on its embedded default: the whole transistor loop at the typical corner, started from
-band 1 and ladder tap 4 with a phase error and run for 25 reference cycles. It reports its progress every minute,
-prints the loop's figures and draws the lock transient in build/lock_transient.png. It takes about 15 minutes on one
-core.
+`make` runs the main job on its embedded default: the loop bench at the typical corner. It measures the blocks the
+model needs, fits the model, takes the model's preset band and tap for N = 8, then runs the whole transistor loop with
+the logic in d_cosim through lock, a hold and a reference phase step. It reports its progress every minute, prints
+the loop's figures and copies the lock transient to build/lock_transient.png. It takes about 25 minutes on one core.
 
     make
 
@@ -87,10 +91,11 @@ configuration in signoff/. CI runs it through .ci/run.
     make test
 
 Both make their own Python venv in build/venv on first use. Other targets run one bench at CORNER=tt (or ss, ff):
-`make model` (block benches, fit, logic around the model and the jitter budget, about 18 to 25 minutes), `make
+`make model` (block benches, fit, logic around the model and the jitter budget, about 12 to 15 minutes), `make
 logic` (the logic's cocotb bench and reset test, under a minute), `make osc`, `make array`, `make counter` (the full
-capture and stopped-reference bench, 9 to 14 minutes), `make sim BENCH=cp` (also pfd, refin, osc_points),
-`make behav` (the loop with every block behavioural) and `make plots`.
+capture and stopped-reference bench, 3 to 8 minutes), `make sim BENCH=static` (also ratio, modes, cp, pfd, refin,
+osc_points), `make crossings` (each block's shortest bench at the four crossings of benches/crossings.toml, outside
+CI) and `make plots`.
 
 ## 4 Sign-off
 

@@ -1,9 +1,9 @@
 # Seltrim datasheet
 
 Seltrim multiplies a 75 MHz reference by N = 4 to 8 with four coupled ring cores, core 1 injected. This datasheet
-describes the analog loop (schematic, first-cut sizes), the logic that calibrates and starts it (doc/logic.md) and the
-phase-domain model that predicts its dynamics. The transistor benches still drive the control ports of seltrim_top
-from sources, because the logic does not yet run inside the transistor loop. The layout is not drawn yet.
+describes the analog loop (schematic), the logic that calibrates and starts it (doc/logic.md) and the phase-domain
+model that predicts its dynamics. The loop, ratio and static benches run the logic inside the transistor loop through
+d_cosim (Icarus). The layout is not drawn yet.
 
 ## 1 Ports of seltrim_top
 
@@ -12,34 +12,36 @@ The level above the blocks is spice/seltrim_top.spice. Its ports are listed in s
 | Port | Direction | Function |
 |---|---|---|
 | ref | in | 75 MHz reference |
-| t0 to t3 | in | detector trim code, 8 at the centre |
+| t0 to t4 | in | detector trim code, 16 at the centre; a higher code delays ref_pfd |
 | nsel0 to nsel2 | in | N - 1 (3 to 7), latched at the counter's wrap |
 | bin0 to bin2 | in | band code, latched at the wrap (band 0 fastest) |
-| inj_en | in | injection enable, latched at the wrap |
+| inj_en | in | injection enable, latched at the wrap; its rise holds all four cores until the next reference edge |
 | cp_en | in | detector and pump enable |
 | preset | in | drives vctrl from the ladder tap |
-| p0 to p2 | in | ladder tap (0 lowest, 7 highest) |
+| p0 to p5 | in | ladder tap (0 lowest, 63 highest) |
 | bias_en | in | V-to-I enable |
 | clk1 to clk4 | out | quadrant clocks, 100 fF each |
 | div | out | ring divided by N, for the logic |
 | inwin | out | detector error inside the lock window |
+| rc0 to rc3 | out | Gray count of core 1's rising edges, for the logic's band search |
+| late | out | early/late latch, 1 when ref_inj trails core 1's own edge |
 | ref_clk | out | buffered reference, for the logic |
 | vdd, vss | supply | 1.8 V +-5 % |
 
 ## 2 Blocks
 
-Each block is one subcircuit in spice/, sized for a first cut. The table gives the main sizes and figures at tt.
+Each block is one subcircuit in spice/. The table gives the main sizes and figures at tt.
 
 | Block | Contents | Main sizes |
 |---|---|---|
 | seltrim_core | inverting 2:1 mux, two starved inverters, 3-bit MIM bank on m, a and o | nfet 7/0.3, pfet_01v8_lvt 14/0.35, starving 15x the 4/1 bias diode, Cu about 30 fF |
-| seltrim_array | four cores, twelve res_high_po coupling resistors, wire loads | R about 1.0 kohm (1.41 x 3.15 um), 250 um met3 pi models, band bus on met2 |
+| seltrim_array | four cores, twelve res_high_po coupling resistors, wire loads, hold line to cores 2 to 4 | R about 1.0 kohm (1.41 x 3.15 um), 250 um met3 pi models, band bus and hold on met2 |
 | seltrim_v2i | lvt nfet with res_high_po degeneration, floor resistor, four lvt pfet mirrors | 17.9, 35.6, 59.9 uA at 0.45, 0.85, 1.25 V (tt) |
-| seltrim_counter | TSPC modulo-N counter, latches, injection window, replica timeout | 442 FETs |
-| seltrim_refin | input squarer, injection and logic branches, fixed lag and 4-bit RC trim | step 7.2 ps, range 108 ps (tt) |
-| seltrim_pfd | two edge-triggered flip-flops, AOI clear, inwin flip-flop | reset 191 ps, window 95 ps (tt) |
-| seltrim_cp | replica-biased current-steering pump, dump buffer, Cf 2 pF, 8-tap ladder | 25.1 uA up and down at tt, taps 0.46 to 1.23 V |
-| seltrim_outbuf | four-stage tapered chain | 3/1.5 to 24/12 |
+| seltrim_counter | TSPC down count loaded with N - 1, wrap latches, injection window, starved timeout and miss, hold and in-phase release, 4-bit Gray ring count, early/late latch | 294 FETs, fbn driver 6/3 for its 250 um wire |
+| seltrim_refin | input squarer, injection and logic branches, RC trim of 31 gate-capacitor units on the detector branch | step 7.0 ps, range 217 ps (tt) |
+| seltrim_pfd | two TSPC flip-flops with keepers, pfet reset with delay, inwin flip-flop | 65 FETs, reset 196 ps, window 95 ps (tt) |
+| seltrim_cp | replica-biased current-steering pump, dump buffer, Cf 2 pF, 6-bit R-2R preset ladder | 29.4 uA up and down at tt, taps 0.306 to 1.611 V |
+| seltrim_outbuf | four-stage tapered chain | first stage p 3/0.15, n 3/0.3, then 8/4 to 24/12 |
 
 The block benches give the figures below at each corner. They are schematic results of `signoff sim
 signoff/seltrim.toml BENCH --corner CORNER` (benches cp, pfd, refin and osc_points), and the model bench runs the same
@@ -48,22 +50,22 @@ decks at every corner of `signoff run`. The pump's compliance range is where its
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Pump current up / down (uA) | 25.14 / 25.14 | 20.31 / 20.30 | 31.11 / 31.12 |
-| Charge balance of one up and one down pulse (%) | -3.39 | +2.69 | -2.46 |
-| Compliance range (V) | 0.269 to 1.652 | 0.278 to 1.592 | 0.252 to 1.730 |
-| Cf from the pump's slopes (pF) | 1.967 | 2.234 | 1.728 |
-| Up/down mismatch over the range (%) | 10.97 | 10.73 | 11.37 |
-| PFD reset pulse (ps) | 190.7 | 240.5 | 153.1 |
-| PFD lock window, early / late (ps) | 95.3 / 107.8 | 120.4 / 145.4 | 86.0 / 95.3 |
-| PFD gain | 1.013 | 1.020 | 1.011 |
-| Trim step / range (ps) | 7.22 / 108.2 | 10.39 / 155.9 | 4.87 / 73.0 |
-| Band 0 / band 7 at mid range (MHz) | 788.8 / 290.0 | 629.6 / 222.3 | 976.5 / 381.2 |
-| Capture, ring early / late (ring periods) | 0.546 / 0.204 | 0.596 / 0.204 | 0.445 / 0.207 |
-| beta | 0.348 | 0.321 | 0.419 |
+| Pump current up / down (uA) | 29.44 / 29.42 | 23.81 / 23.76 | 36.40 / 36.39 |
+| Charge balance of one up and one down pulse (%) | +0.8 | +7.7 | +1.4 |
+| Compliance range (V) | 0.202 to 1.663 | 0.230 to 1.603 | 0.186 to 1.743 |
+| Cf from the pump's slopes (pF) | 1.983 | 2.248 | 1.747 |
+| Up/down mismatch over the range / over the ladder's span (%) | 10.8 / 0.56 | 10.4 / 3.79 | 11.2 / 1.33 |
+| PFD reset pulse (ps) | 195.9 | 244.3 | 156.2 |
+| PFD lock window (ps) | 95.3 | 129.7 | 73.4 |
+| Trim step / range (ps) | 7.00 / 216.9 | 7.82 / 242.3 | 6.05 / 187.6 |
+| Band 0 / band 7 at mid range (MHz) | 759.7 / 280.5 | 613.1 / 217.8 | 937.3 / 368.1 |
+| Capture, ring early / late (ring periods) | 0.643 / 0.214 | 0.447 / 0.226 | 0.632 / 0.201 |
+| Error of the in-phase mode at release (ps) | 271 | 361 | 205 |
+| beta | 0.359 | 0.365 | 0.396 |
 
-The capture figures come from the counter bench on the array (`signoff sim signoff/seltrim.toml counter --corner
-CORNER`, 0.05 ring period resolution), and beta from the array bench's stepped run, which the model bench makes
-(benches/array.sp with runs=2).
+These figures come from the model bench of the CI run of commit 47d880f (`signoff run`, schematic), which runs the
+cp, pfd, refin, osc_points, counter (short mode) and array decks at every corner. The capture figures come from the counter bench on the array
+in its short mode, and beta from the array bench's stepped run (benches/array.sp with runs=2).
 
 ## 3 Logic
 
@@ -85,10 +87,10 @@ the two-state loop
 whose poles are the roots of z^2 - (2 - beta - g) z + (1 - beta). The array (model/array.py) is computed once per
 ring edge, with four phases, resistive coupling, per-core offsets and the injection on core 1.
 
-The counter of today holds no core at a start. It realigns core 1 alone on the reference edge while cores 2 to 4 run
-on, so the model starts the in-phase mode with (1 - beta) of the ring's phase against that edge (counter_hold = 0 in
-the model bench). The hold and in-phase release of all four cores (Seltrim architecture, section 6) is a circuit
-change still to be made.
+At a start the counter holds all four cores and releases them on the reference edge, so the model starts the
+in-phase mode with the error that the counter bench measures at release (release_ps, core 1 first and cores 2 to 4
+about 250 ps later at tt through their minimum select inverters). The preset taps follow the pump bench's measured
+ladder ends.
 
 The model bench (`signoff sim signoff/seltrim.toml model --corner CORNER`, benches/model.py) measures every parameter
 at the corner from the block benches, fits the model, and runs the logic around it in Icarus through cocotb. The
@@ -98,22 +100,18 @@ parameters at the 600 MHz operating point are given below.
 
 | Parameter | tt | ss | ff |
 |---|---|---|---|
-| 600 MHz point, band and vctrl | band 1, 0.922 V | band 0, 0.888 V | band 3, 1.033 V |
-| beta | 0.348 | 0.321 | 0.419 |
-| g at that point | 0.210 | 0.123 | 0.173 |
-| Pump current up / down (uA) | 25.14 / 25.14 | 20.31 / 20.30 | 31.11 / 31.12 |
-| Cf (pF) | 1.967 | 2.234 | 1.728 |
-| Capture, ring early / late (ring periods) | 0.546 / 0.204 | 0.546 / 0.204 | 0.445 / 0.207 |
-| Injected edge's error at the middle trim code (ps) | 135.3 | 136.7 | 130.4 |
-| Relock, worst of 320 (us) | 1.40 | 4.53, 6 never end | 4.53, 1 never ends |
-| Cold start (us) | 8.03 | 8.72 | 7.40 |
+| 600 MHz point, band and vctrl | band 1, 0.924 V | band 0, 0.896 V | band 2, 0.911 V |
+| beta | 0.359 | 0.365 | 0.396 |
+| g at that point | 0.256 | 0.150 | 0.393 |
+| Injected edge's error at the middle trim code, from the block benches (ps) | 10.2 | 75.2 | -24.1 |
+| Relock, worst of 320 (us) | 1.44 | 1.75 | 4.53 |
+| Cold start (us) | 7.44 | 7.99 | 7.40 |
 
-These figures come from the model bench of the CI run on commit 905b012 (`signoff run`, schematic parameters). The
-capture figures there use the counter bench's short mode (0.1 ring period resolution). With the table from the
-opposite end, the relocks that never end at ss and ff come after the retune, where the table's tuning shape is
-furthest from the ring's, and they end in a failed relock and a new band search (doc/logic.md, section 9). The
-injected edge's error at the middle code is core 1's path to fbn less refin's offset between ref_pfd and ref_inj,
-and it lies beyond the 4-bit trim's range (doc/failures.md, 7.7).
+These figures come from the model bench of the CI run of commit 47d880f. g leaves the plan's 0.12 to 0.30 at ff,
+where the 600 MHz point falls in band 2. The error at the middle code that the model takes from the refin and counter
+benches differs from the one the static bench measures in the locked loop (68 ps at tt, run build/static2/mm), because
+fbn comes about 25 ps later while injecting and the pump balances a few ps off zero. The loop bench presets its trim
+code from the model's figure, which leaves about 60 ps of static error in that bench and sets its spur.
 
 ## 5 Random jitter
 
@@ -123,16 +121,16 @@ kicks on core 1's nodes in one transient of the free-running array (benches/isf.
 .noise at 24 bias points of the measured cycle (benches/noise_ring.sp), of the pump while on (benches/noise_cp.sp),
 of the V-to-I (benches/noise_v2i.sp) and of the reference path and output buffers (benches/noise_path.sp). Each
 source is shaped by the loop's transfer with the measured beta and g and integrated from 10 kHz to 37.5 MHz at
-600 MHz (model/jitter.py). The budget below comes from the model bench of the same CI run at each corner.
+600 MHz (model/jitter.py). The budget below comes from the model bench of the CI run of commit 47d880f at each corner.
 
 | Source (ps rms) | tt | ss | ff |
 |---|---|---|---|
-| Ring cores | 5.11 | 4.98 | 4.44 |
-| V-to-I | 3.99 | 3.70 | 3.15 |
-| Pump | 0.94 | 0.97 | 0.65 |
-| Reference path | 0.16 | 0.20 | 0.15 |
-| Output buffer | 0.05 | 0.06 | 0.04 |
-| Total, root sum of squares | 6.56 | 6.29 | 5.48 |
+| Ring cores | 5.30 | 4.49 | 5.36 |
+| V-to-I | 3.95 | 3.48 | 3.95 |
+| Pump | 0.89 | 0.90 | 0.83 |
+| Reference path | 0.15 | 0.14 | 0.30 |
+| Output buffer | 0.03 | 0.05 | 0.03 |
+| Total, root sum of squares | 6.67 | 5.75 | 6.71 |
 
 The ring's term is set by the flicker noise of each core's bias mirror, which its three stages share, and the loop's
 peaking near 5 MHz (complex poles of radius sqrt(1 - beta)) carries most of the integrated jitter. The phase noise

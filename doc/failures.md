@@ -65,7 +65,7 @@ Each failure met while building the loop is kept here with its symptom, its caus
 ### 3.1 Run ended before the last reference edge
 - Symptom: the post script found 20 reference edges where it needs 21, and beta failed on edge 11.
 - Cause: the run stopped at 268.67 ns, and the step began one edge early against the post script's edge 12.
-- Fix: 270 ns runs and twelve pulses before the shifted train.
+- Fix: longer runs (now 190 ns, skew over cycles 8 to 13) and twelve pulses before the shifted train.
 
 ### 3.2 Reference step distorted at the mux
 - Symptom: a 20 ps step arrived at ref_inj as 22 to 35 ps.
@@ -385,3 +385,158 @@ Each failure met while building the loop is kept here with its symptom, its caus
 ### 11.6 Deck runner took echo lines for errors
 - Symptom: benches/decks.py refused runs whose title or echo lines held the word "error".
 - Fix: only ngspice's own error forms count.
+
+## 12 Every corner on transistors
+
+### 12.1 Counter start flag never set
+- Symptom: the new counter never left its start state.
+- Cause: run was set by ref and sel together, but the window closed before that gate rose.
+- Fix: run takes inj as each window closes.
+
+### 12.2 Hold entered late
+- Symptom: hold reached cores 2 to 4 within 30 to 100 ps of their tap's rise.
+- Cause: a heavily loaded tap inverter (225 ps) and a long path to the hold gate.
+- Fix: a lighter tap load, and a hold window gate fed from the buffered tap.
+
+### 12.3 Injected edge cut by the closing window
+- Symptom: m1 floated for about 300 ps after an injection.
+- Cause: the window closed as soon as the tap and the reference were both high.
+- Fix: the reference closes it through a starved stage of about 1.5 ring stages.
+
+### 12.4 miss never rose
+- Cause: a NOR on the slow timeout ramp stayed near its threshold.
+- Fix: a set-reset latch.
+
+### 12.5 Timeout after a late reference
+- Cause: the timeout counted on after a late reference edge had arrived.
+- Fix: it counts only while the reference is low, with the stage at k = 0.5.
+
+### 12.6 Gray count ran down after a start
+- Cause: flip-flops clocked high at time zero had no start on their inner nodes.
+- Fix: inner-node .ic lines in the benches. The count has no reset of its own (noted in signoff/pending).
+
+### 12.7 Lost edge passed as captured
+- Cause: the counter bench took a run as captured while fbn still landed within half a period.
+- Fix: the window must be open at edges 2 and 3.
+
+### 12.8 Latch offset moved 44 ps
+- Symptom: late's switching point went from -3 to +41 ps (+73 at ss) when the window opening moved onto the tap inverter.
+- Fix: two 2x inverters on the latch clock.
+
+### 12.9 Counter bench runs too short or off centre
+- Symptoms: a 15 ns free run was too short at 455 MHz, the sweep missed zero, the fbn search missed fbn at ss_rc_low,
+  and the operating point failed at ff with inj_en high.
+- Fix: longer free run, wider sweep centred on fbn's delay, and inj_en stepped up after the operating point.
+
+### 12.10 Larger select inverter slowed the ff counter bench
+- Symptom: a 4/2 select inverter in the core cut cores 2 to 4's release lag from 267 to 127 ps at tt, but the counter
+  bench at ff ran past 13 minutes against 9, and the loop bench's counter step at ff did not finish in 30 minutes.
+- Cause: not traced.
+- Fix: the minimum inverter was restored; the lag stays open in signoff/pending.
+
+### 12.11 PFD reset out of range at ss
+- Symptom: 269 ps at ss and 164 ps at ff.
+- Cause: the reset edge was driven by nfets, which spread 1.8 times from ff to ss against 1.4 for pfets.
+- Fix: the reset rises through series pfets sized for the pulse (196 / 244 / 156 ps).
+
+### 12.12 Lock window over 140 ps at ss
+- Cause: a wide gate loaded the flip-flop output and delayed the window clock.
+- Fix: a light gate (95 / 130 / 73 ps).
+
+### 12.13 Ladder step of half an LSB at the carry
+- Cause: leg pull-ups of about 1 kohm against 0.5 kohm pull-downs, and a termination with one device.
+- Fix: both directions sized to about 300 ohm, and the termination through a copy of the pull-down.
+
+### 12.14 Pump mismatch at the range floor
+- Cause: below about 0.3 V the replica amplifier's pair left saturation on a regular nfet mirror.
+- Fix: a low-Vt mirror; the floor moved from 0.27 to 0.20 V at tt.
+
+### 12.15 Pump charge balance after raising Icp
+- Symptom: -6.9 % balance.
+- Cause: the late-release pull-ups had been tuned for 25 uA.
+- Fix: pull-ups at L = 0.2 um. +7.7 % is left at ss, about 15 ps of offset, inside the trim.
+
+### 12.16 Pump leak of 112 nA at ff, 125 C, 1.71 V
+- Cause: an off low-Vt output gate between vctrl and the idle ladder.
+- Fix: two low-Vt gates in series with the middle node held at the dump buffer's copy of vctrl (-0.05 nA). A
+  regular-Vt gate stopped the leak but left a 1.03 LSB step error at ss_cold.
+
+### 12.17 cp bench 4.4 times slower
+- Cause: 64 code steps on Cf at trtol = 1.
+- Fix: the ramp runs at the default trtol.
+
+### 12.18 MIM trim step spread over the corners
+- Symptom: the refin trim step varied 2.1 to 2.5 times over the corners.
+- Cause: MIM area and edge terms and the poly sheet resistance move together at the res and cap corners.
+- Fix: gate-capacitor units, each with its own bit inverter, and a low-threshold receiver.
+
+### 12.19 Floating trim units
+- Cause: a floating channel's charge depends on leakage over the previous half period, so the bench's DC start is not
+  the 75 MHz state.
+- Fix: every unit has its own bit inverter.
+
+### 12.20 refin offset without its wire
+- Symptom: the offset rose 48 ps once ref_pfd's wire was loaded.
+- Cause: the refin bench had no wire on ref_pfd, while the counter bench loads fbn with its wire.
+- Fix: the wire is in the bench, and the output stage is 8/4.
+
+### 12.21 Output buffer skew, second fix
+- Symptom: a buffer sigma of 4.1 ps on the array.
+- Cause: with slow tap edges the first-stage nfet's threshold mismatch sets the rising delay.
+- Fix: that nfet at w = 3, l = 0.3 (1.1 to 1.3 ps) for 5 fF more tap load.
+
+### 12.22 signoff sim runs samples and temperatures side by side
+- Symptom: one command started four ngspice processes.
+- Fix: -j 1 while designing on a shared machine.
+
+### 12.23 ngspice control gaps
+- Symptoms: no sum() function, `$start.txt` read as a variable, no strcat, `compose` reading `0 -0.9` as a
+  subtraction, and v(xl$lane.in) not expanded.
+- Fixes: mean() times the count, a foreach over literal names, angles written from 0 to 360, and lane inputs brought
+  out to top-level nodes.
+
+### 12.24 In-phase mode off zero with weak coupling
+- Symptom: the in-phase state held the cores 16 degrees apart with a weakened coupling.
+- Cause: the array's asymmetry (core 1's mux and the bias wires).
+- Fix: the modes bench judges each start against its own in-phase probe.
+
+### 12.25 d_cosim outputs 1 ns late
+- Cause: d_cosim's own delay defaults to 1 ns.
+- Fix: delay = 10p.
+
+### 12.26 Rings stalled at the loop's start
+- Cause: the operating point saw bias_en low, because the logic's pins arrive after time zero.
+- Fix: .ic on bias_en.
+
+### 12.27 Loss of reference two cycles after the release
+- Cause: the watchdog counted div cycles from before the bench's first reference edge.
+- Fix: the reference starts two cycles early, and the preload waits two edges.
+
+### 12.28 Static error from twelve ringing cycles
+- Symptom: the error still swung by 100 ps at cycle 12, so the mean of the last cycles was 30 to 90 ps off.
+- Cause: start errors of 100 to 370 ps and a loop that rings.
+- Fix: the static bench takes the error at the pump's balance point, from each cycle's vctrl step against its
+  detector error.
+
+### 12.29 Static bench's free run too short
+- Symptom: 8 ring edges after 9 ns, 9 needed.
+- Cause: the stand-in tuning started the free run at 588 MHz against 610 MHz.
+- Fix: 26 ns free runs, room for a ring 10 % slow.
+
+### 12.30 Ratio bench timed out
+- Symptom: killed at 20 minutes at tt under load.
+- Fix: a 30-minute limit and 25 cycles.
+
+### 12.31 Output duty cycle near 45 %
+- Symptom: every output is high for about 740 ps and low for about 920 ps at 600 MHz.
+- Cause: not traced (ring or output buffers). The glitch_free margin at other corners depends on it.
+
+### 12.32 Bands re-run in the osc bench
+- Symptom: the osc bench ran 44 transients for 24 points at ss 125 C.
+- Cause: fixed estimates of the middle and bottom periods were 1.3 to 1.6 times too long, so runs fell under 50
+  steps a period and were repeated.
+- Fix: each band's estimates come from the previous band's measured ratios.
+
+### 12.33 Array bench start transient
+- Symptom: mean edge offsets in the first three reference cycles sit 0.3 to 0.9 ps from their late values.
+- Fix: skew is taken over cycles 8 to 13, after the start has died out.

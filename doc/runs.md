@@ -114,3 +114,113 @@ three corners (11), and the band-bank fault on the osc bench's 6 runs (30). The 
 size (under half of today's 442 transistors) is the lever that the plan's section 9 names next: it shortens the
 loop, the counter capture inside the model bench and its fault rerun together. Before those benches are added, the
 arithmetic must be redone with the rate of the smaller counter.
+## 7 Every corner on transistors
+
+The counter (294 FETs, with hold, ring count and early/late latch), the PFD (65 FETs), the pump's 6-bit preset
+ladder, refin's 5-bit trim and the resized output buffer went in together, and the loop bench became a command
+bench with the logic in d_cosim. The runs below were made on the schematic while those blocks were sized, one
+ngspice process each on the shared 8-core machine, through `signoff sim -j 1`. Every figure names its run folder
+under build/ at the time; those folders are not committed.
+
+### 7.1 Whole-loop benches
+
+The loop bench at tt and ss (build/cosim/sim_tt3, sim_ss1; core select inverter at its minimum) and at tt again
+(build/coord/loop_tt20 with a 4/2 select inverter, later reverted) gave the figures below.
+
+| Run | Corner | hold_ps | locked | spur_dbc | power_mw | step_pct | Start error | Wall time |
+|---|---|---|---|---|---|---|---|---|
+| sim_tt3 | tt | 20.5 | 1 | -28.3 | 7.27 | 17.3 | -236 ps | 22.4 min (model steps 5.2) |
+| sim_ss1 | ss | 18.5 | 1 | -27.2 | 5.97 | 16.7 | +128 ps | 27.3 min (7.9) |
+| loop_tt20 | tt | 11.3 | 1 | -28.9 | 7.27 | 18.1 | -31 ps | 28.8 min (8.3) |
+
+The whole loop runs 23 to 26 s a reference cycle, 44 cycles a run with the phase step at cycle 32. A copy with a
+30 ps maximum step (loop_tt30) gave the same figures within 0.4 % of the step and ran only 3 % faster, so the step is
+set by the truncation error and not by the maximum step, and the deck keeps 20 ps.
+
+The spur misses because the loop bench presets the trim code from the model's offset (code 17 at tt), while the
+static bench finds code 25 with the same circuits: the residual of about 60 ps gives
+20 log10(600 MHz x 60 ps) = -28.9 dBc, the figure measured.
+
+The static bench (build/static2/mm, tt and five mismatch samples) gave err_ps of 6.3 ps at tt and 2.7 to 6.5 ps in
+the samples, at codes 20 to 28, with 29.5 to 84.4 ps at the middle code, 5.0 to 5.8 minutes a run. Earlier runs on
+the tree of 20:41 gave 12.3 ps at ss (code 31, the trim's end) and 4.8 ps at ff.
+
+The ratio bench (build/ratio/tt2) gave min_pulse_pct = 82.5 % at tt: the shortest phase was 688 ps at the band switch
+of the 4 to 8 change, with no runt and no stall, in 17.6 minutes (model steps 7.4, 25 whole-loop cycles). The
+outputs run near 45 % duty in lock (740 ps high, 920 ps low), which is the floor of this figure.
+
+### 7.2 Block benches
+
+The table gives each block's bench at the sign-off corners (schematic).
+
+| Bench | tt | ss | ff | Run |
+|---|---|---|---|---|
+| pfd reset / window | 196 / 95 ps | 244 / 130 ps | 156 / 73 ps | build/detector/blocks |
+| cp Icp up / dn | 29.4 / 29.4 uA | 23.8 / 23.8 uA | 36.4 / 36.4 uA | build/detector/blocks_cp2 |
+| cp taps 0 / 32 / 63 | 0.306 / 0.967 / 1.611 V | 0.293 / 0.920 / 1.529 V | 0.318 / 1.015 / 1.692 V | build/detector/blocks_cp2 |
+| refin step / range | 7.00 / 217 ps | 7.82 / 242 ps | 6.05 / 188 ps | build/refin/signoff |
+| counter capture early / late | 0.64 / 0.18 | 0.52 / 0.17 | 0.63 / 0.20 | build/counter/signoff |
+| counter release_ps | 267 | 347 | 205 | build/counter/signoff |
+| skew, mean + 3 sigma of 10 | 8.08 ps | 7.83 ps | 9.85 ps | build/skew/final |
+| modes bad_starts (4 samples) | 0 | 0 | 0 | build/modes/sim_all2 |
+
+### 7.3 Crossings
+
+Each block's shortest bench ran once at the four crossings of benches/crossings.toml (`make crossings` runs them
+all), outside CI. The results are given below, failures too.
+
+| Bench | ss_cold (ss, 1.71 V, -40 C) | ff_hot_low (ff, 1.71 V, 125 C) | ss_rc_low (ss, res and cap low) | ff_rc_high (ff, res and cap high) |
+|---|---|---|---|---|
+| pfd reset / window | 260 ps (over 250) / 130 ps | 188 / 89 ps | 244 / 131 ps | 156 / 73 ps |
+| cp Icp, worst mismatch over the taps | 24.9 uA, 5.8 % | 29.0 uA, 6.2 % | 30.5 uA, 3.2 % | 28.1 uA, 0.7 % |
+| refin step / range / largest step | 7.82 / 242 / 8.01 ps | 5.98 / 185 / 6.29 ps | 6.21 / 193 / 6.55 ps | 7.76 / 241 / 8.06 ps |
+| counter capture early / late | 0.63 / 0.20 | 0.37 / 0.19 | 0.47 / 0.11 | 0.73 / 0.19, but the run fails in signoff (refin's res_xhigh_po out of range) |
+| outbuf rise / fall delay | 257 / 353 ps | 219 / 225 ps | 258 / 297 ps | 161 / 219 ps |
+| modes bad_starts | 0 | 0 | 0 | 0 |
+
+Runs: build/detector/crossings and crossings_cp2, build/refin/crossings, build/counter/crossings_v3,
+build/skew/cross_outbuf, build/modes/crossings2. osc_points was not run at the crossings. The misses are listed in
+signoff/pending (crossing.*, plan.refin_trim, plan.counter_early_capture).
+
+### 7.4 CI run of 47d880f
+
+`bash .ci/run` in a clean clone of commit 47d880f, with an empty HOME and a read-only copy of the shared documents
+beside it, ran the unit tests (472 passed) and `signoff run signoff/seltrim.toml`. Its spec check took 2610 s and
+gave 12 of 24 items met. It ends in SIGNOFF FAIL, because the loop bench did not finish inside its 30-minute time-out
+at any corner, so lock_tt and power, which are not on the pending list, have no value. The ratio bench at ff hit the
+same time-out. The bench had run in 28.8 minutes through `signoff sim` at tt with fewer runs beside it
+(build/coord/loop_tt20), and under CI's load its model steps took 8 to 14 minutes and its 44 whole-loop cycles more
+than 20. Commit 5f69aa5 raises the time-outs (loop 60 minutes, ratio and model 45, static 30, modes 6); CI has not
+been run on it.
+
+The wall time of every run, added up by bench from the run folders' file times, is given below. The loop and ratio
+figures include the runs cut at 30 minutes.
+
+| Bench | Runs | Run-minutes | Each |
+|---|---|---|---|
+| osc | 6 | 21.3 | 3.6 min |
+| array | 30 | 36.0 | 1.2 min |
+| modes | 12 | 11.8 | 1.0 min |
+| model | 3 | 48.3 | 13.8 to 21 min |
+| loop | 3 | 87.7 | 30 min (time-out) |
+| ratio | 3 | 72.7 | 20.7 to 30 min |
+| static | 8 | 51.1 | 5 to 8 min |
+| logic | 1 | 0.3 | 18 s |
+| Spec check in all | 66 | 329 | |
+@@FAULTS@@
+
+### 7.5 Budget arithmetic
+
+The spec check alone took about 330 run-minutes against the 200 core-minutes that CI must stay under, so the
+benches of this round do not fit, and a 2-core machine could not finish in 120 minutes. The measured rates set the
+levers, in this order:
+- The whole loop runs 23 to 26 s a reference cycle unloaded, against the 9 s that the plan's section 9 assumed. The
+  smaller counter and PFD did not move it: the truncation error, not the 20 ps maximum step, sets the time step
+  (section 7.1), and each time point costs about 22 ms against 9 ms for the array bench.
+- The loop, ratio and static benches each run the model's block steps again before their whole loop (5 to 14
+  minutes a corner under load), which alone costs about 60 run-minutes.
+- The pump fault reruns the model bench at every corner, about 50 run-minutes.
+- The ratio bench's 25 cycles and the loop bench's 44 are set by the logic's 16-cycle lock count after settling and
+  by the ten cycles after each change.
+Until these are cut, the whole-loop benches cost about three times the plan's figure, and CI at 8 cores takes about
+80 minutes.
