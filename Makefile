@@ -24,7 +24,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/mplconfig
 LOOP_RUN := $(RUNS).loop/spec/loop/$(CORNER)
 
 lock: $(PYTHON)
-	@echo "make: model steps, then the whole loop with the logic at $(CORNER), N = 8, about 25 minutes on one core"
+	@echo "make: model steps, then the whole loop with the logic at $(CORNER), N = 8, about 30 minutes on one core"
 	rm -f $(LOOP_RUN)/loop/lock_transient.png
 	@signoff sim -j 1 signoff/seltrim.toml loop --corner $(CORNER) > build/lock.log 2>&1 & pid=$$!; \
 	start=$$(date +%s); \

@@ -54,11 +54,11 @@ Rows marked open stand in signoff/pending with their reasons.
 | cold_start | at most 10 us | 7.44 us at tt, 7.99 us at ss, 7.40 us at ff | model bench, every corner | met |
 | jitter | at most 10 ps | 6.67 ps at tt, 5.75 ps at ss, 6.71 ps at ff (estimate from simulated sensitivities and device noise) | model bench, every corner | met |
 | relock_stretch, jitter_stretch | 0.5 us, 7 ps | 1.44 to 4.53 us; 5.75 to 6.71 ps | model bench | printed, gate nothing |
-| lock_tt | at most 50 ps | 11.3 ps over the last ten cycles before the step (signoff sim outside CI, build/coord/loop_tt20); in CI the bench hit its 30-minute time-out | loop bench with the logic, tt | open (time-out) |
-| lock_all | at most 50 ps | 11.3 ps at tt, 18.5 ps at ss (build/cosim/sim_ss1); ff not measured (time-out in CI) | loop bench with the logic | open |
+| lock_tt | at most 50 ps | 14.3 ps over the last ten cycles before the step (`make` in a clean clone of 5f69aa5, 33.7 minutes); in the CI run the bench hit its 30-minute time-out | loop bench with the logic, tt | open (time-out) |
+| lock_all | at most 50 ps | 14.3 ps at tt (same run), 18.5 ps at ss (signoff sim, build/cosim/sim_ss1); ff not measured (time-out in CI) | loop bench with the logic | open |
 | lock_detect | lock declared | 1 at tt and ss (same runs); ff not measured | loop bench with the logic | open |
-| spur | at most -32 dBc | -28.9 dBc at tt, -27.2 dBc at ss (same runs) | loop bench with the logic | open |
-| power | at most 12 mW | 7.27 mW (build/coord/loop_tt20); in CI the bench hit its time-out | loop bench, tt | open (time-out) |
+| spur | at most -32 dBc | -28.4 dBc at tt, -27.2 dBc at ss (same runs) | loop bench with the logic | open |
+| power | at most 12 mW | 7.27 mW (`make` in a clean clone of 5f69aa5); in the CI run the bench hit its time-out | loop bench, tt | open (time-out) |
 | model_agreement | at most 20 % | 18.1 % at tt, 16.7 % at ss (same runs); ff not measured | loop bench phase step | open |
 | glitch_free | at least 40 % | 82.5 % at tt, 85.8 % at ss; ff not measured (30-minute time-out) | ratio bench with the logic | open |
 | static_error | at most 30 ps | 2.1 ps at tt (code 25), 6.3 ps at ss (code 31), 7.3 ps at ff (code 20) | static bench | met |
@@ -70,7 +70,7 @@ Rows marked open stand in signoff/pending with their reasons.
 
 The loop bench starts from the model's preset band and tap for N = 8 (band 1, tap 30 at tt) and from the model's
 worst starting phase, which the counter's hold makes flat over a ring period, so phase 0 is taken. The lock
-transient is drawn in doc/lock_transient.png (loop bench at tt, run build/cosim/sim_tt3, schematic, with the blocks of that afternoon: the core select inverter as now, before the duplicate ref_inj wire was taken out of the top), the tuning
+transient is drawn in doc/lock_transient.png (loop bench at tt from `make` in a clean clone of 5f69aa5, schematic), the tuning
 curves in doc/tuning_curves.png (osc bench at tt 25 C, ss 125 C and ff -40 C, made while sizing the first cut) and
 the phase noise by source in doc/phase_noise.png (benches/jitter.py at tt, build/jitter/tt2, with the first loop's
 beta and g). The block figures, the crossings and the simulation rate, CI's wall time and core-minutes are in
@@ -81,7 +81,7 @@ doc/datasheet.md and doc/runs.md.
 `make` runs the main job on its embedded default: the loop bench at the typical corner. It measures the blocks the
 model needs, fits the model, takes the model's preset band and tap for N = 8, then runs the whole transistor loop with
 the logic in d_cosim through lock, a hold and a reference phase step. It reports its progress every minute, prints
-the loop's figures and copies the lock transient to build/lock_transient.png. It takes about 25 minutes on one core.
+the loop's figures and copies the lock transient to build/lock_transient.png. It takes about 30 minutes on one core.
 
     make
 

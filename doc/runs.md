@@ -224,3 +224,10 @@ levers, in this order:
   by the ten cycles after each change.
 Until these are cut, the whole-loop benches cost about three times the plan's figure, and CI at 8 cores takes about
 80 minutes.
+
+### 7.6 make in a clean clone
+
+`make` in a clean clone of commit 5f69aa5 with an empty HOME made its venv, reported the loop's progress every
+minute and finished in 33.7 minutes (exit 0), beside the CI run above: hold 14.3 ps, locked 1, -28.4 dBc, 7.27 mW,
+step 18.1 %, from band 1 and tap 30 with a start error of 149 ps, and build/lock_transient.png (doc/lock_transient.png
+is that plot).
