@@ -207,7 +207,12 @@ figures include the runs cut at 30 minutes.
 | static | 8 | 51.1 | 5 to 8 min |
 | logic | 1 | 0.3 | 18 s |
 | Spec check in all | 66 | 329 | |
-@@FAULTS@@
+| fault pump_filter_slip (model bench at every corner) | 3 | 45.0 | 15 min |
+| fault band_bank_wiring (osc bench, band_overlap) | 6 | 24.4 | 4.1 min |
+
+The faults check took 1890 s and caught all three faults. `make test` took 78.2 minutes of wall time, and the shell's
+`time` gave 307.2 minutes of user time and 2.8 of system time for the whole of .ci/run, so the run used about 310
+core-minutes, against the 200 that CI must stay under and the 30 minutes of wall time it aims at.
 
 ### 7.5 Budget arithmetic
 
