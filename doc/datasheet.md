@@ -30,7 +30,8 @@ The level above the blocks is spice/seltrim_top.spice. Its ports are listed in s
 
 ## 2 Blocks
 
-Each block is one subcircuit in spice/. The table gives the main sizes and figures at tt.
+Each block is one subcircuit in spice/. The table gives the main sizes and the schematic figures at tt from the
+model bench of the CI run of commit 47d880f (the FET counts from the pfd and counter benches of that tree).
 
 | Block | Contents | Main sizes |
 |---|---|---|

@@ -540,3 +540,14 @@ Each failure met while building the loop is kept here with its symptom, its caus
 ### 12.33 Array bench start transient
 - Symptom: mean edge offsets in the first three reference cycles sit 0.3 to 0.9 ps from their late values.
 - Fix: skew is taken over cycles 8 to 13, after the start has died out.
+
+### 12.34 Loop bench over its time-out in CI
+- Symptom: in the CI run of 47d880f the loop bench gave no value at any corner, and the ratio bench none at ff.
+- Cause: under CI's load the model steps took 8 to 14 minutes and the 44 whole-loop cycles more than 20, past the
+  30-minute time-out that had held through signoff sim with fewer runs beside it.
+- Fix: time-outs raised (loop 60, ratio and model 45 minutes); the cost itself is open (signoff/pending, plan.ci_budget).
+
+### 11.7 Relock regressed with the new ladder
+- Symptom: relock at tt went from 1.40 to 4.53 us, two relocks never ending, once the pump's ladder was built.
+- Cause: the model placed tap k across the compliance range, while the ladder spans 0.306 to 1.611 V at tt.
+- Fix: the model takes the taps from the pump bench's tap0_v and tap63_v (1.44 us at tt).
