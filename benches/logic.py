@@ -10,9 +10,7 @@ from pathlib import Path
 
 ROOT    = Path(__file__).resolve().parent.parent
 TESTS   = ROOT / "tests" / "logic"
-TOP     = "seltrim_logic"
 POINTS  = 4
-VENV    = ROOT / "build" / "venv" / "bin" / "python"
 
 
 def fail(message):
@@ -20,49 +18,19 @@ def fail(message):
     sys.exit(1)
 
 
-# ------------------------------------------------------------------------------
-# Interpreter with cocotb
-# ------------------------------------------------------------------------------
-try:
-    from cocotb_tools.runner import get_runner
-except ImportError:
-    in_venv = Path(sys.prefix).resolve() == VENV.parent.parent.resolve()
-    if VENV.exists() and not in_venv and "LOGIC_REEXEC" not in os.environ:
-        os.environ["LOGIC_REEXEC"] = "1"
-        os.execv(str(VENV), [str(VENV), __file__, *sys.argv[1:]])
-    fail(f"cocotb is not importable by {sys.executable}, and {VENV} has none either; "
-         "make the venv with `make venv`")
-
 sys.path[:0] = [str(ROOT), str(TESTS)]
 from figures import FigureError, results, unknown_bits  # noqa: E402
-
-
-def sources():
-    files = sorted((ROOT / "rtl").glob("*.sv"))
-    if not files:
-        fail(f"no SystemVerilog under {ROOT / 'rtl'}")
-    return files
+from runner import RunnerError, in_venv, run_module, sources as rtl_sources  # noqa: E402
 
 
 # ------------------------------------------------------------------------------
 # Cases around the model
 # ------------------------------------------------------------------------------
 def run_cases(folder):
-    build = folder / "sim"
-    xml = folder / "results.xml"
-    if xml.exists():
-        xml.unlink()
-    runner = get_runner("icarus")
     try:
-        runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=build, always=True,
-                     timescale=("1ps", "1ps"), build_args=["-g2012"],
-                     log_file=folder / "build.log")
-        runner.test(hdl_toplevel=TOP, test_module="logic_cases", build_dir=build, test_dir=folder,
-                    results_xml=str(xml), log_file=folder / "cases.log")
-    except SystemExit as error:
-        fail(f"the cocotb run stopped with code {error.code}; see {folder / 'cases.log'}")
-    except Exception as error:  # noqa: BLE001 - any runner failure voids the run
-        fail(f"the cocotb run could not be made: {error}")
+        xml = run_module("logic_cases", folder, "cases.log")
+    except RunnerError as error:
+        fail(str(error))
     return results(xml)
 
 
@@ -72,7 +40,7 @@ def run_cases(folder):
 def run_reset(folder):
     image = folder / "reset.vvp"
     compile_log = subprocess.run(
-        ["iverilog", "-g2012", "-o", str(image), "-s", "reset_tb", *map(str, sources()),
+        ["iverilog", "-g2012", "-o", str(image), "-s", "reset_tb", *map(str, rtl_sources()),
          str(TESTS / "reset_tb.sv")], capture_output=True, text=True)
     (folder / "reset_build.log").write_text(compile_log.stdout + compile_log.stderr)
     if compile_log.returncode != 0:
@@ -85,6 +53,10 @@ def run_reset(folder):
 
 
 def main():
+    try:
+        in_venv(__file__, "logic")
+    except RunnerError as error:
+        fail(str(error))
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "bench")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     try:

@@ -5,14 +5,11 @@
 # ------------------------------------------------------------------------------
 import argparse
 import json
-import os
 import sys
 from pathlib import Path
 
 ROOT  = Path(__file__).resolve().parent.parent
 TESTS = ROOT / "tests" / "logic"
-TOP   = "seltrim_logic"
-VENV  = ROOT / "build" / "venv" / "bin" / "python"
 KEYS  = ("relock_us", "relock_case", "relock_all", "coldstart_us", "cal_fail", "cycles")
 
 
@@ -21,21 +18,17 @@ def fail(message):
     sys.exit(1)
 
 
-try:
-    from cocotb_tools.runner import get_runner
-except ImportError:
-    in_venv = Path(sys.prefix).resolve() == VENV.parent.parent.resolve()
-    if VENV.exists() and not in_venv and "LOGIC_REEXEC" not in os.environ:
-        os.environ["LOGIC_REEXEC"] = "1"
-        os.execv(str(VENV), [str(VENV), __file__, *sys.argv[1:]])
-    fail(f"cocotb is not importable by {sys.executable}, and {VENV} has none either")
-
 sys.path[:0] = [str(ROOT), str(TESTS)]
 from figures import FigureError, results  # noqa: E402
+from runner import RunnerError, in_venv, run_module  # noqa: E402
 from model.params import load  # noqa: E402
 
 
 def main():
+    try:
+        in_venv(__file__, "logic")
+    except RunnerError as error:
+        fail(str(error))
     parser = argparse.ArgumentParser(description="logic around the model: relock sweep and cold start")
     parser.add_argument("--params", required=True, help="parameters of the corner (JSON)")
     parser.add_argument("--opposite", required=True, help="parameters at the opposite temperature and supply end")
@@ -55,21 +48,12 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     if out.exists():
         out.unlink()
-    sources = sorted((ROOT / "rtl").glob("*.sv"))
-    if not sources:
-        fail(f"no SystemVerilog under {ROOT / 'rtl'}")
-
-    runner = get_runner("icarus")
     environment = {"LOGIC_PARAMS": str(Path(args.params).resolve()),
                    "LOGIC_OPPOSITE": str(Path(args.opposite).resolve()), "LOGIC_OUT": str(out)}
     try:
-        runner.build(sources=sources, hdl_toplevel=TOP, build_dir=folder / "sim", always=True,
-                     timescale=("1ps", "1ps"), build_args=["-g2012"], log_file=folder / "build.log")
-        runner.test(hdl_toplevel=TOP, test_module="model_runs", build_dir=folder / "sim",
-                    test_dir=folder, results_xml=str(folder / "results.xml"), extra_env=environment,
-                    log_file=folder / "runs.log")
-    except SystemExit as error:
-        fail(f"the cocotb run stopped with code {error.code}; see {folder / 'runs.log'}")
+        run_module("model_runs", folder, "runs.log", environment)
+    except RunnerError as error:
+        fail(str(error))
 
     try:
         cases, failures, _ = results(folder / "results.xml")

@@ -17,7 +17,6 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-VENV = ROOT / "build" / "venv" / "bin" / "python"
 
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
@@ -27,6 +26,7 @@ from model.params import example, shape_ratio  # noqa: E402
 from static_post import (balance, delay, detector_errors, injections, latch_bracket, latch_readings,  # noqa: E402
                          load, pump_steps, rising, settled, settled_error, slot_delay)
 from static_search import SearchError, run_search  # noqa: E402
+from runner import RunnerError, in_venv  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Loop and runs
@@ -528,23 +528,12 @@ def bench():
         say(f"the latch read late at {high * 1e12:.1f} ps but early at {low * 1e12:.1f} ps")
 
 
-def venv():
-    """Run again in the project's venv where this Python has no cocotb, which the search needs."""
-    try:
-        import cocotb_tools.runner  # noqa: F401
-        return
-    except ImportError:
-        pass
-    in_venv = Path(sys.prefix).resolve() == VENV.parent.parent.resolve()
-    if VENV.exists() and not in_venv and "STATIC_REEXEC" not in os.environ:
-        os.environ["STATIC_REEXEC"] = "1"
-        os.execv(str(VENV), [str(VENV), __file__, *sys.argv[1:]])
-    say(f"cocotb is not importable by {sys.executable}, and {VENV} has none either")
-    sys.exit(1)
-
-
 def main():
-    venv()
+    try:
+        in_venv(__file__, "static")
+    except RunnerError as error:
+        say(str(error))
+        sys.exit(1)
     parser = argparse.ArgumentParser(description="static error of the injected edge (command bench)")
     parser.add_argument("action", nargs="?", default="bench", choices=["bench", "step"],
                         help="bench (default) or step, which the deck calls between its runs")

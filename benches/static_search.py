@@ -12,10 +12,10 @@ from pathlib import Path
 
 ROOT  = Path(__file__).resolve().parents[1]
 TESTS = ROOT / "tests" / "logic"
-TOP   = "seltrim_logic"
 sys.path[:0] = [str(ROOT), str(TESTS), str(ROOT / "benches")]
 
 from model.params import example  # noqa: E402
+from runner import RunnerError, run_module  # noqa: E402
 
 LOCK_LIMIT  = 1000
 TRIM_CYCLES = 140
@@ -48,29 +48,18 @@ def search_params(corner, offset_ps, step_ps):
 def run_search(corner, offset_ps, step_ps, folder):
     """The logic's code for a static offset and trim step; returns the result dict."""
     search_params(corner, offset_ps, step_ps)
-    from cocotb_tools.runner import get_runner
     from figures import FigureError, results
 
     folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
     out = folder / "search.json"
     if out.exists():
         out.unlink()
-    sources = sorted((ROOT / "rtl").glob("*.sv"))
-    if not sources:
-        raise SearchError(f"no SystemVerilog under {ROOT / 'rtl'}")
-
     environment = {"STATIC_CORNER": corner, "STATIC_OFFSET_PS": repr(float(offset_ps)),
                    "STATIC_STEP_PS": repr(float(step_ps)), "STATIC_OUT": str(out)}
-    runner = get_runner("icarus")
     try:
-        runner.build(sources=sources, hdl_toplevel=TOP, build_dir=folder / "sim", always=True,
-                     timescale=("1ps", "1ps"), build_args=["-g2012"], log_file=folder / "build.log")
-        runner.test(hdl_toplevel=TOP, test_module="static_search", build_dir=folder / "sim",
-                    test_dir=folder, results_xml=str(folder / "results.xml"), extra_env=environment,
-                    log_file=folder / "search.log")
-    except SystemExit as error:
-        raise SearchError(f"the cocotb run stopped with code {error.code}; see {folder / 'search.log'}") from None
+        run_module("static_search", folder, "search.log", environment)
+    except RunnerError as error:
+        raise SearchError(str(error)) from None
 
     try:
         _, failures, _ = results(folder / "results.xml")
