@@ -161,7 +161,10 @@ clate late 0 5f
 *------------------------------------------------------------------------------
 .save v(xtop.ref_pfd) v(xtop.fbn) v(clk1) v(clk2) v(clk3) v(clk4) v(xtop.vctrl) v(xtop.sel) i(vvdd)
 .save v(locked) v(inj_en) v(cp_en) v(preset) v(inwin) v(ref) v(div) v(lor) v(late) v(xtop.hold)
-.option method=trap klu
+* A relative tolerance of 2e-3 takes 16 % fewer points and 20 % fewer
+* iterations. At tt it moved hold_ps by 2 ps, the spur by 0.01 dB and
+* step_pct by 0.1 %, and the edges of eight cycles by under 3 ps.
+.option method=trap klu reltol=2e-3
 .tran 5p {tstop} 0 20p
 
 .control
