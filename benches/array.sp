@@ -277,13 +277,17 @@ set vc = "$&vc"
 * Runs A (steady) and, with runs=2, B (20 ps step at edge 12)
 *------------------------------------------------------------------------------
 * 30 ps steps, 55 a ring cycle. The mean edge offsets settle within about 5 reference
-* cycles of the start, so skew is taken over cycles 8 to 13. Beta needs edges 12 and 13,
-* so both runs stop one ring period after reference edge 14. At edges 8 and 13 the
-* window must open while ref_inj and o1 are low and close once both are high.
+* cycles of the start, so skew is taken over cycles 6 to 11 and run A alone stops one
+* ring period after reference edge 12. Beta needs edges 12 and 13, so with run B both
+* runs go on to one ring period after edge 13. At edges 6 and 11 the window must open
+* while ref_inj and o1 are low and close once both are high.
 let tref = 8 * tring
 * as .param tfirst
 let tfirst = 2e-9
-let tstop = tfirst + 14 * tref + tring
+let tstop = tfirst + 12 * tref + tring
+if runs gt 1
+  let tstop = tstop + tref
+end
 alterparam inject=1
 let run = 0
 while run lt runs
@@ -305,8 +309,8 @@ while run lt runs
   setplot const
   let margin = tring
   let checked = vector(2)
-  let checked[0] = 8
-  let checked[1] = 13
+  let checked[0] = 6
+  let checked[1] = 11
   let k = 0
   while k lt 2
     let number = checked[k]

@@ -15,9 +15,9 @@ from measure import MeasureError, beta, crossings, read_wrdata, skew  # noqa: E4
 
 OUTPUTS     = ("clk1", "clk2", "clk3", "clk4")
 COLUMNS     = ("ref_inj", *OUTPUTS)
-# first and last reference cycle, counted from 0; the deck's runs end one ring
-# period after edge 14
-SKEW_CYCLES = (8, 13)
+# first and last reference cycle, counted from 0; run A ends one ring period
+# after edge 12, or after edge 13 when run B is made
+SKEW_CYCLES = (6, 11)
 
 
 def options(argv):

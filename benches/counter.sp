@@ -17,6 +17,10 @@ Seltrim counter on the array: start hold, capture of a stepped reference, stoppe
 .param tfirst=2n tref=6.6667n nfirst=0 tsecond=1 injon=0
 .option method=trap klu
 
+* The operating point takes dynamic gmin stepping at tt and ff. Steps of 100 need about
+* a quarter fewer iterations at ff and reach the same point, given the starts below.
+.option gminfactor=100
+
 * Bisection steps a side (3 gives about 0.07 ring period, 2 about 0.14), and the
 * stopped-reference run and the early/late sweep on or off
 .param capture_steps=3 stop_run=1
@@ -143,6 +147,9 @@ cdnb   dnb     0 5f
 * The flip-flops clocked high at the start need their inner nodes as well.
 .ic v(xcnt.xgc.xff.a) = {vdd} v(xcnt.xgc.xff.b) = 0 v(xcnt.xgd.xff.a) = {vdd} v(xcnt.xgd.xff.b) = 0
 .ic v(xcnt.xh0.a) = 0 v(xcnt.xh0.b) = {vdd}
+
+* Detector's window flag clear. Left free, it came up clear at tt and ss and set at ff.
+.ic v(inwin) = 0 v(xpfd.wo) = {vdd}
 
 *------------------------------------------------------------------------------
 * Runs

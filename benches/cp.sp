@@ -27,25 +27,24 @@ vlo  lo  0 0
 * Held vctrl: static currents, leakage and pulse charge
 *==============================================================================
 
-* Held outputs. The first transient ramps the held voltage from 0 to vdd in
-* 100 us with up held on in xa and down in xb, and the second holds vmid for
-* one pulse at 30 ns. A driver input is a level in series with a pulse, and
-* the control section sets the levels and waveforms for each transient.
-vc  vsw 0 pwl(0 0 100u {vdd})
+* Held outputs at vmid, each idle pump given one pulse at 30 ns. A driver
+* input is a level in series with a pulse. The netlist is set for this first
+* run, and the control section sets the levels and waveforms of the runs
+* after it.
+vc  vsw 0 pwl(0 {vmid} 1 {vmid})
 vma vsw va 0
 vmb vsw vb 0
 vmc vsw vcn 0
 vmidset midset 0 {vmid}
 
-vson  son  0 0
-vsonb sonb 0 {vdd}
+vson  son  0 {vdd}
+vsonb sonb 0 0
 vpul  pul_in  son  pulse(0 {-vdd} 30n 50p 50p {pulse_ps * 1p - 50p} 1)
 vpulb pulb_in sonb pulse(0 {vdd}  30n 50p 50p {pulse_ps * 1p - 50p} 1)
 vsof  sof  0 {vdd}
 vsofb sofb 0 0
 vcul  cul_in  sof  pulse(0 {-vdd} 30n 50p 50p {pulse_ps * 1p - 50p} 1)
 vculb culb_in sofb pulse(0 {vdd}  30n 50p 50p {pulse_ps * 1p - 50p} 1)
-
 * up on, then one up pulse
 vdda vdda 0 {vdd}
 xau  pul_in  ua  drv 0 bench_inv
@@ -81,24 +80,23 @@ xc0  hi c0  drv 0 bench_inv
 xc uc ucb dc dcb ec pc c0 c0 c0 c0 c0 c0 vcn vddc 0 seltrim_cp
 
 *==============================================================================
-* Free vctrl on Cf: ladder taps, then up and down slopes
+* Free vctrl on Cf: up and down slopes, ladder taps
 *==============================================================================
 
-* During the ramp, preset on and the code counting up from 0 by one every
-* microsecond. In the second transient, preset at tap 32 until 2 ns, up on
-* from 8 to 28 ns, down on from 33 to 53 ns. Sources drive inverters, so
-* they carry the inverted level.
-vtp  tp_in  0 pwl(0 0 1 0)
+* Preset at tap 32 until 2 ns, up on from 8 to 28 ns, down on from 33 to
+* 53 ns. The ladder run counts the code from the control section. Sources
+* drive inverters, so they carry the inverted level.
+vtp  tp_in  0 pwl(0 0 2n 0 2.05n {vdd})
 vtu  tu_in  0 pwl(0 {vdd} 8n {vdd} 8.05n 0 28n 0 28.05n {vdd})
 vtub tub_in 0 pwl(0 0 8n 0 8.05n {vdd} 28n {vdd} 28.05n 0)
 vtd  td_in  0 pwl(0 {vdd} 33n {vdd} 33.05n 0 53n 0 53.05n {vdd})
 vtdb tdb_in 0 pwl(0 0 33n 0 33.05n {vdd} 53n {vdd} 53.05n 0)
-vt0  t0_in  0 pulse({vdd} 0 1u  10n 10n 0.99u  2u)
-vt1  t1_in  0 pulse({vdd} 0 2u  10n 10n 1.99u  4u)
-vt2  t2_in  0 pulse({vdd} 0 4u  10n 10n 3.99u  8u)
-vt3  t3_in  0 pulse({vdd} 0 8u  10n 10n 7.99u  16u)
-vt4  t4_in  0 pulse({vdd} 0 16u 10n 10n 15.99u 32u)
-vt5  t5_in  0 pulse({vdd} 0 32u 10n 10n 31.99u 64u)
+vt0  t0_in  0 pulse({vdd} {vdd} 0 10n 10n 1u 2u)
+vt1  t1_in  0 pulse({vdd} {vdd} 0 10n 10n 1u 2u)
+vt2  t2_in  0 pulse({vdd} {vdd} 0 10n 10n 1u 2u)
+vt3  t3_in  0 pulse({vdd} {vdd} 0 10n 10n 1u 2u)
+vt4  t4_in  0 pulse({vdd} {vdd} 0 10n 10n 1u 2u)
+vt5  t5_in  0 pulse(0 0 0 10n 10n 1u 2u)
 
 vddt vddt 0 {vdd}
 xtu  tu_in  tu  drv 0 bench_inv
@@ -137,166 +135,16 @@ let vsup = @vdrv[dc]
 let vmid = @vmidset[dc]
 
 *==============================================================================
-* Ramp: compliance and ladder taps
+* Pulses
 *==============================================================================
 
-* The held voltage ramps instead of a DC sweep, because under the sign-off's
-* HSPICE compatibility mode every DC point of this cell falls back to gmin
-* stepping. Cf's current in the ramp (36 nA) is taken off with xc's.
-option trtol=7
-tran 50n 100u 0 50n
-
-* tap k at the end of its microsecond
-let ntap = 64
-let taps = vector(ntap)
-let k = 0
-while k lt ntap
-  let tk = (k + 0.95) * 1e-6
-  let vtap = -1
-  meas tran vtap find v(vt) at=$&tk
-  let taps[k] = vtap
-  let k = k + 1
-end
-let ipre = 0
-meas tran ipre find i(vddt) at=99.9u
-let idd_preset_ua = -1e6 * ipre
-
-let vs = v(vsw)
-let iu = -(i(vma) - i(vmc))
-let id = i(vmb) - i(vmc)
-let n = length(vs)
-
-let kmid = 0
-let k = 0
-while k < n
-  if abs(vs[k] - vmid) < abs(vs[kmid] - vmid)
-    let kmid = k
-  end
-  let k = k + 1
-end
-let iu0 = iu[kmid]
-let id0 = id[kmid]
-if iu0 lt 1e-6 or id0 lt 1e-6
-  echo "cp: no up or no down current at vmid"
-  quit 1
-end
-
-* walk out from vmid while both currents stay within 10 %
-let klo = kmid
-let k = kmid
-while k > 0
-  let k = k - 1
-  if abs(iu[k] / iu0 - 1) > 0.1 or abs(id[k] / id0 - 1) > 0.1
-    break
-  end
-  let klo = k
-end
-let khi = kmid
-let k = kmid
-while k < n - 1
-  let k = k + 1
-  if abs(iu[k] / iu0 - 1) > 0.1 or abs(id[k] / id0 - 1) > 0.1
-    break
-  end
-  let khi = k
-end
-
-let mis = 0
-let k = klo
-while k le khi
-  let m = 200 * abs(iu[k] - id[k]) / (iu[k] + id[k])
-  if m > mis
-    let mis = m
-  end
-  let k = k + 1
-end
-
-* and over the span of the ladder's taps, where a preset can start the loop
-let mis_taps = 0
-let k = klo
-while k le khi
-  if (vs[k] ge taps[0]) and (vs[k] le taps[63])
-    let m = 200 * abs(iu[k] - id[k]) / (iu[k] + id[k])
-    if m > mis_taps
-      let mis_taps = m
-    end
-  end
-  let k = k + 1
-end
-
-let icp_up_ua = 1e6 * iu0
-let icp_dn_ua = 1e6 * id0
-let comp_lo_v = vs[klo]
-let comp_hi_v = vs[khi]
-let mismatch_pct = mis
-echo "icp_up_ua = $&icp_up_ua"
-echo "icp_dn_ua = $&icp_dn_ua"
-echo "comp_lo_v = $&comp_lo_v"
-echo "comp_hi_v = $&comp_hi_v"
-echo "mismatch_pct = $&mismatch_pct"
-let mismatch_taps_pct = mis_taps
-echo "mismatch_taps_pct = $&mismatch_taps_pct"
-if vecmin(taps) lt 0
-  echo "cp: a ladder tap was not measured"
-  quit 1
-end
-let tap0_v = taps[0]
-let tap32_v = taps[32]
-let tap63_v = taps[63]
-
-* Step error in LSB against the straight line through taps 0 and 63. A
-* step under zero means a code that does not rise.
-let lsb = (tap63_v - tap0_v) / 63
-if lsb le 0
-  echo "cp: tap 63 is not above tap 0"
-  quit 1
-end
-let tap_step_mv = 1e3 * lsb
-let step_err = 0
-let rising = 1
-let k = 0
-while k lt ntap - 1
-  let e = abs((taps[k + 1] - taps[k]) / lsb - 1)
-  if e gt step_err
-    let step_err = e
-  end
-  if taps[k + 1] le taps[k]
-    let rising = 0
-  end
-  let k = k + 1
-end
-let tap_step_err_lsb = step_err
-let tap_monotonic = rising
-echo "tap0_v = $&tap0_v"
-echo "tap32_v = $&tap32_v"
-echo "tap63_v = $&tap63_v"
-echo "tap_step_mv = $&tap_step_mv"
-echo "tap_step_err_lsb = $&tap_step_err_lsb"
-echo "tap_monotonic = $&tap_monotonic"
-echo "idd_preset_ua = $&idd_preset_ua"
-
-* the ramp stays for the slopes' own operating points
-set ramp_plot = "$curplot"
-
-*==============================================================================
-* Pulses and slopes
-*==============================================================================
-
-alter @vc[pwl] = [ 0 $&vmid 1 $&vmid ]
-alter @vson[dc] = $&vsup
-alter @vsonb[dc] = 0
-alter @vtp[pwl] = [ 0 0 2e-9 0 2.05e-9 $&vsup ]
-alter @vt0[pulse] = [ $&vsup $&vsup 0 10n 10n 1u 2u ]
-alter @vt1[pulse] = [ $&vsup $&vsup 0 10n 10n 1u 2u ]
-alter @vt2[pulse] = [ $&vsup $&vsup 0 10n 10n 1u 2u ]
-alter @vt3[pulse] = [ $&vsup $&vsup 0 10n 10n 1u 2u ]
-alter @vt4[pulse] = [ $&vsup $&vsup 0 10n 10n 1u 2u ]
-alter @vt5[pulse] = [ 0 0 0 10n 10n 1u 2u ]
 * A tight truncation error resolves the switch edges, which the pulse charge
-* needs. The default lets 50 ps steps miss about 0.6 fC, but it serves the
-* ramp, which runs 2.5 times faster with it and moves by under 1 mV.
+* needs. The default lets 50 ps steps miss about 0.6 fC. At 20 ps steps the
+* charge still moves about 2 % with where the steps fall, so this run keeps
+* the free pump's events, which place them. It stops at 34 ns, where the
+* charge windows end.
 option trtol=1
-tran 20p 60n 0 20p
+tran 20p 34n 0 20p
 
 * leakage and hold current of the idle pump at vmid
 meas tran ileak avg i(vmc) from=15n to=29n
@@ -341,6 +189,18 @@ echo "q_dn_fc = $&q_dn_fc"
 echo "q_lock_fc = $&q_lock_fc"
 echo "balance_pct = $&balance_pct"
 
+*==============================================================================
+* Slopes
+*==============================================================================
+
+* the same stimulus without the balance pulses, 500 ps steps on straight ramps
+setplot const
+alter @vpul[pulse] = [ 0 0 30n 50p 50p 140p 1 ]
+alter @vpulb[pulse] = [ 0 0 30n 50p 50p 140p 1 ]
+alter @vcul[pulse] = [ 0 0 30n 50p 50p 140p 1 ]
+alter @vculb[pulse] = [ 0 0 30n 50p 50p 140p 1 ]
+tran 20p 50n 0 500p
+
 * slopes on Cf, 10 ns windows well inside each ramp
 meas tran vu1 find v(vt) at=14n
 meas tran vu2 find v(vt) at=24n
@@ -359,11 +219,212 @@ set dn_text = "$&vramp_dn"
 set up_slope_text = "$&up_slope_v_per_us"
 set dn_slope_text = "$&dn_slope_v_per_us"
 
+*==============================================================================
+* Ladder taps
+*==============================================================================
+
+* The code counts up from 0, one code every 200 ns. Cf settles through the
+* ladder's 11 kohm in about 22 ns a time constant, so each tap is read
+* after 8 of them. The code's edges are 100 ps, because at ff 10 ns edges
+* took five times as many iterations.
+setplot const
+alter @vtp[pwl] = [ 0 0 1 0 ]
+alter @vtu[pwl] = [ 0 $&vsup 1 $&vsup ]
+alter @vtub[pwl] = [ 0 0 1 0 ]
+alter @vtd[pwl] = [ 0 $&vsup 1 $&vsup ]
+alter @vtdb[pwl] = [ 0 0 1 0 ]
+let code_t = 200e-9
+let ntap = 64
+let width = code_t - 100e-12
+let period = 2 * code_t
+alter @vt0[pulse] = [ $&vsup 0 $&code_t 100p 100p $&width $&period ]
+let width = 2 * code_t - 100e-12
+let period = 4 * code_t
+let delay = 2 * code_t
+alter @vt1[pulse] = [ $&vsup 0 $&delay 100p 100p $&width $&period ]
+let width = 4 * code_t - 100e-12
+let period = 8 * code_t
+let delay = 4 * code_t
+alter @vt2[pulse] = [ $&vsup 0 $&delay 100p 100p $&width $&period ]
+let width = 8 * code_t - 100e-12
+let period = 16 * code_t
+let delay = 8 * code_t
+alter @vt3[pulse] = [ $&vsup 0 $&delay 100p 100p $&width $&period ]
+let width = 16 * code_t - 100e-12
+let period = 32 * code_t
+let delay = 16 * code_t
+alter @vt4[pulse] = [ $&vsup 0 $&delay 100p 100p $&width $&period ]
+let width = 32 * code_t - 100e-12
+let period = 64 * code_t
+let delay = 32 * code_t
+alter @vt5[pulse] = [ $&vsup 0 $&delay 100p 100p $&width $&period ]
+let tstop = ntap * code_t
+option trtol=7
+tran 10n $&tstop 0 100n
+
+let taps = vector(ntap)
+let k = 0
+while k lt ntap
+  let tk = (k + 0.95) * code_t
+  let vtap = -1
+  meas tran vtap find v(vt) at=$&tk
+  let taps[k] = vtap
+  let k = k + 1
+end
+* Supply current in preset at code 35, averaged over the code's second half
+* because the trapezoidal rule rings about 1 % on the supply's current.
+let tpre1 = 35.5 * code_t
+let tpre2 = 36 * code_t
+let ipre = 0
+meas tran ipre avg i(vddt) from=$&tpre1 to=$&tpre2
+let idd_preset_ua = -1e6 * ipre
+if vecmin(taps) lt 0
+  echo "cp: a ladder tap was not measured"
+  quit 1
+end
+let tap0_v = taps[0]
+let tap32_v = taps[32]
+let tap63_v = taps[63]
+
+* Step error in LSB against the straight line through taps 0 and 63. A
+* step under zero means a code that does not rise.
+let lsb = (tap63_v - tap0_v) / 63
+if lsb le 0
+  echo "cp: tap 63 is not above tap 0"
+  quit 1
+end
+let tap_step_mv = 1e3 * lsb
+let step_err = 0
+let rising = 1
+let k = 0
+while k lt ntap - 1
+  let e = abs((taps[k + 1] - taps[k]) / lsb - 1)
+  if e gt step_err
+    let step_err = e
+  end
+  if taps[k + 1] le taps[k]
+    let rising = 0
+  end
+  let k = k + 1
+end
+let tap_step_err_lsb = step_err
+let tap_monotonic = rising
+echo "tap0_v = $&tap0_v"
+echo "tap32_v = $&tap32_v"
+echo "tap63_v = $&tap63_v"
+echo "tap_step_mv = $&tap_step_mv"
+echo "tap_step_err_lsb = $&tap_step_err_lsb"
+echo "tap_monotonic = $&tap_monotonic"
+echo "idd_preset_ua = $&idd_preset_ua"
+set tap0_text = "$&tap0_v"
+set tap63_text = "$&tap63_v"
+
+*==============================================================================
+* Ramp: compliance and mismatch
+*==============================================================================
+
+* The held voltage ramps from 0 to vdd instead of a DC sweep, because
+* under the sign-off's HSPICE compatibility mode every DC point of this cell
+* falls back to gmin stepping. Up is held on in xa and down in xb, and Cf's
+* current in the ramp (36 nA at the slow rate) is taken off with xc's. The
+* ramp takes vdd / 100 us, 0.9 mV a step, below 0.5 V and above 1.3 V, where
+* the compliance limits lie at every corner, and four times that between.
+setplot const
+let rate = vsup / 100e-6
+let t1 = 0.5 / rate
+let t2 = t1 + 0.8 / (4 * rate)
+let t3 = t2 + (vsup - 1.3) / rate
+alter @vc[pwl] = [ 0 0 $&t1 0.5 $&t2 1.3 $&t3 $&vsup ]
+alter @vson[dc] = 0
+alter @vsonb[dc] = $&vsup
+alter @vt0[pulse] = [ $&vsup $&vsup 0 10n 10n 1 2 ]
+alter @vt1[pulse] = [ $&vsup $&vsup 0 10n 10n 1 2 ]
+alter @vt2[pulse] = [ $&vsup $&vsup 0 10n 10n 1 2 ]
+alter @vt3[pulse] = [ $&vsup $&vsup 0 10n 10n 1 2 ]
+alter @vt4[pulse] = [ $&vsup $&vsup 0 10n 10n 1 2 ]
+alter @vt5[pulse] = [ $&vsup $&vsup 0 10n 10n 1 2 ]
+option trtol=7
+tran 50n $&t3 0 50n
+
+let vs = v(vsw)
+let iu = -(i(vma) - i(vmc))
+let id = i(vmb) - i(vmc)
+let n = length(vs)
+
+let kmid = 0
+let k = 0
+while k < n
+  if abs(vs[k] - vmid) < abs(vs[kmid] - vmid)
+    let kmid = k
+  end
+  let k = k + 1
+end
+let iu0 = iu[kmid]
+let id0 = id[kmid]
+if iu0 lt 1e-6 or id0 lt 1e-6
+  echo "cp: no up or no down current at vmid"
+  quit 1
+end
+* walk out from vmid while both currents stay within 10 %
+let klo = kmid
+let k = kmid
+while k > 0
+  let k = k - 1
+  if abs(iu[k] / iu0 - 1) > 0.1 or abs(id[k] / id0 - 1) > 0.1
+    break
+  end
+  let klo = k
+end
+let khi = kmid
+let k = kmid
+while k < n - 1
+  let k = k + 1
+  if abs(iu[k] / iu0 - 1) > 0.1 or abs(id[k] / id0 - 1) > 0.1
+    break
+  end
+  let khi = k
+end
+
+let mis = 0
+let k = klo
+while k le khi
+  let m = 200 * abs(iu[k] - id[k]) / (iu[k] + id[k])
+  if m > mis
+    let mis = m
+  end
+  let k = k + 1
+end
+
+* and over the span of the ladder's taps, where a preset can start the loop
+let mis_taps = 0
+let k = klo
+while k le khi
+  if (vs[k] ge $tap0_text) and (vs[k] le $tap63_text)
+    let m = 200 * abs(iu[k] - id[k]) / (iu[k] + id[k])
+    if m > mis_taps
+      let mis_taps = m
+    end
+  end
+  let k = k + 1
+end
+
+let icp_up_ua = 1e6 * iu0
+let icp_dn_ua = 1e6 * id0
+let comp_lo_v = vs[klo]
+let comp_hi_v = vs[khi]
+let mismatch_pct = mis
+echo "icp_up_ua = $&icp_up_ua"
+echo "icp_dn_ua = $&icp_dn_ua"
+echo "comp_lo_v = $&comp_lo_v"
+echo "comp_hi_v = $&comp_hi_v"
+echo "mismatch_pct = $&mismatch_pct"
+let mismatch_taps_pct = mis_taps
+echo "mismatch_taps_pct = $&mismatch_taps_pct"
+
 * Cf from the two slopes and the static currents at each ramp's mean voltage,
 * so the pump's output resistance does not enter. At tt the up ramp runs
 * about 10 % faster than the down ramp at equal static currents, so the
 * slopes are summed rather than used one at a time.
-setplot $ramp_plot
 let ku = 0
 let kd = 0
 let k = 0

@@ -17,7 +17,9 @@ seltrim ring impulse sensitivity
 .param dvctrl=0.02 sweep=20 steps=100
 .param tpulse=15p ikick={qkick/tpulse} period={(3*spacing+1/kicks)*tring}
 .param tfirst={quiet*tring}
-.option method=trap
+* KLU runs this deck 10 % faster than Sparse at tt and 18 % at ff, with the same kick
+* shifts (build/jitfast/pair_tt_*, pair_ff_*, klu_tt, klu_ff). .noise decks keep Sparse.
+.option method=trap klu
 
 *------------------------------------------------------------------------------
 * Supplies and static controls

@@ -345,39 +345,129 @@ def isf_figures(ring):
     return figures
 
 
-# stage: (figure number, node in path_tran.txt or the ISF run, edge) in edge order
-REF_COMMON = [(1, "xrt.na", "falling")]
-REF_INJ    = [(2, "xrt.nb", "rising"), (3, "xrt.ni1", "falling"), (4, "xrt.ni2", "rising")]
-REF_PFD    = [(5, "xrt.nd1", "rising"), (6, "xrt.nd2", "falling"), (7, "xrt.np1", "rising"),
-              (8, "xrt.np2", "falling"), (9, "ref_pfd", "rising")]
-BUFFER     = [(10, "xbuf1.n1", "falling"), (11, "xbuf1.n2", "rising"), (12, "xbuf1.n3", "falling"),
-              (13, "clk1", "rising")]
+# stage: (figure number, copy in noise_path.sp, node in path_tran.txt or the ISF run, edge) in edge order
+REF_COMMON = [(1, "xr1", "xrt.na", "falling")]
+REF_INJ    = [(2, "xr2", "xrt.nb", "rising"), (3, "xr3", "xrt.ni1", "falling"), (4, "xr4", "xrt.ni2", "rising")]
+REF_PFD    = [(5, "xr5", "xrt.nd1", "rising"), (6, "xr6", "xrt.nd2", "falling"), (7, "xr7", "xrt.np1", "rising"),
+              (8, "xr8", "xrt.np2", "falling"), (9, "xr9", "ref_pfd", "rising")]
+BUFFER     = [(10, "xb1", "xbuf1.n1", "falling"), (11, "xb2", "xbuf1.n2", "rising"),
+              (12, "xb3", "xbuf1.n3", "falling"), (13, "xb4", "clk1", "rising")]
 
 
 def path_stages(folder, figures, ring, vdd, f_grid):
     """Noise, transition time and current of every refin and outbuf stage."""
     tran = read_wrdata(folder / "path" / "path_tran.txt", ["v(ref)"])
     kicked = read_wrdata(folder / "isf" / "isf_kicked.txt", ["v(xbuf1.n1)", "v(xbuf1.n2)", "v(xbuf1.n3)", "v(clk1)"])
-    quiet_time = ring["quiet"][0]
+    tables = (("ref_common", REF_COMMON, tran, 0.0), ("ref_inj", REF_INJ, tran, 0.0),
+              ("ref_pfd", REF_PFD, tran, 0.0), ("buf", BUFFER, kicked, ring["quiet"][0]))
+    copies = [copy for _, table, _, _ in tables for _, copy, _, _ in table]
+    frequency, spectra = stage_spectra(folder / "path" / "path_noise.raw", copies)
     result = {}
-    for key, table, data, after in (("ref_common", REF_COMMON, tran, 0.0), ("ref_inj", REF_INJ, tran, 0.0),
-                                    ("ref_pfd", REF_PFD, tran, 0.0), ("buf", BUFFER, kicked, quiet_time)):
+    for key, table, data, after in tables:
         stages = []
-        for number, node, edge in table:
+        for number, copy, node, edge in table:
             if node not in data:
                 raise MeasureError(f"no waveform of {node}")
             name = f"path_current_{number}"
             if name not in figures:
                 raise MeasureError(f"the path run printed no {name}")
-            frequency, psd = read_spectrum(folder / "path" / f"path_{number}")
-            white, slow = split_spectrum(frequency, psd, ring["f_ring"], f_grid)
+            white, slow = split_spectrum(frequency, spectra[copy], ring["f_ring"], f_grid)
             if not white > 0:
-                raise MeasureError(f"stage {number} ({node}) shows no noise: is its node name right?")
+                raise MeasureError(f"stage {number} ({copy}) shows no noise: is its copy name right?")
             stages.append({"node": node, "white": white, "slow": slow.tolist(),
                            "t_w": transition_time(data["time"], data[node], edge, 0.0, vdd, after),
                            "current": abs(figures[name])})
         result[key] = stages
     return result
+
+
+def read_raw(path):
+    """Vectors of an ngspice binary raw file of real values, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    data = path.read_bytes()
+    marker = data.find(b"\nBinary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: not a binary raw file")
+    lines = data[:marker].decode(errors="replace").splitlines()
+    if "Variables:" not in lines:
+        raise MeasureError(f"{path}: no variable list")
+    start = lines.index("Variables:")
+
+    # header
+    header = {}
+    for line in lines[:start]:
+        key, _, value = line.partition(":")
+        header[key.strip()] = value.strip()
+    if header.get("Flags") != "real":
+        raise MeasureError(f"{path}: holds no real vectors (flags {header.get('Flags')!r})")
+    try:
+        count, points = int(header["No. Variables"]), int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: no variable or point count") from None
+    names = []
+    for number, line in enumerate(lines[start + 1:]):
+        fields = line.split()
+        if len(fields) < 3 or fields[0] != str(number):
+            raise MeasureError(f"{path}: garbled variable line {line!r}")
+        names.append(fields[1])
+    if len(names) != count or len(set(names)) != count or points < 2:
+        raise MeasureError(f"{path}: {len(names)} distinct variables listed for {count}, {points} points")
+
+    # values: one double a variable, point after point
+    body = data[marker + len(b"\nBinary:\n"):]
+    if len(body) != 8 * points * count:
+        raise MeasureError(f"{path}: {len(body)} bytes of values for {points} points of {count} variables")
+    table = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    return dict(zip(names, table.T))
+
+
+def stage_spectra(path, copies):
+    """Frequencies and current PSD (A^2/Hz) of each stage copy from one .noise summary.
+
+    Each copy's forcing current reaches the output through 1 ohm, and a device's
+    noise reaches only its own copy's forcing source, so a copy's PSD is the sum
+    of its devices' shares. ngspice names a device's share onoise.<device> or
+    onoise_<device>, and each of its generators one more suffix, and <device>
+    begins with its type and the copy's name (m.xr1.xin.xp...).
+    """
+    vectors = read_raw(path)
+    for key in ("frequency", "onoise_spectrum"):
+        if key not in vectors:
+            raise MeasureError(f"{path}: no {key} vector")
+    frequency, output = vectors["frequency"], vectors["onoise_spectrum"] ** 2
+    if not (np.all(frequency > 0) and np.all(np.diff(frequency) > 0) and np.all(np.isfinite(frequency))):
+        raise MeasureError(f"{path}: frequencies are not positive and increasing")
+    if not (np.all(output > 0) and np.all(np.isfinite(output))):
+        raise MeasureError(f"{path}: the output noise is not positive and finite")
+
+    # Devices are the shares that are no other share's generator. Generators are not
+    # used, because ngspice can write one as -nan while its device's share is finite.
+    shares = {name for name in vectors if name.startswith("onoise") and name != "onoise_spectrum"}
+    devices = [name for name in shares if name[:max(name.rfind("."), name.rfind("_"))] not in shares]
+    for name in devices:
+        if not np.all(np.isfinite(vectors[name])):
+            raise MeasureError(f"{path}: {name} holds a non-finite value")
+    spectra = {copy: np.zeros_like(frequency) for copy in copies}
+    stray = np.zeros_like(frequency)
+    for name in devices:
+        place = name[len("onoise") + 1:].split(".")
+        copy = place[1] if len(place) > 2 else None
+        if copy in spectra:
+            spectra[copy] = spectra[copy] + vectors[name] ** 2
+        else:
+            stray = stray + vectors[name] ** 2
+
+    total = sum(spectra.values()) + stray
+    if not np.all(np.abs(total / output - 1) <= 1e-6):
+        raise MeasureError(f"{path}: the devices' shares do not add up to the output noise")
+    if not np.all(stray / output <= 1e-9):
+        raise MeasureError(f"{path}: noise from devices outside the stage copies reaches the output")
+    for copy, psd in spectra.items():
+        if not np.all(psd > 0):
+            raise MeasureError(f"{path}: no noise from copy {copy}")
+    return frequency, spectra
 
 
 # ==============================================================================

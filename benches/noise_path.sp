@@ -84,29 +84,34 @@ xb4 hi b4out vdd 0 seltrim_outbuf
 vi13 xb4.n3 0 0
 vf13 b4out mid 0
 
-h1  n1  0 vf1  1
-h2  n2  0 vf2  1
-h3  n3  0 vf3  1
-h4  n4  0 vf4  1
-h5  n5  0 vf5  1
-h6  n6  0 vf6  1
-h7  n7  0 vf7  1
-h8  n8  0 vf8  1
-h9  n9  0 vf9  1
-h10 n10 0 vf10 1
-h11 n11 0 vf11 1
-h12 n12 0 vf12 1
-h13 n13 0 vf13 1
+* The forcing currents sum, 1 ohm each, into n13. A device's noise reaches only its
+* own copy's forcing source, so the per-device summary of .noise splits the sum by
+* stage exactly, in one noise run and one operating point instead of one a stage.
+h1  n1  0   vf1  1
+h2  n2  n1  vf2  1
+h3  n3  n2  vf3  1
+h4  n4  n3  vf4  1
+h5  n5  n4  vf5  1
+h6  n6  n5  vf6  1
+h7  n7  n6  vf7  1
+h8  n8  n7  vf8  1
+h9  n9  n8  vf9  1
+h10 n10 n9  vf10 1
+h11 n11 n10 vf11 1
+h12 n12 n11 vf12 1
+h13 n13 n12 vf13 1
 
 *==============================================================================
-* Transient, stage currents, then noise of each stage
+* Transient, stage currents, then the noise of every stage
 *==============================================================================
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-tran 5p 5n 0 5p
+* The stage copies make every step slow, so the run stops at 3 ns. The path's last edge
+* settles by 2.0 ns at ss (CI run of 47d880f).
+tran 5p 3n 0 5p
 wrdata path_tran.txt v(ref) v(xrt.na) v(xrt.nb) v(xrt.ni1) v(xrt.ni2) v(xrt.nd1) v(xrt.nd2) v(xrt.np1) v(xrt.nt) v(xrt.np2) v(ref_pfd)
 destroy all
 
@@ -120,16 +125,10 @@ while k le 13
 end
 destroy all
 
-let k = 1
-while k le 13
-  set k = "$&k"
-  noise v(n$k) vmid dec 10 1e4 1e9
-  setplot noise1
-  wrdata path_$k onoise_spectrum
-  destroy all
-  setplot const
-  let k = k + 1
-end
+noise v(n13) vmid dec 10 1e4 1e9 1
+setplot noise1
+set filetype=binary
+write path_noise.raw
 echo "path_stages = 13"
 .endc
 .end

@@ -130,6 +130,114 @@ def test_missing_spectrum_is_refused(tmp_path):
         bench.read_spectrum(tmp_path / "none")
 
 
+def write_raw(path, vectors):
+    """An ngspice binary raw file of real vectors, in the layout that `write` gives."""
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{number}\t{name}\tvoltage-density" for number, name in enumerate(names)]
+    values = np.array([vectors[name] for name in names], dtype="<f8").T
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + values.tobytes())
+
+
+def noise_summary(first, second):
+    """Summary of two copies: xr1 with a MOSFET and a resistor, xb1 with a MOSFET (V/sqrt(Hz))."""
+    frequency = np.array([1e4, 1e6, 1e8])
+    mos = np.sqrt(first * 0.75)
+    res = np.sqrt(first * 0.25)
+    buf = np.sqrt(second)
+    return {
+        "frequency": frequency,
+        "inoise_spectrum": np.ones(3),
+        "onoise.m.xr1.xin.xp.msky130_fd_pr__pfet_01v8": mos,
+        "onoise.m.xr1.xin.xp.msky130_fd_pr__pfet_01v8.id": mos * np.sqrt(0.5),
+        "onoise.m.xr1.xin.xp.msky130_fd_pr__pfet_01v8.1overf": mos * np.sqrt(0.5),
+        "onoise_r.xr1.xr1.rbody": res,
+        "onoise_r.xr1.xr1.rbody_thermal": res,
+        "onoise.m.xb1.xn1.msky130_fd_pr__nfet_01v8": buf,
+        "onoise.m.xb1.xn1.msky130_fd_pr__nfet_01v8.id": buf,
+        "onoise_spectrum": np.sqrt(first + second),
+    }
+
+
+@pytest.mark.parametrize("first, second", [
+    (np.array([4e-20, 2e-22, 1e-22]), np.array([1e-21, 3e-23, 2e-23])),
+    (np.array([1e-21, 3e-23, 2e-23]), np.array([4e-20, 2e-22, 1e-22])),
+])
+def test_stage_spectra_split_the_summed_noise_by_copy(tmp_path, first, second):
+    write_raw(tmp_path / "noise.raw", noise_summary(first, second))
+    frequency, spectra = bench.stage_spectra(tmp_path / "noise.raw", ["xr1", "xb1"])
+    assert frequency == pytest.approx([1e4, 1e6, 1e8])
+    assert spectra["xr1"] == pytest.approx(first, rel=1e-9)
+    assert spectra["xb1"] == pytest.approx(second, rel=1e-9)
+
+
+def test_stage_spectra_refuse_shares_that_do_not_add_up(tmp_path):
+    first, second = np.array([4e-20, 2e-22, 1e-22]), np.array([1e-21, 3e-23, 2e-23])
+    vectors = noise_summary(first, second)
+    vectors["onoise_spectrum"] = np.sqrt(2 * (first + second))
+    write_raw(tmp_path / "noise.raw", vectors)
+    with pytest.raises(MeasureError, match="do not add up"):
+        bench.stage_spectra(tmp_path / "noise.raw", ["xr1", "xb1"])
+
+    # a device outside the copies, or a copy with no device
+    write_raw(tmp_path / "noise.raw", noise_summary(first, second))
+    with pytest.raises(MeasureError, match="outside the stage copies"):
+        bench.stage_spectra(tmp_path / "noise.raw", ["xr1"])
+    with pytest.raises(MeasureError, match="no noise from copy xr2"):
+        bench.stage_spectra(tmp_path / "noise.raw", ["xr1", "xb1", "xr2"])
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data.replace(b"Binary:", b"Values:"), "not a binary raw file"),
+    (lambda data: data.replace(b"Variables:", b"Vectors:"), "no variable list"),
+    (lambda data: data.replace(b"Flags: real", b"Flags: complex"), "no real vectors"),
+    (lambda data: data.replace(b"No. Points: 3", b"No. Points: x"), "no variable or point count"),
+    (lambda data: data.replace(b"No. Points: 3", b"No. Points: 4"), "bytes of values for 4 points"),
+    (lambda data: data.replace(b"\t1\tinoise_spectrum", b"\t1"), "garbled variable line"),
+    (lambda data: data[:-8], "bytes of values for 3 points"),
+    (lambda data: data[:-3], "bytes of values for 3 points"),
+])
+def test_garbled_raw_files_are_refused(tmp_path, change, message):
+    write_raw(tmp_path / "noise.raw", noise_summary(np.array([4e-20, 2e-22, 1e-22]), np.array([1e-21, 3e-23, 2e-23])))
+    (tmp_path / "noise.raw").write_bytes(change((tmp_path / "noise.raw").read_bytes()))
+    with pytest.raises(MeasureError, match=message):
+        bench.stage_spectra(tmp_path / "noise.raw", ["xr1", "xb1"])
+
+
+@pytest.mark.parametrize("name, values, message", [
+    ("frequency", [1e4, np.nan, 1e8], "frequencies are not positive"),
+    ("frequency", [1e6, 1e4, 1e8], "frequencies are not positive"),
+    ("onoise_spectrum", [1e-10, np.inf, 1e-11], "output noise is not positive"),
+    ("onoise_spectrum", [1e-10, 0.0, 1e-11], "output noise is not positive"),
+])
+def test_bad_frequencies_or_output_are_refused(tmp_path, name, values, message):
+    vectors = noise_summary(np.array([4e-20, 2e-22, 1e-22]), np.array([1e-21, 3e-23, 2e-23]))
+    vectors[name] = np.array(values)
+    write_raw(tmp_path / "noise.raw", vectors)
+    with pytest.raises(MeasureError, match=message):
+        bench.stage_spectra(tmp_path / "noise.raw", ["xr1", "xb1"])
+
+
+def test_a_non_finite_device_share_is_refused_and_a_generator_is_not_used(tmp_path):
+    first, second = np.array([4e-20, 2e-22, 1e-22]), np.array([1e-21, 3e-23, 2e-23])
+    vectors = noise_summary(first, second)
+    vectors["onoise.m.xb1.xn1.msky130_fd_pr__nfet_01v8.id"] = np.array([np.nan, 1e-11, 1e-11])
+    write_raw(tmp_path / "noise.raw", vectors)
+    _, spectra = bench.stage_spectra(tmp_path / "noise.raw", ["xr1", "xb1"])
+    assert spectra["xb1"] == pytest.approx(second, rel=1e-9)
+    vectors["onoise.m.xb1.xn1.msky130_fd_pr__nfet_01v8"] = np.array([np.nan, 1e-11, 1e-11])
+    write_raw(tmp_path / "noise.raw", vectors)
+    with pytest.raises(MeasureError, match="non-finite"):
+        bench.stage_spectra(tmp_path / "noise.raw", ["xr1", "xb1"])
+
+
+def test_missing_raw_file_is_refused(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        bench.read_raw(tmp_path / "none.raw")
+
+
 def test_transition_time_of_a_ramp():
     time = np.linspace(0, 2e-9, 2001)
     rising = np.clip((time - 0.5e-9) / 100e-12, 0, 1) * 1.8
