@@ -539,7 +539,8 @@ Each failure met while building the loop is kept here with its symptom, its caus
 
 ### 12.33 Array bench start transient
 - Symptom: mean edge offsets in the first three reference cycles sit 0.3 to 0.9 ps from their late values.
-- Fix: skew is taken over cycles 8 to 13, after the start has died out.
+- Fix: skew is taken over cycles 6 to 11, after the start has died out (8 to 13 until the block steps were
+  shortened; the mean + 3 sigma moved by +0.26 ps at ff, +0.01 ps at tt and -0.05 ps at ss).
 
 ### 12.34 Loop bench over its time-out in CI
 - Symptom: in the CI run of 47d880f the loop bench gave no value at any corner, and the ratio bench none at ff.
@@ -551,3 +552,68 @@ Each failure met while building the loop is kept here with its symptom, its caus
 - Symptom: relock at tt went from 1.40 to 4.53 us, two relocks never ending, once the pump's ladder was built.
 - Cause: the model placed tap k across the compliance range, while the ladder spans 0.306 to 1.611 V at tt.
 - Fix: the model takes the taps from the pump bench's tap0_v and tap63_v (1.44 us at tt).
+
+## 13 Cost of the block steps
+
+### 13.1 Pump bench slow at ff
+- Symptom: the pump bench took 49k iterations for its 64 ladder codes at ff, about 14 a point, three times tt's cost.
+- Cause: 10 ns code edges on the ladder, and the ladder counting inside the compliance ramp.
+- Fix: the ladder runs alone with 100 ps code edges (five times fewer iterations over 8 codes), and the ramp holds
+  the ladder still.
+
+### 13.2 Ringing on the pump's held capacitors
+- Symptom: with the ramp split off, the idle held pump's current alternated by 9.7 uA along the ramp and the
+  compliance range collapsed to 0.85 V.
+- Cause: a leftover balance pulse started trapezoidal ringing on a capacitor held by an ideal source, and nothing
+  restarted the integration.
+- Fix: the ramp's run turns the balance pulses off.
+
+### 13.3 Preset supply current read at code 35
+- Symptom: idd_preset_ua was read at 99.9 us, where the ladder code had wrapped to 35, and carried 0.7 % ringing.
+- Fix: the figure is kept at code 35 and averaged over half a code; nothing reads it.
+
+### 13.4 Pulse charge not converged at 20 ps steps
+- Symptom: the pump's pulse charge moves by about 2 % and its lock charge by a factor of 2 with where the 20 ps steps
+  fall; 5 ps steps give a balance of +1.9 % at tt against +0.8 %.
+- Fix: none yet; the pulse run keeps its step sequence, so the figure compares with earlier runs.
+
+### 13.5 Counter bench's window flag had no start
+- Symptom: at ff the operating point set the detector's window flag, which came up clear at tt and ss.
+- Fix: the flag and its inner node get an initial condition.
+
+### 13.6 Counter bench's operating points at ff
+- Symptom: five operating points took 44 s of a 197 s run at ff, about 1100 gmin-stepping iterations each.
+- Cause: direct Newton fails even at 1000 iterations, and Spice3 gmin and source stepping fail too.
+- Fix: gminfactor=100, which reaches the same point within 0.7 uV.
+
+### 13.7 beta depends on the stepped edge
+- Symptom: with the array's step at edge 10 beta is 0.326 against 0.359 at edge 12 (tt).
+- Cause: not traced; the array's mean edge offset still drifts about 0.5 ps a cycle through cycle 13.
+- Fix: none; beta stays at edge 12.
+
+### 13.8 Counter bench under 50 steps a cycle at ff
+- Symptom: the 30 ps maximum step gives 46 steps a cycle of the 726 MHz ring at ff.
+- Fix: none yet; meeting 50 would slow ff further.
+
+### 13.9 .if stops the kit from loading
+- Symptom: any deck holding an .if block, even .if (1), stops on undefined parameters of the kit's capacitor and
+  resistor models.
+- Cause: with .if present ngspice evaluates every expression of the combined models.
+- Fix: no .if in the decks; a deck that needs a part left out is split.
+
+### 13.10 -nan in the per-device noise breakdown
+- Symptom: at ff one output-buffer device's id noise term was written as -nan at every frequency while its total
+  stayed finite.
+- Cause: not traced.
+- Fix: only device totals are used, and a non-finite total is refused.
+
+### 13.11 Device bypass moves the rings
+- Symptom: .option bypass=1 cut a ring run by 17 to 25 % but raised every band by 0.13 to 0.25 %, and moved the whole
+  loop's edges by 77 ps in eight cycles.
+- Fix: not used.
+
+### 13.12 Band 0's timed window in the start-up
+- Symptom: at tt band 0's cycles are 0.6 % short at rise 4 and settle near rise 11, so rises 4 to 10 read f0 0.3 %
+  above its steady value.
+- Cause: the in-phase start.
+- Fix: none; the window is kept so that the fitted figures do not move.
