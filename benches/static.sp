@@ -107,7 +107,10 @@ clate late 0 10f
 
 .save v(ref) v(xtop.ref_inj_c1) v(xtop.xarray.oc1) v(xtop.sel) v(xtop.fbn) v(xtop.ref_pfd)
 + v(xtop.vctrl) v(late)
-.option method=trap klu
+* A relative tolerance of 2e-3 cuts the run by about a fifth. At tt it gave
+* the same codes as the default, with err_ps 2.6 against 2.1 ps and 5.8
+* against 3.4 ps in the first mismatch sample.
+.option method=trap klu reltol=2e-3
 
 *------------------------------------------------------------------------------
 * Runs
