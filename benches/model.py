@@ -38,7 +38,9 @@ STEPS = [
     ("cp",         "benches/cp.sp",         None,                         ["icp_up_ua", "icp_dn_ua", "comp_lo_v", "comp_hi_v"]),
     ("pfd",        "benches/pfd.sp",        None,                         ["reset_ps", "window_ps"]),
     ("refin",      "benches/refin.sp",      None,                         ["trim_step_ps"]),
-    ("osc_points", "benches/osc_points.sp", None,                         ["comp_lo_v", "comp_hi_v", "f0_mhz", "f7_mhz"]),
+    ("compliance", "benches/compliance.sp", None,                         ["comp_lo_v", "comp_hi_v", "temp_used_c", "vsup_v"]),
+    ("osc_points", "benches/osc_points.sp", None,                         ["comp_lo_v", "comp_hi_v", "f0_mhz", "f7_mhz",
+                                                                           "temp_used_c", "vsup_v"]),
     ("array",      "benches/array.sp",      ["benches/array_post.py"],    ["beta"]),
     ("counter",    "benches/counter.sp",    ["benches/counter_check.py", "--no-stop"],
                                                                           ["capture_early", "capture_late"]),
@@ -52,6 +54,10 @@ DECK_PARAMS = {
     "array":   {"runs": 2},
     "counter": {"capture_steps": 2, "stop_run": 0},
 }
+
+# A step that feeds another step's deck parameters runs whenever that one is
+# chosen. The ring runs take their compliance range from the pump's own deck.
+NEEDS = {"osc_points": "compliance"}
 
 PIECES = [deck for _, deck, _, _ in STEPS] + [post[0] for _, _, post, _ in STEPS if post] + [
     "benches/jitter.py", "model/jitter.py", "benches/logic_model.py"]
@@ -111,6 +117,27 @@ def step(name, deck, script, expect, folder, params=None):
     seconds = time.time() - start
     say(f"{name}: {seconds:.0f} s")
     return found, seconds
+
+
+def compliance_range(found):
+    """Deck parameters of the ring runs from the compliance step's figures."""
+    if found is None:
+        raise BenchError("the compliance step gave no figures")
+    missing = [name for name in ("comp_lo_v", "comp_hi_v", "temp_used_c", "vsup_v") if name not in found]
+    if missing:
+        raise BenchError(f"the compliance step printed no {missing[0]}")
+    lo, hi = found["comp_lo_v"], found["comp_hi_v"]
+    if not 0 < lo < hi < found["vsup_v"]:
+        raise BenchError(f"the compliance range {lo} to {hi} V does not lie inside 0 to {found['vsup_v']} V")
+    return {"comp_lo": lo, "comp_hi": hi}
+
+
+def same_end(rings, pump):
+    """Refuses ring runs made at another supply or temperature than their compliance range."""
+    if abs(rings["vsup_v"] - pump["vsup_v"]) > 1e-4 or abs(rings["temp_used_c"] - pump["temp_used_c"]) > 0.01:
+        raise BenchError(f"the rings ran at {rings['vsup_v']} V, {rings['temp_used_c']} C and their compliance "
+                         f"range came from {pump['vsup_v']} V, {pump['temp_used_c']} C")
+    return True
 
 
 def operating_point(figures, target=TARGET):
@@ -269,17 +296,59 @@ class Steps:
             return None
 
 
+def chosen_steps(only=None):
+    """Names of the block steps to run: all, or those in only and the steps that they need."""
+    names = set(only) if only else {name for name, _, _, _ in STEPS}
+    return names | {NEEDS[name] for name in names if name in NEEDS}
+
+
 def block_steps(steps, only=None):
     """The block decks at the corner, all or those named in only."""
+    chosen = chosen_steps(only)
     for name, deck, script, expect in STEPS:
-        if name == "release" or (only and name not in only):
+        if name == "release" or name not in chosen:
             continue
         if not (ROOT / deck).is_file():
             steps.errors.append(f"{name}: {deck} does not exist")
             continue
-        done = steps.attempt(name, step, name, deck, script, expect, steps.folder / name, DECK_PARAMS.get(name))
+        params = dict(DECK_PARAMS.get(name, {}))
+        if name in NEEDS:
+            ranged = steps.attempt(name, compliance_range, steps.figures.get(NEEDS[name]))
+            if not ranged:
+                continue
+            params.update(ranged)
+        done = steps.attempt(name, step, name, deck, script, expect, steps.folder / name, params or None)
+        if done and name in NEEDS and not steps.attempt(name, same_end, done[0], steps.figures[NEEDS[name]]):
+            continue
         if done:
             steps.figures[name], steps.seconds[name] = done
+
+
+def far_steps(steps, vsup, temp):
+    """Compliance range and ring runs at the opposite end; returns the ring figures, or None."""
+    end = {"vsup": vsup, "temp_c": temp}
+    found = {}
+    for name, deck, script, expect in STEPS:
+        if name not in ("compliance", "osc_points"):
+            continue
+        label = f"{name}_far"
+        if not (ROOT / deck).is_file():
+            steps.errors.append(f"{label}: {deck} does not exist")
+            return None
+        params = dict(end)
+        if name in NEEDS:
+            ranged = steps.attempt(label, compliance_range, found.get(NEEDS[name]))
+            if not ranged:
+                return None
+            params.update(ranged)
+        done = steps.attempt(label, step, label, deck, script, expect, steps.folder / label, params)
+        if not done:
+            return None
+        found[name], steps.seconds[label] = done
+        if abs(found[name]["temp_used_c"] - temp) > 0.01 or abs(found[name]["vsup_v"] - vsup) > 1e-4:
+            steps.errors.append(f"{label}: ran at {found[name]['vsup_v']} V, {found[name]['temp_used_c']} C")
+            return None
+    return found["osc_points"]
 
 
 def start_steps(steps, only=None):
@@ -339,17 +408,10 @@ def run(partial=False, only=None):
     block_steps(steps, only)
     point, hold = start_steps(steps, only)
 
-    # tuning at the opposite end, through the deck's own supply and temperature
+    # tuning at the opposite end, through the decks' own supply and temperature
     far = None
-    name, deck, script, expect = STEPS[3]
-    if (ROOT / deck).is_file() and (not only or name in only):
-        done = attempt("osc_points_far", step, "osc_points_far", deck, script, expect + ["temp_used_c", "vsup_v"],
-                       folder / "osc_points_far", {"vsup": far_vdd, "temp_c": far_temp})
-        if done:
-            far, seconds["osc_points_far"] = done
-            if abs(far["temp_used_c"] - far_temp) > 0.01 or abs(far["vsup_v"] - far_vdd) > 1e-4:
-                errors.append(f"osc_points_far: ran at {far['vsup_v']} V, {far['temp_used_c']} C")
-                far = None
+    if "osc_points" in chosen_steps(only):
+        far = far_steps(steps, far_vdd, far_temp)
 
     # jitter from the measured parts that it needs
     noise = None

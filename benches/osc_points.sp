@@ -7,7 +7,6 @@ seltrim oscillator points for the model
 .include ../spice/seltrim_array.spice
 .include ../spice/seltrim_v2i.spice
 .include ../spice/seltrim_outbuf.spice
-.include ../spice/seltrim_cp.spice
 
 .option method=trap
 
@@ -24,6 +23,13 @@ seltrim oscillator points for the model
 
 * band whose tuning shape is measured
 .param shape_band = 3
+
+* Compliance range from the compliance deck at the same supply and
+* temperature. The rings run without the pump, because a pump left in the
+* circuit, even unpowered, made up about 40 % of their cost. The negative
+* defaults make a run without the range fail.
+.param comp_lo = -1
+.param comp_hi = -1
 
 *------------------------------------------------------------------------------
 * Supplies and static controls
@@ -43,6 +49,8 @@ rb2   b2src b2 1k
 * settings read back by the control section, and the temperature in use
 vtemp tempset  0 {temp_c}
 vband bandset  0 {shape_band}
+vlo   rangelo  0 {comp_lo}
+vhi   rangehi  0 {comp_hi}
 btemp tempnow  0 v=temper
 
 * free-running core 1
@@ -85,32 +93,9 @@ ct2 t2 0 2f
 ct3 t3 0 2f
 ct4 t4 0 2f
 
-*------------------------------------------------------------------------------
-* Pump for the compliance range
-*------------------------------------------------------------------------------
-* One pump on a held control voltage, up on and then down on, from static
-* levels through 1 kohm. It stays in the circuit, unpowered, through the ring
-* transients and adds about half to their cost. A second pump would double
-* it, and an .if around the pump breaks the kit's model parameters.
-* The held voltage ramps from 0 to vdd in 100 us, as in the pump bench.
-vdp   vddp   0 {vsup}
-vcp   vcpsrc 0 pwl(0 0 100u {vsup})
-vmp   vcpsrc vcp 0
-vup   upsrc  0 {vsup}
-vupb  upbsrc 0 0
-vdn   dnsrc  0 0
-vdnb  dnbsrc 0 {vsup}
-rup   upsrc  up   1k
-rupb  upbsrc upb  1k
-rdn   dnsrc  dn   1k
-rdnb  dnbsrc dnb  1k
-ren1  vddp   pen  1k
-rpre  0      ppre 1k
-xpump up upb dn dnb pen ppre 0 0 0 0 0 0 vcp vddp 0 seltrim_cp
-
 .control
 set num_threads=1
-save v(clk1) v(vdd) v(tempnow) v(vcpsrc) i(vmp)
+save v(clk1) v(vdd) v(tempnow)
 
 * Bookkeeping lives in the const plot, and every analysis plot is dropped after use.
 setplot const
@@ -121,94 +106,12 @@ if tset > -273.15
   option temp = $&tset
 end
 
-*==============================================================================
-* Compliance range
-*==============================================================================
-
-* Up on, then down on. Each current must stay within 10 % of its value at
-* vnom, and the range is where both do. The held voltage ramps instead of a
-* DC sweep, because under the sign-off's HSPICE compatibility mode every DC
-* point of the pump falls back to gmin stepping. Cf's current in the ramp
-* (36 nA) is left in, which moves the range's ends by about 1 mV. The V-to-I
-* is off, so the rings stand still during the ramps.
-alter @ven[dc] = 0
-let vnom = 0.85
-let limits = vector(4)
-let pass = 0
-while pass < 2
-  if pass = 1
-    alter @vup[dc] = 0
-    alter @vupb[dc] = $&vsup
-    alter @vdn[dc] = $&vsup
-    alter @vdnb[dc] = 0
-  end
-  tran 50n 100u 0 50n
-  let vs = v(vcpsrc)
-  let ip = abs(i(vmp))
-  let n = length(vs)
-  let kmid = 0
-  let k = 0
-  while k < n
-    if abs(vs[k] - vnom) < abs(vs[kmid] - vnom)
-      let kmid = k
-    end
-    let k = k + 1
-  end
-  if ip[kmid] lt 1e-6
-    echo "osc_points: no pump current at vnom"
-    quit 1
-  end
-  let klo = kmid
-  let k = kmid
-  while k > 0
-    let k = k - 1
-    if abs(ip[k] / ip[kmid] - 1) > 0.1
-      break
-    end
-    let klo = k
-  end
-  let khi = kmid
-  let k = kmid
-  while k < n - 1
-    let k = k + 1
-    if abs(ip[k] / ip[kmid] - 1) > 0.1
-      break
-    end
-    let khi = k
-  end
-  let lo = vs[klo]
-  let hi = vs[khi]
-  let tnow = v(tempnow)[0]
-  let vnow = v(vdd)[0]
-  set lo_text = "$&lo"
-  set hi_text = "$&hi"
-  set tnow_text = "$&tnow"
-  set vnow_text = "$&vnow"
-  set ramp_plot = "$curplot"
-  setplot const
-  destroy $ramp_plot
-  let limits[2 * pass] = $lo_text
-  let limits[2 * pass + 1] = $hi_text
-  let pass = pass + 1
+let comp_lo_v = @vlo[dc]
+let comp_hi_v = @vhi[dc]
+if comp_lo_v le 0 or comp_hi_v le comp_lo_v or comp_hi_v ge vsup
+  echo "osc_points: comp_lo and comp_hi must give the compliance range from the compliance deck, got $&comp_lo_v and $&comp_hi_v V"
+  quit 1
 end
-let comp_lo_v = limits[0]
-if limits[2] gt comp_lo_v
-  let comp_lo_v = limits[2]
-end
-let comp_hi_v = limits[1]
-if limits[3] lt comp_hi_v
-  let comp_hi_v = limits[3]
-end
-let temp_used_c = $tnow_text
-let vsup_v = $vnow_text
-
-alter @vdp[dc] = 0
-alter @vup[dc] = 0
-alter @vupb[dc] = 0
-alter @vdn[dc] = 0
-alter @vdnb[dc] = 0
-alter @vcp[pwl] = [ 0 0 1 0 ]
-alter @ven[dc] = $&vsup
 
 *==============================================================================
 * Points
@@ -242,31 +145,42 @@ let pband[11] = sband
 let pvolt[11] = volts[0]
 let periods = vector(12)
 
-* Each run lasts 11 estimated periods and steps at 1/65 of one. Every
-* estimate errs long: the next band at 1.35 times the last, a higher
-* voltage at the last period, a lower one at the last step's ratio times
-* 1.2. A run with fewer than 10 rises at clk1 is repeated 1.4 times longer,
-* and one with fewer than 50 steps a period at the measured period, each at
-* most twice more. Rises 4 to 10 are timed.
+* A run times rises 4 to 10 of clk1, lasts 10.5 estimated periods and
+* steps at 1/56 of one, so an estimate may err from about 8 % short to 12 %
+* long. Band 0 has nothing to go on, so its first run lasts 12 estimates of
+* 1.25 ns at 1/65. Later bands extrapolate the ratio of the last two
+* periods. The shape band's ratios come from its runs at tt, ff and tt's
+* far end, and those for v4 and v1 follow the ratio from the middle to v3
+* (shape_rise). A run with too few rises is repeated at its last whole
+* period (1.4 times longer with fewer than 4 rises), and one with fewer
+* than 50 steps a period at the measured period, each at most twice more.
 let p = 0
 while p < 12
+  let spans = 10.5
+  let steps = 56
   if p = 0
-    let estimate = 1.0e-9
+    let estimate = 1.25e-9
+    let spans = 12
+    let steps = 65
   end
-  if p gt 0 and p lt 8
-    let estimate = periods[p - 1] * 1.35
+  if p = 1
+    let estimate = periods[0] * 1.27
+  end
+  if p gt 1 and p lt 8
+    let estimate = periods[p - 1] * periods[p - 1] / periods[p - 2]
   end
   if p = 8
-    let estimate = periods[sband]
+    let estimate = periods[sband] / 1.33
   end
   if p = 9
-    let estimate = periods[8]
+    let shape_rise = periods[sband] / periods[8]
+    let estimate = periods[8] / (1 + 0.35 * (shape_rise - 1))
   end
   if p = 10
-    let estimate = periods[sband] * 1.2 * periods[sband] / periods[8]
+    let estimate = periods[sband] * (1 + 2.2 * (shape_rise - 1))
   end
   if p = 11
-    let estimate = periods[10] * 1.2 * periods[10] / periods[sband]
+    let estimate = periods[10] * 1.22
   end
 
   let bb = pband[p]
@@ -283,10 +197,16 @@ while p < 12
   let tries = 0
   let done = 0
   while done = 0 and tries lt 3
-    let tstop = 0.5e-9 + 11 * estimate
-    let tstep = estimate / 65
+    let tstop = 0.5e-9 + spans * estimate
+    let tstep = estimate / steps
     tran $&tstep $&tstop 0 $&tstep
     set run_plot = "$curplot"
+    if p = 0
+      let tnow = v(tempnow)[0]
+      let vnow = v(vdd)[0]
+      set tnow_text = "$&tnow"
+      set vnow_text = "$&vnow"
+    end
     let vhalf = mean(v(vdd)) / 2
     let above = v(clk1) gt vhalf
     let last = length(above) - 1
@@ -294,7 +214,7 @@ while p < 12
     set last = "$&last"
     set before = "$&before"
     let edges = above[1,$last] - above[0,$before]
-    let count = mean(edges gt 0) * length(edges)
+    let count = floor(mean(edges gt 0) * length(edges) + 0.5)
     let tfirst = 0
     let tlast = 0
     if count ge 10
@@ -302,13 +222,30 @@ while p < 12
       meas tran tlast when v(clk1)=$&vhalf rise=10
     end
     let period_run = (tlast - tfirst) / 6
+
+    * last whole period of a short run
+    let period_end = 0
+    if count ge 4 and count lt 10
+      let next_last = count - 1
+      set rise_a = "$&next_last"
+      set rise_b = "$&count"
+      meas tran tearly when v(clk1)=$&vhalf rise=$rise_a
+      meas tran tlate when v(clk1)=$&vhalf rise=$rise_b
+      let period_end = tlate - tearly
+    end
+
     set count_text = "$&count"
     set period_text = "$&period_run"
+    set end_text = "$&period_end"
     setplot const
     destroy $run_plot
     let tries = tries + 1
     if $count_text lt 10
-      let estimate = estimate * 1.4
+      if $end_text gt 0
+        let estimate = $end_text * 1.03
+      else
+        let estimate = estimate * 1.4
+      end
     else
       let measured = $period_text
       if measured lt 50 * tstep
@@ -330,6 +267,8 @@ end
 * Figures
 *==============================================================================
 
+let temp_used_c = $tnow_text
+let vsup_v = $vnow_text
 let f = 1e-6 / periods
 let f0_mhz = f[0]
 let f1_mhz = f[1]

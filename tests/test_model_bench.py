@@ -92,3 +92,88 @@ def test_loop_gain_and_parameter_figures():
     assert out["beta"] == 0.34 and out["band_600"] == 2
     assert out["icp_dn_ua"] == pytest.approx(24.0) and out["leak_pa"] == pytest.approx(10.0)
     assert "release_ps" not in out and "capture_late" not in out
+
+
+# ------------------------------------------------------------------------------
+# Compliance range into the ring runs
+# ------------------------------------------------------------------------------
+
+def pumped(lo=0.2, hi=1.66, vsup=1.8, temp=25.0):
+    return dict(comp_lo_v=lo, comp_hi_v=hi, vsup_v=vsup, temp_used_c=temp)
+
+
+def test_compliance_range_is_passed_on():
+    assert bench.compliance_range(pumped(0.21, 1.63)) == {"comp_lo": 0.21, "comp_hi": 1.63}
+
+
+@pytest.mark.parametrize("found, message", [
+    (None, "gave no figures"),
+    ({"comp_lo_v": 0.2, "vsup_v": 1.8, "temp_used_c": 25.0}, "printed no comp_hi_v"),
+    (pumped(1.66, 0.2), "does not lie inside"),
+    (pumped(0.2, 1.9), "does not lie inside"),
+    (pumped(-0.1, 1.66), "does not lie inside"),
+])
+def test_compliance_range_refuses_a_bad_step(found, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.compliance_range(found)
+
+
+@pytest.mark.parametrize("rings", [dict(vsup_v=1.89, temp_used_c=25.0), dict(vsup_v=1.8, temp_used_c=-40.0)])
+def test_rings_at_another_end_are_refused(rings):
+    assert bench.same_end(dict(vsup_v=1.8, temp_used_c=25.0), pumped())
+    with pytest.raises(bench.BenchError, match="compliance range came from 1.8 V, 25"):
+        bench.same_end(rings, pumped())
+
+
+class FakeSteps:
+    """Records the block steps that would run and answers with known figures."""
+
+    def __init__(self, pump=None, fail=()):
+        self.calls, self.pump, self.fail = [], pump or pumped(0.21, 1.63), fail
+
+    def __call__(self, name, deck, script, expect, folder, params=None):
+        self.calls.append((name, dict(params or {})))
+        if name.split("_far")[0] in self.fail:
+            raise bench.DeckError(f"{name} failed")
+        end = params or {}
+        vsup, temp = end.get("vsup", 1.8), end.get("temp_c", 25.0)
+        if name.startswith("compliance"):
+            return dict(self.pump, vsup_v=vsup, temp_used_c=temp), 1.0
+        if name.startswith("osc_points"):
+            return dict(comp_lo_v=end["comp_lo"], comp_hi_v=end["comp_hi"], vsup_v=vsup, temp_used_c=temp), 1.0
+        return {"figure": 1.0}, 1.0
+
+
+def test_loop_step_list_runs_compliance_before_the_rings(monkeypatch, tmp_path):
+    fake = FakeSteps()
+    monkeypatch.setattr(bench, "step", fake)
+    steps = bench.Steps(tmp_path)
+    bench.block_steps(steps, ["refin", "osc_points"])
+    assert "benches/compliance.sp" in bench.PIECES
+    assert [name for name, _ in fake.calls] == ["refin", "compliance", "osc_points"]
+    assert fake.calls[2][1] == {"comp_lo": 0.21, "comp_hi": 1.63}
+    assert steps.figures["osc_points"]["comp_hi_v"] == 1.63
+    assert steps.errors == []
+
+
+def test_failed_compliance_stops_the_rings(monkeypatch, tmp_path):
+    fake = FakeSteps(fail=("compliance",))
+    monkeypatch.setattr(bench, "step", fake)
+    steps = bench.Steps(tmp_path)
+    bench.block_steps(steps, ["osc_points"])
+    assert [name for name, _ in fake.calls] == ["compliance"]
+    assert "osc_points" not in steps.figures
+    assert any(error.startswith("osc_points: the compliance step gave no figures") for error in steps.errors)
+
+
+def test_far_end_takes_its_own_compliance_range(monkeypatch, tmp_path):
+    fake = FakeSteps(pump=pumped(0.18, 1.73))
+    monkeypatch.setattr(bench, "step", fake)
+    steps = bench.Steps(tmp_path)
+    far = bench.far_steps(steps, 1.89, -40.0)
+    assert [name for name, _ in fake.calls] == ["compliance_far", "osc_points_far"]
+    assert fake.calls[0][1] == {"vsup": 1.89, "temp_c": -40.0}
+    assert fake.calls[1][1] == {"vsup": 1.89, "temp_c": -40.0, "comp_lo": 0.18, "comp_hi": 1.73}
+    assert far["comp_lo_v"] == 0.18 and far["vsup_v"] == 1.89
+    assert set(steps.seconds) == {"compliance_far", "osc_points_far"}
+    assert steps.errors == []
