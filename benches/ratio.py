@@ -4,6 +4,7 @@
 # Ratio bench: 8 to 4 and back, output pulses
 # ------------------------------------------------------------------------------
 
+import dataclasses
 import os
 import sys
 import time
@@ -17,7 +18,9 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches"), str(ROOT / "benches" / "cosim"
 import loop as bench  # noqa: E402
 from decks import DeckError  # noqa: E402
 from measure import MeasureError, crossings, read_wrdata  # noqa: E402
-from model.fit import FitError  # noqa: E402
+from model.fit import FitError, pump, tuning  # noqa: E402
+from model.params import example  # noqa: E402
+from model.start import table  # noqa: E402
 
 OUTPUTS       = ("clk1", "clk2", "clk3", "clk4")
 RATIO         = 8
@@ -25,6 +28,8 @@ OTHER         = 4
 RATIO_ADDRESS = 1
 SETTLE_CYCLES = 2        # cycles in lock before the first write
 AFTER_CYCLES  = 10       # cycles watched after each write
+MIDDLE_CODE   = 16       # trim code; the ratio change does not depend on it
+STEPS         = ["cp", "osc_points"]
 
 
 def say(message):
@@ -70,6 +75,36 @@ def change_summary(data, window, vdd, half_period):
 
 
 # ------------------------------------------------------------------------------
+# Start in lock
+# ------------------------------------------------------------------------------
+
+def tuned(figures, corner, vdd, temp):
+    """Stand-in Params carrying the corner's measured pump, ladder and tuning.
+
+    The band table and the taps need only these. The stand-in's detector,
+    injection and trim values are never read here.
+    """
+    values, _ = pump(figures)
+    ladder = dict(comp_lo=values["comp_lo"], comp_hi=values["comp_hi"])
+    values.update(tuning(figures))
+    values.update(ladder)
+    try:
+        return dataclasses.replace(example(corner), corner=corner, vdd=float(vdd), temp=float(temp), **values)
+    except ValueError as error:
+        raise FitError(f"measured tuning at {corner} is not usable: {error}") from None
+
+
+def lock_start(params, ratio=RATIO):
+    """The logic's table, band and tap for ratio, at the trim's middle code."""
+    entries, band_counts, shape = table(params)
+    band, tap, holds = entries[ratio - 4]
+    if not holds:
+        raise bench.BenchError(f"the measured tuning holds N = {ratio} in no band inside the ladder")
+    return bench.cosim.Start(ratio=ratio, band=band, tap=tap, trim=MIDDLE_CODE, table=entries,
+                             band_counts=band_counts, shape=shape)
+
+
+# ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
 
@@ -79,16 +114,14 @@ def run():
     netlist = os.environ["SIGNOFF_NETLIST"]
     say(f"{corner} at {vdd:g} V, {temp:g} C")
 
-    # model steps and the start in lock
+    # tuning and ladder at the corner, and the start in lock
     steps = bench.model_bench.Steps(folder)
-    bench.model_bench.block_steps(steps, bench.STEPS)
-    _, hold = bench.model_bench.start_steps(steps, bench.STEPS + ["release"])
-    fitted = bench.model_bench.fit_steps(steps, corner, vdd, temp, hold)
-    if steps.errors or not fitted:
-        raise bench.BenchError("model steps failed:\n  " + "\n  ".join(steps.errors or ["no fit"]))
-    params = fitted[0]
+    bench.model_bench.block_steps(steps, STEPS)
+    if steps.errors:
+        raise bench.BenchError("block steps failed:\n  " + "\n  ".join(steps.errors))
+    params = tuned(steps.figures, corner, vdd, temp)
     bench.check_ladder(netlist)
-    start = bench.logic_start(params)
+    start = lock_start(params)
     tap_v = params.tap_voltage(start.tap)
 
     # writes on the reference's low phase, taken at the next rising edge

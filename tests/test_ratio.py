@@ -100,3 +100,53 @@ def test_change_summary_refuses_a_stalled_output():
     data["clk4"] = np.full(len(data["time"]), VDD)
     with pytest.raises(MeasureError, match="fewer than two edges"):
         ratio.change_summary(data, (2e-9, 30e-9), VDD, HALF)
+
+
+# ------------------------------------------------------------------------------
+# Start in lock from the measured tuning
+# ------------------------------------------------------------------------------
+
+def tuning_figures(f1_mhz=600.0):
+    bands = [750.0, f1_mhz, 500.0, 430.0, 375.0, 330.0, 295.0, 265.0]
+    osc = {f"f{b}_mhz": f for b, f in enumerate(bands)}
+    osc.update(comp_lo_v=0.45, comp_hi_v=1.25)
+    for k, (v, f) in enumerate(zip([0.45, 0.65, 0.85, 1.05, 1.25], [0.6, 0.8, 1.0, 1.21, 1.4])):
+        osc[f"v{k}_v"] = v
+        osc[f"fs{k}_mhz"] = 600.0 * f
+    cp = dict(icp_up_ua=29.0, icp_dn_ua=28.0, comp_lo_v=0.20, comp_hi_v=1.66, cf_pf=1.98, leak_na=-0.05,
+              tap0_v=0.20, tap63_v=1.50)
+    return {"cp": cp, "osc_points": osc}
+
+
+def test_tuned_params_carry_the_measured_parts():
+    params = ratio.tuned(tuning_figures(), "ss", 1.71, 125.0)
+    assert params.corner == "ss" and params.vdd == 1.71 and params.temp == 125.0
+    assert params.band_f_mid[1] == pytest.approx(600e6)
+    assert (params.comp_lo, params.comp_hi) == (0.20, 1.66)
+    assert (params.tap_lo, params.tap_hi) == (0.20, 1.50)
+    assert params.icp_up == pytest.approx(29e-6) and params.icp_dn == pytest.approx(28e-6)
+    assert params.cf == pytest.approx(1.98e-12)
+
+
+def test_lock_start_takes_the_band_at_n_f_ref_and_the_middle_code():
+    start = ratio.lock_start(ratio.tuned(tuning_figures(), "tt", 1.8, 25.0))
+    assert start.ratio == 8 and start.trim == 16
+    assert start.band == 1
+    assert start.table[4][:2] == (start.band, start.tap)
+    # band 1 runs 600 MHz at 0.85 V, the ladder's middle, rounded to the fast side
+    assert start.tap == 32
+
+
+def test_tuning_without_a_figure_is_refused():
+    figures = tuning_figures()
+    del figures["osc_points"]["f3_mhz"]
+    with pytest.raises(ratio.FitError, match="f3_mhz"):
+        ratio.tuned(figures, "tt", 1.8, 25.0)
+
+
+def test_tuning_that_holds_no_band_is_refused():
+    figures = tuning_figures()
+    for band in range(8):
+        figures["osc_points"][f"f{band}_mhz"] = 200.0 - 10.0 * band
+    with pytest.raises(ratio.bench.BenchError, match="no band"):
+        ratio.lock_start(ratio.tuned(figures, "tt", 1.8, 25.0))
