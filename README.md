@@ -94,7 +94,7 @@ Both make their own Python venv in build/venv on first use. Other targets run on
 `make model` (block benches, fit, logic around the model and the jitter budget, about 12 to 15 minutes), `make
 logic` (the logic's cocotb bench and reset test, under a minute), `make osc`, `make array`, `make counter` (the full
 capture and stopped-reference bench, 3 to 8 minutes), `make sim BENCH=static` (also ratio, modes, cp, pfd, refin,
-osc_points), `make crossings` (each block's shortest bench at the four crossings of benches/crossings.toml, outside
+compliance), `make crossings` (each block's shortest bench at the four crossings of benches/crossings.toml, outside
 CI) and `make plots`.
 
 ## 4 Sign-off

@@ -45,9 +45,10 @@ model bench of the CI run of commit 47d880f (the FET counts from the pfd and cou
 | seltrim_outbuf | four-stage tapered chain | first stage p 3/0.15, n 3/0.3, then 8/4 to 24/12 |
 
 The block benches give the figures below at each corner. They are schematic results of `signoff sim
-signoff/seltrim.toml BENCH --corner CORNER` (benches cp, pfd, refin and osc_points), and the model bench runs the same
-decks at every corner of `signoff run`. The pump's compliance range is where its up and down currents stay within
-10 % of nominal, measured on an upward ramp of the held voltage.
+signoff/seltrim.toml BENCH --corner CORNER` (benches cp, pfd, refin and compliance), and the model bench runs the same
+decks at every corner of `signoff run`, with osc_points on the range that the compliance deck gives. The pump's
+compliance range is where its up and down currents stay within 10 % of nominal, measured on an upward ramp of the
+held voltage. The charge balance is taken at 20 ps steps; 5 ps steps give +1.9 % at tt (build/cpfast/tt/pulseB).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -65,7 +66,7 @@ decks at every corner of `signoff run`. The pump's compliance range is where its
 | beta | 0.359 | 0.365 | 0.396 |
 
 These figures come from the model bench of the CI run of commit 47d880f (`signoff run`, schematic), which runs the
-cp, pfd, refin, osc_points, counter (short mode) and array decks at every corner. The capture figures come from the counter bench on the array
+cp, pfd, refin, compliance, osc_points, counter (short mode) and array decks at every corner. The capture figures come from the counter bench on the array
 in its short mode, and beta from the array bench's stepped run (benches/array.sp with runs=2).
 
 ## 3 Logic
