@@ -7,13 +7,19 @@ seltrim oscillator tuning curves
 .include ../spice/seltrim_array.spice
 .include ../spice/seltrim_v2i.spice
 .include ../spice/seltrim_outbuf.spice
-.include ../spice/seltrim_cp.spice
 
 .option method=trap
 
 * KLU runs the rings about a fifth faster than the default solver. Its
 * periods agree with a Sparse run within 0.05 %.
 .option klu
+
+* Compliance range from the compliance deck at the same supply and
+* temperature. The rings run without the pump, because a pump left in the
+* circuit, even unpowered, made up about half of their cost. The negative
+* defaults make a run without the range fail.
+.param comp_lo = -1
+.param comp_hi = -1
 
 *------------------------------------------------------------------------------
 * Supplies and static controls
@@ -29,6 +35,11 @@ vb2   b2src 0 0
 rb0   b0src b0 1k
 rb1   b1src b1 1k
 rb2   b2src b2 1k
+
+* settings read back by the control section, and the temperature in use
+vlo   rangelo 0 {comp_lo}
+vhi   rangehi 0 {comp_hi}
+btemp tempnow 0 v=temper
 
 * free-running core 1
 rsel  sel 0 1k
@@ -71,122 +82,23 @@ ct3 t3 0 2f
 ct4 t4 0 2f
 
 *------------------------------------------------------------------------------
-* Pump for the compliance range
-*------------------------------------------------------------------------------
-* One pump on a held control voltage, up on and then down on, from static
-* levels through 1 kohm. It stays in the circuit, unpowered, through the ring
-* transients and adds about half to their cost. A second pump would double
-* it, and an .if around the pump breaks the kit's model parameters.
-* The held voltage ramps from 0 to vdd in 100 us, as in the pump bench.
-vdp   vddp   0 {vdd}
-vcp   vcpsrc 0 pwl(0 0 100u {vdd})
-vmp   vcpsrc vcp 0
-vup   upsrc  0 {vdd}
-vupb  upbsrc 0 0
-vdn   dnsrc  0 0
-vdnb  dnbsrc 0 {vdd}
-rup   upsrc  up   1k
-rupb  upbsrc upb  1k
-rdn   dnsrc  dn   1k
-rdnb  dnbsrc dnb  1k
-ren1  vddp   pen  1k
-rpre  0      ppre 1k
-xpump up upb dn dnb pen ppre 0 0 0 0 0 0 vcp vddp 0 seltrim_cp
-
-*------------------------------------------------------------------------------
 * Sweep
 *------------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(clk1) v(vdd) v(vcpsrc) i(vmp)
+save v(clk1) v(vdd) v(tempnow)
 echo "band vctrl_v f_mhz" > osc_points.txt
 
 * Bookkeeping lives in the const plot, and every analysis plot is dropped after use.
 setplot const
 let vsup = @vdd[dc]
 
-*==============================================================================
-* Compliance range
-*==============================================================================
-
-* Up on, then down on. Each current must stay within 10 % of its value at
-* vnom, and the range is where both do. The held voltage ramps instead of a
-* DC sweep, because under the sign-off's HSPICE compatibility mode every DC
-* point of the pump falls back to gmin stepping. Cf's current in the ramp
-* (36 nA) is left in, which moves the range's ends by about 1 mV. The V-to-I
-* is off, so the rings stand still during the ramps.
-alter @ven[dc] = 0
-let vnom = 0.85
-let limits = vector(4)
-let pass = 0
-while pass < 2
-  if pass = 1
-    alter @vup[dc] = 0
-    alter @vupb[dc] = $&vsup
-    alter @vdn[dc] = $&vsup
-    alter @vdnb[dc] = 0
-  end
-  tran 50n 100u 0 50n
-  let vs = v(vcpsrc)
-  let ip = abs(i(vmp))
-  let n = length(vs)
-  let kmid = 0
-  let k = 0
-  while k < n
-    if abs(vs[k] - vnom) < abs(vs[kmid] - vnom)
-      let kmid = k
-    end
-    let k = k + 1
-  end
-  if ip[kmid] lt 1e-6
-    echo "osc: no pump current at vnom"
-    quit 1
-  end
-  let klo = kmid
-  let k = kmid
-  while k > 0
-    let k = k - 1
-    if abs(ip[k] / ip[kmid] - 1) > 0.1
-      break
-    end
-    let klo = k
-  end
-  let khi = kmid
-  let k = kmid
-  while k < n - 1
-    let k = k + 1
-    if abs(ip[k] / ip[kmid] - 1) > 0.1
-      break
-    end
-    let khi = k
-  end
-  let lo = vs[klo]
-  let hi = vs[khi]
-  set lo_text = "$&lo"
-  set hi_text = "$&hi"
-  set ramp_plot = "$curplot"
-  setplot const
-  destroy $ramp_plot
-  let limits[2 * pass] = $lo_text
-  let limits[2 * pass + 1] = $hi_text
-  let pass = pass + 1
+let comp_lo_v = @vlo[dc]
+let comp_hi_v = @vhi[dc]
+if comp_lo_v le 0 or comp_hi_v le comp_lo_v or comp_hi_v ge vsup
+  echo "osc: comp_lo and comp_hi must give the compliance range from the compliance deck, got $&comp_lo_v and $&comp_hi_v V"
+  quit 1
 end
-let comp_lo_v = limits[0]
-if limits[2] gt comp_lo_v
-  let comp_lo_v = limits[2]
-end
-let comp_hi_v = limits[1]
-if limits[3] lt comp_hi_v
-  let comp_hi_v = limits[3]
-end
-
-alter @vdp[dc] = 0
-alter @vup[dc] = 0
-alter @vupb[dc] = 0
-alter @vdn[dc] = 0
-alter @vdnb[dc] = 0
-alter @vcp[pwl] = [ 0 0 1 0 ]
-alter @ven[dc] = $&vsup
 
 *==============================================================================
 * Sweep
@@ -245,6 +157,10 @@ while b < 8
       tran $&tstep $&tstop 0 $&tstep
       set run_plot = "$curplot"
       let vhalf = mean(v(vdd)) / 2
+      let tnow = v(tempnow)[0]
+      let vnow = v(vdd)[0]
+      set tnow_text = "$&tnow"
+      set vnow_text = "$&vnow"
       let above = v(clk1) gt vhalf
       let last = length(above) - 1
       let before = length(above) - 2
@@ -308,6 +224,10 @@ while j < 7
   let j = j + 1
 end
 let overlap_pct = vecmin(overlap)
+let temp_used_c = $tnow_text
+let vsup_v = $vnow_text
+echo "temp_used_c = $&temp_used_c"
+echo "vsup_v = $&vsup_v"
 echo "comp_lo_v = $&comp_lo_v"
 echo "comp_hi_v = $&comp_hi_v"
 echo "f_low_mhz = $&f_low_mhz"

@@ -422,53 +422,115 @@ def ring_mhz(vctrl, band):
     return (200 + 400 * vctrl) / (1 + 0.2 * band)
 
 
+# A range that the ideal pump would not give, so an echo of its own is caught
+RANGE = {"comp_lo": 0.4125, "comp_hi": 1.3875}
+
+
 def test_osc_points_known_ring(tmp_path):
-    code, figures, log = run_bench("osc_points.sp", RING + pump(), tmp_path)
+    code, figures, log = run_bench("osc_points.sp", RING, tmp_path, params=RANGE)
     assert code == 0, log[-2000:]
-    assert figures["comp_lo_v"] == pytest.approx(0.3525, abs=2e-3)
-    assert figures["comp_hi_v"] == pytest.approx(1.4475, abs=2e-3)
-    middle = 0.5 * (figures["comp_lo_v"] + figures["comp_hi_v"])
-    assert figures["vmid_v"] == pytest.approx(middle, abs=1e-5)
+    assert figures["comp_lo_v"] == pytest.approx(0.4125, abs=1e-6)
+    assert figures["comp_hi_v"] == pytest.approx(1.3875, abs=1e-6)
+    assert figures["vmid_v"] == pytest.approx(0.9, abs=1e-6)
     for band in range(8):
-        assert figures[f"f{band}_mhz"] == pytest.approx(ring_mhz(middle, band), rel=1e-3)
+        assert figures[f"f{band}_mhz"] == pytest.approx(ring_mhz(0.9, band), rel=1e-3)
 
     # shape band 3 from comp_lo_v to comp_hi_v, rising with vctrl
     assert figures["shape_band"] == 3
-    step = (figures["comp_hi_v"] - figures["comp_lo_v"]) / 4
     for k in range(5):
-        volts = figures["comp_lo_v"] + k * step
-        assert figures[f"v{k}_v"] == pytest.approx(volts, abs=1e-5)
+        volts = 0.4125 + k * 0.24375
+        assert figures[f"v{k}_v"] == pytest.approx(volts, abs=1e-6)
         assert figures[f"fs{k}_mhz"] == pytest.approx(ring_mhz(volts, 3), rel=1e-3)
     assert figures["temp_used_c"] == 25
     assert figures["vsup_v"] == 1.8
 
 
 def test_osc_points_overrides(tmp_path):
-    code, figures, log = run_bench("osc_points.sp", RING + pump(), tmp_path,
-                                   params={"vsup": 1.7, "temp_c": 60, "shape_band": 5})
+    code, figures, log = run_bench("osc_points.sp", RING, tmp_path,
+                                   params=dict(RANGE, vsup=1.7, temp_c=60, shape_band=5))
     assert code == 0, log[-2000:]
     assert figures["temp_used_c"] == pytest.approx(60)
     assert figures["vsup_v"] == pytest.approx(1.7)
     assert figures["shape_band"] == 5
-    assert figures["fs0_mhz"] == pytest.approx(ring_mhz(figures["v0_v"], 5), rel=1e-3)
+    assert figures["fs0_mhz"] == pytest.approx(ring_mhz(0.4125, 5), rel=1e-3)
     assert figures["fs2_mhz"] == pytest.approx(figures["f5_mhz"], rel=1e-9)
 
 
-def test_osc_points_dead_pump_fails(tmp_path):
-    code, figures, log = run_bench("osc_points.sp", RING + pump(iup=0.0), tmp_path)
+@pytest.mark.parametrize("params", [{}, {"comp_lo": 0.4125}, {"comp_lo": 1.3875, "comp_hi": 0.4125},
+                                    {"comp_lo": 0.4125, "comp_hi": 1.9}],
+                         ids=["none", "low_end_only", "swapped", "above_supply"])
+def test_osc_points_refuses_a_missing_range(tmp_path, params):
+    code, figures, log = run_bench("osc_points.sp", RING, tmp_path, params=params)
     assert code != 0
-    assert "osc_points: no pump current at vnom" in log
+    assert "osc_points: comp_lo and comp_hi must give the compliance range" in log
     assert "f0_mhz" not in figures
+    assert "No. of Data Rows" not in log
+
+
+def test_compliance_known_pump(tmp_path):
+    code, figures, log = run_bench("compliance.sp", pump(), tmp_path)
+    assert code == 0, log[-2000:]
+    assert figures["comp_lo_v"] == pytest.approx(0.3525, abs=2e-3)
+    assert figures["comp_hi_v"] == pytest.approx(1.4475, abs=2e-3)
+    assert figures["temp_used_c"] == 25
+    assert figures["vsup_v"] == 1.8
+    assert log.count("No. of Data Rows") == 2
+
+
+@pytest.mark.parametrize("up, down", [((0.40, 1.50), (0.30, 1.40)), ((0.30, 1.40), (0.40, 1.50))],
+                         ids=["up_low_down_high", "down_low_up_high"])
+def test_compliance_inner_end_of_each_current(tmp_path, up, down):
+    code, figures, log = run_bench("compliance.sp", pump(up=up, dn=down), tmp_path)
+    assert code == 0, log[-2000:]
+    assert figures["comp_lo_v"] == pytest.approx(0.40, abs=2e-3)
+    assert figures["comp_hi_v"] == pytest.approx(1.40, abs=2e-3)
+
+
+def test_compliance_overrides(tmp_path):
+    code, figures, log = run_bench("compliance.sp", pump(), tmp_path, params={"vsup": 1.7, "temp_c": 60})
+    assert code == 0, log[-2000:]
+    assert figures["temp_used_c"] == pytest.approx(60)
+    assert figures["vsup_v"] == pytest.approx(1.7)
+    assert figures["comp_lo_v"] == pytest.approx(0.3525, abs=2e-3)
+    assert figures["comp_hi_v"] == pytest.approx(1.4475, abs=2e-3)
+
+
+def test_compliance_dead_pump_fails(tmp_path):
+    code, figures, log = run_bench("compliance.sp", pump(iup=0.0), tmp_path)
+    assert code != 0
+    assert "compliance: no pump current at vnom" in log
+    assert "comp_lo_v" not in figures
+
+
+def test_compliance_range_between_samples(tmp_path):
+    # The up current leaves 10 % at 0.85 V + 0.1 / slope, less the share of
+    # Cf, the leak and the 38 fF wire (36.4 nA in 25 uA). Each second run
+    # moves both ends out by half of the ramp's 1.8 mV step, which an end
+    # taken on a sample would show as 0 or 1.8 mV.
+    share = 1 - 36.4e-9 / 25e-6
+    ends = []
+    for shift in (0.0, 0.9e-3):
+        rise = 0.1 * share / (0.2 + shift)
+        fall = 0.1 * share / (0.25 + shift)
+        code, figures, log = run_bench("compliance.sp", pump(rise=rise, fall=fall), tmp_path / f"run{len(ends)}")
+        assert code == 0, log[-2000:]
+        assert figures["comp_lo_v"] == pytest.approx(0.85 - 0.25 - shift, abs=6e-4)
+        assert figures["comp_hi_v"] == pytest.approx(0.85 + 0.2 + shift, abs=6e-4)
+        ends.append((figures["comp_lo_v"], figures["comp_hi_v"]))
+    assert ends[0][0] - ends[1][0] == pytest.approx(0.9e-3, abs=2e-4)
+    assert ends[1][1] - ends[0][1] == pytest.approx(0.9e-3, abs=2e-4)
 
 
 def test_osc_known_ring(tmp_path):
-    code, figures, log = run_bench("osc.sp", RING + pump(), tmp_path)
+    code, figures, log = run_bench("osc.sp", RING, tmp_path, params=RANGE)
     assert code == 0, log[-2000:]
     lo, hi = figures["comp_lo_v"], figures["comp_hi_v"]
-    assert lo == pytest.approx(0.3525, abs=2e-3)
-    assert hi == pytest.approx(1.4475, abs=2e-3)
+    assert lo == pytest.approx(0.4125, abs=1e-6)
+    assert hi == pytest.approx(1.3875, abs=1e-6)
     assert figures["f_low_mhz"] == pytest.approx(ring_mhz(lo, 7), rel=1e-3)
     assert figures["f_high_mhz"] == pytest.approx(ring_mhz(hi, 0), rel=1e-3)
+    assert figures["temp_used_c"] == 25
+    assert figures["vsup_v"] == 1.8
 
     # worst overlap of consecutive bands, top of the slower over bottom of the faster
     overlaps = [ring_mhz(hi, band + 1) / ring_mhz(lo, band) - 1 for band in range(7)]
@@ -477,5 +539,141 @@ def test_osc_known_ring(tmp_path):
     assert points[0] == "band vctrl_v f_mhz"
     assert len([line for line in points[1:] if line.strip()]) == 24
 
-    # two ramps, 24 points, and a second run of band 0's top and bottom alone
-    assert log.count("No. of Data Rows") == 2 + 24 + 2
+    # No ramps and 24 points. Band 0 starts from short estimates in this
+    # range, so its top runs twice more and its middle and bottom once more.
+    assert log.count("No. of Data Rows") == 24 + 4
+
+
+@pytest.mark.parametrize("params", [{}, {"comp_lo": 0.4125}, {"comp_lo": 1.3875, "comp_hi": 0.4125},
+                                    {"comp_lo": 0.4125, "comp_hi": 1.9}],
+                         ids=["none", "low_end_only", "swapped", "above_supply"])
+def test_osc_refuses_a_missing_range(tmp_path, params):
+    code, figures, log = run_bench("osc.sp", RING, tmp_path, params=params)
+    assert code != 0
+    assert "osc: comp_lo and comp_hi must give the compliance range" in log
+    assert "f_low_mhz" not in figures
+    assert "No. of Data Rows" not in log
+
+
+# ------------------------------------------------------------------------------
+# Oscillator bench script
+# ------------------------------------------------------------------------------
+
+def osc_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("osc_bench", ROOT / "benches" / "osc.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def osc_corner(monkeypatch, tmp_path, vdd="1.71", temp="125"):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    for name, value in (("SIGNOFF_HEADER", tmp_path / "header.spice"), ("SIGNOFF_NETLIST", tmp_path / "cells.spice"),
+                        ("SIGNOFF_DIR", tmp_path / "run"), ("SIGNOFF_VDD", vdd), ("SIGNOFF_TEMP", temp)):
+        monkeypatch.setenv(name, str(value))
+
+
+class FakeDecks:
+    """Records the decks that osc.py runs and answers with known figures."""
+
+    def __init__(self, pump=None, rings=None, fail=()):
+        self.calls, self.fail = [], fail
+        self.pump = pump or dict(comp_lo_v=0.21, comp_hi_v=1.63, vsup_v=1.71, temp_used_c=125.0)
+        self.rings = rings or {}
+
+    def __call__(self, deck, folder, params=None, expect=(), may_fail=()):
+        self.calls.append((Path(deck).name, Path(folder), dict(params or {})))
+        if Path(deck).name in self.fail:
+            raise RuntimeError("unexpected deck")
+        if Path(deck).name == "compliance.sp":
+            return dict(self.pump)
+        found = dict(comp_lo_v=params["comp_lo"], comp_hi_v=params["comp_hi"], f_low_mhz=251.5,
+                     f_high_mhz=612.25, overlap_pct=13.75, vsup_v=1.71, temp_used_c=125.0)
+        found.update(self.rings)
+        return found
+
+
+def test_osc_bench_runs_the_pump_then_the_rings(monkeypatch, tmp_path):
+    osc = osc_bench()
+    osc_corner(monkeypatch, tmp_path)
+    fake = FakeDecks()
+    monkeypatch.setattr(osc, "simulate", fake)
+    figures = osc.run()
+    run = (tmp_path / "run").resolve()
+    assert fake.calls == [("compliance.sp", run / "compliance", {"vsup": 1.71, "temp_c": 125.0}),
+                          ("osc.sp", run, {"comp_lo": 0.21, "comp_hi": 1.63})]
+    assert figures == dict(comp_lo_v=0.21, comp_hi_v=1.63, f_low_mhz=251.5, f_high_mhz=612.25,
+                           overlap_pct=13.75, temp_used_c=125.0, vsup_v=1.71)
+
+
+def test_osc_bench_prints_every_figure(monkeypatch, tmp_path, capsys):
+    osc = osc_bench()
+    osc_corner(monkeypatch, tmp_path)
+    monkeypatch.setattr(osc, "simulate", FakeDecks())
+    monkeypatch.setattr(osc.sys, "argv", ["osc.py"])
+    assert osc.main() == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == ["comp_lo_v = 0.21", "comp_hi_v = 1.63", "f_low_mhz = 251.5", "f_high_mhz = 612.25",
+                     "overlap_pct = 13.75", "temp_used_c = 125", "vsup_v = 1.71"]
+
+
+@pytest.mark.parametrize("pump, message", [
+    ({"comp_lo_v": 0.21, "vsup_v": 1.71, "temp_used_c": 125.0}, "compliance deck printed no comp_hi_v"),
+    (dict(comp_lo_v=1.63, comp_hi_v=0.21, vsup_v=1.71, temp_used_c=125.0), "does not lie inside"),
+    (dict(comp_lo_v=0.21, comp_hi_v=1.75, vsup_v=1.71, temp_used_c=125.0), "does not lie inside"),
+    (dict(comp_lo_v=-0.1, comp_hi_v=1.63, vsup_v=1.71, temp_used_c=125.0), "does not lie inside"),
+    (dict(comp_lo_v=0.21, comp_hi_v=1.63, vsup_v=1.8, temp_used_c=125.0), "compliance deck ran at 1.8 V"),
+    (dict(comp_lo_v=0.21, comp_hi_v=1.63, vsup_v=1.71, temp_used_c=25.0), "compliance deck ran at 1.71 V, 25"),
+], ids=["no_high_end", "swapped", "above_supply", "negative", "other_supply", "other_temperature"])
+def test_osc_bench_refuses_a_bad_range(monkeypatch, tmp_path, pump, message):
+    osc = osc_bench()
+    osc_corner(monkeypatch, tmp_path)
+    fake = FakeDecks(pump=pump, fail=("osc.sp",))
+    monkeypatch.setattr(osc, "simulate", fake)
+    with pytest.raises(osc.BenchError, match=message):
+        osc.run()
+    assert [deck for deck, _, _ in fake.calls] == ["compliance.sp"]
+
+
+@pytest.mark.parametrize("rings, message", [
+    ({"temp_used_c": -40.0}, "ring deck ran at 1.71 V, -40"),
+    ({"vsup_v": 1.89}, "ring deck ran at 1.89 V"),
+    ({"comp_hi_v": 1.5}, "ring deck used comp_hi_v = 1.5 instead of 1.63"),
+], ids=["other_temperature", "other_supply", "other_range"])
+def test_osc_bench_refuses_rings_of_another_end(monkeypatch, tmp_path, rings, message):
+    osc = osc_bench()
+    osc_corner(monkeypatch, tmp_path)
+    monkeypatch.setattr(osc, "simulate", FakeDecks(rings=rings))
+    with pytest.raises(osc.BenchError, match=message):
+        osc.run()
+
+
+def test_osc_bench_needs_its_corner(tmp_path):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    done = subprocess.run(["python3", str(ROOT / "benches" / "osc.py")], cwd=tmp_path, env=environment,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert "SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_TEMP not set" in done.stderr
+    assert done.stdout == ""
+
+
+def test_osc_bench_refuses_a_garbled_supply(monkeypatch, tmp_path):
+    osc = osc_bench()
+    osc_corner(monkeypatch, tmp_path, vdd="1.8V")
+    monkeypatch.setattr(osc, "simulate", FakeDecks(fail=("compliance.sp", "osc.sp")))
+    with pytest.raises(osc.BenchError, match="SIGNOFF_VDD or SIGNOFF_TEMP is not a number"):
+        osc.run()
+
+
+def test_osc_bench_sets_the_ring_range(monkeypatch, tmp_path):
+    # the real deck, prepared as osc.py prepares it, carries the range exactly
+    osc = osc_bench()
+    osc_corner(monkeypatch, tmp_path)
+    import decks
+    deck = decks.prepare(osc.RING_DECK, tmp_path / "run", {"comp_lo": 0.201303, "comp_hi": 1.66383})
+    lines = deck.read_text().splitlines()
+    assert ".param comp_lo = 0.201303" in lines
+    assert ".param comp_hi = 1.66383" in lines
+    assert not [line for line in lines if "seltrim_cp" in line]

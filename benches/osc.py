@@ -1,0 +1,120 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# osc.py
+# Oscillator bench: compliance range, then ring runs
+# ------------------------------------------------------------------------------
+
+import os
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT / "benches")]
+
+from decks import DeckError, simulate  # noqa: E402
+
+PUMP_DECK = ROOT / "benches" / "compliance.sp"
+RING_DECK = ROOT / "benches" / "osc.sp"
+
+PUMP_FIGURES = ["comp_lo_v", "comp_hi_v", "temp_used_c", "vsup_v"]
+RING_FIGURES = ["comp_lo_v", "comp_hi_v", "f_low_mhz", "f_high_mhz", "overlap_pct", "temp_used_c", "vsup_v"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def say(message):
+    print(f"osc: {message}", file=sys.stderr, flush=True)
+
+
+# ------------------------------------------------------------------------------
+# Corner
+# ------------------------------------------------------------------------------
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; run this bench through signoff")
+    try:
+        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except ValueError:
+        raise BenchError("SIGNOFF_VDD or SIGNOFF_TEMP is not a number") from None
+    return vdd, temp, Path(os.environ["SIGNOFF_DIR"]).resolve()
+
+
+# ------------------------------------------------------------------------------
+# Checks between the two decks
+# ------------------------------------------------------------------------------
+
+def _missing(found, names, deck):
+    absent = [name for name in names if name not in found]
+    if absent:
+        raise BenchError(f"the {deck} deck printed no {absent[0]}")
+
+
+def _same_end(found, vdd, temp, deck):
+    if abs(found["vsup_v"] - vdd) > 1e-4 or abs(found["temp_used_c"] - temp) > 0.01:
+        raise BenchError(f"the {deck} deck ran at {found['vsup_v']} V, {found['temp_used_c']} C "
+                         f"instead of {vdd} V, {temp} C")
+
+
+def compliance_range(found, vdd, temp):
+    """Deck parameters of the ring runs from the compliance deck's figures."""
+    _missing(found, PUMP_FIGURES, "compliance")
+    _same_end(found, vdd, temp, "compliance")
+    lo, hi = found["comp_lo_v"], found["comp_hi_v"]
+    if not 0 < lo < hi < found["vsup_v"]:
+        raise BenchError(f"the compliance range {lo} to {hi} V does not lie inside 0 to {found['vsup_v']} V")
+    return {"comp_lo": lo, "comp_hi": hi}
+
+
+def check_rings(found, ranged, vdd, temp):
+    """Refuses ring runs made at another supply, temperature or range than the pump's."""
+    _missing(found, RING_FIGURES, "ring")
+    _same_end(found, vdd, temp, "ring")
+    for name, figure in (("comp_lo", "comp_lo_v"), ("comp_hi", "comp_hi_v")):
+        if abs(found[figure] - ranged[name]) > 1e-5:
+            raise BenchError(f"the ring deck used {figure} = {found[figure]} instead of {ranged[name]}")
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def run():
+    vdd, temp, folder = environment()
+
+    # pump alone, at the corner's supply and temperature
+    start = time.time()
+    pump = simulate(PUMP_DECK, folder / "compliance", {"vsup": vdd, "temp_c": temp}, expect=PUMP_FIGURES)
+    ranged = compliance_range(pump, vdd, temp)
+    say(f"compliance: {time.time() - start:.0f} s")
+
+    # The rings run in the bench's own folder, so their point file sits where
+    # the tuning-curve plot looks for it.
+    start = time.time()
+    rings = simulate(RING_DECK, folder, ranged, expect=RING_FIGURES)
+    check_rings(rings, ranged, vdd, temp)
+    say(f"rings: {time.time() - start:.0f} s")
+    return {name: rings[name] for name in RING_FIGURES}
+
+
+def main():
+    if len(sys.argv) > 1:
+        say("takes no arguments; signoff sets the corner in the environment")
+        return 2
+    try:
+        figures = run()
+    except (BenchError, DeckError, OSError) as error:
+        say(str(error))
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.10g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
