@@ -220,8 +220,9 @@ The spec check alone took about 330 run-minutes against the 200 core-minutes tha
 benches of this round do not fit, and a 2-core machine could not finish in 120 minutes. The measured rates set the
 levers, in this order:
 - The whole loop runs 23 to 26 s a reference cycle unloaded, against the 9 s that the plan's section 9 assumed. The
-  smaller counter and PFD did not move it: the truncation error, not the 20 ps maximum step, sets the time step
-  (section 7.1), and each time point costs about 22 ms against 9 ms for the array bench.
+  smaller counter and PFD did not move it, and a 30 ps maximum step ran only 3 % faster (section 7.1); each time
+  point costs about 22 ms against 9 ms for the array bench. Section 8.1 shows that neither the truncation tolerance
+  nor the iteration limit sets the step either.
 - The loop, ratio and static benches each run the model's block steps again before their whole loop (5 to 14
   minutes a corner under load), which alone costs about 60 run-minutes.
 - The pump fault reruns the model bench at every corner, about 50 run-minutes.
@@ -236,3 +237,68 @@ Until these are cut, the whole-loop benches cost about three times the plan's fi
 minute and finished in 33.7 minutes (exit 0), beside the CI run above: hold 14.3 ps, locked 1, -28.4 dBc, 7.27 mW,
 step 18.1 %, from band 1 and tap 30 with a start error of 149 ps, and build/lock_transient.png (doc/lock_transient.png
 is that plot).
+
+## 8 Cost of CI
+
+The CI run of 31b7318 (the commit after 47d880f, with the raised time-outs) took 4244 s and ended in SIGNOFF FAIL
+only because five pending rows (lock_tt, power, lock_all, lock_detect, glitch_free) were met and had to be removed:
+the loop bench finished at every corner. Its figures stand in README.md. This round cut the cost of the benches
+without changing what they measure, and each cut was checked against the figures of the deck it replaced.
+
+### 8.1 Whole loop
+
+Six cycles of the loop deck at tt (build/coord/prof, four runs side by side, ngspice's `rusage all`) gave the
+counts below. Matrix loading is three quarters of the time, at about 3.5 ms an iteration for the 705 transistors.
+
+| Options | Accepted points | Rejected | Iterations | Analysis time |
+|---|---|---|---|---|
+| method=trap klu (the deck until now) | 8293 | 2280 | 39926 | 185 to 203 s |
+| reltol=2e-3 | 6951 | 1213 | 31870 | 137 to 154 s |
+| trtol=2 or 10, itl4=20 or 40 | 8293 | 2280 | 39926 | same |
+| bypass=1 | 8308 | 2296 | 39853 | 139 s, edges moved by 77 ps |
+| maximum step 50 ps | 7162 | 2846 | 39242 | 181 s, edges moved by 25 ps |
+
+The truncation tolerance and the iteration limit change nothing, so neither the truncation error nor Newton's limit
+sets the step. A relative tolerance of 2e-3 moved the edges of eight cycles by under 3 ps. The loop bench at tt with
+it (build/coord/wtrt, signoff sim) gave hold 12.2 ps, locked 1, -28.41 dBc, 7.270 mW and step 18.2 %, against
+14.3 ps, -28.40 dBc, 7.268 mW and 18.1 % at the default (`make` on 5f69aa5), with 39149 points against 46855. The
+static bench at tt with it gave code 25 and 2.6 ps (2.1 ps at the default in the CI run of 47d880f), and in its first
+mismatch sample code 22 and 5.8 ps (3.4 ps). The loop, ratio and static decks now use it.
+
+### 8.2 Block steps
+
+The block decks that the model, loop and ratio benches run at every corner were shortened, one deck at a time, each
+checked against the deck it replaced at tt and ff (run folders under build/cpfast, build/oscpts, build/oscsplit,
+build/ctrarr, build/jitfast; schematic).
+
+| Step | Before (s, tt / ff) | After (s, tt / ff) | How | Largest change of a figure |
+|---|---|---|---|---|
+| cp | 112 / 307 | 77 / 89 | ladder alone with 100 ps code edges, ramp faster where the currents are flat, pulse run ends at 34 ns | 0.10 % in Icp, 0.66 mV in compliance, 0.06 mV in a tap |
+| osc_points | 85 / 117 (analysis) | 31 / 46 | pump out of the ring runs into benches/compliance.sp, ramps at 100 ns samples, ring runs sized from the previous band | 0.14 % in frequency, 0.84 mV in compliance |
+| counter | 130 / 197 (analysis) | 109 / 168 | window flag started, gminfactor=100 for the operating points | 0.0005 ring period in capture |
+| array (runs=2) | 84 / 102 | 81 / 92 | skew and beta runs end at edge 13 | beta 0.00001, skew statistic +0.26 ps at ff |
+| jitter | 101 / 127 | 84 / 98 | one .noise run for the path's stages, ISF deck on KLU | 0.05 % |
+| osc bench (signoff sim, -40 C) | 398 for tt's two runs / 235 | 160 / 105 | compliance deck first, then the rings alone | 0.12 % in frequency, 0.12 %-points in overlap |
+
+The model bench through signoff sim at tt took 471 s with every step (build/oscsplit/model_tt), against 828 s in
+the CI run of 47d880f under CI's load. The ratio bench, whose start is in lock, now runs only the pump and tuning
+steps that its band table and taps need, at the trim's middle code, as section 9 of the architecture plans.
+
+The band-bank wiring fault is still caught by the new osc bench: band_overlap -1.6 % at ss 125 C on a patched copy
+(build/oscbench/fault_ss).
+
+### 8.3 Whole-loop benches after the cuts
+
+The runs below went through `signoff sim -j 1` on this round's tree (schematic), beside other runs of the round.
+
+| Run | Corner | Figures | Wall time |
+|---|---|---|---|
+| loop, build/coord/wtrt | tt | hold 12.2 ps, locked 1, -28.41 dBc, 7.27 mW, step 18.2 % | 24.6 min (model steps 7.3) |
+| loop, build/coord/wtrt | ff | hold 27.1 ps, locked 1, -29.26 dBc, 9.48 mW, step 28.1 % | 31.7 min (model steps 12.6) |
+| ratio, build/coord/wtst | tt | min_pulse_pct 82.5 %, band 1, tap 30 | 10.7 min (steps 2.1) |
+| ratio, build/coord/wtr2 | ff | min_pulse_pct 88.3 %, band 3, tap 34 | 12.3 min (steps 2.7) |
+
+At ff the transistor loop answers the 167 ps phase step with an overshoot of 98 ps where the model gives 71 ps, so
+step_pct stays at 28 %. The model with g 0.25 and beta 0.30, in place of the fitted 0.21 and 0.40, comes within
+12 %. beta measured on the array at the loop's own point (band 3, 1.03 V) is 0.391 against 0.396 at the array
+bench's band 2 and 0.89 V (build/coord/beta_ff), so the operating point does not explain it.
