@@ -38,32 +38,30 @@ The loop is shown below. In the loop, ratio and static benches the logic drives 
 ## 2 Results
 
 The table gives every row of the specification with its figure. Unless the row says otherwise, each figure comes
-from `signoff run signoff/seltrim.toml` in a clean clone (the run that .ci/run makes, here on commit 47d880f), on the
-schematic with estimated wire loads. Nothing is extracted yet. Model figures come from the model bench, whose
-parameters are measured on the schematic at the same corner. That run ended in SIGNOFF FAIL, because the loop bench
-hit its 30-minute time-out at every corner under CI's load (doc/runs.md, section 7.4), so the loop rows give the
-figures of the `signoff sim` runs named in the table. The time-outs are raised since, and CI has not run again.
-Rows marked open stand in signoff/pending with their reasons.
+from `signoff run signoff/seltrim.toml` in a clean clone (the run that .ci/run makes, here on commit 1b99de3, which
+ended in SIGNOFF OPEN), on the schematic with estimated wire loads. Nothing is extracted yet. Model figures come from
+the model bench, whose parameters are measured on the schematic at the same corner. Rows marked open stand in
+signoff/pending with their reasons.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
 | range_low | at most 300 MHz | 125 MHz at tt -40 C, 153 MHz at tt 125 C (worst corner 202 MHz, ff 125 C) | osc bench, every corner | met |
 | range_high | at least 600 MHz | 1109 MHz at tt -40 C, 890 MHz at tt 125 C (worst corner 750 MHz, ss 125 C) | osc bench, every corner | met |
 | band_overlap | at least 10 % | 105 % at tt -40 C, 59 % at tt 125 C (worst corner 52.8 %, ss 125 C) | osc bench, every corner | met |
-| relock | at most 1.5 us | 1.44 us at tt, 1.75 us at ss, 4.53 us at ff | model bench, every corner | open |
+| relock | at most 1.5 us | 1.44 us at tt, 1.73 us at ss, 4.53 us at ff | model bench, every corner | open |
 | cold_start | at most 10 us | 7.44 us at tt, 7.99 us at ss, 7.40 us at ff | model bench, every corner | met |
-| jitter | at most 10 ps | 6.67 ps at tt, 5.75 ps at ss, 6.71 ps at ff (estimate from simulated sensitivities and device noise) | model bench, every corner | met |
-| relock_stretch, jitter_stretch | 0.5 us, 7 ps | 1.44 to 4.53 us; 5.75 to 6.71 ps | model bench | printed, gate nothing |
-| lock_tt | at most 50 ps | 14.3 ps over the last ten cycles before the step (`make` in a clean clone of 5f69aa5, 33.7 minutes); in the CI run the bench hit its 30-minute time-out | loop bench with the logic, tt | open (time-out) |
-| lock_all | at most 50 ps | 14.3 ps at tt (same run), 18.5 ps at ss (signoff sim, build/cosim/sim_ss1); ff not measured (time-out in CI) | loop bench with the logic | open |
-| lock_detect | lock declared | 1 at tt and ss (same runs); ff not measured | loop bench with the logic | open |
-| spur | at most -32 dBc | -28.4 dBc at tt, -27.2 dBc at ss (same runs) | loop bench with the logic | open |
-| power | at most 12 mW | 7.27 mW (`make` in a clean clone of 5f69aa5); in the CI run the bench hit its time-out | loop bench, tt | open (time-out) |
-| model_agreement | at most 20 % | 18.1 % at tt, 16.7 % at ss (same runs); ff not measured | loop bench phase step | open |
-| glitch_free | at least 40 % | 82.5 % at tt, 85.8 % at ss; ff not measured (30-minute time-out) | ratio bench with the logic | open |
-| static_error | at most 30 ps | 2.1 ps at tt (code 25), 6.3 ps at ss (code 31), 7.3 ps at ff (code 20) | static bench | met |
-| static_error_mismatch | at most 30 ps, each of 5 samples | 0.25 to 7.0 ps at codes 19 to 27 | static bench, tt, five mismatch samples | met |
-| skew | at most 12 ps, mean + 3 sigma | 8.57 ps at tt, 7.76 ps at ss, 10.5 ps at ff | array bench, ten mismatch samples a corner | met |
+| jitter | at most 10 ps | 6.65 ps at tt, 5.75 ps at ss, 6.64 ps at ff (estimate from simulated sensitivities and device noise) | model bench, every corner | met |
+| relock_stretch, jitter_stretch | 0.5 us, 7 ps | 1.44 to 4.53 us; 5.75 to 6.65 ps | model bench | printed, gate nothing |
+| lock_tt | at most 50 ps | 11.2 ps over the last ten cycles before the step | loop bench with the logic, tt | met |
+| lock_all | at most 50 ps | 11.2 ps at tt, 16.8 ps at ss, 27.1 ps at ff | loop bench with the logic | met |
+| lock_detect | lock declared | 1 at tt, ss and ff | loop bench with the logic | met |
+| spur | at most -32 dBc | -28.4 dBc at tt, -27.4 dBc at ss, -29.3 dBc at ff | loop bench with the logic | open |
+| power | at most 12 mW | 7.27 mW | loop bench, tt | met |
+| model_agreement | at most 20 % | 18.5 % at tt, 16.1 % at ss, 28.1 % at ff | loop bench phase step | open |
+| glitch_free | at least 40 % | 82.5 % at tt, 85.4 % at ss, 88.3 % at ff | ratio bench with the logic | met |
+| static_error | at most 30 ps | 2.6 ps at tt (code 25), 6.6 ps at ss (code 31), 3.3 ps at ff (code 21) | static bench | met |
+| static_error_mismatch | at most 30 ps, each of 5 samples | 2.2 to 6.0 ps at codes 18 to 28 | static bench, tt, five mismatch samples | met |
+| skew | at most 12 ps, mean + 3 sigma | 8.64 ps at tt, 7.70 ps at ss, 10.63 ps at ff | array bench, ten mismatch samples a corner | met |
 | modes | no bad start | 0 of 4 starts in every sample; largest final phase difference 0.67 degrees, slowest decay 0.099 a cycle (ss) | modes bench, four mismatch samples a corner | met |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 10 cases, 0 unknown bits | 0 failures in 23 cases, 0 unknown bits | logic bench (cocotb and Icarus around the model) | met |
 | flow_drc, flow_antenna, flow_setup, flow_hold | as locked | none | logic flow, not built | open |

@@ -302,3 +302,39 @@ At ff the transistor loop answers the 167 ps phase step with an overshoot of 98 
 step_pct stays at 28 %. The model with g 0.25 and beta 0.30, in place of the fitted 0.21 and 0.40, comes within
 12 %. beta measured on the array at the loop's own point (band 3, 1.03 V) is 0.391 against 0.396 at the array
 bench's band 2 and 0.89 V (build/coord/beta_ff), so the operating point does not explain it.
+
+### 8.4 CI run of 1b99de3
+
+`bash .ci/run` in a clean clone of commit 1b99de3, with an empty HOME and a read-only copy of the shared documents
+beside it, passed 541 unit tests and ended in SIGNOFF OPEN (exit 0): every failure is on the pending list (relock at
+ss and ff, spur, model_agreement at ff, and the four flow rows of the logic flow, which is not built yet). The spec
+check took 1832 s with 17 of 24 items met, and the faults check 977 s with all three faults caught. The shell's
+`time` gave 49.8 minutes of wall time, 266.1 minutes of user time and 2.4 of system time, so the run used about 268
+core-minutes.
+
+| Bench | Runs | Run-minutes | Each | Before (CI of 47d880f) |
+|---|---|---|---|---|
+| osc | 6 | 10.4 | 1.7 min | 21.3 |
+| array | 30 | 26.0 | 0.9 min | 36.0 |
+| modes | 12 | 10.1 | 0.8 min | 11.8 |
+| model | 3 | 30.7 | 9.5 to 11.4 min | 48.3 |
+| loop | 3 | 75.5 | 22.5 to 28.9 min (model steps 6.8 to 8.8, whole loop 15.7 to 20.0) | 87.7 (time-outs) |
+| ratio | 3 | 35.1 | 10.8 to 12.8 min | 72.7 |
+| static | 8 | 44.6 | 4.8 to 6.2 min | 51.1 |
+| logic | 1 | 0.3 | 18 s | 0.3 |
+| fault pump_filter_slip (model bench at every corner) | 3 | 24.4 | 8.1 min | 45.0 |
+| fault band_bank_wiring (osc bench at every corner) | 6 | 10.6 | 1.8 min | 24.4 |
+| fault logic_ratio_change | 1 | 0.2 | 12 s | |
+| In all | 76 | 268 | | 329 + 70 |
+
+### 8.5 Budget arithmetic
+
+The run used about 268 core-minutes against the 200 that CI must stay under, and 50 minutes of wall time against the
+30 it aims at, so a 2-core machine would need about 135 minutes against its 120. The whole loop is the cost that is
+left: its 335 reference cycles a run of CI (3 x 44 in the loop bench, 3 x 25 in the ratio bench, 8 x 16 in the static
+bench, plus their free runs) take about 140 run-minutes at 20 to 24 s a cycle under CI's load, and the loop bench at
+ff, 29 minutes with its steps, sets the wall time. The counter holds 294 of the whole loop's 705 transistors and
+switches at the ring's rate, and matrix loading is three quarters of the time (section 8.1), so a counter of the
+plan's customary size (under 221, about 150 for the same functions) would take about a fifth off every whole-loop
+cycle, some 30 run-minutes. The other 40 must come from the remaining cycles: the static bench's free runs, and the
+loop bench's model steps (about 7 minutes a corner). This stays open in signoff/pending (plan.ci_budget).
