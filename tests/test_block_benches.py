@@ -459,11 +459,12 @@ def test_osc_points_overrides(tmp_path):
 @pytest.mark.parametrize("params", [{}, {"comp_lo": 0.4125}, {"comp_lo": 1.3875, "comp_hi": 0.4125},
                                     {"comp_lo": 0.4125, "comp_hi": 1.9}],
                          ids=["none", "low_end_only", "swapped", "above_supply"])
-def test_osc_points_refuses_a_missing_range(tmp_path, params):
-    code, figures, log = run_bench("osc_points.sp", RING, tmp_path, params=params)
+@pytest.mark.parametrize("deck, first", [("osc_points", "f0_mhz"), ("osc", "f_low_mhz")])
+def test_rings_refuse_a_missing_range(tmp_path, deck, first, params):
+    code, figures, log = run_bench(f"{deck}.sp", RING, tmp_path, params=params)
     assert code != 0
-    assert "osc_points: comp_lo and comp_hi must give the compliance range" in log
-    assert "f0_mhz" not in figures
+    assert f"{deck}: comp_lo and comp_hi must give the compliance range" in log
+    assert first not in figures
     assert "No. of Data Rows" not in log
 
 
@@ -542,17 +543,6 @@ def test_osc_known_ring(tmp_path):
     # No ramps and 24 points. Band 0 starts from short estimates in this
     # range, so its top runs twice more and its middle and bottom once more.
     assert log.count("No. of Data Rows") == 24 + 4
-
-
-@pytest.mark.parametrize("params", [{}, {"comp_lo": 0.4125}, {"comp_lo": 1.3875, "comp_hi": 0.4125},
-                                    {"comp_lo": 0.4125, "comp_hi": 1.9}],
-                         ids=["none", "low_end_only", "swapped", "above_supply"])
-def test_osc_refuses_a_missing_range(tmp_path, params):
-    code, figures, log = run_bench("osc.sp", RING, tmp_path, params=params)
-    assert code != 0
-    assert "osc: comp_lo and comp_hi must give the compliance range" in log
-    assert "f_low_mhz" not in figures
-    assert "No. of Data Rows" not in log
 
 
 # ------------------------------------------------------------------------------
