@@ -10,11 +10,11 @@ RUNS    := build/signoff/seltrim.sim
 # call python3, so the venv goes first on PATH
 VENV     := build/venv
 PYTHON   := $(VENV)/bin/python
-PACKAGES := numpy matplotlib pytest cocotb
+PACKAGES := numpy matplotlib pytest cocotb klayout
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/mplconfig
 
-.PHONY: lock osc array counter model logic sim crossings plots unit test venv clean
+.PHONY: lock osc array counter model logic sim crossings layout plots unit test venv clean
 
 #------------------------------------------------------------------------------
 # Main job: the transistor loop with the logic at the typical corner
@@ -68,6 +68,10 @@ crossings: $(PYTHON)
 	        || echo "make: $$bench at $$corner failed or printed an error, see $$log"; \
 	    grep -E "^$$bench $$corner:" $$log || echo "make: no figures from $$bench at $$corner"; \
 	done; done
+
+# the array's layout, written to build/layout/seltrim_array.gds only
+layout: $(PYTHON)
+	$(PYTHON) layout/seltrim_array.py
 
 # committed plots, from runs of this tree
 plots: $(PYTHON)

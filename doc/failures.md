@@ -617,3 +617,33 @@ Each failure met while building the loop is kept here with its symptom, its caus
   above its steady value.
 - Cause: the in-phase start.
 - Fix: none; the window is kept so that the fitted figures do not move.
+
+## 14 Array layout
+
+### 14.1 mcon at licon's spacing
+- Symptom: KLayout ct.2 (2310 errors) and Magic mcon.2 (4620) on the first core.
+- Cause: mcon was placed at licon's 0.17 um spacing, and mcon needs 0.19 um.
+- Fix: a separate mcon column at a 0.36 um pitch.
+
+### 14.2 Latch-up distance in the tall p-channel fingers
+- Symptom: Magic LU.3 (p-diffusion to n-tap under 15 um) 31 times in the 14 to 16 um fingers.
+- Cause: the one n-well tap row sat 16 to 17 um from the fingers' far ends, and a tap strip without contacts does
+  not count.
+- Fix: a second contacted tap strip under the gate bars.
+
+### 14.3 Unequal coupling runs
+- Symptom: the first drawn array ran at 388 MHz at tt with a 1.05 degree final phase between cores.
+- Cause: the pairs 1-2 and 3-4 went round the tile, about 400 um of met3 against 160 um for the others, so cores 2 and
+  4 carried about 21 fF more on each node.
+- Fix: those pairs leave from pins on the inner side; runs are now 172 to 190 um, 0.10 degree and 415 MHz.
+
+### 14.4 Ring nodes loaded inside the core
+- Symptom: the extracted array runs at about 0.69 of the schematic's frequency (band 1, 0.92 V, tt).
+- Cause: each ring node carries about 60 fF inside the core, because the n- and p-channel rows sit side by side and
+  every ring net crosses a 90 um met2 channel.
+- Fix: none yet; a compact floorplan for each stage is the next step.
+
+### 14.5 Benches name nodes that the drawn array does not have
+- Symptom: the modes bench stops on an .ic syntax error at v(xarray.oc1) on the extracted array.
+- Cause: without its wire loads, core k's output node is the port ok.
+- Fix: not in the benches yet; the .ic lines move to the o ports when the array's layout goes into signoff.
