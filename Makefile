@@ -69,9 +69,11 @@ crossings: $(PYTHON)
 	    grep -E "^$$bench $$corner:" $$log || echo "make: no figures from $$bench at $$corner"; \
 	done; done
 
-# the array's layout, written to build/layout/seltrim_array.gds only
+# the array's layout, written to build/layout/seltrim_array.gds only, and its
+# picture (doc/layout.png is a copy of it)
 layout: $(PYTHON)
 	$(PYTHON) layout/seltrim_array.py
+	$(PYTHON) layout/layout_plot.py
 
 # committed plots, from runs of this tree
 plots: $(PYTHON)

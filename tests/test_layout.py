@@ -146,3 +146,38 @@ def test_every_port_is_labelled_once_in_the_top_cell(array):
     for pair in drawing.LABEL.values():
         labels += [shape.text.string for shape in top.shapes(layout.layer(*pair)).each() if shape.is_text()]
     assert sorted(labels) == sorted(header.group(1).split())
+
+
+# ------------------------------------------------------------------------------
+# Picture
+# ------------------------------------------------------------------------------
+import layout_plot  # noqa: E402
+
+
+def test_picture_refuses_a_missing_gds(tmp_path, capsys):
+    assert layout_plot.main([str(tmp_path / "none.gds"), str(tmp_path / "out.png")]) == 1
+    assert "does not exist" in capsys.readouterr().err
+    assert not (tmp_path / "out.png").exists()
+
+
+def test_picture_refuses_a_garbled_gds(tmp_path, capsys):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a stream file")
+    assert layout_plot.main([str(garbled), str(tmp_path / "out.png")]) == 1
+    assert "not a readable GDS" in capsys.readouterr().err
+
+
+def test_picture_of_a_drawn_cell(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("box")
+    top.shapes(layout.layer(68, 20)).insert(db.Box(0, 0, 20000, 10000))
+    gds = tmp_path / "box.gds"
+    layout.write(str(gds))
+    png = tmp_path / "box.png"
+    assert layout_plot.main([str(gds), str(png), "--width", "200"]) == 0
+    data = png.read_bytes()
+    assert data[:8] == b"\x89PNG\r\n\x1a\n"
+    # the picture keeps the cell's 2:1 aspect
+    assert int.from_bytes(data[16:20], "big") == 200
+    assert int.from_bytes(data[20:24], "big") == 100

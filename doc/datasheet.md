@@ -65,9 +65,17 @@ held voltage. The charge balance is taken at 20 ps steps; 5 ps steps give +1.9 %
 | Error of the in-phase mode at release (ps) | 271 | 361 | 205 |
 | beta | 0.359 | 0.365 | 0.396 |
 
-These figures come from the model bench of the CI run of commit 47d880f (`signoff run`, schematic), which runs the
-cp, pfd, refin, compliance, osc_points, counter (short mode) and array decks at every corner. The capture figures come from the counter bench on the array
-in its short mode, and beta from the array bench's stepped run (benches/array.sp with runs=2).
+These figures come from the model bench of the CI run of commit 47d880f (`signoff run`, schematic), which ran the
+cp, pfd, refin, osc_points, counter (short mode) and array decks at every corner; the compliance deck has since
+taken osc_points' ramps, within 0.84 mV (doc/runs.md, section 8.2). The capture figures come from the counter bench
+on the array in its short mode, and beta from the array bench's stepped run (benches/array.sp with runs=2).
+
+The array is drawn by layout/seltrim_array.py (doc/layout.png): four cores at the quadrants of a 366.0 x 345.4 um
+tile (126,424 um2), each core 115.5 x 73.6 um, with the twelve coupling resistors and the coupling and bias wires
+on met3. It has no DRC error in the kit's KLayout deck or in Magic's rules and matches the schematic without its
+wire loads in LVS (build/layout/array). Its extraction runs at about 0.69 of the schematic's frequency at band 1 and
+0.92 V at tt, so every figure above is still schematic, and the array enters the benches once the bands and the loop
+are re-centred.
 
 ## 3 Logic
 
