@@ -79,7 +79,7 @@ doc/datasheet.md and doc/runs.md.
 `make` runs the main job on its embedded default: the loop bench at the typical corner. It measures the blocks the
 model needs, fits the model, takes the model's preset band and tap for N = 8, then runs the whole transistor loop with
 the logic in d_cosim through lock, a hold and a reference phase step. It reports its progress every minute, prints
-the loop's figures and copies the lock transient to build/lock_transient.png. It takes about 30 minutes on one core.
+the loop's figures and copies the lock transient to build/lock_transient.png. It takes about 25 minutes on one core (23.4 minutes in a clean clone of 4329866 with an empty HOME).
 
     make
 
@@ -93,7 +93,8 @@ Both make their own Python venv in build/venv on first use. Other targets run on
 logic` (the logic's cocotb bench and reset test, under a minute), `make osc`, `make array`, `make counter` (the full
 capture and stopped-reference bench, 3 to 8 minutes), `make sim BENCH=static` (also ratio, modes, cp, pfd, refin,
 compliance), `make crossings` (each block's shortest bench at the four crossings of benches/crossings.toml, outside
-CI) and `make plots`.
+CI), `make layout` (the array's GDS in build/layout/ and its picture, drawn by layout/seltrim_array.py with the
+klayout package from PyPI) and `make plots`.
 
 ## 4 Sign-off
 
