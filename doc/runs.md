@@ -338,3 +338,11 @@ switches at the ring's rate, and matrix loading is three quarters of the time (s
 plan's customary size (under 221, about 150 for the same functions) would take about a fifth off every whole-loop
 cycle, some 30 run-minutes. The other 40 must come from the remaining cycles: the static bench's free runs, and the
 loop bench's model steps (about 7 minutes a corner). This stays open in signoff/pending (plan.ci_budget).
+
+### 8.6 CI run of 03dc4c9
+
+`bash .ci/run` on a clean clone of 03dc4c9, which adds the array's layout script and its tests (the klayout package
+joins the venv), ended in SIGNOFF OPEN (exit 0) with the same figures and the same open rows as the run of 1b99de3.
+552 unit tests passed. The spec check took 2375 s and the faults check 1079 s (3 of 3 caught). Wall time was 60.8
+minutes, and user plus system time was 274.3 core-minutes. An OpenROAD run of the logic's flow script was going on the
+same machine throughout, so the wall time is longer than the 49.8 minutes of section 8.4 for the same benches.
