@@ -1,0 +1,41 @@
+#------------------------------------------------------------------------------
+# config.mk
+# OpenROAD flow settings for seltrim_logic
+#------------------------------------------------------------------------------
+FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+RTL_DIR  := $(abspath $(FLOW_DIR)/../rtl)
+LIB_DIR  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME        = seltrim_logic
+export DESIGN_NICKNAME    = seltrim_logic
+export PLATFORM           = sky130hd
+
+export VERILOG_FILES      = $(sort $(wildcard $(RTL_DIR)/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
+
+#------------------------------------------------------------------------------
+# Corners
+#------------------------------------------------------------------------------
+# The kit has no hd views at the part's own ends (1.71 V at 125 C, 1.89 V at
+# -40 C). The slow view gives up 25 C for 110 mV less supply, and the fast
+# view has 60 mV more supply.
+export CORNERS            = slow fast
+export SLOW_LIB_FILES     = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES     = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+export SETUP_SLACK_MARGIN = 0.05
+export HOLD_SLACK_MARGIN  = 0.10
+
+#------------------------------------------------------------------------------
+# Floorplan and placement
+#------------------------------------------------------------------------------
+export CORE_UTILIZATION   = 40
+export CORE_ASPECT_RATIO  = 1
+export CORE_MARGIN        = 2
+export PLACE_DENSITY      = 0.60
+
+#------------------------------------------------------------------------------
+# Run
+#------------------------------------------------------------------------------
+export NUM_CORES          = 1

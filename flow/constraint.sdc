@@ -1,0 +1,89 @@
+#------------------------------------------------------------------------------
+# constraint.sdc
+# Timing constraints for seltrim_logic
+#------------------------------------------------------------------------------
+current_design seltrim_logic
+
+#------------------------------------------------------------------------------
+# Clocks
+#------------------------------------------------------------------------------
+set ref_period 13.333
+set div_period 3.0
+
+create_clock -name ref_clk -period $ref_period [get_ports ref_clk]
+
+# div is core 1's ring divided by N, and a free-running ring can sit far from
+# N times the reference while the bands are searched. The fastest ring on the
+# schematic (1358 MHz, ff at -40 C) over N = 4 gives 2.95 ns, within 2 % of
+# the 3.0 ns set here. No start aims for band 0 at the top of the ladder with
+# N = 4.
+create_clock -name div -period $div_period [get_ports div]
+
+set_clock_uncertainty -setup 0.10 [all_clocks]
+set_clock_uncertainty -hold  0.05 [all_clocks]
+
+#------------------------------------------------------------------------------
+# Derates
+#------------------------------------------------------------------------------
+set_timing_derate -early 0.95
+set_timing_derate -late  1.05
+
+#------------------------------------------------------------------------------
+# Drive and load
+#------------------------------------------------------------------------------
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
+set_load 0.020 [all_outputs]
+
+#------------------------------------------------------------------------------
+# Register bus, reference domain
+#------------------------------------------------------------------------------
+set bus_inputs [get_ports {reg_address[*] reg_write_data[*] reg_write}]
+set_input_delay -clock ref_clk -max 2.0 $bus_inputs
+set_input_delay -clock ref_clk -min 0.0 $bus_inputs
+
+#------------------------------------------------------------------------------
+# Analog controls and status
+#------------------------------------------------------------------------------
+# The 1 ns is wiring to the analog blocks. The counter takes band, N and
+# inj_en again at its own wrap, half a reference period after they change.
+set ref_outputs [get_ports {bin0 bin1 bin2 nsel0 nsel1 nsel2 inj_en cp_en preset
+                            p0 p1 p2 p3 p4 p5 bias_en t0 t1 t2 t3 t4 cal_fail
+                            reg_read_data[*]}]
+set_output_delay -clock ref_clk -max 1.0 $ref_outputs
+set_output_delay -clock ref_clk -min 0.0 $ref_outputs
+
+set div_outputs [get_ports {locked lor}]
+set_output_delay -clock div -max 0.6 $div_outputs
+set_output_delay -clock div -min 0.0 $div_outputs
+
+#------------------------------------------------------------------------------
+# Crossings between ref_clk and div
+#------------------------------------------------------------------------------
+# Every crossing lands on a two-flop synchroniser or on a pin that the
+# analog side does not sample on either clock. One div period bounds the skew
+# between the bits of the Gray reference count, and hold is not checked.
+set_max_delay -ignore_clock_latency $div_period -from [get_clocks ref_clk] -to [get_clocks div]
+set_max_delay -ignore_clock_latency $div_period -from [get_clocks div] -to [get_clocks ref_clk]
+
+# The watchdog's gate and the status bits reach the reference-domain pins,
+# which the analog side and the bus read with no relation to div, within
+# one div period of their own edge.
+set_max_delay -ignore_clock_latency [expr {$div_period + 1.0}] -from [get_clocks div] -to $ref_outputs
+
+set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks div]
+set_false_path -hold -from [get_clocks div] -to [get_clocks ref_clk]
+
+#------------------------------------------------------------------------------
+# Asynchronous inputs
+#------------------------------------------------------------------------------
+# rc0 to rc3, late and inwin come from the counter, clocked by core 1's ring,
+# and each is taken through a two-flop synchroniser on ref_clk. The Gray count
+# needs its bits to arrive within one div period of each other.
+set ring_inputs [get_ports {rc0 rc1 rc2 rc3 late inwin}]
+set_max_delay $div_period -from $ring_inputs
+set_false_path -hold -from $ring_inputs
+
+# reset clears both domains at once and is released with no synchroniser on
+# either clock, so its release is bounded here rather than timed.
+set_max_delay 5.0 -from [get_ports reset]
+set_false_path -hold -from [get_ports reset]

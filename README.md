@@ -64,7 +64,7 @@ signoff/pending with their reasons.
 | skew | at most 12 ps, mean + 3 sigma | 8.64 ps at tt, 7.70 ps at ss, 10.63 ps at ff | array bench, ten mismatch samples a corner | met |
 | modes | no bad start | 0 of 4 starts in every sample; largest final phase difference 0.67 degrees, slowest decay 0.099 a cycle (ss) | modes bench, four mismatch samples a corner | met |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 10 cases, 0 unknown bits | 0 failures in 23 cases, 0 unknown bits | logic bench (cocotb and Icarus around the model) | met |
-| flow_drc, flow_antenna, flow_setup, flow_hold | as locked | none | logic flow, not built | open |
+| flow_drc, flow_antenna, flow_setup, flow_hold | 0, 0, at least 0 ns, at least 0 ns | none in CI; by hand (build/flow/manual): 0, 0, -15.50 ns at slow, +0.13 ns at fast | logic flow (benches/flow.py), not in the configuration yet | open |
 
 The loop bench starts from the model's preset band and tap for N = 8 (band 1, tap 30 at tt) and from the model's
 worst starting phase, which the counter's hold makes flat over a ring period, so phase 0 is taken. The lock

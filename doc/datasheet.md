@@ -80,8 +80,10 @@ are re-centred.
 ## 3 Logic
 
 The logic is described in doc/logic.md: its ports, registers, sequences, band-table arithmetic, clock domains and
-the cases of its cocotb bench. It synthesises with Yosys (read_slang) to about 6,600 generic cells. The kit's
-OpenROAD flow has not been run on it yet.
+the cases of its cocotb bench. Through the kit's stock OpenROAD flow (flow/config.mk, sky130hd, slow and fast
+corners with a 5 % derate) it places 6661 cells in 68,472 um2 on a 374 x 374 um die, routes with no DRC or antenna
+violation and meets hold (+0.13 ns at fast), but misses setup at the slow corner by 15.5 ns (a by-hand run,
+build/flow/manual; doc/failures.md, section 15).
 
 ## 4 Model
 

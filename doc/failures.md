@@ -647,3 +647,30 @@ Each failure met while building the loop is kept here with its symptom, its caus
 - Symptom: the modes bench stops on an .ic syntax error at v(xarray.oc1) on the extracted array.
 - Cause: without its wire loads, core k's output node is the port ok.
 - Fix: not in the benches yet; the .ic lines move to the o ports when the array's layout goes into signoff.
+
+## 15 Logic flow
+
+### 15.1 Setup at the slow corner
+- Symptom: setup slack -15.50 ns at the slow corner (smallest reference period 28.8 ns against 13.33 ns); the fast
+  corner passes at +1.21 ns.
+- Cause: the last secant cycle of the sequencer runs two restoring divider steps, the shift, the correction and the
+  tap arithmetic into every table_tap entry in one reference cycle, about 144 cells and 28 ns at slow. Before
+  layout, the count to secant_overflow (-4.7 ns), issue_band to the multiplier (-3.3 ns) and the product to best_*
+  (-3.0 ns) fail too.
+- Fix: not made yet; the quotient and the corrected tap get registers of their own, and the table's product and
+  compare are pipelined.
+
+### 15.2 locked through logic in the div domain
+- Symptom: lost to the locked pin is -0.91 ns at slow, and div to reg_read_data[0] -0.40 ns.
+- Cause: locked is combinational through pending and gate.
+- Fix: not made yet; gate and locked get registers in the div domain.
+
+### 15.3 Flow run time
+- Symptom: 76 minutes on one core.
+- Cause: pin access runs up to three times at about 8 minutes, detailed routing takes 37 minutes single-threaded, and
+  repair churns on the path of 15.1.
+- Fix: none found within one thread; the RTL fix removes the churn.
+
+### 15.4 Stale flow steps
+- Symptom: make in an existing work folder kept the steps of an earlier run.
+- Fix: the flow bench clears its own work folder first.
