@@ -346,3 +346,13 @@ joins the venv), ended in SIGNOFF OPEN (exit 0) with the same figures and the sa
 552 unit tests passed. The spec check took 2375 s and the faults check 1079 s (3 of 3 caught). Wall time was 60.8
 minutes, and user plus system time was 274.3 core-minutes. An OpenROAD run of the logic's flow script was going on the
 same machine throughout, so the wall time is longer than the 49.8 minutes of section 8.4 for the same benches.
+
+## 9 Logic flow
+
+The stock OpenROAD flow ran once by hand on the logic (build/flow/manual, `make` of flow/config.mk on one core,
+sky130hd, slow and fast corners with a 5 % derate), beside other runs. It took 4578 s: pin access about 8 minutes,
+run up to three times; global routing's timing repair 309 s; detailed routing 2225 s. benches/flow.py's parser gave
+0 routing violations, 0 antenna violations (after 4 diodes), setup -15.50 ns at the slow corner (+1.21 ns at fast),
+hold +0.13 ns at the fast corner (+0.58 ns at slow), 6661 cells and 68,472 um2. The bench has no [[bench]] entry
+yet: one run costs more than a third of CI's whole budget, and setup fails until the sequencer's secant step is
+pipelined (doc/failures.md, section 15).
