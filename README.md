@@ -11,7 +11,8 @@ All circuits are hand-written SPICE on the SKY130 PDK (spice/, one block a file)
 starts the loop, detects lock and loss of reference, changes the ratio and finds the trim code is SystemVerilog in
 rtl/ (doc/logic.md). The phase-domain model in model/ takes its parameters from the block benches at each corner and
 runs the logic around it, and the whole-loop benches run the same logic inside the transistor loop through ngspice's
-d_cosim and Icarus. The array's layout is not drawn yet, and signoff/pending lists what is still open.
+d_cosim and Icarus. The array's layout is drawn by layout/seltrim_array.py (doc/layout.png) but does not enter the benches yet,
+and signoff/pending lists what is still open.
 
 ## 1 Block diagram
 
