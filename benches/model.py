@@ -21,6 +21,7 @@ from decks import DeckError, figures as printed, simulate  # noqa: E402
 from model.fit import F_REF, FitError, fit, opposite, pump, tuning  # noqa: E402
 from model.params import save, shape_ratio  # noqa: E402
 from model.release import feedback_figures  # noqa: E402
+from pump_range import RangeError, check_end, ring_params  # noqa: E402
 
 TARGET = 600e6
 
@@ -121,22 +122,18 @@ def step(name, deck, script, expect, folder, params=None):
 
 def compliance_range(found):
     """Deck parameters of the ring runs from the compliance step's figures."""
-    if found is None:
-        raise BenchError("the compliance step gave no figures")
-    missing = [name for name in ("comp_lo_v", "comp_hi_v", "temp_used_c", "vsup_v") if name not in found]
-    if missing:
-        raise BenchError(f"the compliance step printed no {missing[0]}")
-    lo, hi = found["comp_lo_v"], found["comp_hi_v"]
-    if not 0 < lo < hi < found["vsup_v"]:
-        raise BenchError(f"the compliance range {lo} to {hi} V does not lie inside 0 to {found['vsup_v']} V")
-    return {"comp_lo": lo, "comp_hi": hi}
+    try:
+        return ring_params(found)
+    except RangeError as error:
+        raise BenchError(str(error)) from None
 
 
 def same_end(rings, pump):
     """Refuses ring runs made at another supply or temperature than their compliance range."""
-    if abs(rings["vsup_v"] - pump["vsup_v"]) > 1e-4 or abs(rings["temp_used_c"] - pump["temp_used_c"]) > 0.01:
-        raise BenchError(f"the rings ran at {rings['vsup_v']} V, {rings['temp_used_c']} C and their compliance "
-                         f"range came from {pump['vsup_v']} V, {pump['temp_used_c']} C")
+    try:
+        check_end(rings, pump["vsup_v"], pump["temp_used_c"], "osc_points")
+    except RangeError as error:
+        raise BenchError(str(error)) from None
     return True
 
 
@@ -345,8 +342,10 @@ def far_steps(steps, vsup, temp):
         if not done:
             return None
         found[name], steps.seconds[label] = done
-        if abs(found[name]["temp_used_c"] - temp) > 0.01 or abs(found[name]["vsup_v"] - vsup) > 1e-4:
-            steps.errors.append(f"{label}: ran at {found[name]['vsup_v']} V, {found[name]['temp_used_c']} C")
+        try:
+            check_end(found[name], vsup, temp, label)
+        except RangeError as error:
+            steps.errors.append(f"{label}: {error}")
             return None
     return found["osc_points"]
 

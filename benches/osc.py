@@ -13,11 +13,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "benches")]
 
 from decks import DeckError, simulate  # noqa: E402
+from pump_range import FIGURES, RangeError, check_end, ring_params  # noqa: E402
 
 PUMP_DECK = ROOT / "benches" / "compliance.sp"
 RING_DECK = ROOT / "benches" / "osc.sp"
 
-PUMP_FIGURES = ["comp_lo_v", "comp_hi_v", "temp_used_c", "vsup_v"]
 RING_FIGURES = ["comp_lo_v", "comp_hi_v", "f_low_mhz", "f_high_mhz", "overlap_pct", "temp_used_c", "vsup_v"]
 
 
@@ -55,26 +55,13 @@ def _missing(found, names, deck):
         raise BenchError(f"the {deck} deck printed no {absent[0]}")
 
 
-def _same_end(found, vdd, temp, deck):
-    if abs(found["vsup_v"] - vdd) > 1e-4 or abs(found["temp_used_c"] - temp) > 0.01:
-        raise BenchError(f"the {deck} deck ran at {found['vsup_v']} V, {found['temp_used_c']} C "
-                         f"instead of {vdd} V, {temp} C")
-
-
-def compliance_range(found, vdd, temp):
-    """Deck parameters of the ring runs from the compliance deck's figures."""
-    _missing(found, PUMP_FIGURES, "compliance")
-    _same_end(found, vdd, temp, "compliance")
-    lo, hi = found["comp_lo_v"], found["comp_hi_v"]
-    if not 0 < lo < hi < found["vsup_v"]:
-        raise BenchError(f"the compliance range {lo} to {hi} V does not lie inside 0 to {found['vsup_v']} V")
-    return {"comp_lo": lo, "comp_hi": hi}
-
-
 def check_rings(found, ranged, vdd, temp):
     """Refuses ring runs made at another supply, temperature or range than the pump's."""
     _missing(found, RING_FIGURES, "ring")
-    _same_end(found, vdd, temp, "ring")
+    try:
+        check_end(found, vdd, temp, "ring")
+    except RangeError as error:
+        raise BenchError(str(error)) from None
     for name, figure in (("comp_lo", "comp_lo_v"), ("comp_hi", "comp_hi_v")):
         if abs(found[figure] - ranged[name]) > 1e-5:
             raise BenchError(f"the ring deck used {figure} = {found[figure]} instead of {ranged[name]}")
@@ -89,8 +76,12 @@ def run():
 
     # pump alone, at the corner's supply and temperature
     start = time.time()
-    pump = simulate(PUMP_DECK, folder / "compliance", {"vsup": vdd, "temp_c": temp}, expect=PUMP_FIGURES)
-    ranged = compliance_range(pump, vdd, temp)
+    pump = simulate(PUMP_DECK, folder / "compliance", {"vsup": vdd, "temp_c": temp}, expect=list(FIGURES))
+    try:
+        ranged = ring_params(pump)
+        check_end(pump, vdd, temp, "compliance")
+    except RangeError as error:
+        raise BenchError(str(error)) from None
     say(f"compliance: {time.time() - start:.0f} s")
 
     # The rings run in the bench's own folder, so their point file sits where

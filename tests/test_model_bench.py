@@ -121,7 +121,7 @@ def test_compliance_range_refuses_a_bad_step(found, message):
 @pytest.mark.parametrize("rings", [dict(vsup_v=1.89, temp_used_c=25.0), dict(vsup_v=1.8, temp_used_c=-40.0)])
 def test_rings_at_another_end_are_refused(rings):
     assert bench.same_end(dict(vsup_v=1.8, temp_used_c=25.0), pumped())
-    with pytest.raises(bench.BenchError, match="compliance range came from 1.8 V, 25"):
+    with pytest.raises(bench.BenchError, match="osc_points deck ran at .* instead of 1.8 V, 25"):
         bench.same_end(rings, pumped())
 
 

@@ -618,6 +618,17 @@ Each failure met while building the loop is kept here with its symptom, its caus
 - Cause: the in-phase start.
 - Fix: none; the window is kept so that the fitted figures do not move.
 
+### 13.13 A new step skipped by the loop and ratio benches
+- Symptom: a compliance entry added to the model bench's step list would not have run in the loop and ratio benches.
+- Cause: those benches pass their own list of step names, which names osc_points alone.
+- Fix: a step that feeds another step's deck parameters runs whenever that step is chosen (NEEDS in
+  benches/model.py).
+
+### 13.14 Stale cells in copied run folders
+- Symptom: a by-hand osc run gave 103.3 % overlap at tt -40 C where signoff gave 104.65 %.
+- Cause: the copied cells.spice came from a run made before the core's select inverter was sized back.
+- Fix: every before and after comparison of the osc bench was made again through signoff sim on the current cells.
+
 ## 14 Array layout
 
 ### 14.1 mcon at licon's spacing

@@ -356,3 +356,8 @@ run up to three times; global routing's timing repair 309 s; detailed routing 22
 hold +0.13 ns at the fast corner (+0.58 ns at slow), 6661 cells and 68,472 um2. The bench has no [[bench]] entry
 yet: one run costs more than a third of CI's whole budget, and setup fails until the sequencer's secant step is
 pipelined (doc/failures.md, section 15).
+
+Neither CI run is under the 200 core-minutes that CI must stay under (section 8.5). The commits after 03dc4c9 (the
+layout picture, the flow scripts outside the configuration, one shared home for the pump-to-ring range checks, and
+docs) were not run through .ci/run. The unit tests ran on a clean clone of a6411d0, and the osc and model benches ran
+through signoff sim at tt after the range checks moved (build/coord/final_osc, build/coord/final_model).
