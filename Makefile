@@ -14,6 +14,10 @@ PACKAGES := numpy matplotlib pytest cocotb klayout
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/mplconfig
 
+# the array's layout, which every bench simulates as extracted; it is built
+# here and never committed
+GDS := build/layout/seltrim_array.gds
+
 .PHONY: lock osc array counter model logic sim crossings layout plots unit test venv clean
 
 #------------------------------------------------------------------------------
@@ -23,7 +27,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/mplconfig
 # printed either way and the transient is copied from the run folder
 LOOP_RUN := $(RUNS).loop/spec/loop/$(CORNER)
 
-lock: $(PYTHON)
+lock: $(PYTHON) $(GDS)
 	@echo "make: model steps, then the whole loop with the logic at $(CORNER), N = 8, about 30 minutes on one core"
 	rm -f $(LOOP_RUN)/loop/lock_transient.png
 	@signoff sim -j 1 signoff/seltrim.toml loop --corner $(CORNER) > build/lock.log 2>&1 & pid=$$!; \
@@ -40,16 +44,16 @@ lock: $(PYTHON)
 #------------------------------------------------------------------------------
 # One bench at one corner
 #------------------------------------------------------------------------------
-osc counter model logic: $(PYTHON)
+osc counter model logic: $(PYTHON) $(GDS)
 	signoff sim signoff/seltrim.toml $@ --corner $(CORNER)
 
 # any other bench of the configuration: make sim BENCH=cp CORNER=ss
-sim: $(PYTHON)
+sim: $(PYTHON) $(GDS)
 	@test -n "$(BENCH)" || { echo "make: name the bench, BENCH=..."; exit 1; }
 	signoff sim signoff/seltrim.toml $(BENCH) --corner $(CORNER)
 
 # one run without mismatch; the skew row itself runs ten samples
-array: $(PYTHON)
+array: $(PYTHON) $(GDS)
 	signoff sim signoff/seltrim.toml array --corner $(CORNER) --samples 0
 
 #------------------------------------------------------------------------------
@@ -59,7 +63,7 @@ CROSS      := benches/crossings.toml
 CROSSINGS  := $(shell awk '/^\[\[corner\]\]/ {c = 1} /^\[\[bench\]\]/ {c = 0} c && /^name/ {print $$3}' $(CROSS) | tr -d '"')
 CROSS_BENCHES := $(shell awk '/^\[\[bench\]\]/ {b = 1} /^\[\[corner\]\]/ {b = 0} b && /^name/ {print $$3}' $(CROSS) | tr -d '"')
 
-crossings: $(PYTHON)
+crossings: $(PYTHON) $(GDS)
 	@mkdir -p build/crossings
 	@for bench in $(CROSS_BENCHES); do for corner in $(CROSSINGS); do \
 	    log=build/crossings/$$bench.$$corner.log; \
@@ -71,9 +75,11 @@ crossings: $(PYTHON)
 
 # the array's layout, written to build/layout/seltrim_array.gds only, and its
 # picture (doc/layout.png is a copy of it)
-layout: $(PYTHON)
-	$(PYTHON) layout/seltrim_array.py
+layout: $(GDS)
 	$(PYTHON) layout/layout_plot.py
+
+$(GDS): layout/seltrim_array.py | $(PYTHON)
+	$(PYTHON) layout/seltrim_array.py
 
 # committed plots, from runs of this tree
 plots: $(PYTHON)
@@ -86,7 +92,7 @@ plots: $(PYTHON)
 unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-test: unit
+test: unit $(GDS)
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \

@@ -57,10 +57,10 @@ rsel  selsrc sel 2k
 
 * Every core starts from one in-phase state with only its mux out of step. Without it, a cold
 * array can sit near its balanced operating point for several cycles.
-.ic v(xarray.m1)={vdd} v(xarray.a1)=0 v(xarray.oc1)={vdd}
-.ic v(xarray.m2)={vdd} v(xarray.a2)=0 v(xarray.oc2)={vdd}
-.ic v(xarray.m3)={vdd} v(xarray.a3)=0 v(xarray.oc3)={vdd}
-.ic v(xarray.m4)={vdd} v(xarray.a4)=0 v(xarray.oc4)={vdd}
+.ic v(xarray.m1)={vdd} v(xarray.a1)=0 v(o1)={vdd}
+.ic v(xarray.m2)={vdd} v(xarray.a2)=0 v(o2)={vdd}
+.ic v(xarray.m3)={vdd} v(xarray.a3)=0 v(o3)={vdd}
+.ic v(xarray.m4)={vdd} v(xarray.a4)=0 v(o4)={vdd}
 
 *------------------------------------------------------------------------------
 * Array, bias and loads

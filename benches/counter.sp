@@ -127,10 +127,10 @@ cdnb   dnb     0 5f
 * Defined start
 *------------------------------------------------------------------------------
 * Rings in phase with the tap low, as in the loop bench.
-.ic v(xarray.m1) = {vdd} v(xarray.a1) = 0 v(xarray.oc1) = 0
-.ic v(xarray.m2) = {vdd} v(xarray.a2) = 0 v(xarray.oc2) = 0
-.ic v(xarray.m3) = {vdd} v(xarray.a3) = 0 v(xarray.oc3) = 0
-.ic v(xarray.m4) = {vdd} v(xarray.a4) = 0 v(xarray.oc4) = 0
+.ic v(xarray.m1) = {vdd} v(xarray.a1) = 0 v(o1) = 0
+.ic v(xarray.m2) = {vdd} v(xarray.a2) = 0 v(o2) = 0
+.ic v(xarray.m3) = {vdd} v(xarray.a3) = 0 v(o3) = 0
+.ic v(xarray.m4) = {vdd} v(xarray.a4) = 0 v(o4) = 0
 
 * Count 2, window closed, inj latched low, no release yet, band 1 latched
 * and the ring count at 0. The count, band and inj reach their values at the

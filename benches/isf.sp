@@ -73,10 +73,10 @@ ct3 t3 0 2f
 ct4 t4 0 2f
 
 * every core starts from one in-phase state
-.ic v(xarray.m1)={vdd} v(xarray.a1)=0 v(xarray.oc1)={vdd}
-.ic v(xarray.m2)={vdd} v(xarray.a2)=0 v(xarray.oc2)={vdd}
-.ic v(xarray.m3)={vdd} v(xarray.a3)=0 v(xarray.oc3)={vdd}
-.ic v(xarray.m4)={vdd} v(xarray.a4)=0 v(xarray.oc4)={vdd}
+.ic v(xarray.m1)={vdd} v(xarray.a1)=0 v(o1)={vdd}
+.ic v(xarray.m2)={vdd} v(xarray.a2)=0 v(o2)={vdd}
+.ic v(xarray.m3)={vdd} v(xarray.a3)=0 v(o3)={vdd}
+.ic v(xarray.m4)={vdd} v(xarray.a4)=0 v(o4)={vdd}
 
 *------------------------------------------------------------------------------
 * Charge kicks on core 1
@@ -84,7 +84,7 @@ ct4 t4 0 2f
 * 5 ps edges and 10 ps top carry qkick in tpulse
 ikm 0 xarray.m1  pulse(0 {ikick} {tfirst}            5p 5p 10p {period})
 ika 0 xarray.a1  pulse(0 {ikick} {tfirst+period/3}   5p 5p 10p {period})
-iko 0 xarray.oc1 pulse(0 {ikick} {tfirst+2*period/3} 5p 5p 10p {period})
+iko 0 o1 pulse(0 {ikick} {tfirst+2*period/3} 5p 5p 10p {period})
 
 *------------------------------------------------------------------------------
 * Quiet run for the period, gain run at vctrl + dvctrl, then the kicked run
@@ -135,7 +135,7 @@ alter @ika[pulse] = [ 0 $&ikick $&ta 5e-12 5e-12 1e-11 $&period ]
 alter @iko[pulse] = [ 0 $&ikick $&to 5e-12 5e-12 1e-11 $&period ]
 let tstop = tfirst + kicks * period + spacing * tper
 tran $&tstep $&tstop 0 $&tstep
-wrdata isf_kicked.txt v(o1) v(o2) v(o3) v(o4) v(xarray.m1) v(xarray.a1) v(xarray.oc1) v(xbuf1.n1) v(xbuf1.n2) v(xbuf1.n3) v(clk1) i(vdda) i(vddv)
+wrdata isf_kicked.txt v(o1) v(o2) v(o3) v(o4) v(xarray.m1) v(xarray.a1) v(xbuf1.n1) v(xbuf1.n2) v(xbuf1.n3) v(clk1) i(vdda) i(vddv)
 echo "isf_tfirst = $&tfirst"
 echo "isf_kick_period = $&period"
 echo "isf_ikick = $&ikick"

@@ -98,7 +98,7 @@ def kick_times(first, period, count):
 def isf_from_run(folder, figures, qkick, vdd):
     """ISF of nodes m, a and o, the quiet cycle's node voltages and the bias figures."""
     data = read_wrdata(Path(folder) / "isf_kicked.txt",
-                       ["v(o1)", "v(o2)", "v(o3)", "v(o4)", "v(xarray.m1)", "v(xarray.a1)", "v(xarray.oc1)",
+                       ["v(o1)", "v(o2)", "v(o3)", "v(o4)", "v(xarray.m1)", "v(xarray.a1)",
                         "i(vdda)", "i(vddv)"])
     data = {key.replace("xarray.", ""): value for key, value in data.items()}
     for key in ("isf_tfirst", "isf_kick_period", "isf_period_ring"):
@@ -136,7 +136,7 @@ def isf_from_run(folder, figures, qkick, vdd):
     last = quiet[-2], quiet[-1]
     cycle = (data["time"] >= last[0]) & (data["time"] <= last[1])
     phase = (data["time"][cycle] - last[0]) / (last[1] - last[0])
-    waves = {node: data[name][cycle] for node, name in zip(NODES, ("m1", "a1", "oc1"))}
+    waves = {node: data[name][cycle] for node, name in zip(NODES, ("m1", "a1", "o1"))}
     return {"isf": isf, "phase": phase, "waves": waves, "f_ring": frequency, "ib": ib,
             "q_swing": q_swing, "residual": residual, "quiet": (start, stop)}
 

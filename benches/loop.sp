@@ -128,10 +128,10 @@ clate late 0 5f
 * operating point sees bias_en low. Hold it high there, as it has been since
 * the cold start: a V-to-I solved off takes about 15 ns to start its rings.
 .ic v(bias_en) = {vdd}
-.ic v(xtop.xarray.m1) = {vdd} v(xtop.xarray.a1) = 0 v(xtop.xarray.oc1) = 0
-.ic v(xtop.xarray.m2) = {vdd} v(xtop.xarray.a2) = 0 v(xtop.xarray.oc2) = 0
-.ic v(xtop.xarray.m3) = {vdd} v(xtop.xarray.a3) = 0 v(xtop.xarray.oc3) = 0
-.ic v(xtop.xarray.m4) = {vdd} v(xtop.xarray.a4) = 0 v(xtop.xarray.oc4) = 0
+.ic v(xtop.xarray.m1) = {vdd} v(xtop.xarray.a1) = 0 v(xtop.o1) = 0
+.ic v(xtop.xarray.m2) = {vdd} v(xtop.xarray.a2) = 0 v(xtop.o2) = 0
+.ic v(xtop.xarray.m3) = {vdd} v(xtop.xarray.a3) = 0 v(xtop.o3) = 0
+.ic v(xtop.xarray.m4) = {vdd} v(xtop.xarray.a4) = 0 v(xtop.o4) = 0
 
 *------------------------------------------------------------------------------
 * Counter start

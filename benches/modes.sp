@@ -43,16 +43,16 @@ rref  ref  0 1k
 * delays by 60 degrees, so a leads m by 120 degrees and o leads m by 240.
 .ic v(xarray.m1)={vdd*(0.5+0.5*sin(ph1*deg))}
 + v(xarray.a1)={vdd*(0.5+0.5*sin((ph1+120)*deg))}
-+ v(xarray.oc1)={vdd*(0.5+0.5*sin((ph1+240)*deg))}
++ v(o1)={vdd*(0.5+0.5*sin((ph1+240)*deg))}
 .ic v(xarray.m2)={vdd*(0.5+0.5*sin(ph2*deg))}
 + v(xarray.a2)={vdd*(0.5+0.5*sin((ph2+120)*deg))}
-+ v(xarray.oc2)={vdd*(0.5+0.5*sin((ph2+240)*deg))}
++ v(o2)={vdd*(0.5+0.5*sin((ph2+240)*deg))}
 .ic v(xarray.m3)={vdd*(0.5+0.5*sin(ph3*deg))}
 + v(xarray.a3)={vdd*(0.5+0.5*sin((ph3+120)*deg))}
-+ v(xarray.oc3)={vdd*(0.5+0.5*sin((ph3+240)*deg))}
++ v(o3)={vdd*(0.5+0.5*sin((ph3+240)*deg))}
 .ic v(xarray.m4)={vdd*(0.5+0.5*sin(ph4*deg))}
 + v(xarray.a4)={vdd*(0.5+0.5*sin((ph4+120)*deg))}
-+ v(xarray.oc4)={vdd*(0.5+0.5*sin((ph4+240)*deg))}
++ v(o4)={vdd*(0.5+0.5*sin((ph4+240)*deg))}
 
 *------------------------------------------------------------------------------
 * Array, bias and loads

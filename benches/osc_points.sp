@@ -59,10 +59,10 @@ rref  ref 0 1k
 
 * Every core starts from one in-phase state with only its mux out of step. Without it, a cold
 * array can sit near its balanced operating point for longer than a run.
-.ic v(xarray.m1)={vsup} v(xarray.a1)=0 v(xarray.oc1)={vsup}
-.ic v(xarray.m2)={vsup} v(xarray.a2)=0 v(xarray.oc2)={vsup}
-.ic v(xarray.m3)={vsup} v(xarray.a3)=0 v(xarray.oc3)={vsup}
-.ic v(xarray.m4)={vsup} v(xarray.a4)=0 v(xarray.oc4)={vsup}
+.ic v(xarray.m1)={vsup} v(xarray.a1)=0 v(o1)={vsup}
+.ic v(xarray.m2)={vsup} v(xarray.a2)=0 v(o2)={vsup}
+.ic v(xarray.m3)={vsup} v(xarray.a3)=0 v(o3)={vsup}
+.ic v(xarray.m4)={vsup} v(xarray.a4)=0 v(o4)={vsup}
 
 *------------------------------------------------------------------------------
 * Array, bias and loads

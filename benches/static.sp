@@ -100,12 +100,12 @@ clate late 0 10f
 * Filter at its lock voltage and the four rings in phase. The counter's own
 * start lines are added by static.py, which keeps them for each counter.
 .ic v(xtop.vctrl) = {vic} v(xtop.vctrl_v2i) = {vic}
-.ic v(xtop.xarray.m1) = {vdd} v(xtop.xarray.a1) = 0 v(xtop.xarray.oc1) = 0
-.ic v(xtop.xarray.m2) = {vdd} v(xtop.xarray.a2) = 0 v(xtop.xarray.oc2) = 0
-.ic v(xtop.xarray.m3) = {vdd} v(xtop.xarray.a3) = 0 v(xtop.xarray.oc3) = 0
-.ic v(xtop.xarray.m4) = {vdd} v(xtop.xarray.a4) = 0 v(xtop.xarray.oc4) = 0
+.ic v(xtop.xarray.m1) = {vdd} v(xtop.xarray.a1) = 0 v(xtop.o1) = 0
+.ic v(xtop.xarray.m2) = {vdd} v(xtop.xarray.a2) = 0 v(xtop.o2) = 0
+.ic v(xtop.xarray.m3) = {vdd} v(xtop.xarray.a3) = 0 v(xtop.o3) = 0
+.ic v(xtop.xarray.m4) = {vdd} v(xtop.xarray.a4) = 0 v(xtop.o4) = 0
 
-.save v(ref) v(xtop.ref_inj_c1) v(xtop.xarray.oc1) v(xtop.sel) v(xtop.fbn) v(xtop.ref_pfd)
+.save v(ref) v(xtop.ref_inj_c1) v(xtop.o1) v(xtop.sel) v(xtop.fbn) v(xtop.ref_pfd)
 + v(xtop.vctrl) v(late)
 * A relative tolerance of 2e-3 cuts the run by about a fifth. At tt it gave
 * the same codes as the default, with err_ps 2.6 against 2.1 ps and 5.8
@@ -161,7 +161,7 @@ repeat 4
   tran 5p $s_tstop 0 20p
   let ref_in = v(ref)
   let ref_inj = v(xtop.ref_inj_c1)
-  let natural = v(xtop.xarray.oc1)
+  let natural = v(xtop.o1)
   let sel = v(xtop.sel)
   let fbn = v(xtop.fbn)
   let ref_pfd = v(xtop.ref_pfd)

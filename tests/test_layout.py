@@ -58,16 +58,45 @@ def test_empty_box_is_refused():
         canvas.box(drawing.MET1, 1.0, 0.0, 1.0, 2.0)
 
 
-def test_channel_stacks_tracks_and_refuses_a_net_without_pins():
+def test_tracks_are_shared_only_by_nets_that_keep_apart():
+    pins = {"a": [0.0, 2.0], "b": [2.5, 4.0], "c": [3.3, 6.0], "d": [7.0, 9.0]}
+    index = drawing.plan_tracks(pins)
+    assert index == {"a": 0, "b": 1, "c": 0, "d": 1}
+
+
+def test_first_nets_take_the_tracks_nearest_the_devices():
+    pins = {"a": [0.0, 2.0], "m": [1.0, 3.0], "o": [10.0, 12.0]}
+    index = drawing.plan_tracks(pins, first=("o", "m"))
+    assert index == {"o": 0, "m": 0, "a": 1}
+
+
+def test_channel_draws_one_track_a_net():
     canvas = drawing.Canvas(db.Layout(), "t")
-    channel = drawing.Channel(canvas, ["a", "b", "c"], 1.0)
-    assert [channel.y[net] for net in "abc"] == pytest.approx([1.0, 1.9, 2.8])
-    assert channel.bottom == pytest.approx(0.8)
-    assert channel.top == pytest.approx(3.0)
+    channel = drawing.Channel(canvas, {"a": 1.0, "b": 1.9})
     channel.via1("a", 0.0)
-    channel.via1("b", 0.0)
-    with pytest.raises(ValueError, match="track c has no pin"):
-        channel.draw()
+    channel.via1("a", 5.0)
+    channel.via2("b", 2.0)
+    channel.draw()
+    assert shapes_box(canvas, drawing.MET2) == db.DBox(-0.2, 0.8, 5.2, 2.1)
+    assert channel.pins == {"a": [0.0, 5.0], "b": [2.0]}
+
+
+def test_planning_channel_records_pins_and_draws_nothing():
+    canvas = drawing.Canvas(db.Layout(), "t")
+    channel = drawing.Channel(canvas)
+    channel.stub("a", 1.0, -3.0)
+    channel.via2("a", 4.0)
+    assert channel.pins == {"a": [1.0, 4.0]}
+    assert canvas.cell.bbox().empty()
+
+
+def test_columns_keep_apart_and_refuse_a_clash():
+    columns = drawing.Columns()
+    columns.take(0.0)
+    assert columns.near(0.5) == pytest.approx(1.0)
+    assert columns.near(-0.2) == pytest.approx(-1.0)
+    with pytest.raises(ValueError, match="metal3 column"):
+        columns.take(0.6)
 
 
 # ------------------------------------------------------------------------------
@@ -139,13 +168,14 @@ def test_twelve_coupling_resistors_of_the_schematic_size(array):
     assert Counter(drawn) == Counter(expected)
 
 
-def test_every_port_is_labelled_once_in_the_top_cell(array):
+def test_every_port_and_probed_ring_node_is_labelled_once_in_the_top_cell(array):
     layout, _, top = array
     header = re.search(r"^\.subckt seltrim_array (.*)$", (ROOT / "spice/seltrim_array.spice").read_text(), re.M)
+    probed = [f"{node}{core}" for node in "ma" for core in range(1, 5)]
     labels = []
     for pair in drawing.LABEL.values():
         labels += [shape.text.string for shape in top.shapes(layout.layer(*pair)).each() if shape.is_text()]
-    assert sorted(labels) == sorted(header.group(1).split())
+    assert sorted(labels) == sorted(header.group(1).split() + probed)
 
 
 # ------------------------------------------------------------------------------
@@ -181,3 +211,71 @@ def test_picture_of_a_drawn_cell(tmp_path):
     # the picture keeps the cell's 2:1 aspect
     assert int.from_bytes(data[16:20], "big") == 200
     assert int.from_bytes(data[20:24], "big") == 100
+
+
+# ------------------------------------------------------------------------------
+# Extracted node capacitance
+# ------------------------------------------------------------------------------
+import node_caps  # noqa: E402
+
+NETLIST = """* seltrim_core, extracted by Magic
+.subckt seltrim_core m a vss
+X0 a m vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.3
+C0 m vss 2.0f
+C1 m a
++ 1.5e-15
+C2 vss a 3.25f
+C3 a b0 0.25f
+.ends seltrim_core
+"""
+
+
+def test_node_caps_splits_ground_from_coupling():
+    table = node_caps.node_caps(NETLIST, ["m", "a"])
+    assert table["m"] == pytest.approx({"ground": 2.0, "other": 1.5, "total": 3.5})
+    assert table["a"] == pytest.approx({"ground": 3.25, "other": 1.75, "total": 5.0})
+
+
+def test_node_caps_refuses_a_net_that_is_not_there():
+    with pytest.raises(node_caps.NetlistError, match="net o1 is not in the netlist"):
+        node_caps.node_caps(NETLIST, ["o1"])
+
+
+def test_node_caps_refuses_a_garbled_value():
+    with pytest.raises(node_caps.NetlistError, match="not a capacitance"):
+        node_caps.node_caps(NETLIST.replace("2.0f", "2.0q"), ["m"])
+
+
+def test_node_caps_refuses_a_netlist_without_capacitors(tmp_path, capsys):
+    bare = tmp_path / "bare.spice"
+    bare.write_text("\n".join(line for line in NETLIST.splitlines() if not line.startswith(("C", "+"))))
+    assert node_caps.main([str(bare), "m"]) == 1
+    assert "holds no capacitor" in capsys.readouterr().err
+
+
+def test_node_caps_refuses_a_missing_file(tmp_path, capsys):
+    assert node_caps.main([str(tmp_path / "none.spice"), "m"]) == 1
+    assert "does not exist" in capsys.readouterr().err
+
+
+def test_node_caps_prints_figures(tmp_path, capsys):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(NETLIST)
+    assert node_caps.main([str(netlist), "m"]) == 0
+    assert capsys.readouterr().out.split("\n")[:3] == ["m_ground_ff = 2.00", "m_other_ff = 1.50",
+                                                       "m_total_ff = 3.50"]
+
+
+def test_light_strip_meets_metal1_at_one_contact_only():
+    canvas = drawing.Canvas(db.Layout(), "t")
+    channel = drawing.Channel(canvas)
+    drawing.mosfet(canvas, channel, 0.0, 0.0, True, "n", 7, 0.3, 1, ("d", "g", "s"), light=("s",))
+    source_x = drawing.SD / 2
+    drain_x = source_x + drawing.SD + 0.3
+    cuts = {}
+    for shape in canvas.cell.shapes(canvas.layer(drawing.MCON)).each():
+        x = round(shape.dbox.center().x, 3)
+        cuts[x] = cuts.get(x, 0) + 1
+    assert cuts[round(source_x, 3)] == 1
+    assert cuts[round(drain_x, 3)] > 10
+    assert channel.pins["s"] == [pytest.approx(source_x)]

@@ -1,0 +1,167 @@
+seltrim drawn array mode starts
+*------------------------------------------------------------------------------
+* modes_drawn.sp
+* Drawn array alone, free-running from seeded mode starts
+*------------------------------------------------------------------------------
+* The array and its core come from the configuration, extracted or schematic.
+
+.param cycles=40
+* ring phase of each core in degrees, set for each start by alterparam
+.param ph1=0 ph2=0 ph3=0 ph4=0
+.param deg=0.0174532925
+.option method=trap klu
+
+*------------------------------------------------------------------------------
+* Supplies and static controls
+*------------------------------------------------------------------------------
+vdd   vdd   0 {vdd}
+vcyc  ncyc  0 {cycles}
+
+* band 1
+vb0   b0src 0 {vdd}
+rb0   b0src b0 1k
+rb1   b1    0  1k
+rb2   b2    0  1k
+
+* free run with injection off, hold low and the reference low
+rsel  sel  0 1k
+rhold hold 0 1k
+rref  ref  0 1k
+
+*------------------------------------------------------------------------------
+* Start states
+*------------------------------------------------------------------------------
+* Each ring node starts on a sine of its core's phase. A stage inverts and
+* delays by 60 degrees, so a leads m by 120 degrees and o leads m by 240.
+.ic v(xarray.m1)={vdd*(0.5+0.5*sin(ph1*deg))}
++ v(xarray.a1)={vdd*(0.5+0.5*sin((ph1+120)*deg))}
++ v(o1)={vdd*(0.5+0.5*sin((ph1+240)*deg))}
+.ic v(xarray.m2)={vdd*(0.5+0.5*sin(ph2*deg))}
++ v(xarray.a2)={vdd*(0.5+0.5*sin((ph2+120)*deg))}
++ v(o2)={vdd*(0.5+0.5*sin((ph2+240)*deg))}
+.ic v(xarray.m3)={vdd*(0.5+0.5*sin(ph3*deg))}
++ v(xarray.a3)={vdd*(0.5+0.5*sin((ph3+120)*deg))}
++ v(o3)={vdd*(0.5+0.5*sin((ph3+240)*deg))}
+.ic v(xarray.m4)={vdd*(0.5+0.5*sin(ph4*deg))}
++ v(xarray.a4)={vdd*(0.5+0.5*sin((ph4+120)*deg))}
++ v(o4)={vdd*(0.5+0.5*sin((ph4+240)*deg))}
+
+*------------------------------------------------------------------------------
+* Array, bias and loads
+*------------------------------------------------------------------------------
+* Bias fixture in place of the V-to-I: its 1:1 lvt mirror, set near the
+* 40 uA that the V-to-I gives each core at 0.92 V and tt.
+rbias  pg 0 25k
+xpd    pg  pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.60 as=11.60 pd=80.58 ps=80.58
+xpo1   ib1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.60 as=11.60 pd=80.58 ps=80.58
+xpo2   ib2 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.60 as=11.60 pd=80.58 ps=80.58
+xpo3   ib3 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.60 as=11.60 pd=80.58 ps=80.58
+xpo4   ib4 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.60 as=11.60 pd=80.58 ps=80.58
+
+xarray ref sel hold b0 b1 b2 ib1 ib2 ib3 ib4 o1 o2 o3 o4 vdd 0 seltrim_array
+
+* first stage of each output buffer, loaded by its second
+xbp1 n1 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbn1 n1 o1 0   0   sky130_fd_pr__nfet_01v8 w=3 l=0.3  ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbp2 n2 o2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbn2 n2 o2 0   0   sky130_fd_pr__nfet_01v8 w=3 l=0.3  ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbp3 n3 o3 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbn3 n3 o3 0   0   sky130_fd_pr__nfet_01v8 w=3 l=0.3  ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbp4 n4 o4 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbn4 n4 o4 0   0   sky130_fd_pr__nfet_01v8 w=3 l=0.3  ad=0.87 as=0.87 pd=6.58 ps=6.58
+cn1 n1 0 20f
+cn2 n2 0 20f
+cn3 n3 0 20f
+cn4 n4 0 20f
+
+* counter input on o1, its dummies on o2 to o4
+xtp1 t1 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtn1 t1 o1 0   0   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtp2 t2 o2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtn2 t2 o2 0   0   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtp3 t3 o3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtn3 t3 o3 0   0   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtp4 t4 o4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtn4 t4 o4 0   0   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+ct1 t1 0 2f
+ct2 t2 0 2f
+ct3 t3 0 2f
+ct4 t4 0 2f
+
+*------------------------------------------------------------------------------
+* Ring period, then the mode starts
+*------------------------------------------------------------------------------
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(o1) v(o2) v(o3) v(o4)
+
+setplot const
+let vsup = @vdd[dc]
+let vhalf = vsup / 2
+let cycles = @vcyc[dc]
+
+* The probe is the in-phase start. Its 40 ns hold about 20 periods at ss,
+* and its 20 ps step gives 50 a period up to 1 GHz.
+tran 20p 40n 0 20p
+set probe_plot = "$curplot"
+let above = v(o1) gt vhalf
+let last = length(above) - 1
+let before = length(above) - 2
+set last = "$&last"
+set before = "$&before"
+let edges = above[1,$last] - above[0,$before]
+let count = mean(edges gt 0) * length(edges)
+set count = "$&count"
+setplot const
+if $count lt 12
+  echo "modes: the in-phase probe made only $count rises at o1"
+  quit 1
+end
+setplot $probe_plot
+meas tran tbegin when v(o1)=$&vhalf rise=4
+meas tran tend when v(o1)=$&vhalf rise=12
+let period = (tend - tbegin) / 8
+set period = "$&period"
+wrdata modes_0.txt v(vdd) v(o1) v(o2) v(o3) v(o4)
+setplot const
+destroy all
+let tring = $period
+let f_mhz = 1e-6 / tring
+echo "f_mhz = $&f_mhz"
+
+* Starts 1 to 4 are quadrature forward (0/90/180/270), quadrature backward
+* (0/270/180/90), anti-phase (0/180/0/180) and pairs (0/0/180/180), each with
+* a spread drawn once, uniform within 10 degrees, from numpy's default_rng(130).
+* Angles are kept from 0 to 360 because compose reads a minus sign as a
+* subtraction.
+compose p1 values 0 359.1   5.1   4.3   4.0
+compose p2 values 0  81.6 269.1 170.0 353.5
+compose p3 values 0 176.1 170.2 358.3 189.1
+compose p4 values 0 268.1  90.1 185.2 179.6
+
+* 60 steps a ring period
+let tstep = tring / 60
+let tstop = cycles * tring
+set tstep = "$&tstep"
+set tstop = "$&tstop"
+let start = 1
+foreach datafile modes_1.txt modes_2.txt modes_3.txt modes_4.txt
+  let phase1 = p1[start]
+  let phase2 = p2[start]
+  let phase3 = p3[start]
+  let phase4 = p4[start]
+  alterparam ph1 = $&phase1
+  alterparam ph2 = $&phase2
+  alterparam ph3 = $&phase3
+  alterparam ph4 = $&phase4
+  reset
+  tran $tstep $tstop 0 $tstep
+  wrdata $datafile v(vdd) v(o1) v(o2) v(o3) v(o4)
+  setplot const
+  destroy all
+  let start = start + 1
+end
+.endc
+.end
