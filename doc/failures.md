@@ -652,12 +652,44 @@ Each failure met while building the loop is kept here with its symptom, its caus
 - Symptom: the extracted array runs at about 0.69 of the schematic's frequency (band 1, 0.92 V, tt).
 - Cause: each ring node carries about 60 fF inside the core, because the n- and p-channel rows sit side by side and
   every ring net crosses a 90 um met2 channel.
-- Fix: none yet; a compact floorplan for each stage is the next step.
+- Fix: a compact core (section 14.6 to 14.9). The ring nodes carry 19 to 22 fF inside the core and 39 to 44 fF in
+  the whole array, and the array runs at 0.89 of the old wire-load schematic's frequency at ss, 125 C.
 
 ### 14.5 Benches name nodes that the drawn array does not have
 - Symptom: the modes bench stops on an .ic syntax error at v(xarray.oc1) on the extracted array.
 - Cause: without its wire loads, core k's output node is the port ok.
-- Fix: not in the benches yet; the .ic lines move to the o ports when the array's layout goes into signoff.
+- Fix: the benches name the o ports, and the layout labels m1 to m4 and a1 to a4 in the top cell, so xarray.m1 and
+  xarray.a1 are nets of the extraction too.
+
+### 14.6 MIM spacing to the ring columns
+- Symptom: Magic capm.11 marked 136 places on the first compact core.
+- Cause: the met3 ring columns ran 0.6 um from the capacitors, and the rule asks 1.34 um.
+- Fix: columns 1.6 um from every capacitor edge, with 3.2 um gaps where bank a's leads drop.
+
+### 14.7 Ring columns side by side
+- Symptom: the first compact core still carried 31 to 36 fF on each ring node, 5 to 6 fF of it between ring nodes.
+- Cause: the m, o and a columns and two bank leads ran at a 1 um pitch over about 45 um.
+- Fix: columns 3 um apart, and bank a's leads dropped through widened gaps in the row below.
+
+### 14.8 Top-plate metal over the capacitors
+- Symptom: each ring node had about 9 fF to its own bank's bottom plates.
+- Cause: a met4 plate over the whole capacitor is extracted as met4-to-met3 area capacitance.
+- Fix: a met4 strap below each row with one short spur to each capacitor.
+
+### 14.9 Band switches far from their capacitors
+- Symptom: the switch-side nodes carried 7 to 16 fF, which loads band 0 through each capacitor.
+- Cause: the switches sat in the n-channel row with 20 to 30 um leads.
+- Fix: a switch row directly under the capacitors; those nodes now carry 3.2 to 6.7 fF.
+
+### 14.10 Unequal loads from the resistor places
+- Symptom: m1 and m3 had 25 fF to ground against 18 fF on m2 and m4, and later +-0.8 fF with staggered resistors.
+- Cause: the resistors sat at one end of their runs, then staggered.
+- Fix: every coupling resistor at the middle of its run, on the tile's centre lines.
+
+### 14.11 The first drawn array short of 600 MHz
+- Symptom: on the first layout's extraction the array bench's search stopped at 586.5 MHz (band 0, 1.25 V, tt).
+- Cause: section 14.4.
+- Fix: the compact core; the osc bench on the extraction gives 670 MHz at ss, 125 C.
 
 ## 15 Logic flow
 
