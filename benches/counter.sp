@@ -17,9 +17,9 @@ Seltrim counter on the array: start hold, capture of a stepped reference, stoppe
 .param tfirst=2n tref=6.6667n nfirst=0 tsecond=1 injon=0
 .option method=trap klu
 
-* The operating point takes dynamic gmin stepping at tt and ff. Steps of 100 need about
-* a quarter fewer iterations at ff and reach the same point, given the starts below.
-.option gminfactor=100
+* The operating point takes gmin stepping at tt and ff. On the extracted array,
+* steps of 100 failed at ff and fell through to a transient operating point of
+* about a minute, so the default steps are kept.
 
 * Bisection steps a side (3 gives about 0.07 ring period, 2 about 0.14), and the
 * stopped-reference run and the early/late sweep on or off
@@ -150,6 +150,9 @@ cdnb   dnb     0 5f
 
 * Detector's window flag clear. Left free, it came up clear at tt and ss and set at ff.
 .ic v(inwin) = 0 v(xpfd.wo) = {vdd}
+* The detector's flip-flops and its reset form a loop with no DC state of
+* its own, so the operating point is pointed at the idle one.
+.nodeset v(xpfd.yu) = {vdd} v(xpfd.yd) = {vdd}
 
 *------------------------------------------------------------------------------
 * Runs

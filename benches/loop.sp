@@ -128,6 +128,10 @@ clate late 0 5f
 * operating point sees bias_en low. Hold it high there, as it has been since
 * the cold start: a V-to-I solved off takes about 15 ns to start its rings.
 .ic v(bias_en) = {vdd}
+
+* The detector's flip-flops and its reset form a loop with no DC state of
+* its own, so the operating point is pointed at the idle one.
+.nodeset v(xtop.xpfd.yu) = {vdd} v(xtop.xpfd.yd) = {vdd}
 .ic v(xtop.xarray.m1) = {vdd} v(xtop.xarray.a1) = 0 v(xtop.o1) = 0
 .ic v(xtop.xarray.m2) = {vdd} v(xtop.xarray.a2) = 0 v(xtop.o2) = 0
 .ic v(xtop.xarray.m3) = {vdd} v(xtop.xarray.a3) = 0 v(xtop.o3) = 0
@@ -165,6 +169,9 @@ clate late 0 5f
 * iterations. At tt it moved hold_ps by 2 ps, the spur by 0.01 dB and
 * step_pct by 0.1 %, and the edges of eight cycles by under 3 ps.
 .option method=trap klu reltol=2e-3
+* On the extracted array the first Newton pass of the operating point meets a
+* singular matrix before gmin stepping finds the point, so it starts there.
+.option noopiter
 .tran 5p {tstop} 0 20p
 
 .control

@@ -111,6 +111,9 @@ clate late 0 10f
 * the same codes as the default, with err_ps 2.6 against 2.1 ps and 5.8
 * against 3.4 ps in the first mismatch sample.
 .option method=trap klu reltol=2e-3
+* On the extracted array the first Newton pass of the operating point meets a
+* singular matrix before gmin stepping finds the point, so it starts there.
+.option noopiter
 
 *------------------------------------------------------------------------------
 * Runs

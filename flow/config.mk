@@ -14,6 +14,10 @@ export VERILOG_FILES      = $(sort $(wildcard $(RTL_DIR)/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 
+# The kit's full adder cells ripple at about 0.9 ns a bit at the slow
+# corner, which no resizing recovers. Yosys's own carry lookahead is used.
+export ADDER_MAP_FILE     =
+
 #------------------------------------------------------------------------------
 # Corners
 #------------------------------------------------------------------------------
@@ -34,6 +38,23 @@ export CORE_UTILIZATION   = 40
 export CORE_ASPECT_RATIO  = 1
 export CORE_MARGIN        = 2
 export PLACE_DENSITY      = 0.60
+
+# One free site on each side of every cell shortens pin access by two fifths
+# and leaves fewer met1 shorts for detailed routing to clear.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+#------------------------------------------------------------------------------
+# Routing
+#------------------------------------------------------------------------------
+# Global routing runs pin access on the netlist that is routed, and keeps it
+# up to date through its own repairs, so detailed routing reuses the access
+# points instead of taking another 4 to 8 minutes for the same result.
+export DETAILED_ROUTE_ARGS = -no_pin_access -verbose 1 -drc_report_iter_step 5
+
+# The stock antenna repair would route its diodes with the same arguments.
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export POST_DETAIL_ROUTE_TCL        = $(FLOW_DIR)/antenna.tcl
 
 #------------------------------------------------------------------------------
 # Run

@@ -195,16 +195,21 @@ module seltrim_sequencer #(
         endcase
     endfunction
 
+    // whole part of a tap with 4 fraction bits, held inside the ladder
+    function automatic logic [5:0] whole_tap(input logic signed [13:0] tap16);
+        logic signed [13:0] whole;
+        whole = tap16 >>> 4;
+        if (whole < 0)
+            whole_tap = 6'd0;
+        else if (whole > 14'sd63)
+            whole_tap = 6'd63;
+        else
+            whole_tap = whole[5:0];
+    endfunction
+
     // ceiling of a tap with 4 fraction bits, held inside the ladder
     function automatic logic [5:0] fast_tap(input logic signed [13:0] tap16);
-        logic signed [13:0] whole;
-        whole = (tap16 + 14'sd15) >>> 4;
-        if (whole < 0)
-            fast_tap = 6'd0;
-        else if (whole > 14'sd63)
-            fast_tap = 6'd63;
-        else
-            fast_tap = whole[5:0];
+        fast_tap = whole_tap(tap16 + 14'sd15);
     endfunction
 
     function automatic logic [5:0] shift_tap(input logic [5:0] tap_in, input logic signed [7:0] delta);
@@ -219,8 +224,11 @@ module seltrim_sequencer #(
     endfunction
 
     // -------------------------------------------------------------------------
-    // Table build, one band a cycle in three stages
+    // Table build, one band a cycle in six stages
     // -------------------------------------------------------------------------
+    // The estimate is registered at issue. The stages after it form the
+    // distance and operands (0), the product (1), the tap and score (2), the
+    // best band (3) and the table entry (4).
     logic [2:0]  issue_ratio;
     logic [2:0]  issue_band;
     logic        issuing;
@@ -232,9 +240,9 @@ module seltrim_sequencer #(
     logic        issue_up;
     logic [11:0] magnitude;
 
-    logic        stage1_valid, stage2_valid;
-    logic [2:0]  stage1_ratio, stage2_ratio;
-    logic [2:0]  stage1_band,  stage2_band;
+    logic        stage0_valid, stage1_valid, stage2_valid, stage3_valid, stage4_valid;
+    logic [2:0]  stage0_ratio, stage1_ratio, stage2_ratio, stage3_ratio, stage4_ratio;
+    logic [2:0]  stage0_band,  stage1_band,  stage2_band,  stage3_band;
     logic        stage1_up,    stage2_up;
 
     logic [10:0]        offset16;
@@ -242,18 +250,17 @@ module seltrim_sequencer #(
     logic               accept;
     logic [11:0]        centre_distance;
     logic [12:0]        score;
+    logic [12:0]        stage3_score;
+    logic signed [13:0] stage3_tap16;
+    logic               stage3_ok;
     logic               better;
     logic [12:0]        best_score;
     logic [2:0]         best_band;
     logic signed [13:0] best_tap16;
     logic               best_ok;
-    logic [2:0]         final_band;
-    logic signed [13:0] final_tap16;
-    logic               final_ok;
 
     // estimate of the shape band's count that the target needs in this band
     assign scaled    = 20'({1'b0, issue_ratio} + 4'd4) * 20'(reciprocal[issue_band]);
-    assign estimate4 = scaled[19:3];
     assign issue_up  = estimate4 >= {6'd0, shape_mid, 2'b00};
     assign distance4 = issue_up ? estimate4 - {6'd0, shape_mid, 2'b00}
                                 : {6'd0, shape_mid, 2'b00} - estimate4;
@@ -280,11 +287,7 @@ module seltrim_sequencer #(
 
     // ties go to the slower band, which is scored later
     assign score  = {~accept, centre_distance};
-    assign better = (stage2_band == 3'd0) || (score <= best_score);
-
-    assign final_band  = better ? stage2_band : best_band;
-    assign final_tap16 = better ? estimate16  : best_tap16;
-    assign final_ok    = better ? accept      : best_ok;
+    assign better = (stage3_band == 3'd0) || (stage3_score <= best_score);
 
     // -------------------------------------------------------------------------
     // Start arithmetic
@@ -320,9 +323,13 @@ module seltrim_sequencer #(
     logic [10:0]        secant_shift;
     logic [10:0]        shift_full;
     logic [11:0]        shift16;
-    logic signed [13:0] corrected16;
+    logic signed [13:0] rounded16;
     logic [5:0]         corrected_tap;
-    logic signed [7:0]  tap_delta;
+    logic [4:0]         drift_mask;
+    logic [5:0]         drift_from;
+    logic [5:0]         drift_to;
+    logic signed [7:0]  drift_delta;
+    logic               drift_here;
     logic               outer;
     logic               hold_mode;
     logic [2:0]         ratio_index;
@@ -343,23 +350,26 @@ module seltrim_sequencer #(
                             ((tap > last_tap) == (count_value > last_count));
     assign secant_numerator = {15'(miss) * 15'(tap_distance), 2'b00};
 
-    // two restoring steps a cycle give the 8-bit quotient (2 fraction bits)
-    // in the four cycles that the chord's products take
+    // Three restoring steps a cycle, two in the third, give the 8-bit
+    // quotient (2 fraction bits) in registers by the fourth cycle, which
+    // applies it as the chord's second product is applied.
     always_comb begin
         logic [9:0] shifted;
         next_remainder = secant_remainder;
         next_low       = secant_low;
         next_quotient  = secant_quotient;
-        for (int i = 0; i < 2; i++) begin
-            shifted       = {next_remainder, next_low[7]};
-            next_low      = {next_low[6:0], 1'b0};
-            next_quotient = {next_quotient[6:0], shifted >= {1'b0, secant_divisor}};
-            next_remainder = (shifted >= {1'b0, secant_divisor}) ? 9'(shifted - {1'b0, secant_divisor})
-                                                                 : shifted[8:0];
+        for (int i = 0; i < 3; i++) begin
+            if (i < 2 || secant_step != 2'd2) begin
+                shifted        = {next_remainder, next_low[7]};
+                next_low       = {next_low[6:0], 1'b0};
+                next_quotient  = {next_quotient[6:0], shifted >= {1'b0, secant_divisor}};
+                next_remainder = (shifted >= {1'b0, secant_divisor}) ? 9'(shifted - {1'b0, secant_divisor})
+                                                                     : shifted[8:0];
+            end
         end
     end
 
-    assign secant_shift   = secant_overflow ? 11'h7ff : {1'b0, next_quotient, 2'b00};
+    assign secant_shift   = secant_overflow ? 11'h7ff : {1'b0, secant_quotient, 2'b00};
     assign shift_full     = use_secant ? secant_shift : chord_shift;
 
     // Jumps lean to the fast side, where capture is wider. A downward jump
@@ -375,14 +385,19 @@ module seltrim_sequencer #(
             shift16 = {1'b0, shift_full};
     end
 
-    assign corrected16   = correct_up ? $signed({4'b0000, tap, 4'b0000}) + $signed({2'b00, shift16})
-                                      : $signed({4'b0000, tap, 4'b0000}) - $signed({2'b00, shift16});
-    assign corrected_tap = fast_tap(corrected16);
-    assign tap_delta     = $signed({2'b00, corrected_tap}) - $signed({2'b00, tap});
+    // The 15/16 that rounds the corrected tap up is added with the tap, so
+    // the range test below is moved by 15 as well.
+    assign rounded16     = correct_up ? $signed({4'b0000, tap, 4'b1111}) + $signed({2'b00, shift16})
+                                      : $signed({4'b0000, tap, 4'b1111}) - $signed({2'b00, shift16});
+    assign corrected_tap = whole_tap(rounded16);
 
     logic               beyond_range;
 
-    assign beyond_range  = (corrected16 < -14'sd32) || (corrected16 > 14'sd1040);
+    assign beyond_range  = (rounded16 < -14'sd17) || (rounded16 > 14'sd1055);
+
+    // the other ratios take the correction's drift one cycle later
+    assign drift_delta = $signed({2'b00, drift_to}) - $signed({2'b00, drift_from});
+    assign drift_here  = (ratio_index < 3'd5) && drift_mask[ratio_index];
     assign ratio_index   = ratio - 3'd3;
 
     // vctrl is not visible here. After a loss of lock the start's count finds
@@ -487,14 +502,26 @@ module seltrim_sequencer #(
             issue_ratio   <= '0;
             issue_band    <= '0;
             issuing       <= 1'b0;
+            estimate4     <= '0;
+            stage0_valid  <= 1'b0;
             stage1_valid  <= 1'b0;
             stage2_valid  <= 1'b0;
+            stage3_valid  <= 1'b0;
+            stage4_valid  <= 1'b0;
+            stage0_ratio  <= '0;
             stage1_ratio  <= '0;
             stage2_ratio  <= '0;
+            stage3_ratio  <= '0;
+            stage4_ratio  <= '0;
+            stage0_band   <= '0;
             stage1_band   <= '0;
             stage2_band   <= '0;
+            stage3_band   <= '0;
             stage1_up     <= 1'b0;
             stage2_up     <= 1'b0;
+            stage3_score  <= '0;
+            stage3_tap16  <= '0;
+            stage3_ok     <= 1'b0;
             best_score    <= '0;
             best_band     <= '0;
             best_tap16    <= '0;
@@ -513,6 +540,9 @@ module seltrim_sequencer #(
             secant_quotient  <= '0;
             secant_step      <= '0;
             secant_overflow  <= 1'b0;
+            drift_mask       <= '0;
+            drift_from       <= '0;
+            drift_to         <= '0;
             hold_mode     <= 1'b0;
             inside_cycles <= '0;
             outside_cycles <= '0;
@@ -537,15 +567,33 @@ module seltrim_sequencer #(
                 endcase
             end
 
+            for (int n = 0; n < 5; n++) begin
+                if (drift_mask[n])
+                    table_tap[n] <= shift_tap(table_tap[n], drift_delta);
+            end
+            drift_mask <= '0;
+
             // table pipeline
-            stage1_valid <= issuing;
-            stage1_ratio <= issue_ratio;
-            stage1_band  <= issue_band;
+            estimate4    <= scaled[19:3];
+            stage0_valid <= issuing;
+            stage0_ratio <= issue_ratio;
+            stage0_band  <= issue_band;
+            stage1_valid <= stage0_valid;
+            stage1_ratio <= stage0_ratio;
+            stage1_band  <= stage0_band;
             stage1_up    <= issue_up;
             stage2_valid <= stage1_valid;
             stage2_ratio <= stage1_ratio;
             stage2_band  <= stage1_band;
             stage2_up    <= stage1_up;
+            stage3_valid <= stage2_valid;
+            stage3_ratio <= stage2_ratio;
+            stage3_band  <= stage2_band;
+            stage3_score <= score;
+            stage3_tap16 <= estimate16;
+            stage3_ok    <= accept;
+            stage4_valid <= stage3_valid && stage3_band == 3'd7;
+            stage4_ratio <= stage3_ratio;
 
             // lock detector
             if (lock_active) begin
@@ -649,9 +697,11 @@ module seltrim_sequencer #(
                     end
 
                     TABLE: begin
-                        if (issuing) begin
+                        if (stage0_valid) begin
                             multiply_a <= {4'd0, magnitude};
                             multiply_b <= issue_up ? slope_up : slope_down;
+                        end
+                        if (issuing) begin
                             issue_band <= issue_band + 3'd1;
                             if (issue_band == 3'd7) begin
                                 issue_ratio <= issue_ratio + 3'd1;
@@ -659,19 +709,19 @@ module seltrim_sequencer #(
                                     issuing <= 1'b0;
                             end
                         end
-                        if (stage2_valid) begin
-                            best_score <= better ? score      : best_score;
-                            best_band  <= final_band;
-                            best_tap16 <= final_tap16;
-                            best_ok    <= final_ok;
-                            if (stage2_band == 3'd7) begin
-                                table_band[stage2_ratio] <= final_band;
-                                table_tap[stage2_ratio]   <= fast_tap(final_tap16);
-                                table_ok[stage2_ratio]    <= final_ok;
-                                confirmed[stage2_ratio]   <= 1'b0;
-                                if (stage2_ratio == 3'd4)
-                                    state <= TABLE_END;
-                            end
+                        if (stage3_valid && better) begin
+                            best_score <= stage3_score;
+                            best_band  <= stage3_band;
+                            best_tap16 <= stage3_tap16;
+                            best_ok    <= stage3_ok;
+                        end
+                        if (stage4_valid) begin
+                            table_band[stage4_ratio] <= best_band;
+                            table_tap[stage4_ratio]  <= fast_tap(best_tap16);
+                            table_ok[stage4_ratio]   <= best_ok;
+                            confirmed[stage4_ratio]  <= 1'b0;
+                            if (stage4_ratio == 3'd4)
+                                state <= TABLE_END;
                         end
                     end
 
@@ -714,7 +764,6 @@ module seltrim_sequencer #(
                                     secant_remainder <= secant_numerator[16:8];
                                     secant_low       <= secant_numerator[7:0];
                                     secant_quotient  <= '0;
-                                    secant_overflow  <= secant_numerator[16:8] >= count_distance;
                                     secant_step      <= '0;
                                     state            <= START_SECANT;
                                 end else begin
@@ -739,12 +788,16 @@ module seltrim_sequencer #(
                     end
 
                     START_SECANT: begin
-                        secant_remainder <= next_remainder;
-                        secant_low       <= next_low;
-                        secant_quotient  <= next_quotient;
-                        secant_step      <= secant_step + 2'd1;
-                        if (secant_step == 2'd3)
+                        secant_step <= secant_step + 2'd1;
+                        if (secant_step == 2'd0)
+                            secant_overflow <= secant_remainder >= secant_divisor;
+                        if (secant_step != 2'd3) begin
+                            secant_remainder <= next_remainder;
+                            secant_low       <= next_low;
+                            secant_quotient  <= next_quotient;
+                        end else begin
                             apply_correction();
+                        end
                     end
 
                     // -- release: cp_en follows inj_en by one cycle
@@ -862,7 +915,7 @@ module seltrim_sequencer #(
     task automatic enter_start(input logic after_loss);
         state         <= START_SETTLE;
         band          <= table_band[ratio_index];
-        tap           <= table_tap[ratio_index];
+        tap           <= drift_here ? shift_tap(table_tap[ratio_index], drift_delta) : table_tap[ratio_index];
         nsel          <= ratio;
         bias_en       <= 1'b1;
         preset        <= 1'b1;
@@ -889,9 +942,11 @@ module seltrim_sequencer #(
         for (int n = 0; n < 5; n++) begin
             if (3'(n) == ratio_index)
                 table_tap[n] <= corrected_tap;
-            else if (count_number == 2'd0 && !confirmed[ratio_index] && !confirmed[n])
-                table_tap[n] <= shift_tap(table_tap[n], tap_delta);
+            drift_mask[n] <= 3'(n) != ratio_index && count_number == 2'd0 &&
+                             !confirmed[ratio_index] && !confirmed[n];
         end
+        drift_from             <= tap;
+        drift_to               <= corrected_tap;
         tap                    <= corrected_tap;
         confirmed[ratio_index] <= 1'b1;
 

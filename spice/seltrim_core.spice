@@ -29,9 +29,10 @@ xpso spo pbias vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=4 ad=13.05 as=13.05
 *------------------------------------------------------------------------------
 * Injection mux, m = not o (sel = 0) or not ref (sel = 1)
 *------------------------------------------------------------------------------
-* minimum select inverter
-xpsel selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xnsel selb sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* select inverter sized for the 27 um of enable gates on selb, so cores 2 to 4
+* leave the hold within about one stage delay of core 1
+xpsel selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnsel selb sel vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ring branch, input pair sized as the inverters
 * enable at Lmin, wide so the stack adds little

@@ -700,20 +700,75 @@ Each failure met while building the loop is kept here with its symptom, its caus
   tap arithmetic into every table_tap entry in one reference cycle, about 144 cells and 28 ns at slow. Before
   layout, the count to secant_overflow (-4.7 ns), issue_band to the multiplier (-3.3 ns) and the product to best_*
   (-3.0 ns) fail too.
-- Fix: not made yet; the quotient and the corrected tap get registers of their own, and the table's product and
-  compare are pipelined.
+- Fix: the table build runs in six stages (three more reference cycles a band search), and the secant's divider
+  takes three quotient bits a cycle with the quotient registered before the correction. Wireless timing at slow then
+  still failed by 9.0 ns, because the kit's adder map turns every adder into a ripple of full-adder cells at about
+  0.9 ns a bit. With the adder map left empty Yosys builds its own carry lookahead, and the routed logic meets setup
+  at +0.16 ns (build/flow2/runC).
 
 ### 15.2 locked through logic in the div domain
 - Symptom: lost to the locked pin is -0.91 ns at slow, and div to reg_read_data[0] -0.40 ns.
 - Cause: locked is combinational through pending and gate.
-- Fix: not made yet; gate and locked get registers in the div domain.
+- Fix: gate and the held lock flag are registered from their next state, and the locked pin is one flip-flop ANDed
+  with the reference domain's flag. After clock tree the pin was at -0.08 ns and repair brought it to +0.09 ns.
 
 ### 15.3 Flow run time
 - Symptom: 76 minutes on one core.
 - Cause: pin access runs up to three times at about 8 minutes, detailed routing takes 37 minutes single-threaded, and
   repair churns on the path of 15.1.
-- Fix: none found within one thread; the RTL fix removes the churn.
+- Fix: in part. The RTL fix removes the repair churn, detailed routing reuses the global router's access points
+  (iterations 0 and 1 gave the same violations and wire length either way), and one free site beside every cell
+  shortens pin access from 450 to 260 s. About 50 minutes remain, most of it the first detailed-routing iterations,
+  which start from about 3000 met1 shorts and spacing errors spread over the small logic cells. No setting tried
+  removed them; a smaller logic is the remaining lever.
 
 ### 15.4 Stale flow steps
 - Symptom: make in an existing work folder kept the steps of an earlier run.
 - Fix: the flow bench clears its own work folder first.
+
+### 15.5 Antenna diodes with reused access points
+- Symptom: with detailed routing told to reuse the access points, the stock post-route antenna repair stopped with
+  DRT-0218.
+- Cause: the diodes that the repair adds have no access points.
+- Fix: flow/antenna.tcl runs the repair after detailed routing and routes each pass with fresh pin access.
+
+## 16 The extracted array in the benches
+
+### 16.1 Late capture lost on the extraction
+- Symptom: the model bench at tt on the drawn array gave capture_late 0, a cold start of 15.7 us with cal_fail set,
+  and relocks of 4.53 us (build/signoff/seltrim.sim.model, run of 07:17).
+- Cause: cores 2 to 4 left the hold 355 ps after core 1, against 271 ps on the wire-load schematic. The minimum
+  select inverter drives 27 um of enable gates and the drawn select wire, and a ring late by that release error is
+  already outside the counter's late window.
+- Fix: a 4/2 select inverter. Release 167 ps, capture late 0.178 ring period, cold start 7.47 us and relock
+  1.29 us at tt (build/coord/int/model2_tt).
+
+### 16.2 Operating point at ff without wire loads
+- Symptom: the counter deck's first operating point at ff failed dynamic gmin, true gmin and source stepping, and
+  the transient operating point took about a minute a run.
+- Cause: with the array bare or extracted, steps of gminfactor 100 no longer converge at ff. The deck with the
+  old wire-load schematic still converges, and the select inverter makes no difference (build/coord/op).
+- Fix: the default gminfactor, with which true gmin stepping converges in seconds.
+
+### 16.3 Singular detector reset at the operating point
+- Symptom: "singular matrix: check node xtop.xpfd.rst" at the whole loop's operating point on the extraction, which
+  the loop bench refuses.
+- Cause: the detector's two flip-flops and its reset form a loop with no DC state of its own.
+- Fix: a .nodeset of both flip-flops' y nodes at the idle level in the counter and loop decks.
+
+## 17 Trim preset and spur
+
+### 17.1 Trim preset eight codes short
+- Symptom: the loop bench presets code 17 at tt while the static bench's search ends at 25.
+- Cause: the model's offset is built from free-running block delays. In the locked loop core 1's edge reaches fbn
+  about 30 ps later, ref_inj is loaded by core 1's mux and the counter (about 20 ps), and the detector and pump
+  balance about 4.5 ps off zero.
+- Fix: none in the project. A release deck that locks core 1 injected found the offset within 1.4 ps of the static
+  bench, but cost about 9 minutes a corner and left the spur where it was (doc/runs.md, section 11.1).
+
+### 17.2 Spur from the ring periods within a reference cycle
+- Symptom: the spur stays near -28 dBc with the trim code at the search's own value.
+- Cause: the last three ring periods of each reference cycle, in the reference's low half, run 20 to 30 ps long.
+  The likeliest source is core 1's idle reference branch, which loads node m through pm1 or nm1 depending on the
+  reference level. Not traced further.
+- Fix: not made.

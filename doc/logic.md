@@ -87,7 +87,7 @@ times that follow a release belong to the loop and are given in section 8.
 |---|---|---|
 | Cold start | after reset or enable, bias on with the middle tap for 17 cycles, then the band search, the table and a start | about 550 to the release |
 | Band search | ten counts with N = 8 and preset on: band 3 at taps 32, 0 and 63, then the other seven bands at tap 32; each count follows 8 cycles of settling | about 420 |
-| Table | for each ratio and band, the tap that sets the count to 32 N, the band needing the most central tap, and its acceptance | 45 |
+| Table | for each ratio and band, the tap that sets the count to 32 N, the band needing the most central tap, and its acceptance | 48 |
 | Start | inj_en and cp_en off, band, N and the ratio's tap with preset; 8 cycles of settling and a 32-cycle count; release if the count is in the window | 45 |
 | Correction | a count outside the window gives the corrected tap; 4 cycles of settling and a second count; a second miss jumps once more along the secant of the two counts and releases without a count | 90 with the second count |
 | Release | inj_en, then cp_en one cycle later with preset off (the counter holds all four cores at inj_en and releases them in phase) | 2 |
@@ -130,7 +130,8 @@ X = T A_32 / C_b. The tap is then 32 + 31 (X - A_32) / (A_63 - A_32) on the uppe
 
 The divisions run once, during the band search. The divider forms A_32 / C_b with 10 fraction bits for each band and
 the two slopes 31 / (A_63 - A_32) and 32 / (A_32 - A_0) with 8 fraction bits. The table then needs one 16 by 12 bit
-product a band, pipelined at one band a cycle, and tap estimates carry 4 fraction bits. The rules are as follows:
+product a band, pipelined at one band a cycle over six stages so that every stage fits one reference cycle at the slow
+corner, and tap estimates carry 4 fraction bits. The rules are as follows:
 - A band holds the ratio when its tap lies within the ladder with half a tap and two counts of margin
   (Seltrim design review, DR-4 and DR-7). Where no band holds it, the ratio is marked refused, and a start at it
   sets cal_fail and holds the nearest band without a retry.
@@ -142,8 +143,8 @@ A count outside the window at a start gives the correction (T - C) A_32 / C_b in
 the segment under the present tap turns into taps. A second count outside the window is corrected along the secant
 through the two counts, (T - C_2) (p_2 - p_1) / (C_2 - C_1) taps from the present tap p_2, because the straight
 segments can be several times off away from the middle tap, most of all with a table taken at the other temperature
-end. A small divider in the sequencer forms it with 2 fraction bits at two quotient bits a cycle, in the same four
-cycles as the first correction's products. Where the two counts did not move with the taps, the segment's slope is
+end. A small divider in the sequencer forms it with 2 fraction bits at three quotient bits a cycle, and the fourth
+cycle applies it from registers, so it takes the same four cycles as the first correction's products. Where the two counts did not move with the taps, the segment's slope is
 used again. Every jump leans to the fast side, where capture is wider. A downward jump takes three quarters of the
 step. The second jump upward, which is released without a count, takes one and a half times the step, because the
 tuning curve flattens toward the top of the ladder and the secant then falls short. The corrected tap is written back
@@ -151,7 +152,8 @@ to the ratio's entry, so the next start at that ratio begins there. A tap more t
 the band is wrong, and the bands are measured again once.
 
 A ratio counts as confirmed once a count has been made at it. Ratios not yet confirmed share the table as their
-reference, so the first correction at one of them moves the taps of the others by the same number of taps. This
+reference, so the first correction at one of them moves the taps of the others by the same number of taps, one cycle
+after its own entry is written. A start in that cycle takes its tap already moved. This
 carries a drift of temperature or supply found at the first ratio change to every ratio not yet visited. A
 confirmed ratio keeps its own tap, because moving it by another ratio's correction would only carry that ratio's
 table error across. A model run with a rule that moved every ratio by any correction of four taps or more passed the
@@ -229,11 +231,11 @@ schematic at tt (25 C, 1.8 V, with the table taken at -40 C, 1.89 V) and at ss (
 | Figure | Value | Run |
 |---|---|---|
 | cases, failures, reset_x | 23, 0, 0 | `build/venv/bin/python benches/logic.py`, 17 to 22 s wall |
-| cold start, typical stand-in | 7.31 us on the detector error, lock flag at 7.60 us | cold_start_lock |
+| cold start, typical stand-in | 7.35 us on the detector error, lock flag at 7.64 us | cold_start_lock |
 | worst relock over the 20 changes, typical stand-in | 0.68 us | every_ratio_change |
 | relock with a table 22 % off | 1.32, 1.40 and 0.76 us | table_from_opposite_end |
 | detector error through the trim search | at most 40.3 ps | trim_steps_in_window |
-| synthesis | 6561 generic cells | `yosys -p "read_slang rtl/*.sv --top seltrim_logic; synth -top seltrim_logic"` |
+| synthesis | 7039 generic cells | `yosys -p "read_slang rtl/*.sv --top seltrim_logic; synth -top seltrim_logic"` |
 | lint | no warning | `verilator --lint-only -Wall rtl/*.sv --top-module seltrim_logic` |
 
 The model runs (`benches/logic_model.py`, 23 to 27 s wall each) give the figures below, with the logic as it stood
