@@ -122,13 +122,15 @@ stay in signoff/pending for the circuits they need.
        transistors a start 666 ps out slipped counter edges and never locked.
      - serious
      - The counter holds all four cores and releases them on the reference
-       edge, and the preset comes from a 64-tap ladder. Open: cores 2 to 4
-       leave the hold about 250 ps after core 1, which uses up the late-side
-       capture of 0.17 to 0.20 ring period (signoff/pending, review.SR-1).
+       edge, and the preset comes from a 64-tap ladder. On the extracted array
+       cores 2 to 4 left the hold 355 ps after core 1 and no late start was
+       captured, so each core's select inverter is now 4/2: 167 ps at tt
+       against a late-side capture of 0.178 ring period (296 ps). The margin
+       stays small (signoff/pending, review.SR-1).
      - model relock from 16 starting phases (model bench); loop bench with the
        logic from the model's worst phase at every corner
-     - yes at tt and ss through signoff sim; no value at ff yet (the loop
-       bench hit its time-out in the CI run of 47d880f)
+     - yes at every corner in the CI run of d348895 (extracted array): the
+       loop locks from the model's worst phase at tt, ss and ff
    * - SR-2
      - The band table goes stale as the tile warms and the supply falls, so a
        later ratio change starts outside capture and waits for a failed relock.
@@ -237,7 +239,8 @@ the simulation cost. The table keeps its findings.
      - g stays 0.17 for the 2 MHz tracking bandwidth, and the model is fitted
        on a clean phase step.
      - loop bench phase step (model_agreement)
-     - yes; 17 to 18 % at tt and ss against 20 %
+     - yes; 5.4 / 20.6 / 34.0 % at tt / ss / ff on the extracted array
+       against 20 % (CI run of d348895), open in signoff/pending
    * - LR-6
      - The static error is untrimmed (about 69 ps at code 8), and the trim
        units with the MIM perimeter counted make code 7 to 8 only 0.41 of a
@@ -261,8 +264,9 @@ the simulation cost. The table keeps its findings.
      - No wire load on the band bus to cores 2 to 4, on fbn or on ref_pfd, and
        README and pending disagreed on the skew samples.
      - minor
-     - Wire loads added, one skew figure in README and pending.
-     - osc, array and loop benches
+     - Wire loads added, one skew figure in README and pending. Since the
+       array is drawn, its extraction takes the place of its wire loads.
+     - osc, array and loop benches on the extraction; signoff/array.toml
      - yes
 
 4 Review of the revised plan

@@ -302,6 +302,9 @@ module seltrim_sequencer #(
     logic               correct_up;
     logic [1:0]         fix_step;
     logic               use_secant;
+    logic               bracketed;
+    logic               first_visit;
+    logic [11:0]        chord_slope;
     logic [5:0]         last_tap;
     logic [8:0]         last_count;
     logic [8:0]         miss;
@@ -340,6 +343,17 @@ module seltrim_sequencer #(
     assign in_window   = (count_value >= target) && (count_value - target <= 9'(WINDOW_HI));
 
     assign shift4        = (product[27:20] != 8'd0) ? 12'hfff : product[19:8];
+
+    // A jump toward the middle tap can run on into the other segment, so it
+    // takes the fewer taps a count of the two segments. A jump down then
+    // ends short, on the fast side.
+    always_comb begin
+        if ((tap >= MID_TAP) == correct_up)
+            chord_slope = (tap >= MID_TAP) ? slope_up : slope_down;
+        else
+            chord_slope = (slope_up < slope_down) ? slope_up : slope_down;
+    end
+
     assign chord_shift   = (product[27:17] != 11'd0) ? 11'h7ff : product[16:6];
 
     // secant through the last two counts, in taps with 4 fraction bits
@@ -376,8 +390,13 @@ module seltrim_sequencer #(
     // takes three quarters of the step. The last jump upward, which is
     // released without a count, takes one and a half, because the tuning curve
     // flattens toward the top of the ladder and the secant then falls short.
+    // A secant between counts on both sides of the target interpolates, and
+    // its step is taken whole. Where one tap moves the ring by 3 %, a quarter
+    // step less can keep the release a whole tap too fast to capture.
     always_comb begin
-        if (!correct_up)
+        if (use_secant && bracketed)
+            shift16 = {1'b0, shift_full};
+        else if (!correct_up)
             shift16 = {1'b0, shift_full - (shift_full >> 2)};
         else if (count_number != 2'd0)
             shift16 = {1'b0, shift_full} + {2'b00, shift_full[10:1]};
@@ -532,6 +551,8 @@ module seltrim_sequencer #(
             correct_up    <= 1'b0;
             fix_step      <= '0;
             use_secant    <= 1'b0;
+            bracketed     <= 1'b0;
+            first_visit   <= 1'b0;
             last_tap      <= '0;
             last_count    <= '0;
             secant_divisor   <= '0;
@@ -760,6 +781,7 @@ module seltrim_sequencer #(
                                 // other temperature end.
                                 if (count_number != 2'd0 && secant_ok) begin
                                     use_secant       <= 1'b1;
+                                    bracketed        <= (count_value > target) != (last_count > target);
                                     secant_divisor   <= count_distance;
                                     secant_remainder <= secant_numerator[16:8];
                                     secant_low       <= secant_numerator[7:0];
@@ -781,17 +803,26 @@ module seltrim_sequencer #(
                         fix_step <= fix_step + 2'd1;
                         if (fix_step == 2'd1) begin
                             multiply_a <= {4'd0, shift4};
-                            multiply_b <= (tap >= MID_TAP) ? slope_up : slope_down;
+                            multiply_b <= chord_slope;
                         end
                         if (fix_step == 2'd3)
                             apply_correction();
                     end
 
+                    // Counts fewer than four apart read a slope off by their
+                    // own step of one count, so the chord is taken instead,
+                    // one cycle later.
                     START_SECANT: begin
                         secant_step <= secant_step + 2'd1;
                         if (secant_step == 2'd0)
                             secant_overflow <= secant_remainder >= secant_divisor;
-                        if (secant_step != 2'd3) begin
+                        if (secant_step == 2'd0 && secant_divisor < 9'd4) begin
+                            use_secant <= 1'b0;
+                            multiply_a <= reciprocal[band];
+                            multiply_b <= 12'(miss);
+                            fix_step   <= '0;
+                            state      <= START_FIX;
+                        end else if (secant_step != 2'd3) begin
                             secant_remainder <= next_remainder;
                             secant_low       <= next_low;
                             secant_quotient  <= next_quotient;
@@ -926,6 +957,7 @@ module seltrim_sequencer #(
         count_number  <= '0;
         final_jump    <= 1'b0;
         hold_mode     <= !table_ok[ratio_index];
+        first_visit   <= !confirmed[ratio_index];
         ratio_pending <= 1'b0;
         issuing       <= 1'b0;
         timer         <= 8'(SETTLE - 1);
@@ -935,15 +967,14 @@ module seltrim_sequencer #(
 
     task automatic apply_correction();
         // Ratios not yet confirmed by a count of their own share the table as
-        // their reference, so a first correction at one of them moves the
-        // others too. A confirmed ratio keeps its own tap, because moving it by
-        // another ratio's correction only carries that ratio's table error
-        // across.
+        // their reference, so every correction made on the first visit to one
+        // of them moves the others too, and they take its whole drift. A
+        // confirmed ratio keeps its own tap, because moving it by another
+        // ratio's correction only carries that ratio's table error across.
         for (int n = 0; n < 5; n++) begin
             if (3'(n) == ratio_index)
                 table_tap[n] <= corrected_tap;
-            drift_mask[n] <= 3'(n) != ratio_index && count_number == 2'd0 &&
-                             !confirmed[ratio_index] && !confirmed[n];
+            drift_mask[n] <= 3'(n) != ratio_index && first_visit && !confirmed[n];
         end
         drift_from             <= tap;
         drift_to               <= corrected_tap;

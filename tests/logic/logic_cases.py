@@ -300,6 +300,41 @@ async def table_across_knee(dut):
           f"relock to N = 8 took {bench.microseconds(taken):.2f} us")
 
 
+def fast_ends():
+    """Fast-corner stand-ins at the hot and cold ends. Below the middle of the
+    ladder the cold end tunes 3 % a tap, and above it about three times as
+    steeply as the hot end's table assumes."""
+    base = example("ff")
+    hot = dataclasses.replace(
+        base, vdd=1.71, temp=125.0, comp_lo=0.228, comp_hi=1.616, tap_lo=0.288, tap_hi=1.531,
+        band_f_mid=[692.7e6, 602.8e6, 529.2e6, 474.8e6, 427.7e6, 391.4e6, 359.5e6, 333.3e6],
+        shape_v=[0.228, 0.575, 0.922, 1.269, 1.616], shape_ratio=[0.603, 0.752, 1.0, 1.134, 1.197])
+    cold = dataclasses.replace(
+        base, vdd=1.89, temp=-40.0, comp_lo=0.185, comp_hi=1.743, tap_lo=0.318, tap_hi=1.692,
+        band_f_mid=[844.3e6, 713.0e6, 611.8e6, 540.5e6, 479.8e6, 435.2e6, 396.7e6, 365.6e6],
+        shape_v=[0.185, 0.575, 0.964, 1.354, 1.744], shape_ratio=[0.495, 0.585, 1.0, 1.328, 1.497])
+    return hot, cold
+
+
+@cocotb.test()
+async def table_from_hot_end(dut):
+    """Table from the hot end of fast stand-ins used at the cold end: all 20 ratio
+    changes relock within 1.5 us without a band search, although jumps down cross
+    the middle tap and one tap there exceeds the window."""
+    hot, cold = fast_ends()
+    bench = Bench(dut, hot)
+    await cold_start(bench)
+    bench.plant.retune(cold)
+    await bench.run(SETTLE_TAIL)
+
+    mark = bench.cycle
+    walk = ratio_walk(8)
+    times = [await relock(bench, ratio, f"{before} to {ratio}: ") for before, ratio in zip(walk, walk[1:])]
+    check(not any(record.preset and record.tap == 0 and record.band == 3 for record in bench.records[mark:]),
+          "the bands were measured again")
+    dut._log.info("worst relock %.2f us over the 20 changes", max(times))
+
+
 @cocotb.test()
 async def taps_straddle_window(dut):
     """Counts one below, at the top of and one above the window at the start's tap."""

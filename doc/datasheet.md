@@ -35,8 +35,8 @@ model bench of the CI run of commit 47d880f (the FET counts from the pfd and cou
 
 | Block | Contents | Main sizes |
 |---|---|---|
-| seltrim_core | inverting 2:1 mux, two starved inverters, 3-bit MIM bank on m, a and o | nfet 7/0.3, pfet_01v8_lvt 14/0.35, starving 15x the 4/1 bias diode, Cu about 30 fF |
-| seltrim_array | four cores, twelve res_high_po coupling resistors, wire loads, hold line to cores 2 to 4 | R about 1.0 kohm (1.41 x 3.15 um), 250 um met3 pi models, band bus and hold on met2 |
+| seltrim_core | inverting 2:1 mux with its select inverter, two starved inverters, 3-bit MIM bank on m, a and o | nfet 7/0.3, pfet_01v8_lvt 14/0.35, starving 15x the 4/1 bias diode, select inverter 4/2, Cu about 30 fF |
+| seltrim_array | four cores, twelve res_high_po coupling resistors, hold line to cores 2 to 4, drawn | R about 1.0 kohm (1.41 x 3.15 um) at the middle of each coupling run |
 | seltrim_v2i | lvt nfet with res_high_po degeneration, floor resistor, four lvt pfet mirrors | 17.9, 35.6, 59.9 uA at 0.45, 0.85, 1.25 V (tt) |
 | seltrim_counter | TSPC down count loaded with N - 1, wrap latches, injection window, starved timeout and miss, hold and in-phase release, 4-bit Gray ring count, early/late latch | 294 FETs, fbn driver 6/3 for its 250 um wire |
 | seltrim_refin | input squarer, injection and logic branches, RC trim of 31 gate-capacitor units on the detector branch | step 7.0 ps, range 217 ps (tt) |
@@ -70,20 +70,24 @@ cp, pfd, refin, osc_points, counter (short mode) and array decks at every corner
 taken osc_points' ramps, within 0.84 mV (doc/runs.md, section 8.2). The capture figures come from the counter bench
 on the array in its short mode, and beta from the array bench's stepped run (benches/array.sp with runs=2).
 
-The array is drawn by layout/seltrim_array.py (doc/layout.png): four cores at the quadrants of a 366.0 x 345.4 um
-tile (126,424 um2), each core 115.5 x 73.6 um, with the twelve coupling resistors and the coupling and bias wires
-on met3. It has no DRC error in the kit's KLayout deck or in Magic's rules and matches the schematic without its
-wire loads in LVS (build/layout/array). Its extraction runs at about 0.69 of the schematic's frequency at band 1 and
-0.92 V at tt, so every figure above is still schematic, and the array enters the benches once the bands and the loop
-are re-centred.
+The array is drawn by layout/seltrim_array.py (doc/layout.png): four cores at the quadrants of a 318.4 x 332.3 um
+tile (105,804 um2, the area that signoff's LVS run gives), each core 68.4 x 82.3 um. Each core's p-channel row sits
+under its n-channel row with the stage devices side by side, the ring nodes rise in met3 columns 3 um apart, and the
+band capacitors and their switches sit directly above. The coupling runs leave on met3 across the tile and on met4
+to the cores beside, with every resistor at the middle of its run. The array has no DRC error in the kit's KLayout
+deck or in Magic's rules and matches its schematic in LVS (signoff/array.toml). Extracted, each ring node carries 39
+to 44 fF of wiring in the whole array, 19 to 22 fF of it inside the core, and the array runs at 0.89 of the old
+wire-load schematic's frequency at ss and 125 C (670 against 750 MHz, osc bench, build/layout2). The figures in the
+table above were measured on the schematic with wire loads, and doc/runs.md, section 10 compares them with the
+extraction.
 
 ## 3 Logic
 
 The logic is described in doc/logic.md: its ports, registers, sequences, band-table arithmetic, clock domains and
-the cases of its cocotb bench. Through the kit's stock OpenROAD flow (flow/config.mk, sky130hd, slow and fast
-corners with a 5 % derate) it places 6661 cells in 68,472 um2 on a 374 x 374 um die, routes with no DRC or antenna
-violation and meets hold (+0.13 ns at fast), but misses setup at the slow corner by 15.5 ns (a by-hand run,
-build/flow/manual; doc/failures.md, section 15).
+the cases of its cocotb bench. benches/flow.py takes it through the kit's stock OpenROAD flow (flow/config.mk,
+sky130hd, slow and fast corners with a 5 % derate, one core): 7444 cells in 70,048 um2, no routing or antenna
+violation, setup slack +0.15 ns at the slow corner and hold slack +0.12 ns at the fast corner (`signoff sim
+signoff/seltrim.toml flow` on the logic of this commit, 58 minutes beside other runs).
 
 ## 4 Model
 

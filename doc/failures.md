@@ -772,3 +772,31 @@ Each failure met while building the loop is kept here with its symptom, its caus
   The likeliest source is core 1's idle reference branch, which loads node m through pm1 or nm1 depending on the
   reference level. Not traced further.
 - Fix: not made.
+
+## 18 Relock on the extracted array
+
+### 18.1 Every change to or from N = 7 failed at ff
+- Symptom: 4.53 us and not ended for every change to or from N = 7 at ff, in every phase.
+- Cause: after a band search N = 7 sat at tap 28, 1.9 % slow, and the secant's three-quarter lean on a downward step
+  kept tap 30, 3.6 % fast. At the cold end one tap moves the ring about 3 % against a 1.8 % window at N = 7, so the
+  ring slipped without end, the relock timed out and the bands were measured again.
+- Fix: a secant between a count below the target and one above it takes its whole step. The release is tap 29,
+  1.0 % fast.
+
+### 18.2 First visit to N = 7 at ff jumped below the knee
+- Symptom: tap 33 jumped to tap 5 (36 % slow), and the secant then gave tap 22 (7.3 % slow).
+- Cause: the first correction took the upper segment's slope, about 2.7 times too many taps a count with a table from
+  the hot end, for a jump that ran on into the lower segment.
+- Fix: a jump toward the middle tap takes the smaller of the two slopes in taps a count.
+
+### 18.3 First visit to N = 6 at ss
+- Symptom: 1.56 us, with two counts and a secant jump (taps 44, 48 and 51) and 22 cycles to settle.
+- Cause: only the first correction of a first visit moved the ratios not yet visited, so N = 6 started 6 taps low.
+- Fix: every correction of a first visit moves them. N = 6 now starts at tap 49 and relocks in 1.21 us.
+
+### 18.4 Secant through counts one tap apart
+- Symptom: with the fixes above the ss cold start took 15.7 us (a secant through taps 44 and 43 released at tap 40,
+  1.3 % slow, the ring slipped and the bands were measured again).
+- Cause: counts a tap or two apart read a slope that is off by their own one-count step.
+- Fix: the secant asks for counts at least 4 apart and otherwise takes the segment's slope, decided in its first
+  cycle (5 cycles instead of 4 on that path).

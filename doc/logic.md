@@ -89,7 +89,7 @@ times that follow a release belong to the loop and are given in section 8.
 | Band search | ten counts with N = 8 and preset on: band 3 at taps 32, 0 and 63, then the other seven bands at tap 32; each count follows 8 cycles of settling | about 420 |
 | Table | for each ratio and band, the tap that sets the count to 32 N, the band needing the most central tap, and its acceptance | 48 |
 | Start | inj_en and cp_en off, band, N and the ratio's tap with preset; 8 cycles of settling and a 32-cycle count; release if the count is in the window | 45 |
-| Correction | a count outside the window gives the corrected tap; 4 cycles of settling and a second count; a second miss jumps once more along the secant of the two counts and releases without a count | 90 with the second count |
+| Correction | a count outside the window gives the corrected tap; 4 cycles of settling and a second count; a second miss jumps once more along the secant of the two counts (or the segment's slope where the counts lie fewer than 4 apart) and releases without a count | 90 with the second count, 91 with the segment's slope |
 | Release | inj_en, then cp_en one cycle later with preset off (the counter holds all four cores at inj_en and releases them in phase) | 2 |
 | Lock | lock declared after LOCK_COUNT consecutive cycles with inwin, lost after 8 consecutive cycles without it | 16 |
 | Trim | after the first lock that follows a cold start or a band search asked for on the bus, five decisions from code 16, each the majority of 8 late readings after 16 cycles of settling; a start pauses the search, which resumes at the next lock | 120 while locked |
@@ -139,26 +139,38 @@ corner, and tap estimates carry 4 fraction bits. The rules are as follows:
 - The tap is the estimate rounded up, which is the fast side.
 - The shape is refused, and every ratio with it, when A_63 - A_32 or A_32 - A_0 is under 4 counts.
 
-A count outside the window at a start gives the correction (T - C) A_32 / C_b in band-3 counts, which the slope of
-the segment under the present tap turns into taps. A second count outside the window is corrected along the secant
-through the two counts, (T - C_2) (p_2 - p_1) / (C_2 - C_1) taps from the present tap p_2, because the straight
-segments can be several times off away from the middle tap, most of all with a table taken at the other temperature
-end. A small divider in the sequencer forms it with 2 fraction bits at three quotient bits a cycle, and the fourth
-cycle applies it from registers, so it takes the same four cycles as the first correction's products. Where the two counts did not move with the taps, the segment's slope is
-used again. Every jump leans to the fast side, where capture is wider. A downward jump takes three quarters of the
-step. The second jump upward, which is released without a count, takes one and a half times the step, because the
-tuning curve flattens toward the top of the ladder and the secant then falls short. The corrected tap is written back
-to the ratio's entry, so the next start at that ratio begins there. A tap more than two taps beyond the ladder means
-the band is wrong, and the bands are measured again once.
+A count outside the window at a start gives the correction (T - C) A_32 / C_b in band-3 counts, which the slope of the
+segment under the present tap turns into taps. A jump toward the middle tap can run on into the other segment, so it
+takes the smaller of the two slopes in taps a count, and a jump down then ends short, on the fast side. With a table
+taken at the hot end and used at the cold end, the upper slope is about three times the true one, and a jump down from
+tap 33 at N = 7 otherwise lands at tap 5, below the lower knee. A second count outside the window is corrected along
+the secant through the two counts, (T - C_2) (p_2 - p_1) / (C_2 - C_1) taps from the present tap p_2, because the
+straight segments can be several times off away from the middle tap, most of all with a table taken at the other
+temperature end. A small divider in the sequencer forms it with 2 fraction bits at three quotient bits a cycle, and
+the fourth cycle applies it from registers, so it takes the same four cycles as the first correction's products. Where
+the two counts did not move with the taps, or lie fewer than 4 counts apart, the segment's slope is used again. Counts
+a few apart read a slope that is off by their own step of one count, and a secant through taps 44 and 43 sent the ss
+cold start to tap 40, 1.3 % slow. The fallback to the segment's slope is decided in the secant's first cycle, so that
+path takes 5 cycles instead of 4.
+
+Every jump leans to the fast side, where capture is wider. A downward jump takes three quarters of the step. The
+second jump upward, which is released without a count, takes one and a half times the step, because the tuning curve
+flattens toward the top of the ladder and the secant then falls short. A secant between a count below the target and
+one above it interpolates, and its step is taken whole. On the steep part of the curve at the cold end one tap moves
+the ring by about 3 %, more than the 1.8 % window at N = 7, and a lean of a quarter step there kept the release one
+tap too fast (3.6 %), where the ring slipped and did not capture. The corrected tap is written back to the ratio's
+entry, so the next start at that ratio begins there. A tap more than two taps beyond the ladder means the band is
+wrong, and the bands are measured again once.
 
 A ratio counts as confirmed once a count has been made at it. Ratios not yet confirmed share the table as their
-reference, so the first correction at one of them moves the taps of the others by the same number of taps, one cycle
-after its own entry is written. A start in that cycle takes its tap already moved. This
-carries a drift of temperature or supply found at the first ratio change to every ratio not yet visited. A
-confirmed ratio keeps its own tap, because moving it by another ratio's correction would only carry that ratio's
-table error across. A model run with a rule that moved every ratio by any correction of four taps or more passed the
-errors of the straight segments back and forth between ratios, and 278 of 320 relocks at the cold end needed a second
-count, against 4 of 320 with the rule above (section 8).
+reference, so every correction made during the first visit to one of them moves the taps of the others by the same
+number of taps, one cycle after its own entry is written. A start in that cycle takes its tap already moved. The
+others therefore take the whole drift of temperature or supply found at a first visit, from the table's tap to the
+released one, and not only its first step. A confirmed ratio keeps its own tap, because moving it by another ratio's
+correction would only carry that ratio's table error across. An earlier model run with a rule that moved every ratio
+by any correction of four taps or more passed the errors of the straight segments back and forth between ratios, and
+278 of 320 relocks at the cold end needed a second count, against 4 of 320 when only ratios not yet confirmed were
+moved.
 
 ## 6 Clock domains and loss of reference
 
@@ -206,6 +218,7 @@ The cases are listed below.
 | trim_through_ratio_changes | ratio changes written from the first decision of the search on: every relock within 1.5 us, then the search ends within one step |
 | steady_error_outside_window | leakage holds a steady error of three windows: no lock declared |
 | table_across_knee | table from the cold end of slow stand-ins used at the hot end, where N = 8 needs 17 taps more and the table's slope is 2 to 5 times too steep: relock within 1.5 us without a band search |
+| table_from_hot_end | table from the hot end of fast stand-ins used at the cold end, where jumps down cross the middle tap and one tap below it moves the ring by 3 %: all 20 ratio changes relock within 1.5 us without a band search |
 | compliance_edge | the ring slows until band 1 runs out of range: lock lost near the compliance edge, band search, lock in band 0 (SR-5) |
 | reference_stopped | reference stopped for 1 us: lor and not locked at the pins and in STATUS while stopped, enables off, vctrl held, start and relock on return (DR-3, SR-6) |
 | every_ratio_change | all 20 ratio changes between 4 and 8: relock within 1.5 us, band and N from the table, band and N change only with inj_en and cp_en off, cp_en one cycle after inj_en (SR-4, RP-4) |
@@ -225,31 +238,39 @@ corner alone.
 
 The logic bench figures below come from the model with the stand-in parameters of model.params.example, and the
 synthesis figures from Yosys's generic cells. The model runs use the parameters that the model bench fitted on the
-schematic at tt (25 C, 1.8 V, with the table taken at -40 C, 1.89 V) and at ss (125 C, 1.71 V, with the table taken at
--40 C, 1.89 V). The tt set is run twice, once with the counter's hold and once without it, as the counter is today.
+extracted array at each corner's own end, with the band table taken at the opposite temperature and supply end: tt at
+25 C and 1.8 V (table at -40 C, 1.89 V), ss at 125 C and 1.71 V (table at -40 C, 1.89 V), and ff at -40 C and 1.89 V
+(table at 125 C, 1.71 V). Every set has the counter's hold.
 
 | Figure | Value | Run |
 |---|---|---|
-| cases, failures, reset_x | 23, 0, 0 | `build/venv/bin/python benches/logic.py`, 17 to 22 s wall |
+| cases, failures, reset_x | 24, 0, 0 | `signoff sim signoff/seltrim.toml logic --corner tt`, 17 to 26 s wall |
 | cold start, typical stand-in | 7.35 us on the detector error, lock flag at 7.64 us | cold_start_lock |
 | worst relock over the 20 changes, typical stand-in | 0.68 us | every_ratio_change |
 | relock with a table 22 % off | 1.32, 1.40 and 0.76 us | table_from_opposite_end |
+| worst relock over the 20 changes, fast stand-ins from the hot end | 1.41 us | table_from_hot_end |
 | detector error through the trim search | at most 40.3 ps | trim_steps_in_window |
-| synthesis | 7039 generic cells | `yosys -p "read_slang rtl/*.sv --top seltrim_logic; synth -top seltrim_logic"` |
+| synthesis | 7140 generic cells | `yosys -p "read_slang rtl/*.sv --top seltrim_logic; synth -top seltrim_logic"` |
 | lint | no warning | `verilator --lint-only -Wall rtl/*.sv --top-module seltrim_logic` |
 
-The model runs (`benches/logic_model.py`, 23 to 27 s wall each) give the figures below, with the logic as it stood
-before the trim and secant rules of sections 4 and 5 for comparison. Each relock sweep holds 320 ratio changes, and a
-relock ends when the detector error stays within 50 ps for 32 cycles.
+The model runs (`benches/logic_model.py` on the params.json and params_far.json that the model bench wrote at each
+corner, build/coord/int/model2_CORNER, 21 to 29 s wall each) give the figures below. The logic before the rules of section 5 on the smaller slope toward the middle,
+the interpolating secant, the 4-count secant and the whole first-visit drift is given for comparison. Each relock
+sweep holds 320 ratio changes, and a relock ends when the detector error stays within 50 ps for 32 cycles.
 
-| Parameters | Worst relock | Relocks ended | Cold start | Before: worst relock, ended, cold start |
+| Corner | Worst relock | Relocks ended | Cold start | Before: worst relock, ended, cold start |
 |---|---|---|---|---|
-| tt, no hold | 1.40 us (8 to 4, phase 0) | 320 | 8.03 us | 2.19 us, 0, 8.56 us |
-| tt, hold | 1.39 us (8 to 4, phase 0) | 320 | 7.93 us | 1.39 us, 320, 8.53 us |
-| ss, hold | 1.51 us (4 to 8, phase 0) | 320 | 8.73 us | 4.53 us, 318, 8.71 us |
+| tt | 1.29 us (4 to 7, phase 0) | 320 | 7.47 us | 1.29 us, 320, 7.47 us |
+| ss | 1.47 us (4 to 5, phase 0) | 320 | 8.81 us | 1.56 us (4 to 6, phase 0), 320, 8.69 us |
+| ff | 1.44 us (4 to 7, phase 0) | 320 | 7.40 us | 4.53 us (every change to or from N = 7), 194, 7.40 us |
 
-Without the hold, the cold start at the opposite end took 15.7 us before, because the last correction released the
-ring 1.5 % slow, it slipped, and the failed relock measured the bands again. It now takes 8.11 us.
+Before these rules, every change to or from N = 7 at ff failed after the first one. The change from 5 to 7 at phase 0
+released at tap 27 in band 2 (7.7 % fast), slipped, and the failed relock measured the bands again at the cold end.
+The new table put N = 7 in band 3 at tap 28 (1.9 % slow), where tap 29 is 1.0 % fast and tap 30 3.6 % fast. The secant
+through taps 28 and 30 gave about 1.3 taps down, its three-quarter lean kept tap 30, and the ring slipped at every
+release. At ss the first visit to N = 6 took two counts and a secant jump from tap 44 to 51 in band 2, and the loop
+took 22 cycles after the release to bring the error within 50 ps, so the relock ended at 1.56 us. With the whole
+drift carried, N = 6 now starts at tap 49 and needs one correction (1.21 us), and N = 7 none.
 
 ## 9 Limitations
 
@@ -258,15 +279,14 @@ counts depends on the ring's starting phase. A table taken at another process co
 45 % apart) is beyond the correction at some ratios: the tap falls off the ladder, the bands are measured again, and
 that relock takes about 4.5 us.
 
-One relock of the ss run misses the 1.5 us limit by one reference cycle (1.51 us, 4 to 8 at phase 0, the first visit
-to N = 8 after the retune). N = 8 was confirmed at the cold end and so was not moved by the drift found at N = 5 to 7,
-and at the hot end it needs tap 55 against the table's 38. The first correction reaches tap 45, the secant tap 54
-(0.4 % slow), and the loop pulls in from the slow side. Before the secant rule this relock released at tap 48 (2.8 %
-slow), slipped and measured the bands again (4.5 us).
+The margin at ss is small. A first visit that needs two counts and a secant jump releases 95 cycles after the
+write, and the loop then takes 13 to 22 cycles to bring the detector error within 50 ps, against 112 cycles for 1.5
+us. The worst relocks at ss (1.47 us, 4 to 5 and 4 to 8 at phase 0) are these first visits after the retune, and
+N = 8, which was confirmed at the cold end, takes no drift from the others.
 
-The secant and the one-and-a-half upward step were set on the model's tuning shape, which interpolates the log of the
-frequency linearly between five points, so its knees are sharper than the circuit's. Both should be checked again on
-the osc bench's measured curves at ss and ff.
+The secant, its leans and the smaller slope toward the middle were set on the model's tuning shape, which interpolates
+the log of the frequency linearly between five points, so its knees are sharper than the circuit's. They should be
+checked again on the osc bench's measured curves at ss and ff.
 
 The model reports inwin low for a cycle without a comparison, while the detector's flag holds its last comparison. If
 the detector stopped comparing while the reference ran, the lock count would go on counting in the circuit, so that

@@ -361,3 +361,140 @@ Neither CI run is under the 200 core-minutes that CI must stay under (section 8.
 layout picture, the flow scripts outside the configuration, one shared home for the pump-to-ring range checks, and
 docs) were not run through .ci/run. The unit tests ran on a clean clone of a6411d0, and the osc and model benches ran
 through signoff sim at tt after the range checks moved (build/coord/final_osc, build/coord/final_model).
+
+## 10 The drawn array in the benches
+
+The array is drawn by layout/seltrim_array.py and every bench that holds it simulates its extraction (capacitance
+only, by signoff's own extraction of build/layout/seltrim_array.gds). signoff/array.toml signs the array off alone:
+DRC in the kit's KLayout deck and in Magic, LVS, extraction and the modes_drawn row at tt, ss and ff. The first
+drawn core loaded each ring node with about 60 fF and ran the array at 0.69 of the wire-load schematic's frequency;
+the compact core carries 19 to 22 fF a node inside the core and 39 to 44 fF in the whole array (layout/node_caps.py
+on the extraction, doc/failures.md, section 14).
+
+### 10.1 Before and after
+
+The table compares the CI run of 1b99de3 (schematic with estimated wire loads) with runs on the extraction through
+`signoff sim -j 1` at one corner each, on this round's tree beside other runs. The osc runs are build/layout2/trial.toml
+(the compact layout before the select inverter was resized), the others build/coord/int.
+
+| Figure | Schematic (CI of 1b99de3) | Extracted |
+|---|---|---|
+| range_high, worst corner (ss, 125 C) | 750 MHz | 670.4 MHz |
+| range_high at tt, 125 C | 890 MHz | 797.9 MHz |
+| band_overlap, worst corner (ss, 125 C) | 52.8 % | 59.7 % |
+| Band 0 / band 1 at mid range, tt (MHz) | 760 / 606 | 678 / 563 |
+| Cores 2 to 4 out of the hold after core 1, tt | 271 ps | 355 ps, then 167 ps with the 4/2 select inverter |
+| Ring late still captured, tt (ring period) | 0.214 | 0, then 0.178 |
+| g / beta at the 600 MHz point, tt | 0.256 / 0.359 | 0.250 / 0.393 |
+| g / beta, ss | 0.150 / 0.365 | 0.070 / 0.380 |
+| g / beta, ff | 0.393 / 0.396 | 0.382 / 0.304 |
+| relock, tt / ss / ff (us) | 1.44 / 1.73 / 4.53 | 1.29 / 1.56 / 4.53 |
+| cold_start, tt / ss / ff (us) | 7.44 / 7.99 / 7.40 | 7.47 / 8.69 / 7.40 |
+| jitter, tt / ss / ff (ps, estimate) | 6.65 / 5.75 / 6.64 | 6.92 / 3.70 / 7.04 |
+| Loop at tt: hold, spur, power, step_pct | 11.2 ps, -28.4 dBc, 7.27 mW, 18.5 % | 16.5 ps, -29.8 dBc, 7.69 mW, 20.9 % |
+| static_error at tt | 2.6 ps (code 25) | 1.8 ps (code 26) |
+
+The loop figures on the extraction come from benches/loop_post.py run by hand on the loop bench's own transient
+(build/coord/int/loop_tt), because the bench stopped on a singular-matrix warning at its operating point (doc/failures.md,
+section 16.3); that post used the fitted beta 0.393 and g 0.25 in place of g at the loop's own vctrl. The static run
+was made before the select inverter was resized.
+
+The bands were not re-centred. Band 0 holds 600 MHz at ss and at tt's hot end, where g falls to 0.070 because the
+ring's gain flattens at the top of the control range, and band 1 at tt. The loop was not re-fitted either: pump,
+filter and ladder are unchanged, and the model, loop, ratio and static benches take their start from the measured
+tuning at each corner.
+
+### 10.2 Run times on the extraction
+
+The extraction adds coupling capacitors between nets but no nodes. The whole loop at tt ran 44 cycles in about 18
+minutes against 12 to 16 on the schematic, beside five other runs. The counter bench took 6.5 minutes at tt and
+9.8 minutes at ff, and the model bench 13.3 minutes at tt, 13.3 at ss and 16.0 at ff, beside the same runs.
+
+## 11 Rows still missed
+
+### 11.1 spur
+
+The spur row asks at most -32 dBc. The loop bench gave -28.4 / -27.4 / -29.3 dBc at tt / ss / ff in the CI run of
+1b99de3 (schematic), with the trim preset from the model's offset of 10 ps (code 17 at tt), while the static bench's
+search ends at code 25 and measures 64.9 ps of static error at code 16. Three attempts moved the preset onto the
+loop's own offset, in a checkout of commit 44c6804 (schematic with wire loads, build/coord/wt_spur):
+
+| Attempt | Change | Run | Figures |
+|---|---|---|---|
+| 1 | the model's release deck locks core 1 injected at the model's vctrl, with the reference at 8 measured ring periods plus 20 ps; edges at half the supply | build/spur/a1_loop | the counter step failed at tt and ss (singular matrix at xpfd.rst, after a ref_inj wire was removed from counter.sp), so no loop ran; the release deck alone gave offsets of 61.3 / 116.9 ps, codes 24 / 30 |
+| 2 | the release deck locked at the real 75 MHz reference through a vctrl secant from two free runs | build/spur/a2_loop | the start held the cores for only 0.5 ns and the deck found no hold, so no loop ran |
+| 3 | the start re-timed (first reference edge at 13.15 ns, inj_en at 23 ns); trim offset = lock offset less the detector and pump's balance point | build/spur/a3_loop | tt: offset 70.8 ps, code 26, -27.86 dBc, hold 16.8 ps, locked 1; ss: offset 119.7 ps, code 31, -27.43 dBc, hold 12.2 ps, locked 1 |
+
+The lock offset of the release deck agreed with the static bench within 1.1 to 1.4 ps at tt and ss, and the preset
+code came within one code of the search's. The spur did not move: from code 17 (about 58 ps of static error) to
+code 26 (about -4 ps) it went from -28.4 to -27.9 dBc at tt. The ring periods within one reference cycle in attempt
+3's tt run (clk1, the last ten cycles before the phase step) are 1630, 1662, 1662, 1662, 1659, 1684, 1683 and 1694
+ps. These periods alone give -28.4 dBc through the loop bench's own spur measure. With the last three set to the
+mean of the middle four they give -35.0 dBc, and a 10 ps static step alone gives -44.2 dBc. The spur is therefore set
+by the last three ring periods of each reference cycle, which fall in the reference's low half and run 20 to 30 ps
+long, and not by the injected edge's static error. The likeliest cause is core 1's mux: its idle reference branch
+loads node m through a different internal node (pm1 or nm1) with the reference low than with it high. This was not
+traced further. The release deck also made the model and loop benches about 9 minutes longer a corner (about 54
+core-minutes a CI run), so it was not taken into the project, and the loop bench still presets the trim from the
+model's block offset. The row stays open with its best figure.
+
+### 11.2 relock
+
+The relock row asks at most 1.5 us after any of the 20 ratio changes. The model bench takes the band table at the
+opposite temperature and supply end, retunes the plant to its own corner, and walks the 20 changes from 16 starting
+phases. Before this round it missed at ss and ff:
+
+| Run | tt | ss | ff |
+|---|---|---|---|
+| CI of 47d880f, schematic | 1.44 us | 1.75 us | 4.53 us |
+| CI of 1b99de3, schematic | 1.44 us | 1.73 us | 4.53 us |
+| extracted, minimum select inverter (run of 07:17) | 4.53 us, cal_fail | | |
+| extracted, 4/2 select inverter (build/coord/int/model2_*) | 1.29 us | 1.56 us | 4.53 us |
+
+At ff every change to or from N = 7 failed in every phase, and at ss only the first visit to each ratio was slow
+(doc/failures.md, section 18). Three attempts changed the sequencer's correction rules. Each ran benches/logic_model.py
+on the parameters that the model bench had fitted on the extraction at that corner (build/coord/int/model2_*), in a
+checkout of commit d348895 (build/coord/wt_relock, runs under its build/relock):
+
+| Attempt | Change | Relock tt / ss / ff | Cold start tt / ss / ff |
+|---|---|---|---|
+| 1 | a secant between counts on both sides of the target takes its whole step | 1.29 / 1.56 / 4.53 us | 7.47 / 8.69 / 7.40 us |
+| 2 | and a jump toward the middle tap takes the smaller slope; every correction of a first visit moves the ratios not yet visited | ss 1.47, ff 1.44 us | ss 15.73, ff 7.40 us |
+| 3 | and the secant asks for counts at least 4 apart | 1.29 / 1.47 / 1.44 us | 7.47 / 8.81 / 7.40 us |
+
+Attempt 3 meets the row at every corner on the model, with all 320 relocks ended at each, and it is the logic now in
+rtl/. The margin at ss is about 2.5 reference cycles. The logic bench gained the case table_from_hot_end, which fails
+on the logic of commit d348895 (4 to 7 took 1.55 us) and passes at 1.41 us.
+
+### 11.3 model_agreement
+
+The row asks the model's overshoot after the loop bench's phase step to agree with the transistor loop's within 20 %.
+The records:
+
+| Run | tt | ss | ff |
+|---|---|---|---|
+| CI of 31b7318, schematic | 16.3 to 18.1 % at tt and ss | | 28.1 % |
+| loop deck at reltol 2e-3 (build/coord/wtrt), schematic | 18.2 % | | 28.1 % |
+| CI of 1b99de3, schematic | 18.5 % | 16.1 % | 28.1 % |
+| extracted, post by hand (build/coord/int/loop_tt) | 20.9 % | | |
+
+At ff the transistor loop overshoots 98 ps where the model gives 71 ps (section 8.3). The model with g 0.25 and beta
+0.30 comes within 12 %, but beta measured at the loop's own operating point is 0.391, so the operating point does not
+explain it. On the extraction the fitted beta at ff is 0.304. The row stays open.
+
+## 12 CI run of d348895
+
+`bash .ci/run` on a clean clone of commit d348895, with an empty HOME and a read-only copy of the shared documents
+beside it, passed 590 unit tests and ran both configurations. signoff/array.toml ended in SIGNOFF PASS (DRC, LVS,
+extraction, modes_drawn at tt, ss and ff, the lock check and the layout fault caught by LVS). signoff/seltrim.toml
+CIVERDICT. It missed two rows that were not on the pending list, both at ss on the extraction: lock_all (59.8 ps
+against 50) and static_error (47.3 ps against 30, the trim search at code 31, the end of its range). Both come from
+the 600 MHz point at ss, which on the extraction sits in band 0 near the top of the control range (g 0.070, and the
+injected edge's error at the middle code 165 ps). They are now listed in signoff/pending, and re-centring band 0 at
+ss is the fix that follows. `make` in a clean clone of the same commit with an empty HOME ended with exit 0 in 36.5
+minutes, beside the CI run.
+
+CITIMING
+
+The flow bench was listed last in the configuration and started 49 minutes into the run, so its 50 minutes on one
+core set the wall time. It is now listed first.
