@@ -40,8 +40,9 @@ The loop is shown below. In the loop, ratio and static benches the logic drives 
 
 The table gives every row of the specification with its figure. Unless the row says otherwise, each figure comes
 from `signoff run signoff/seltrim.toml` in a clean clone (the run that .ci/run makes, here on commit d348895), with the
-array extracted from its layout and the other blocks as schematics. That run ended in SIGNOFF FAIL: lock_all and
-static_error missed at ss and were not yet on the pending list. Model figures come from the model bench, whose
+array extracted from its layout and the other blocks as schematics. That run ended in SIGNOFF FAIL: the band-bank
+fault was no longer caught on the extraction, lock_all and static_error missed at ss and were not yet on the pending list, and at ss the loop bench stopped before its figures
+were taken. Model figures come from the model bench, whose
 parameters are measured at the same corner on the same netlists. Rows marked open stand in signoff/pending with
 their reasons.
 
@@ -55,11 +56,11 @@ their reasons.
 | jitter | at most 10 ps | 6.92 ps at tt, 3.70 ps at ss, 7.04 ps at ff (estimate from simulated sensitivities and device noise) | model bench, every corner | met |
 | relock_stretch, jitter_stretch | 0.5 us, 7 ps | 1.29 to 4.53 us; 3.70 to 7.04 ps | model bench | printed, gate nothing |
 | lock_tt | at most 50 ps | 16.5 ps over the last ten cycles before the step | loop bench with the logic, tt | met |
-| lock_all | at most 50 ps | 16.5 ps at tt, 59.8 ps at ss, 23.4 ps at ff | loop bench with the logic | open |
-| lock_detect | lock declared | 1 at tt, ss and ff | loop bench with the logic | met |
-| spur | at most -32 dBc | -29.8 dBc at tt, -26.4 dBc at ss, -30.1 dBc at ff | loop bench with the logic | open |
+| lock_all | at most 50 ps | 16.5 ps at tt, 23.4 ps at ff; at ss the bench printed 59.8 ps and stopped, because the error never stayed within 50 ps for 10 comparisons | loop bench with the logic | open |
+| lock_detect | lock declared | 1 at tt and ff; at ss printed 1 but not taken (the same stop) | loop bench with the logic | open |
+| spur | at most -32 dBc | -29.8 dBc at tt, -30.1 dBc at ff; -26.4 dBc printed at ss but not taken | loop bench with the logic | open |
 | power | at most 12 mW | 7.69 mW | loop bench, tt | met |
-| model_agreement | at most 20 % | 5.4 % at tt, 20.6 % at ss, 34.0 % at ff | loop bench phase step | open |
+| model_agreement | at most 20 % | 5.4 % at tt, 34.0 % at ff; 20.6 % printed at ss but not taken | loop bench phase step | open |
 | glitch_free | at least 40 % | 88.7 % at tt, 92.8 % at ss, 87.4 % at ff | ratio bench with the logic | met |
 | static_error | at most 30 ps | 3.2 ps at tt (code 27), 47.3 ps at ss (code 31, the end of the range), 5.5 ps at ff (code 22) | static bench | open |
 | static_error_mismatch | at most 30 ps, each of 5 samples | 0.6 to 7.2 ps at codes 21 to 30 | static bench, tt, five mismatch samples | met |

@@ -487,14 +487,21 @@ explain it. On the extraction the fitted beta at ff is 0.304. The row stays open
 `bash .ci/run` on a clean clone of commit d348895, with an empty HOME and a read-only copy of the shared documents
 beside it, passed 590 unit tests and ran both configurations. signoff/array.toml ended in SIGNOFF PASS (DRC, LVS,
 extraction, modes_drawn at tt, ss and ff, the lock check and the layout fault caught by LVS). signoff/seltrim.toml
-CIVERDICT. It missed two rows that were not on the pending list, both at ss on the extraction: lock_all (59.8 ps
-against 50) and static_error (47.3 ps against 30, the trim search at code 31, the end of its range). Both come from
-the 600 MHz point at ss, which on the extraction sits in band 0 near the top of the control range (g 0.070, and the
+ended in SIGNOFF FAIL: the spec check met 18 of 24 items in 5300 s, and the faults check caught 2 of 3 in 1476 s. The
+band-bank fault was not caught, because it patches spice/seltrim_core.spice and every bench now simulates the drawn
+array's extraction, so the patched core never reaches them. Two rows failed that were not on the
+pending list, both at ss on the extraction. The loop bench at ss printed hold 59.8 ps and locked 1 but stopped,
+because the error stayed within 50 ps for only the last 7 of the 10 comparisons it needs, so lock_all, lock_detect,
+spur and model_agreement got no figure there. static_error was 47.3 ps against 30, with the trim search at code 31,
+the end of its range. Both come from the 600 MHz point at ss, which on the extraction sits in band 0 near the top of the control range (g 0.070, and the
 injected edge's error at the middle code 165 ps). They are now listed in signoff/pending, and re-centring band 0 at
 ss is the fix that follows. `make` in a clean clone of the same commit with an empty HOME ended with exit 0 in 36.5
 minutes, beside the CI run.
 
-CITIMING
+The flow bench gave drc 0, antenna 0, setup +0.16 ns at slow, hold +0.12 ns at fast, 7193 cells and 68,234 um2
+there. The shell's `time` gave 117.1 minutes of wall time, 392.9 minutes of user time and 3.1 of system time, so the run
+used about 396 core-minutes against the 200 that CI must stay under, with a make run and other benches beside it on
+the same machine.
 
 The flow bench was listed last in the configuration and started 49 minutes into the run, so its 50 minutes on one
 core set the wall time. It is now listed first.
