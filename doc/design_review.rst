@@ -232,6 +232,8 @@ the simulation cost. The table keeps its findings.
      - yes; the counter has 294 FETs (plan: under 221) and the PFD 65, and the
        whole loop still runs 20 to 24 s a reference cycle under CI's load; the
        CI run of 1b99de3 used about 268 core-minutes (doc/runs.md, section 8)
+       and the CI run of d348895, with the extraction and the logic flow,
+       about 396 (doc/runs.md, section 12)
    * - LR-5
      - The lock transient rings, and the ringing was never measured on a
        clean phase step because the start also carried a frequency error.
@@ -296,6 +298,7 @@ follow.
      - yes for the first loop (the CI run of 905b012, about 180 core-minutes);
        no since the logic, the model and every corner came in: the CI run of
        1b99de3 used about 268 (doc/runs.md, sections 8.4 and 8.5)
+       and the CI run of d348895 about 396 (section 12)
    * - RP-2
      - One trim LSB every 16 cycles needs 154 cycles for 69 ps, the 4-bit range
        from the middle reaches only -64 ps, and a trim step moves ref_pfd so
