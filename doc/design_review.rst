@@ -129,8 +129,9 @@ stay in signoff/pending for the circuits they need.
        stays small (signoff/pending, review.SR-1).
      - model relock from 16 starting phases (model bench); loop bench with the
        logic from the model's worst phase at every corner
-     - yes at every corner in the CI run of d348895 (extracted array): the
-       loop locks from the model's worst phase at tt, ss and ff
+     - in part: in the CI run of d348895 (extracted array) the loop locks
+       from the model's worst phase at tt and ff; at ss it printed locked 1
+       but the bench stopped because the error had not settled (open)
    * - SR-2
      - The band table goes stale as the tile warms and the supply falls, so a
        later ratio change starts outside capture and waits for a failed relock.

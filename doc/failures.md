@@ -800,3 +800,22 @@ Each failure met while building the loop is kept here with its symptom, its caus
 - Cause: counts a tap or two apart read a slope that is off by their own one-count step.
 - Fix: the secant asks for counts at least 4 apart and otherwise takes the segment's slope, decided in its first
   cycle (5 cycles instead of 4 on that path).
+
+## 19 CI run of d348895
+
+### 19.1 Band-bank fault no longer caught
+- Symptom: the faults check reported no item of band_overlap going from pass to fail.
+- Cause: the patch rewires the bank in spice/seltrim_core.spice, but the core is drawn inside the array and every
+  bench simulates the array's extraction.
+- Fix: not made; the fault must move to the layout script or to a block still simulated as a schematic.
+
+### 19.2 Loop at ss never settled
+- Symptom: the loop bench at ss printed hold 59.8 ps and locked 1 but failed, because the error stayed within 50 ps
+  for only the last 7 of 10 comparisons.
+- Cause: on the extraction 600 MHz sits at the top of band 0 at ss, where g is 0.070.
+- Fix: not made; band 0 must be re-centred at ss.
+
+### 19.3 Trim out of range at ss
+- Symptom: static_error 47.3 ps at ss, with the search at code 31.
+- Cause: the injected edge's error at the middle code is 165 ps on the extraction, against a reach of about 116 ps.
+- Fix: not made; follows from 19.2's operating point or needs a wider trim.
