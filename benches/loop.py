@@ -128,7 +128,11 @@ def post(folder, vdd, settings, beta, g):
                "--beta", repr(beta), "--g", repr(g), "--plot", str(Path(folder) / "lock_transient.png")]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (Path(folder) / "loop_post.log").write_text(result.stdout + result.stderr)
-    return printed(result.stdout), result.stderr.strip().splitlines() if result.returncode else []
+    messages = result.stderr.strip().splitlines()
+    if not result.returncode:
+        for message in messages:
+            say(message)
+    return printed(result.stdout), messages if result.returncode else []
 
 
 # ------------------------------------------------------------------------------

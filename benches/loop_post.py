@@ -145,7 +145,14 @@ def main(argv=None):
 
     record("hold_ps", lambda: hold(t, error, WINDOW) * 1e12)
     record("start_err_ps", lambda: start_error(error) * 1e12)
-    record("settle_ns", lambda: settle(t, error, args.settle_ps * 1e-12, WINDOW) * 1e9)
+
+    # A run that never settles still has its hold, spur and step figures,
+    # which the lock rows judge, so a missing settling time is only reported.
+    notes = []
+    try:
+        figures["settle_ns"] = settle(t, error, args.settle_ps * 1e-12, WINDOW) * 1e9
+    except MeasureError as problem:
+        notes.append(f"settle_ns not measured: {problem}")
     record("spur_dbc", spur_dbc)
     record("power_mw", lambda: average_power(time, data["vvdd#branch"], vdd, start, stop) * 1e3)
     figures["cycles"] = len(error)
@@ -164,6 +171,8 @@ def main(argv=None):
         except (ImportError, OSError, ValueError) as problem:
             failures.append(f"plot: {problem}")
 
+    for note in notes:
+        print(f"loop_post: {note}", file=sys.stderr)
     for failure in failures:
         print(f"loop_post: {failure}", file=sys.stderr)
     return 1 if failures else 0

@@ -42,11 +42,11 @@ def write_wrdata(path, columns):
 
 
 def loop_columns(references=21, sawtooth=(10e-12, 30e-12, 20e-12, 5e-12),
-                 drop_feedback=(), current="i(vvdd)"):
+                 drop_feedback=(), current="i(vvdd)", floor=0.0):
     ref = 5e-9 + TREF * np.arange(references)
     stop = ref[-1] + 0.6 * TREF
     time = np.arange(0.0, stop, 20e-12)
-    error = 400e-12 * (-0.6) ** np.arange(references)
+    error = 400e-12 * (-0.6) ** np.arange(references) + floor
     fb = np.delete(ref + error, list(drop_feedback))
     j = np.arange(int((stop - 1e-9 - 5e-9) / TOUT))
 
@@ -149,9 +149,18 @@ def test_loop_post_slip_in_hold_fails_but_keeps_figures(tmp_path):
     result, figures = run("loop_post.py", tmp_path, "--vdd", "1.8")
     assert result.returncode == 1
     assert "hold_ps: feedback slipped" in result.stderr
-    assert "settle_ns: never settled" in result.stderr
+    assert "settle_ns not measured: never settled" in result.stderr
     assert "hold_ps" not in figures and "settle_ns" not in figures
     assert figures["power_mw"] == pytest.approx(3.6, rel=1e-6)
+
+
+def test_loop_post_unsettled_run_keeps_its_hold(tmp_path):
+    write_wrdata(tmp_path / "loop.txt", loop_columns(floor=60e-12))
+    result, figures = run("loop_post.py", tmp_path, "--vdd", "1.8")
+    assert result.returncode == 0, result.stderr
+    assert "settle_ns not measured: never settled" in result.stderr
+    assert "settle_ns" not in figures
+    assert figures["hold_ps"] == pytest.approx(60 + 400 * 0.6 ** 12, abs=0.01)
 
 
 @pytest.mark.parametrize("options, message", [
