@@ -116,6 +116,7 @@ def main(argv=None):
             raise MeasureError(f"reference period {measured * 1e9:.4f} ns does not match "
                                f"--fref {args.fref:.6g} Hz")
         t, error = detector_errors(ref, fb)
+        t_all, error_all = t, error
         if len(error) < MIN_CYCLES:
             raise MeasureError(f"{len(error)} detector comparisons, at least {MIN_CYCLES} needed")
 
@@ -167,7 +168,8 @@ def main(argv=None):
     if args.plot is not None:
         try:
             from plot_lock import draw_lock
-            draw_lock(args.plot, time, data["vctrl"], t, error, args.settle_ps * 1e-12)
+            draw_lock(args.plot, time, data["vctrl"], t_all, error_all, args.settle_ps * 1e-12,
+                      step_time=args.step_time)
         except (ImportError, OSError, ValueError) as problem:
             failures.append(f"plot: {problem}")
 

@@ -11,9 +11,17 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 
-def draw_lock(path, time, vctrl, t_ref, error, bound=50e-12):
-    """Control voltage and detector error against time, two panels, one PNG."""
+def draw_lock(path, time, vctrl, t_ref, error, bound=50e-12, step_time=None):
+    """Control voltage and detector error against time, two panels, one PNG.
+
+    A reference phase step at step_time is marked in both panels.
+    """
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=100)
+    if step_time is not None:
+        for axis in (upper, lower):
+            axis.axvline(step_time * 1e9, color="tab:orange", linewidth=0.8, linestyle=":",
+                         label="phase step")
+        upper.legend(loc="lower right", fontsize=7)
 
     upper.plot(np.asarray(time) * 1e9, vctrl, linewidth=0.8)
     upper.set_ylabel("vctrl (V)")

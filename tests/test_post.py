@@ -349,3 +349,14 @@ def test_loop_post_step_refuses(tmp_path):
     write_wrdata(tmp_path / "loop.txt", columns)
     result, _ = run("loop_post.py", tmp_path, *step_options(step_time))
     assert result.returncode != 0 and "no column locked" in result.stderr
+
+
+def test_lock_plot_marks_the_step(tmp_path):
+    sys.path.insert(0, str(ROOT / "benches"))
+    from plot_lock import draw_lock
+    time = np.linspace(0, 400e-9, 200)
+    t_ref = np.arange(1, 30) * TREF
+    error = 100e-12 * 0.7 ** np.arange(len(t_ref))
+    error[5] = np.nan
+    draw_lock(tmp_path / "lock.png", time, 0.9 + 0 * time, t_ref, error, step_time=20 * TREF)
+    assert (tmp_path / "lock.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
