@@ -44,18 +44,16 @@ PIN   = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
 # ------------------------------------------------------------------------------
 # Drawing pitches, um
 # ------------------------------------------------------------------------------
-GRID        = 0.005
-CONTACT     = 0.17     # licon and mcon
-SD          = 0.31     # source or drain strip between gates
-STRIP       = 0.26     # metal1 over a source or drain
-PAD_GAP     = 0.35     # diffusion to gate contact pad
-BAR_GAP     = 0.20     # diffusion to the poly bar joining the fingers
-BAR         = 0.37
-TRACK       = 0.40     # metal2 track width
-TRACK_PITCH = 0.90
-LINE        = 0.40     # metal3 and metal4 lines
-PORT_PITCH  = 1.50
-VIA1_END    = 0.16     # half a via1 and its end enclosure
+GRID     = 0.005
+CONTACT  = 0.17     # licon and mcon
+SD       = 0.31     # source or drain strip between gates
+STRIP    = 0.26     # metal1 over a source or drain
+PAD_GAP  = 0.35     # diffusion to gate contact pad
+BAR_GAP  = 0.20     # diffusion to the poly bar joining the fingers
+BAR      = 0.37
+TRACK    = 0.40     # metal2 track width
+LINE     = 0.40     # metal3 and metal4 lines
+VIA1_END = 0.16     # half a via1 and its end enclosure
 
 
 def snap(value):
@@ -95,45 +93,140 @@ def contacts(low, high, size, space, margin):
     return [first + n * (size + space) for n in range(count)]
 
 
+def wire(canvas, layer, points, width=LINE):
+    """Manhattan path through the points, square ends."""
+    half = width / 2
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        if x1 != x2 and y1 != y2:
+            raise ValueError(f"diagonal segment {x1, y1} to {x2, y2}")
+        canvas.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+def pin_label(canvas, layer, text, x, y):
+    canvas.box(PIN[layer], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    canvas.label(layer, text, x, y)
+
+
 # ------------------------------------------------------------------------------
-# Routing channels
+# Core floor plan, bottom to top
 # ------------------------------------------------------------------------------
-TRACK_GAP = 1.2      # pins of two nets that share a track
-SLOT      = 1.0      # metal3 columns through the channels
+# The well tap, the p-channel row facing up, its tracks, the n-channel tracks,
+# the n-channel row facing down, the substrate tap, the band switches facing
+# up, their tracks, and two rows of capacitors.
+RAIL_P      = 0.0
+P_EDGE      = 17.0
+N_EDGE      = 35.5
+RAIL_N      = 47.5
+SWITCH_EDGE = 56.5
+CAP_ROW1    = 63.3
+CAP_ROW2    = 72.8
+LEFT, BOTTOM, RIGHT, TOP = -4.93, -1.0, 63.47, 81.3
+
+# metal2 track of each net, two nets sharing a track where their pins keep apart
+P_TRACKS = {"m": 18.8, "selb": 18.8, "a": 19.7, "spm": 19.7, "o": 20.6, "pm1": 20.6, "vdd": 21.5,
+            "pbias": 22.4, "sel": 23.3, "pm0": 24.2, "spa": 24.2, "ref": 25.1, "spo": 26.0}
+N_TRACKS = {"m": 34.1, "pbias": 34.1, "selb": 34.1, "a": 33.2, "snm": 33.2, "o": 32.3, "nm1": 32.3,
+            "vss": 31.4, "ib": 30.5, "sel": 29.6, "nm0": 28.7, "sna": 28.7, "ref": 27.8, "sno": 26.9}
+S_TRACKS = {"s0m": 57.9, "s1m": 57.9, "s2m": 57.9, "s0a": 57.9, "s1a": 57.9, "s2a": 57.9,
+            "s0o": 57.9, "s1o": 57.9, "s2o": 57.9, "vss": 58.8, "b2": 59.7, "b1": 60.6, "b0": 61.5}
+
+# name: drain, gate, source, w, l, fingers, kind, x
+P_ROW = {
+    "xpbias": ("pbias", "pbias", "vdd", 8,  1,    1, "p",     0.0),
+    "xpsel":  ("selb",  "sel",   "vdd", 4,  0.15, 1, "p",     2.94),
+    "xpsm":   ("spm",   "pbias", "vdd", 60, 0.5,  4, "p",     5.03),
+    "xpen1":  ("pm1",   "selb",  "spm", 16, 0.15, 1, "p",     9.9),
+    "xpen0":  ("pm0",   "sel",   "spm", 16, 0.15, 1, "p",    11.99),
+    "xpin1":  ("m",     "ref",   "pm1", 14, 0.35, 1, "plvt", 17.02),
+    "xpin0":  ("m",     "o",     "pm0", 14, 0.35, 1, "plvt", 19.31),
+    "xpia":   ("a",     "m",     "spa", 14, 0.35, 1, "plvt", 21.6),
+    "xpio":   ("o",     "a",     "spo", 14, 0.35, 1, "plvt", 23.89),
+    "xpsa":   ("spa",   "pbias", "vdd", 60, 0.5,  4, "p",    26.18),
+    "xpso":   ("spo",   "pbias", "vdd", 60, 0.5,  4, "p",    31.05),
+}
+N_ROW = {
+    "xnbias": ("ib",    "ib",    "vss", 4,  1,    1, "n",     0.0),
+    "xnpb":   ("pbias", "ib",    "vss", 4,  1,    1, "n",     2.94),
+    "xnsel":  ("selb",  "sel",   "vss", 2,  0.15, 1, "n",     5.88),
+    "xnsm":   ("snm",   "ib",    "vss", 30, 0.5,  4, "n",     7.97),
+    "xnen1":  ("nm1",   "sel",   "snm", 11, 0.15, 1, "n",    12.84),
+    "xnen0":  ("nm0",   "selb",  "snm", 11, 0.15, 1, "n",    14.93),
+    "xnin1":  ("m",     "ref",   "nm1", 7,  0.3,  1, "n",    17.02),
+    "xnin0":  ("m",     "o",     "nm0", 7,  0.3,  1, "n",    19.26),
+    "xnia":   ("a",     "m",     "sna", 7,  0.3,  1, "n",    21.5),
+    "xnio":   ("o",     "a",     "sno", 7,  0.3,  1, "n",    23.74),
+    "xnsa":   ("sna",   "ib",    "vss", 30, 0.5,  4, "n",    25.98),
+    "xnso":   ("sno",   "ib",    "vss", 30, 0.5,  4, "n",    30.85),
+}
+
+# The stage devices' sources, inside the starved current path, meet metal1
+# at the track end only, so they couple less to the ring node beside them.
+LIGHT = ("xpin1", "xpin0", "xpia", "xpio", "xnin1", "xnin0", "xnia", "xnio")
+
+# band switch of each bit: gate track, width
+SWITCH = {0: ("b0", 2), 1: ("b1", 4), 2: ("b2", 8)}
+
+# Band banks: m left of the ring columns, o right of them, a above both.
+# node, bit: capacitor x, y, side, and the x of its lead down to the switch
+BANKS = {
+    ("m", 0): (14.07,  CAP_ROW1, 3.75, 15.945),
+    ("m", 1): (5.57,   CAP_ROW1, 5.3,   8.22),
+    ("m", 2): (-3.93,  CAP_ROW1, 7.5,  -0.18),
+    ("o", 0): (27.02,  CAP_ROW1, 3.75, 28.895),
+    ("o", 1): (33.97,  CAP_ROW1, 5.3,  36.62),
+    ("o", 2): (42.47,  CAP_ROW1, 7.5,  46.22),
+    ("a", 2): (10.32,  CAP_ROW2, 7.5,  12.47),
+    ("a", 1): (27.52,  CAP_ROW2, 5.3,  32.37),
+    ("a", 0): (38.995, CAP_ROW2, 3.75, 40.87),
+}
+SWITCH_LEAD = 0.6    # switch drain to its capacitor's lead
+STRAP_DROP  = 0.8    # capacitor edge to the metal4 strap below it
+SPUR_OFFSET = 0.8    # spur beside the bottom plate's lead
+
+# metal4 straps of the top plates: row, x from, x to
+STRAPS = {"m": (CAP_ROW1, 0.42, 19.62), "o": (CAP_ROW1, 22.22, 47.22), "a": (CAP_ROW2, 14.67, 41.87)}
+
+# metal3 columns up to the top edge: x, and the channels they drop into
+RING = {"m": 19.42, "o": 22.42, "a": 25.42}
+INNER = {"vdd": 51.97, "vss": 53.47, "ref": 54.97, "sel": 56.47,
+         "b0": 57.97, "b1": 59.47, "b2": 60.97, "ib": 62.47}
+RISERS = {"m": "pn", "o": "pn", "a": "pn", "vdd": "p", "vss": "n", "ref": "pn", "sel": "pn",
+          "b0": "s", "b1": "s", "b2": "s", "ib": "n"}
+
+# short metal3 columns joining the two rows' halves of a net
+JUMPERS = {"pbias": 4.905, "selb": 6.995}
 
 
-class Channel:
-    """Metal2 tracks with the pins dropped onto them.
+# ------------------------------------------------------------------------------
+# Tracks and devices
+# ------------------------------------------------------------------------------
+class Tracks:
+    """One channel's metal2 tracks. Each track spans the vias dropped on it."""
 
-    rows maps each net to the y of its track. A channel made without rows only
-    records the pins, so that a first pass can plan the tracks.
-    """
-
-    def __init__(self, canvas, rows=None):
+    def __init__(self, canvas, rows):
         self.canvas = canvas
         self.rows = rows
         self.pins = {}
 
     def y(self, net):
+        if net not in self.rows:
+            raise KeyError(f"net {net} has no track in this channel")
         return self.rows[net]
 
     def via1(self, net, x):
+        self.canvas.square(VIA1, x, self.y(net), 0.15)
         self.pins.setdefault(net, []).append(x)
-        if self.rows is not None:
-            self.canvas.square(VIA1, x, self.rows[net], 0.15)
 
     def via2(self, net, x):
+        self.canvas.square(VIA2, x, self.y(net), 0.20)
+        self.canvas.square(MET3, x, self.y(net), 0.50)
         self.pins.setdefault(net, []).append(x)
-        if self.rows is not None:
-            self.canvas.square(VIA2, x, self.rows[net], 0.20)
-            self.canvas.square(MET3, x, self.rows[net], 0.50)
 
     def stub(self, net, x, y_from):
         """Metal1 from a device terminal at y_from onto the net's track."""
-        if self.rows is not None:
-            y = self.rows[net]
-            end = y + (VIA1_END if y > y_from else -VIA1_END)
-            self.canvas.box(MET1, x - STRIP / 2, y_from, x + STRIP / 2, end)
+        y = self.y(net)
+        end = y + (VIA1_END if y > y_from else -VIA1_END)
+        self.canvas.box(MET1, x - STRIP / 2, y_from, x + STRIP / 2, end)
         self.via1(net, x)
 
     def draw(self):
@@ -142,80 +235,24 @@ class Channel:
             self.canvas.box(MET2, min(xs) - 0.2, y - TRACK / 2, max(xs) + 0.2, y + TRACK / 2)
 
 
-def plan_tracks(pins, first=()):
-    """Track index of each net. Nets whose pins keep TRACK_GAP apart share a track.
-
-    The nets in first are placed before the rest, so they get the tracks
-    nearest the devices.
-    """
-    spans = {net: (min(xs), max(xs)) for net, xs in pins.items()}
-    order = [net for net in first if net in spans]
-    order += sorted((net for net in spans if net not in order), key=lambda net: (spans[net], net))
-    tracks = []
-    index = {}
-    for net in order:
-        low, high = spans[net]
-        for number, taken in enumerate(tracks):
-            if all(high + TRACK_GAP <= a or b + TRACK_GAP <= low for a, b in taken):
-                taken.append((low, high))
-                index[net] = number
-                break
-        else:
-            tracks.append([(low, high)])
-            index[net] = len(tracks) - 1
-    return index
-
-
-class Columns:
-    """x of the metal3 columns that cross the channels, kept SLOT apart."""
-
-    def __init__(self):
-        self.taken = []
-
-    def take(self, x):
-        for other in self.taken:
-            if abs(x - other) < SLOT - 1e-6:
-                raise ValueError(f"metal3 column at {x:.3f} is {abs(x - other):.3f} um from one at {other:.3f}")
-        self.taken.append(x)
-        return x
-
-    def near(self, x):
-        """The free column nearest x, on the grid."""
-        for step in range(400):
-            for candidate in (x + step * 0.05, x - step * 0.05):
-                candidate = snap(candidate)
-                if all(abs(candidate - other) >= SLOT for other in self.taken):
-                    return self.take(candidate)
-        raise ValueError(f"no free metal3 column near {x:.3f}")
-
-
-# ------------------------------------------------------------------------------
-# Devices
-# ------------------------------------------------------------------------------
-def mosfet(canvas, channel, x0, edge, up, kind, w, l, nf, pins, light=()):
-    """A FET with vertical fingers, its gate pad to the right, facing the channel.
-
-    edge is the diffusion's edge next to the channel and up tells whether the
-    channel lies above it. pins holds the drain, gate, source nets. Returns the
-    x where the next device may start.
-    """
-    drain, gate, source = pins
-    finger = w / nf
+def fet(canvas, tracks, device, edge, up, light=False):
+    """A FET of the core, vertical fingers and gate pad to the right, facing its tracks."""
+    drain, gate, source, w, l, fingers, kind, x0 = device
+    finger = w / fingers
     face = 1 if up else -1
     far = edge - face * finger
     y_low, y_high = sorted((edge, far))
-    width = nf * l + (nf + 1) * SD
+    width = fingers * l + (fingers + 1) * SD
     pitch = SD + l
 
     canvas.box(DIFF, x0, y_low, x0 + width, y_high)
-    implant = NSDM if kind == "n" else PSDM
-    canvas.box(implant, x0 - 0.125, y_low - 0.125, x0 + width + 0.125, y_high + 0.125)
+    canvas.box(NSDM if kind == "n" else PSDM, x0 - 0.125, y_low - 0.125, x0 + width + 0.125, y_high + 0.125)
 
     # fingers and the bar that joins them
     bar_near = edge + face * BAR_GAP
     bar_far = bar_near + face * BAR
     pad_x = x0 + width + PAD_GAP + BAR / 2
-    for n in range(nf):
+    for n in range(fingers):
         gx = x0 + SD + n * pitch
         canvas.box(POLY, gx, far - face * 0.13, gx + l, bar_far)
         if kind == "plvt":
@@ -228,328 +265,130 @@ def mosfet(canvas, channel, x0, edge, up, kind, w, l, nf, pins, light=()):
     canvas.square(NPC, pad_x, bar_mid, CONTACT + 0.2)
     canvas.box(LI, pad_x - CONTACT / 2, bar_mid - 0.165, pad_x + CONTACT / 2, bar_mid + 0.165)
     canvas.square(MCON, pad_x, bar_mid, CONTACT)
-    channel.stub(gate, pad_x, bar_mid - face * 0.145)
+    tracks.stub(gate, pad_x, bar_mid - face * 0.145)
 
     # sources and drains
     cuts = contacts(y_low, y_high, CONTACT, CONTACT, 0.06)
     vias = contacts(cuts[0] - CONTACT / 2, cuts[-1] + CONTACT / 2, CONTACT, 0.19, 0.0)
-    for n in range(nf + 1):
+    for n in range(fingers + 1):
         sx = x0 + SD / 2 + n * pitch
         net = source if n % 2 == 0 else drain
         for cy in cuts:
             canvas.square(LICON, sx, cy, CONTACT)
         canvas.box(LI, sx - CONTACT / 2, cuts[0] - 0.165, sx + CONTACT / 2, cuts[-1] + 0.165)
         start = cuts[-1] if up else cuts[0]
-
-        # A strip in light carries its current on local interconnect and meets
-        # metal1 at the channel end only, so it couples less to its neighbour.
-        straps = vias if net not in light else [vias[-1] if up else vias[0]]
+        straps = [vias[-1] if up else vias[0]] if light and net == source else vias
         for cy in straps:
             canvas.square(MCON, sx, cy, CONTACT)
         back = (straps[0] - 0.145) if up else (straps[-1] + 0.145)
         canvas.box(MET1, sx - STRIP / 2, back, sx + STRIP / 2, start)
-        channel.stub(net, sx, start)
-
-    return pad_x + BAR / 2 + 0.6
+        tracks.stub(net, sx, start)
 
 
-STRAP_DROP  = 0.8    # capacitor edge to the metal4 strap below it
-SPUR_OFFSET = 0.8    # spur beside the bottom plate's lead
-SWITCH_LEAD = 0.6    # switch drain to its capacitor's lead
+def tap_rail(canvas, x1, x2, y, kind):
+    """Substrate or well tap strip on metal1."""
+    canvas.box(TAP, x1, y - 0.205, x2, y + 0.205)
+    canvas.box(PSDM if kind == "p" else NSDM, x1 - 0.125, y - 0.33, x2 + 0.125, y + 0.33)
+    canvas.box(LI, x1, y - 0.205, x2, y + 0.205)
+    canvas.box(MET1, x1, y - 0.205, x2, y + 0.205)
+    for cx in contacts(x1, x2, CONTACT, CONTACT, 0.12):
+        canvas.square(LICON, cx, y, CONTACT)
+    for cx in contacts(x1, x2, CONTACT, 0.19, 0.12):
+        canvas.square(MCON, cx, y, CONTACT)
 
 
 def mim(canvas, x0, y0, side):
     """cap_mim_m3_1, bottom plate on metal3 and top plate on metal4."""
     canvas.box(CAPM, x0, y0, x0 + side, y0 + side)
     canvas.box(MET3, x0 - 0.2, y0 - 0.2, x0 + side + 0.2, y0 + side + 0.2)
-    # The top plate is contacted by one short metal4 spur from the strap
-    # below. Metal4 over the plate would add about 0.09 fF/um2 to the bottom
-    # plate in Magic's extraction, which the plate itself screens in silicon.
-    middle = x0 + side / 2 + SPUR_OFFSET
-    canvas.box(MET4, middle - LINE / 2, y0 - STRAP_DROP - LINE / 2, middle + LINE / 2, y0 + 1.1)
+
+    # One short metal4 spur from the strap below contacts the top plate.
+    # Metal4 over the plate would add about 0.09 fF/um2 to the bottom plate in
+    # Magic's extraction, which the plate itself screens in silicon.
+    spur = x0 + side / 2 + SPUR_OFFSET
+    canvas.box(MET4, spur - LINE / 2, y0 - STRAP_DROP - LINE / 2, spur + LINE / 2, y0 + 1.1)
     for cy in (y0 + 0.5, y0 + 0.9):
-        canvas.square(VIA3, middle, cy, 0.2)
+        canvas.square(VIA3, spur, cy, 0.2)
 
 
 # ------------------------------------------------------------------------------
 # Ring core
 # ------------------------------------------------------------------------------
-RING        = ("m", "a", "o")
-INNER_PINS  = ("vdd", "vss", "ref", "sel", "b0", "b1", "b2", "ib")
-CORE_PORTS  = ("ref", "sel", "b0", "b1", "b2", "ib", "m", "a", "o", "vdd", "vss")
-
-# name: drain, gate, source, w, l, fingers, kind
-DEVICES = {
-    "xnbias": ("ib",    "ib",    "vss", 4,    1,    1, "n"),
-    "xnpb":   ("pbias", "ib",    "vss", 4,    1,    1, "n"),
-    "xnsm":   ("snm",   "ib",    "vss", 30,   0.5,  4, "n"),
-    "xnsa":   ("sna",   "ib",    "vss", 30,   0.5,  4, "n"),
-    "xnso":   ("sno",   "ib",    "vss", 30,   0.5,  4, "n"),
-    "xnsel":  ("selb",  "sel",   "vss", 2,    0.15, 1, "n"),
-    "xnin0":  ("m",     "o",     "nm0", 7,    0.3,  1, "n"),
-    "xnen0":  ("nm0",   "selb",  "snm", 11,   0.15, 1, "n"),
-    "xnin1":  ("m",     "ref",   "nm1", 7,    0.3,  1, "n"),
-    "xnen1":  ("nm1",   "sel",   "snm", 11,   0.15, 1, "n"),
-    "xnia":   ("a",     "m",     "sna", 7,    0.3,  1, "n"),
-    "xnio":   ("o",     "a",     "sno", 7,    0.3,  1, "n"),
-    "xpbias": ("pbias", "pbias", "vdd", 8,    1,    1, "p"),
-    "xpsm":   ("spm",   "pbias", "vdd", 60,   0.5,  4, "p"),
-    "xpsa":   ("spa",   "pbias", "vdd", 60,   0.5,  4, "p"),
-    "xpso":   ("spo",   "pbias", "vdd", 60,   0.5,  4, "p"),
-    "xpsel":  ("selb",  "sel",   "vdd", 4,    0.15, 1, "p"),
-    "xpen0":  ("pm0",   "sel",   "spm", 16,   0.15, 1, "p"),
-    "xpin0":  ("m",     "o",     "pm0", 14,   0.35, 1, "plvt"),
-    "xpen1":  ("pm1",   "selb",  "spm", 16,   0.15, 1, "p"),
-    "xpin1":  ("m",     "ref",   "pm1", 14,   0.35, 1, "plvt"),
-    "xpia":   ("a",     "m",     "spa", 14,   0.35, 1, "plvt"),
-    "xpio":   ("o",     "a",     "spo", 14,   0.35, 1, "plvt"),
-}
-for node in RING:
-    for bit, width in enumerate((2, 4, 8)):
-        DEVICES[f"xbank{node}.xs{bit}"] = (f"s{bit}{node}", f"b{bit}", "vss", width, 0.15, 1, "n")
-
-# Each row has a left group, the ring stages in the middle, and a right group.
-# The stage devices sit side by side in both rows, so the ring nets stay short.
-# The band switches have a row of their own, each under its capacitor.
-P_ROW = (("xpbias", "xpsel", "xpsm", "xpen1", "xpen0"),
-         ("xpin1", "xpin0", "xpia", "xpio"),
-         ("xpsa", "xpso"))
-N_ROW = (("xnbias", "xnpb", "xnsel", "xnsm", "xnen1", "xnen0"),
-         ("xnin1", "xnin0", "xnia", "xnio"),
-         ("xnsa", "xnso"))
-SWITCHES = [f"s{bit}{node}" for node in RING for bit in range(3)]
-
-CAP_SIDES = (3.75, 5.3, 7.5)   # bits 0, 1, 2
-CAP_GAP   = 2.0
-CAP_EDGE  = 1.6                # capacitor edge to a metal3 column beside it (capm.11)
-RING_SLOT  = 2.4               # first stage device to the column of m
-RING_PITCH = 3.0
-JUMPED    = ("pbias", "selb")  # nets of both rows joined by a short column
-
-
-class Pins:
-    """Pin columns of the core: x of each pillar, and the cell's edges."""
-
-    def __init__(self, ring, inner, left, right, bottom, top):
-        self.ring = ring
-        self.inner = inner
-        self.left = left
-        self.right = right
-        self.bottom = bottom
-        self.top = top
-
-
-def place_row(canvas, channel, groups, edge, up, ring_start=None):
-    """Devices of one row, left to right. Returns the end of each group.
-
-    The stage devices' sources, inside the starved current path, get light
-    straps. Their drains, the ring nodes, keep full metal1.
-    """
-    ends = []
-    x = 0.0
-    for number, group in enumerate(groups):
-        if number == 1 and ring_start is not None:
-            x = ring_start
-        for name in group:
-            drain, gate, source, w, l, nf, kind = DEVICES[name]
-            light = (source,) if number == 1 else ()
-            x = mosfet(canvas, channel, x, edge, up, kind, w, l, nf, (drain, gate, source), light)
-        ends.append(x)
-    return ends
-
-
-def row_widths(groups):
-    widths = []
-    for group in groups:
-        total = 0.0
-        for name in group:
-            _, _, _, w, l, nf, _ = DEVICES[name]
-            total += nf * l + (nf + 1) * SD + PAD_GAP + BAR + 0.6
-        widths.append(total)
-    return widths
-
-
-def place_core(layout, p_index=None, n_index=None, s_index=None):
-    """The core's shapes. Without track indices the channels only record pins."""
+def draw_core(layout):
     canvas = Canvas(layout, "seltrim_core")
-    p_count = max(p_index.values()) + 1 if p_index else 1
-    n_count = max(n_index.values()) + 1 if n_index else 1
-    s_count = max(s_index.values()) + 1 if s_index else 1
+    lower = Tracks(canvas, P_TRACKS)
+    upper = Tracks(canvas, N_TRACKS)
+    bank = Tracks(canvas, S_TRACKS)
 
-    # heights, from the well tap at the bottom to the capacitors at the top
-    p_finger = max(w / nf for _, _, _, w, l, nf, kind in DEVICES.values() if kind != "n")
-    n_finger = max(DEVICES[name][3] / DEVICES[name][5] for group in N_ROW for name in group)
-    s_finger = max(DEVICES[f"xbank{node}.xs{bit}"][3] for node in RING for bit in range(3))
-    rail_p = 0.0
-    pmos_edge = rail_p + 1.0 + p_finger
-    p_base = pmos_edge + 1.6 + TRACK / 2
-    n_base = p_base + (p_count - 1 + n_count) * TRACK_PITCH
-    nmos_edge = n_base + TRACK / 2 + 1.2
-    rail_n = nmos_edge + n_finger + 1.0
-    switch_edge = rail_n + 1.0 + s_finger
-    s_base = switch_edge + 1.2 + TRACK / 2
-    row1 = s_base + (s_count - 1) * TRACK_PITCH + TRACK / 2 + CAP_EDGE
-    row2 = row1 + max(CAP_SIDES) + CAP_GAP
-    top = row2 + max(CAP_SIDES) + 1.0
-    bottom = rail_p - 1.0
+    # transistors, p-channel below the tracks and n-channel above
+    for name, device in P_ROW.items():
+        fet(canvas, lower, device, P_EDGE, True, name in LIGHT)
+    for name, device in N_ROW.items():
+        fet(canvas, upper, device, N_EDGE, False, name in LIGHT)
 
-    p_rows = n_rows = s_rows = None
-    if p_index is not None:
-        p_rows = {net: p_base + number * TRACK_PITCH for net, number in p_index.items()}
-        n_rows = {net: n_base - number * TRACK_PITCH for net, number in n_index.items()}
-        s_rows = {net: s_base + number * TRACK_PITCH for net, number in s_index.items()}
-    upper = Channel(canvas, n_rows)
-    lower = Channel(canvas, p_rows)
-    bank = Channel(canvas, s_rows)
-
-    # transistors, p-channel below the channels and n-channel above
-    ring_start = snap(max(row_widths(P_ROW)[0], row_widths(N_ROW)[0]))
-    p_ends = place_row(canvas, lower, P_ROW, pmos_edge, True, ring_start)
-    n_ends = place_row(canvas, upper, N_ROW, nmos_edge, False, ring_start)
-    p_end = p_ends[-1]
-    n_end = n_ends[-1]
-
-    # taps, each rail led to its supply track
-    tap_rail(canvas, -0.6, p_end + 1.0, rail_p, "n")
-    lower.stub("vdd", p_end + 0.6, rail_p)
-    canvas.box(NWELL, -1.0, rail_p - 0.6, p_end + 1.4, pmos_edge + 1.45)
-    upper.stub("vss", -0.8, rail_n)
+    # well tap, led to the vdd track
+    tap_rail(canvas, -0.6, 36.92, RAIL_P, "n")
+    lower.stub("vdd", 36.52, RAIL_P)
+    canvas.box(NWELL, -1.0, RAIL_P - 0.6, 37.32, P_EDGE + 1.45)
 
     # The tall p-channel fingers reach 17 um from the well tap, so a second
     # tap on local interconnect runs above the gate bars.
-    canvas.box(TAP, -0.6, pmos_edge + 0.95, p_end + 1.0, pmos_edge + 1.25)
-    canvas.box(NSDM, -0.725, pmos_edge + 0.825, p_end + 1.125, pmos_edge + 1.375)
-    canvas.box(LI, -0.6, pmos_edge + 0.95, p_end + 1.0, pmos_edge + 1.25)
-    for cx in contacts(-0.6, p_end + 1.0, CONTACT, CONTACT, 0.12):
-        canvas.square(LICON, cx, pmos_edge + 1.1, CONTACT)
+    canvas.box(TAP, -0.6, P_EDGE + 0.95, 36.92, P_EDGE + 1.25)
+    canvas.box(NSDM, -0.725, P_EDGE + 0.825, 37.045, P_EDGE + 1.375)
+    canvas.box(LI, -0.6, P_EDGE + 0.95, 36.92, P_EDGE + 1.25)
+    for cx in contacts(-0.6, 36.92, CONTACT, CONTACT, 0.12):
+        canvas.square(LICON, cx, P_EDGE + 1.1, CONTACT)
 
-    # Columns over the stages: m, o and a, each rising from its track to the
-    # top edge, RING_PITCH apart so that they couple little.
-    columns = Columns()
-    first = ring_start + RING_SLOT
-    ring = {node: columns.take(snap(first + n * RING_PITCH)) for n, node in enumerate(("m", "o", "a"))}
-    gap_left = ring["m"] - CAP_EDGE
-    gap_right = ring["a"] + CAP_EDGE
+    # substrate tap between the n-channel row and the switches, led both ways
+    tap_rail(canvas, -2.595, 47.095, RAIL_N, "p")
+    upper.stub("vss", -0.8, RAIL_N)
+    bank.stub("vss", -2.195, RAIL_N)
 
-    # Band banks: m left of the columns, o right of them, a above both. Each of
-    # bank a's capacitors drops its lead through a wide gap in the row below.
-    wide = 2 * CAP_EDGE
-    caps = []
-    x = gap_left
-    for bit in range(3):
-        x -= CAP_SIDES[bit]
-        caps.append(("m", bit, x, row1, CAP_SIDES[bit]))
-        x -= wide if bit == 0 else CAP_GAP
-    x = gap_right
-    for bit in range(3):
-        caps.append(("o", bit, x, row1, CAP_SIDES[bit]))
-        x += CAP_SIDES[bit] + wide
-    drops = {2: gap_left - CAP_SIDES[0] - CAP_EDGE,
-             1: gap_right + CAP_SIDES[0] + CAP_EDGE,
-             0: gap_right + CAP_SIDES[0] + CAP_SIDES[1] + wide + CAP_EDGE}
-    caps.append(("a", 2, gap_left - CAP_SIDES[2], row2, CAP_SIDES[2]))
-    caps.append(("a", 1, snap(drops[1] + 0.45 - CAP_SIDES[1]), row2, CAP_SIDES[1]))
-    caps.append(("a", 0, snap(drops[0] - CAP_SIDES[0] / 2), row2, CAP_SIDES[0]))
-    for node, bit, x0, y0, side in caps:
-        mim(canvas, x0, y0, side)
-
-    # Each switch stands under its capacitor, its drain a short metal3 lead
-    # below the bottom plate. Bank a's leads drop through the row below.
-    ends = []
-    for node, bit, x0, y0, side in caps:
+    # Band banks. Each switch stands under its capacitor, its drain a short
+    # metal3 lead below the bottom plate; bank a's leads drop through the
+    # wide gaps in the row below.
+    for (node, bit), (x0, y0, side, lead) in BANKS.items():
         net = f"s{bit}{node}"
-        lead = columns.take(snap(drops[bit] if node == "a" else x0 + side / 2))
-        drain, gate, source, w, l, nf, kind = DEVICES[f"xbank{node}.xs{bit}"]
-        start = snap(lead - SWITCH_LEAD - (SD / 2 + SD + l))
-        ends.append((start, mosfet(canvas, bank, start, switch_edge, True, kind, w, l, nf, (drain, gate, source))))
-        if s_rows is not None:
-            canvas.box(MET3, lead - LINE / 2, s_rows[net], lead + LINE / 2, y0)
+        gate, w = SWITCH[bit]
+        mim(canvas, x0, y0, side)
+        start = lead - SWITCH_LEAD - (SD / 2 + SD + 0.15)
+        fet(canvas, bank, (net, gate, "vss", w, 0.15, 1, "n", start), SWITCH_EDGE, True)
+        canvas.box(MET3, lead - LINE / 2, bank.y(net), lead + LINE / 2, y0)
         bank.via2(net, lead)
-    ends.sort()
-    for (_, end), (start, _) in zip(ends, ends[1:]):
-        if start < end:
-            raise ValueError(f"band switches overlap at {start:.3f} um")
-
-    # one substrate tap between the n-channel row and the switches
-    tap_left = min(-1.2, ends[0][0] - 1.2)
-    tap_rail(canvas, tap_left, max(n_end, ends[-1][1]), rail_n, "p")
-    bank.stub("vss", tap_left + 0.4, rail_n)
 
     # top plates strapped on metal4 to their node's column
-    def spur(cap):
-        return cap[2] + cap[4] / 2 + SPUR_OFFSET
-
-    straps = {"m": (row1, spur(caps[2]) - 0.2, ring["m"] + 0.2),
-              "o": (row1, ring["o"] - 0.2, spur(caps[5]) + 0.2),
-              "a": (row2, spur(caps[6]) - 0.2, spur(caps[8]) + 0.2)}
-    for node, (y0, x1, x2) in straps.items():
+    for node, (y0, x1, x2) in STRAPS.items():
         y = y0 - STRAP_DROP
         canvas.box(MET4, x1, y - LINE / 2, x2, y + LINE / 2)
-        canvas.square(VIA3, ring[node], y, 0.2)
-
-    # inner pins to the right of everything
-    right_start = max(n_end, p_end + 1.4, ends[-1][1], max(x0 + side for _, _, x0, _, side in caps)) + 2.0
-    inner = {port: columns.take(snap(right_start + n * PORT_PITCH)) for n, port in enumerate(INNER_PINS)}
+        canvas.square(VIA3, RING[node], y, 0.2)
 
     # ring nodes and the inner pins rise from the lowest channel they use
-    risers = dict(ring)
-    risers.update(inner)
-    for net, x in risers.items():
-        if net in ("b0", "b1", "b2"):
-            low = bank
-        else:
-            low = lower if net in DEVICE_NETS["p"] or net == "vdd" else upper
-        if n_rows is not None:
-            canvas.box(MET3, x - LINE / 2, low.y(net), x + LINE / 2, top)
-        low.via2(net, x)
-        if low is lower and net in DEVICE_NETS["n"]:
-            upper.via2(net, x)
+    channels = {"p": lower, "n": upper, "s": bank}
+    for net, x in list(RING.items()) + list(INNER.items()):
+        meets = [channels[key] for key in RISERS[net]]
+        canvas.box(MET3, x - LINE / 2, meets[0].y(net), x + LINE / 2, TOP)
+        for tracks in meets:
+            tracks.via2(net, x)
 
-    # short columns join the two rows' halves of the bias and select nets
-    for net in JUMPED:
-        x = columns.near(min(upper.pins[net]) + 0.5)
-        if n_rows is not None:
-            canvas.box(MET3, x - LINE / 2, p_rows[net], x + LINE / 2, n_rows[net])
+    for net, x in JUMPERS.items():
+        canvas.box(MET3, x - LINE / 2, lower.y(net), x + LINE / 2, upper.y(net))
         lower.via2(net, x)
         upper.via2(net, x)
 
-    if n_rows is not None:
-        lower.draw()
-        upper.draw()
-        bank.draw()
-    left = min(-1.5, caps[2][2] - 1.0, tap_left - 0.5)
-    right = max(inner.values()) + 1.0
-    canvas.box(BOUND, left, bottom, right, top)
-    return canvas, Pins(ring, inner, left, right, bottom, top), lower, upper, bank
+    for tracks in (lower, upper, bank):
+        tracks.draw()
+    canvas.box(BOUND, LEFT, BOTTOM, RIGHT, TOP)
+    return canvas, (lower, upper, bank)
 
 
-DEVICE_NETS = {"p": set(), "n": set()}
-for drain, gate, source, *_, kind in DEVICES.values():
-    DEVICE_NETS["n" if kind == "n" else "p"].update((drain, gate, source))
+def label_core(canvas):
+    for port, x in list(RING.items()) + list(INNER.items()):
+        pin_label(canvas, MET3, port, x, TOP - LINE / 2)
 
 
-def draw_core(layout):
-    """Two passes: the first finds where each net has pins, the second draws."""
-    scratch = db.Layout()
-    scratch.dbu = layout.dbu
-    _, _, lower, upper, bank = place_core(scratch)
-    p_index = plan_tracks(lower.pins, RING)
-    n_index = plan_tracks(upper.pins, RING)
-    s_index = plan_tracks(bank.pins, SWITCHES)
-    canvas, pins, _, _, _ = place_core(layout, p_index, n_index, s_index)
-    return canvas, pins
-
-
-def label_core(canvas, pins):
-    for port, px in list(pins.ring.items()) + list(pins.inner.items()):
-        pin_label(canvas, MET3, port, px, pins.top - LINE / 2)
-
-
-def pin_label(canvas, layer, text, x, y):
-    canvas.box(PIN[layer], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    canvas.label(layer, text, x, y)
-
-
+# ------------------------------------------------------------------------------
+# Coupling resistor
+# ------------------------------------------------------------------------------
 def draw_resistor(layout):
     """res_high_po of 1.41 um along x, centred on the origin, heads led up to metal3.
 
@@ -592,18 +431,6 @@ def draw_resistor(layout):
     return canvas, pads
 
 
-def tap_rail(canvas, x1, x2, y, kind):
-    """Substrate or well tap strip on metal1."""
-    canvas.box(TAP, x1, y - 0.205, x2, y + 0.205)
-    canvas.box(PSDM if kind == "p" else NSDM, x1 - 0.125, y - 0.33, x2 + 0.125, y + 0.33)
-    canvas.box(LI, x1, y - 0.205, x2, y + 0.205)
-    canvas.box(MET1, x1, y - 0.205, x2, y + 0.205)
-    for cx in contacts(x1, x2, CONTACT, CONTACT, 0.12):
-        canvas.square(LICON, cx, y, CONTACT)
-    for cx in contacts(x1, x2, CONTACT, 0.19, 0.12):
-        canvas.square(MCON, cx, y, CONTACT)
-
-
 # ------------------------------------------------------------------------------
 # Array
 # ------------------------------------------------------------------------------
@@ -615,15 +442,6 @@ BESIDE_LEVEL = {"m": 20.0, "o": 32.0, "a": 44.0}
 B_LEVELS     = {"vdd": -12.0, "vss": -8.0, "b0": -4.0, "b1": 0.0, "b2": 4.0, "sel": 8.0}
 TAP_WIRE     = 50.0
 IB1_WIRE     = 20.0
-
-
-def wire(canvas, layer, points, width=LINE):
-    """Manhattan path through the points, square ends."""
-    half = width / 2
-    for (x1, y1), (x2, y2) in zip(points, points[1:]):
-        if x1 != x2 and y1 != y2:
-            raise ValueError(f"diagonal segment {x1, y1} to {x2, y2}")
-        canvas.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
 
 def across(canvas, resistor, pads, x, low, high):
@@ -647,11 +465,11 @@ def beside(canvas, resistor, pads, near, far, y):
         canvas.square(VIA3, x, y, 0.2)
 
 
-def draw_array(layout, core, pins):
+def draw_array(layout, core):
     canvas = Canvas(layout, "seltrim_array")
     resistor, pads = draw_resistor(layout)
-    x0 = -QUADRANT - (pins.left + pins.right) / 2
-    y0 = -QUADRANT - (pins.bottom + pins.top) / 2
+    x0 = -QUADRANT - (LEFT + RIGHT) / 2
+    y0 = -QUADRANT - (BOTTOM + TOP) / 2
 
     # cores: 1 as drawn, 2 mirrored in x, 3 turned, 4 mirrored in y
     for rotation, mirror, dx, dy in ((0, False, x0, y0), (2, True, -x0, y0),
@@ -666,13 +484,13 @@ def draw_array(layout, core, pins):
         return snap(-x0 - px)
 
     # top edge of the lower cores, which the upper ones mirror
-    middle_edge = snap(y0 + pins.top)
+    middle_edge = snap(y0 + TOP)
 
     # Ring nodes leave the top edge. Each run across moves aside first, so the
     # three runs keep 10 um apart, and a metal4 run to the core beside leaves
     # from it at its own level.
     for node in ("m", "o", "a"):
-        px = pins.ring[node]
+        px = RING[node]
         for x_of, cores in ((left_x, (1, 4)), (right_x, (2, 3))):
             x = x_of(px)
             run = x_of(px + JOG[node])
@@ -687,7 +505,7 @@ def draw_array(layout, core, pins):
         beside(canvas, resistor, pads, right_x(px + JOG[node]), left_x(px + JOG[node]), -middle_edge - level)
 
     # taps to the output buffers, inwards on metal4
-    px = pins.ring["o"]
+    px = RING["o"]
     for x, y, step, name in ((left_x(px), middle_edge + TAP_LEVEL, 1, "o1"),
                              (right_x(px), middle_edge + TAP_LEVEL, -1, "o2"),
                              (right_x(px), -middle_edge - TAP_LEVEL, -1, "o3"),
@@ -698,8 +516,8 @@ def draw_array(layout, core, pins):
 
     # band bus, hold and supplies: metal3 columns joined by metal2 runs
     for net, level in B_LEVELS.items():
-        xl = left_x(pins.inner[net])
-        xr = right_x(pins.inner[net])
+        xl = left_x(INNER[net])
+        xr = right_x(INNER[net])
         wire(canvas, MET3, [(xr, middle_edge), (xr, -middle_edge)])
         if net == "sel":
             wire(canvas, MET3, [(xl, -middle_edge), (xl, level)])
@@ -713,17 +531,17 @@ def draw_array(layout, core, pins):
         pin_label(canvas, MET2, "hold" if net == "sel" else net, 0.0, level)
 
     # core 1 takes the reference, the others tie it to ground at the pin
-    xl = left_x(pins.inner["ref"])
+    xl = left_x(INNER["ref"])
     wire(canvas, MET3, [(xl, middle_edge), (xl, middle_edge + 3.0)])
     pin_label(canvas, MET3, "ref", xl, middle_edge + 3.0)
-    for x_vss, x_ref, y in ((right_x(pins.inner["vss"]), right_x(pins.inner["ref"]), middle_edge - 0.2),
-                            (right_x(pins.inner["vss"]), right_x(pins.inner["ref"]), -middle_edge + 0.2),
-                            (left_x(pins.inner["vss"]), left_x(pins.inner["ref"]), -middle_edge + 0.2)):
+    for x_vss, x_ref, y in ((right_x(INNER["vss"]), right_x(INNER["ref"]), middle_edge - 0.2),
+                            (right_x(INNER["vss"]), right_x(INNER["ref"]), -middle_edge + 0.2),
+                            (left_x(INNER["vss"]), left_x(INNER["ref"]), -middle_edge + 0.2)):
         wire(canvas, MET3, [(x_vss, y), (x_ref, y)])
 
     # bias wires from the V-to-I beside core 1
-    xl = left_x(pins.inner["ib"])
-    xr = right_x(pins.inner["ib"])
+    xl = left_x(INNER["ib"])
+    xr = right_x(INNER["ib"])
     wire(canvas, MET3, [(xl, middle_edge), (xl, middle_edge + IB1_WIRE)])
     pin_label(canvas, MET3, "ib1", xl, middle_edge + IB1_WIRE)
     wire(canvas, MET3, [(xl + 6.0, middle_edge + 5.0), (xr, middle_edge + 5.0), (xr, middle_edge)])
@@ -751,11 +569,11 @@ def main(argv=None):
     args = options(argv)
     layout = db.Layout()
     layout.dbu = 0.001
-    core, pins = draw_core(layout)
+    core, _ = draw_core(layout)
     if args.core:
-        label_core(core, pins)
+        label_core(core)
     else:
-        draw_array(layout, core, pins)
+        draw_array(layout, core)
     args.out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(args.out))
     print(f"wrote {args.out}")

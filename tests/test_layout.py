@@ -58,45 +58,45 @@ def test_empty_box_is_refused():
         canvas.box(drawing.MET1, 1.0, 0.0, 1.0, 2.0)
 
 
-def test_tracks_are_shared_only_by_nets_that_keep_apart():
-    pins = {"a": [0.0, 2.0], "b": [2.5, 4.0], "c": [3.3, 6.0], "d": [7.0, 9.0]}
-    index = drawing.plan_tracks(pins)
-    assert index == {"a": 0, "b": 1, "c": 0, "d": 1}
-
-
-def test_first_nets_take_the_tracks_nearest_the_devices():
-    pins = {"a": [0.0, 2.0], "m": [1.0, 3.0], "o": [10.0, 12.0]}
-    index = drawing.plan_tracks(pins, first=("o", "m"))
-    assert index == {"o": 0, "m": 0, "a": 1}
-
-
-def test_channel_draws_one_track_a_net():
+def test_tracks_draw_one_wire_a_net_over_its_vias():
     canvas = drawing.Canvas(db.Layout(), "t")
-    channel = drawing.Channel(canvas, {"a": 1.0, "b": 1.9})
-    channel.via1("a", 0.0)
-    channel.via1("a", 5.0)
-    channel.via2("b", 2.0)
-    channel.draw()
+    tracks = drawing.Tracks(canvas, {"a": 1.0, "b": 1.9})
+    tracks.via1("a", 0.0)
+    tracks.via1("a", 5.0)
+    tracks.via2("b", 2.0)
+    tracks.draw()
     assert shapes_box(canvas, drawing.MET2) == db.DBox(-0.2, 0.8, 5.2, 2.1)
-    assert channel.pins == {"a": [0.0, 5.0], "b": [2.0]}
+    assert tracks.pins == {"a": [0.0, 5.0], "b": [2.0]}
 
 
-def test_planning_channel_records_pins_and_draws_nothing():
+def test_stub_reaches_past_the_track_from_either_side():
     canvas = drawing.Canvas(db.Layout(), "t")
-    channel = drawing.Channel(canvas)
-    channel.stub("a", 1.0, -3.0)
-    channel.via2("a", 4.0)
-    assert channel.pins == {"a": [1.0, 4.0]}
-    assert canvas.cell.bbox().empty()
+    tracks = drawing.Tracks(canvas, {"a": 2.0})
+    tracks.stub("a", 0.0, 0.0)
+    assert shapes_box(canvas, drawing.MET1) == db.DBox(-0.13, 0.0, 0.13, 2.16)
+    canvas = drawing.Canvas(db.Layout(), "t")
+    tracks = drawing.Tracks(canvas, {"a": 2.0})
+    tracks.stub("a", 0.0, 4.0)
+    assert shapes_box(canvas, drawing.MET1) == db.DBox(-0.13, 1.84, 0.13, 4.0)
 
 
-def test_columns_keep_apart_and_refuse_a_clash():
-    columns = drawing.Columns()
-    columns.take(0.0)
-    assert columns.near(0.5) == pytest.approx(1.0)
-    assert columns.near(-0.2) == pytest.approx(-1.0)
-    with pytest.raises(ValueError, match="metal3 column"):
-        columns.take(0.6)
+def test_tracks_refuse_a_net_without_a_track():
+    canvas = drawing.Canvas(db.Layout(), "t")
+    tracks = drawing.Tracks(canvas, {"a": 1.0})
+    with pytest.raises(KeyError, match="net b has no track"):
+        tracks.via1("b", 0.0)
+
+
+def test_light_strip_meets_metal1_at_one_contact_only():
+    canvas = drawing.Canvas(db.Layout(), "t")
+    tracks = drawing.Tracks(canvas, {"d": 8.0, "g": 9.0, "s": 10.0})
+    drawing.fet(canvas, tracks, ("d", "g", "s", 7, 0.3, 1, "n", 0.0), 0.0, True, light=True)
+    source_x = drawing.SD / 2
+    drain_x = source_x + drawing.SD + 0.3
+    cuts = Counter(round(shape.dbox.center().x, 3) for shape in canvas.cell.shapes(canvas.layer(drawing.MCON)).each())
+    assert cuts[round(source_x, 3)] == 1
+    assert cuts[round(drain_x, 3)] > 10
+    assert tracks.pins["s"] == [pytest.approx(source_x)]
 
 
 # ------------------------------------------------------------------------------
@@ -106,9 +106,17 @@ def test_columns_keep_apart_and_refuse_a_clash():
 def array():
     layout = db.Layout()
     layout.dbu = 0.001
-    core, pins = drawing.draw_core(layout)
-    top = drawing.draw_array(layout, core, pins)
+    core, _ = drawing.draw_core(layout)
+    top = drawing.draw_array(layout, core)
     return layout, core.cell, top.cell
+
+
+@pytest.fixture(scope="module")
+def channels():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    _, channels = drawing.draw_core(layout)
+    return channels
 
 
 def boxes(layout, cell, pair):
@@ -156,6 +164,42 @@ def test_capacitors_are_the_schematic_sizes(array):
     body = subcircuit((ROOT / "spice/seltrim_core.spice").read_text(), "seltrim_core_bank")
     expected = [(w, w) for w, _ in sizes(body, "cap_mim")] * 3
     assert Counter(boxes(layout, core, drawing.CAPM)) == Counter(expected)
+
+
+def test_band_switches_take_the_schematic_bits_and_widths():
+    body = subcircuit((ROOT / "spice/seltrim_core.spice").read_text(), "seltrim_core_bank")
+    for bit, (gate, width) in drawing.SWITCH.items():
+        line = re.search(rf"^xs{bit} s{bit} (\S+) vss vss \S+ w=([\d.]+)", body, re.M)
+        assert line, f"no switch xs{bit} in the bank"
+        assert (gate, width) == (line.group(1), float(line.group(2)))
+
+
+def test_nets_sharing_a_track_keep_their_pins_apart(channels):
+    for tracks in channels:
+        spans = sorted((tracks.rows[net], min(xs), max(xs), net) for net, xs in tracks.pins.items())
+        for (y1, _, high, net1), (y2, low, _, net2) in zip(spans, spans[1:]):
+            if y1 == y2:
+                assert low - high >= 1.2 - 1e-9, f"{net1} and {net2} share a track {low - high:.3f} um apart"
+
+
+def test_every_track_holds_pins(channels):
+    for tracks in channels:
+        assert set(tracks.pins) == set(tracks.rows)
+
+
+def test_metal3_columns_keep_a_slot_apart():
+    columns = list(drawing.RING.values()) + list(drawing.INNER.values()) + list(drawing.JUMPERS.values())
+    columns += [lead for *_, lead in drawing.BANKS.values()]
+    columns.sort()
+    gaps = [b - a for a, b in zip(columns, columns[1:])]
+    assert min(gaps) >= 1.0 - 1e-9
+
+
+def test_core_and_tile_sizes(array):
+    _, core, top = array
+    for cell, size in ((core, (68.4, 82.3)), (top, (318.4, 332.3))):
+        box = cell.dbbox()
+        assert (box.width(), box.height()) == pytest.approx(size)
 
 
 def test_twelve_coupling_resistors_of_the_schematic_size(array):
@@ -265,17 +309,3 @@ def test_node_caps_prints_figures(tmp_path, capsys):
     assert capsys.readouterr().out.split("\n")[:3] == ["m_ground_ff = 2.00", "m_other_ff = 1.50",
                                                        "m_total_ff = 3.50"]
 
-
-def test_light_strip_meets_metal1_at_one_contact_only():
-    canvas = drawing.Canvas(db.Layout(), "t")
-    channel = drawing.Channel(canvas)
-    drawing.mosfet(canvas, channel, 0.0, 0.0, True, "n", 7, 0.3, 1, ("d", "g", "s"), light=("s",))
-    source_x = drawing.SD / 2
-    drain_x = source_x + drawing.SD + 0.3
-    cuts = {}
-    for shape in canvas.cell.shapes(canvas.layer(drawing.MCON)).each():
-        x = round(shape.dbox.center().x, 3)
-        cuts[x] = cuts.get(x, 0) + 1
-    assert cuts[round(source_x, 3)] == 1
-    assert cuts[round(drain_x, 3)] > 10
-    assert channel.pins["s"] == [pytest.approx(source_x)]
