@@ -338,3 +338,192 @@ follow.
      - loop bench phase step
      - yes; g is 0.255 at tt's 600 MHz point, and the step response agrees
        with the model within 17 to 18 %
+
+5 Review of the drawn loop
+--------------------------
+
+The loop with its drawn array was read as a whole, with short decks on the free
+array, starts off the preset, trial loops on the schematic and a CI run on a
+clean clone. Its findings are below, with the test or run that covers each and
+whether it exists on this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 22 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Exists
+   * - RV-1
+     - Core 1's idle reference input loads the ring (1168.0 against 1147.8 ps
+       with the reference low and high, tt, schematic), and the loop bench
+       measures the spur at a trim code that no search chose.
+     - serious
+     - The idle input changes no load of the ring (at most 1 ps at every
+       corner), and the loop bench runs at the code that the search finds from
+       its own transistor runs.
+     - a deck printing the free array's period with the reference held high
+       and low at every corner; spur at every corner at the searched code
+     - no; the mux is unchanged and the spur stays open in signoff/pending
+   * - RV-2
+     - The bands are centred on the schematic. On the extraction g is 0.250 /
+       0.070 / 0.382 at tt / ss / ff, and at ss 600 MHz sits near the top of
+       band 0, so the loop settles too slowly and the middle-code error
+       reaches 165 ps.
+     - serious
+     - 600 MHz inside the middle 60 % of its band's control range at every
+       corner and temperature end, g within 0.12 to 0.30, a band count that
+       cannot alias.
+     - osc bench printing the position of 600 MHz in its band; g from the
+       model bench; lock_all and lock_detect at ss
+     - no; lock_all, lock_detect and plan.loop_gain_range stay in
+       signoff/pending
+   * - RV-3
+     - The model has no lag between vctrl and the ring (0.6 to 0.85 of a
+       reference period in the V-to-I and core mirrors), and takes g at the
+       compared transient's own vctrl.
+     - serious
+     - tau measured at every corner and carried by the model, s local to the
+       band and control voltage, nothing read from the compared transient.
+     - a block figure tau at every corner; model_agreement at every corner
+     - no; model_agreement stays in signoff/pending
+   * - RV-4
+     - The injected edge is 77 / 165 / 41 ps off at the middle trim code, and
+       the static bench's search assumes an ideal latch where the transistor
+       latch switches between -28 and +30 ps over five samples.
+     - serious
+     - A replica of the feedback path on the detector branch, a latch of at
+       most 3 ps offset sigma, and the search on the measured latch point.
+     - static bench printing the middle-code error and the latch point;
+       static_error at every corner and five samples
+     - no; static_error at ss and review.SR-3 stay in signoff/pending
+   * - RV-5
+     - The controller synthesises to about 7,140 cells and 828 flip-flops, its
+       always-on clock costs about 3.9 mW at 75 MHz, and its flow takes 50
+       minutes of CI.
+     - serious
+     - At most 2,000 cells and 200 flip-flops, the clock gated while idle
+       after lock and trim.
+     - flow bench printing cells, flip-flops, area and power; the logic
+       bench's cases
+     - see doc/logic.md for the size of the logic on this tree
+   * - RV-6
+     - Reset is released with no synchroniser, the watchdog's gate uses the
+       first synchroniser flip-flop, the ring count's bit skew is bounded by a
+       div period, and the counts alias above 16 edges a reference cycle.
+     - serious
+     - Reset synchronisers in each domain, crossings used after their second
+       flip-flop, the skew bound one ring period at the fastest ring, counts
+       that cannot alias.
+     - logic cases with reset released at random phases against both clocks
+       and the fastest band counted; the flow's timing of the reset paths
+     - see doc/logic.md
+   * - RV-7
+     - A clean CI run took 120.1 minutes (CI stops a run at 120) and 374
+       core-minutes.
+     - serious
+     - At most 200 core-minutes and 60 minutes on 8 cores, levers in order:
+       controller, the pump fault's row, counter, the loop bench's block steps.
+     - doc/runs.md, every CI run
+     - yes (doc/runs.md); the pump fault now reruns the oscillator bench
+   * - RV-8
+     - The band-bank fault patches the core's schematic, which no bench
+       simulates since the array is extracted, so it is not caught.
+     - moderate
+     - The fault moves into the layout script.
+     - band-bank fault caught by LVS and by the oscillator bench's rows
+     - see signoff/array.toml and signoff/seltrim.toml
+   * - RV-9
+     - The layout script holds a channel router, a column allocator and a
+       general device generator.
+     - moderate
+     - Devices and tracks written out for this core.
+     - the layout script read; DRC, LVS and the extraction's loads unchanged
+     - see doc/runs.md
+   * - RV-10
+     - The datasheet's text and figures trail the design, benches/ holds files
+       of five kinds, the cocotb harness lives in tests/, three files share a
+       name, and the lock transient's error panel ends before the step.
+     - minor
+     - Datasheet tables generated from the last run's report, benches split by
+       kind.
+     - the datasheet read against the last CI run
+     - the lock transient now runs past the step in both panels; the rest no
+   * - RV-11
+     - The model's start contradicts the transistors: from two taps fast the
+       transistor loop swings to -1100 ps and has not settled after 30 cycles,
+       where the model predicts lock, and from one and two taps slow it locks
+       where the model predicts a slip.
+     - serious
+     - The model's start is checked against transistor starts off the preset,
+       its capture taken from a deck that starts as the loop does, and the
+       start rule follows the corrected model.
+     - loop bench from presets off by one and two taps each way at tt, the
+       model's prediction beside each
+     - no
+
+6 Review of the plan after the drawn loop
+-----------------------------------------
+
+A further reading of the fixed plan, with the findings above, gave five more
+cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 22 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Exists
+   * - RD-1
+     - A lag target of 0.25 reference period fights flicker and power, and a
+       second starving pair for the reference branch adds gate area, so more
+       lag.
+     - serious
+     - Mirror area set for flicker first, tau measured and modelled, cut only
+       where the model needs it and never above half a reference period.
+     - tau at every corner; jitter with the lag in the loop transfer
+     - no
+   * - RD-2
+     - Gating the controller's clock while locked loses a ratio write, never
+       finishes the trim search, and stops the reference-activity count, so
+       lor would rise after every lock.
+     - serious
+     - Gate only in an idle state after lock with the trim done, with the
+       write port, reference count, lock monitor and the gate's enable on the
+       free clock.
+     - logic cases writing a ratio, dropping the reference and losing lock
+       while gated
+     - see doc/logic.md
+   * - RD-3
+     - A trim step of at most 8 ps and a range of at least 180 ps over 31 steps
+       leave a window of 5.81 to 8 ps, while measured steps spread 6.05 to
+       7.82 ps and single steps reach 8.28 ps.
+     - serious
+     - With the replica path the range needed is at least 150 ps, the step at
+       most 8 ps with DNL and mismatch.
+     - refin bench's step and range at every corner
+     - no; plan.refin_trim stays in signoff/pending
+   * - RD-4
+     - The plan priced CI at 9 s a reference cycle where the whole loop runs
+       20 to 24 s, so the whole-loop rows alone take about 197 core-minutes.
+     - serious
+     - The budget redone from the measured run, nothing added before the cost
+       levers land, off-preset sweeps as make targets.
+     - doc/runs.md, every CI run
+     - yes (doc/runs.md)
+   * - RD-5
+     - Centring the bands cannot hold g within 0.12 to 0.30 at ff, where
+       Icp/Cf is 1.97 times its ss value.
+     - serious
+     - A 2-bit pump current set by the logic from the tuning shape, or the
+       model shows relock, jitter peaking and the step holding at g up to
+       0.40.
+     - g printed at every corner; relock and jitter at every corner
+     - no; plan.loop_gain_range stays in signoff/pending
