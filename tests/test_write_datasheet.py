@@ -1,0 +1,78 @@
+# ------------------------------------------------------------------------------
+# test_write_datasheet.py
+# Datasheet generator on a synthetic sign-off run
+# ------------------------------------------------------------------------------
+
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "doc"))
+
+from write_datasheet import ReportError, datasheet, main, printed  # noqa: E402
+
+
+def make_run(folder, model_tt="icp_up_ua = 29.466\nicp_dn_ua = 29.425\nbeta = 0.393155\n"):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "report.json").write_text(json.dumps(
+        {"name": "seltrim", "verdict": "OPEN", "figures": {"seltrim_array.area_um2": 105804.32}}))
+    spec = folder / "spec"
+    (spec / "model" / "tt").mkdir(parents=True)
+    (spec / "model" / "tt" / "command.log").write_text("model: cp: 86 s\n" + model_tt)
+    (spec / "model" / "ff").mkdir(parents=True)
+    (spec / "model" / "ff" / "command.log").write_text("icp_up_ua = 36.4\nicp_dn_ua = 36.39\nbeta = 0.304\n")
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\nrelock,tt,1.2933,us,schematic\n"
+                                     "relock,ff,1.44,us,schematic\n")
+    return folder
+
+
+def table_line(text, label):
+    return next(line for line in text.splitlines() if line.startswith(f"| {label} |"))
+
+
+def test_known_figures_in_their_corners(tmp_path):
+    run = make_run(tmp_path / "seltrim")
+    array = make_run(tmp_path / "array")
+    text = datasheet("the run of abc1234", run, array)
+    assert table_line(text, "Pump current up / down (uA)") == "| Pump current up / down (uA) | 29.47 / 29.43 | no figure | 36.40 / 36.39 |"
+    assert table_line(text, "beta") == "| beta | 0.393 | no figure | 0.304 |"
+    assert "| relock | ff | 1.44 us |" in text
+    assert "area of 105,804 um2" in text
+    assert "the run of abc1234" in text and "{" not in text
+
+
+def test_missing_report_fails(tmp_path):
+    run = make_run(tmp_path / "seltrim")
+    (run / "report.json").unlink()
+    with pytest.raises(ReportError, match="no report.json"):
+        datasheet("run", run, make_run(tmp_path / "array"))
+
+
+def test_garbled_figure_fails(tmp_path):
+    run = make_run(tmp_path / "seltrim", model_tt="icp_up_ua = 29.4x\n")
+    with pytest.raises(ReportError, match="is not a number"):
+        datasheet("run", run, make_run(tmp_path / "array"))
+
+
+def test_garbled_values_fail(tmp_path):
+    run = make_run(tmp_path / "seltrim")
+    (run / "spec" / "values.csv").write_text("row,where,value,unit\nrelock,tt,fast,us\n")
+    with pytest.raises(ReportError, match="has value 'fast'"):
+        datasheet("run", run, make_run(tmp_path / "array"))
+
+
+def test_command_line_writes_nothing_on_error(tmp_path, capsys):
+    out = tmp_path / "datasheet.md"
+    status = main(["--run", "run", "--report", str(tmp_path / "none"), "--array", str(tmp_path / "none"),
+                   "--out", str(out)])
+    assert status == 1 and not out.exists()
+    assert "no report.json" in capsys.readouterr().err
+
+
+def test_printed_reads_only_figure_lines(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("model: cp: 86 s\nrelock_us = 1.2933\nnot = a figure line\n")
+    assert printed(log) == {"relock_us": 1.2933}
