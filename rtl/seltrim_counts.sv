@@ -1,61 +1,54 @@
 // -----------------------------------------------------------------------------
 // seltrim_counts.sv
-// Ring-edge count over 32 reference cycles
+// Ring edges a reference cycle from the Gray count
 // -----------------------------------------------------------------------------
 
 module seltrim_counts (
     input  logic       clk,
+    input  logic       gated_clk,
     input  logic       reset,
     input  logic [3:0] rc_gray,
-    input  logic       start,
-    output logic [8:0] count,
-    output logic       done
+    output logic [4:0] step
 );
 
-    logic [3:0] rc_sync;
-    logic [3:0] rc_binary;
-    logic [3:0] previous;
-    logic [3:0] step;
-    logic [4:0] cycles;
-    logic       running;
-    logic [8:0] total;
+    logic [3:0] rise_sync;
+    logic [3:0] fall_sync;
+    logic [3:0] previous_q;
+    logic [3:0] previous_d;
+    logic [3:0] rise_binary;
+    logic [3:0] fall_binary;
+    logic [3:0] first_half;
+    logic [3:0] second_half;
 
-    // The Gray count changes one bit at a time, so a plain two-flop
-    // synchroniser samples it safely against the ring's clock.
-    seltrim_sync #(.WIDTH(4)) sync_rc (
-        .clk(clk), .reset(reset), .d(rc_gray), .q(rc_sync)
+    // The count is sampled on both edges of the reference, so a ring of up to
+    // 2.4 GHz moves it by fewer than 16 between samples and cannot alias.
+    // The Gray count changes one bit at a time, so each edge takes it through
+    // a plain two-flop synchroniser.
+    seltrim_sync #(.WIDTH(4)) sync_rise (
+        .clk(clk), .reset(reset), .d(rc_gray), .q(rise_sync)
     );
 
-    assign rc_binary = {rc_sync[3], ^rc_sync[3:2], ^rc_sync[3:1], ^rc_sync[3:0]};
+    seltrim_sync #(.WIDTH(4)) sync_fall (
+        .clk(gated_clk), .reset(reset), .d(rc_gray), .q(fall_sync)
+    );
 
-    assign step = rc_binary - previous;
+    function automatic logic [3:0] binary(input logic [3:0] gray);
+        binary = {gray[3], ^gray[3:2], ^gray[3:1], ^gray[3:0]};
+    endfunction
 
-    always_ff @(posedge clk or posedge reset) begin
-        if (reset) begin
-            previous <= '0;
-            cycles   <= '0;
-            running  <= 1'b0;
-            total    <= '0;
-            count    <= '0;
-            done     <= 1'b0;
-        end else begin
-            previous <= rc_binary;
-            done     <= 1'b0;
+    // samples in time order: previous_q, fall_sync, rise_sync
+    assign rise_binary = binary(rise_sync);
+    assign fall_binary = binary(fall_sync);
+    assign first_half  = fall_binary - previous_q;
+    assign second_half = rise_binary - fall_binary;
+    assign step        = {1'b0, first_half} + {1'b0, second_half};
+    assign previous_d  = rise_binary;
 
-            if (start) begin
-                running <= 1'b1;
-                cycles  <= '0;
-                total   <= '0;
-            end else if (running) begin
-                total  <= total + 9'(step);
-                cycles <= cycles + 5'd1;
-                if (cycles == 5'd31) begin
-                    running <= 1'b0;
-                    done    <= 1'b1;
-                    count   <= total + 9'(step);
-                end
-            end
-        end
+    always_ff @(posedge gated_clk or posedge reset) begin
+        if (reset)
+            previous_q <= '0;
+        else
+            previous_q <= previous_d;
     end
 
 endmodule

@@ -52,7 +52,24 @@ module seltrim_logic (
 );
 
     // -------------------------------------------------------------------------
-    // Register block
+    // Reset and clocks
+    // -------------------------------------------------------------------------
+    // The reference domain leaves reset on a rising edge of ref_clk, half a
+    // period ahead of the first falling edge that clocks the sequencer.
+    logic reset_ref;
+    logic gated_clk;
+    logic clock_enable;
+
+    seltrim_reset_sync reset_ref_sync (
+        .clk(ref_clk), .reset(reset), .reset_sync(reset_ref)
+    );
+
+    seltrim_clock_gate clock_gate (
+        .clk(ref_clk), .enable(clock_enable), .gated_clk(gated_clk)
+    );
+
+    // -------------------------------------------------------------------------
+    // Register block, rising edge
     // -------------------------------------------------------------------------
     logic       enable;
     logic       trim_auto;
@@ -63,18 +80,17 @@ module seltrim_logic (
     logic       trim_write;
     logic [4:0] trim_value;
     logic [7:0] lock_count;
-    logic [4:0] table_index;
+    logic [3:0] table_index;
     logic [7:0] table_data;
     logic       busy;
-    logic [2:0] band_out;
     logic [4:0] trim_code;
-    logic       cal_fail_ref;
+    logic       locked_ref;
 
     seltrim_regs regs (
-        .clk(ref_clk), .reset(reset),
+        .clk(ref_clk), .reset(reset_ref),
         .address(reg_address), .write_data(reg_write_data), .write(reg_write),
         .read_data(reg_read_data),
-        .locked(locked), .lor(lor), .cal_fail(cal_fail_ref), .busy(busy), .band(band_out),
+        .locked(locked), .lor(lor), .cal_fail(cal_fail), .busy(busy), .band({bin2, bin1, bin0}),
         .trim_code(trim_code), .table_data(table_data),
         .enable(enable), .trim_auto(trim_auto), .recal(recal), .retrim(retrim),
         .ratio(ratio), .ratio_write(ratio_write), .trim_write(trim_write),
@@ -82,113 +98,85 @@ module seltrim_logic (
     );
 
     // -------------------------------------------------------------------------
-    // Sequencer, reference domain
+    // Monitor, free falling edge
     // -------------------------------------------------------------------------
-    logic       seq_bias_en;
-    logic       seq_preset;
-    logic [5:0] seq_tap;
-    logic [2:0] seq_band;
-    logic [2:0] seq_nsel;
-    logic       seq_inj_en;
-    logic       seq_cp_en;
-    logic       seq_acknowledge;
-    logic       seq_locked;
     logic       lost;
+    logic       lost_sync;
+    logic       lost_event;
+    logic [2:0] ref_activity;
+    logic       lock_active;
+    logic       sequencer_idle;
+    logic       trim_busy;
+    logic       trim_slewing;
+    logic       acknowledge;
 
-    seltrim_sequencer sequencer (
-        .clk(ref_clk), .reset(reset),
-        .enable(enable), .trim_auto(trim_auto), .recal(recal), .retrim(retrim),
-        .ratio(ratio), .ratio_write(ratio_write), .lock_count(lock_count),
-        .trim_write(trim_write), .trim_value(trim_value),
-        .table_index(table_index), .table_data(table_data),
-        .rc({rc3, rc2, rc1, rc0}), .late(late), .inwin(inwin), .lost(lost),
-        .bias_en(seq_bias_en), .preset(seq_preset), .tap(seq_tap), .band(seq_band),
-        .nsel(seq_nsel), .inj_en(seq_inj_en), .cp_en(seq_cp_en), .trim_code(trim_code),
-        .acknowledge(seq_acknowledge),
-        .locked(seq_locked), .cal_fail(cal_fail_ref), .busy(busy)
+    seltrim_monitor monitor (
+        .clk(ref_clk), .reset(reset_ref),
+        .inwin(inwin), .lost(lost),
+        .active(lock_active), .idle(sequencer_idle && !trim_busy && !trim_slewing),
+        .acknowledge(acknowledge), .lock_count(lock_count),
+        .enable(enable), .events(ratio_write || recal || retrim || trim_write),
+        .locked(locked_ref), .lost_sync(lost_sync), .lost_event(lost_event),
+        .ref_activity(ref_activity), .clock_enable(clock_enable)
     );
 
     // -------------------------------------------------------------------------
-    // Outputs on the falling edge
+    // Sequencer, gated falling edge
     // -------------------------------------------------------------------------
-    // Analog controls change half a reference period away from the injected
-    // edge, and the counter retimes band, N and inj_en to its own wrap.
-    logic       out_bias_en;
-    logic       out_preset;
-    logic [5:0] out_tap;
-    logic [2:0] out_band;
-    logic [2:0] out_nsel;
-    logic       out_inj_en;
-    logic       out_cp_en;
-    logic [4:0] out_trim;
-    logic       out_acknowledge;
-    logic       out_cal_fail;
+    // Every output to the analog blocks is a register of the sequencer or the
+    // trim search, so it changes half a reference period away from the
+    // injected edge, and the counter retimes band, N and inj_en to its wrap.
+    logic [4:0] step;
+    logic       trim_start;
+    logic       trim_run;
+    logic       trim_abort;
+    logic       sequencer_inj_en;
+    logic       sequencer_cp_en;
+    logic       gate;
 
-    always_ff @(negedge ref_clk or posedge reset) begin
-        if (reset) begin
-            out_bias_en     <= 1'b0;
-            out_preset      <= 1'b0;
-            out_tap         <= 6'd32;
-            out_band        <= 3'd3;
-            out_nsel        <= 3'd7;
-            out_inj_en      <= 1'b0;
-            out_cp_en       <= 1'b0;
-            out_trim        <= 5'd16;
-            out_acknowledge <= 1'b0;
-            out_cal_fail    <= 1'b0;
-        end else begin
-            out_bias_en     <= seq_bias_en;
-            out_preset      <= seq_preset;
-            out_tap         <= seq_tap;
-            out_band        <= seq_band;
-            out_nsel        <= seq_nsel;
-            out_inj_en      <= seq_inj_en;
-            out_cp_en       <= seq_cp_en;
-            out_trim        <= trim_code;
-            out_acknowledge <= seq_acknowledge;
-            out_cal_fail    <= cal_fail_ref;
-        end
-    end
+    seltrim_counts counts (
+        .clk(ref_clk), .gated_clk(gated_clk), .reset(reset_ref),
+        .rc_gray({rc3, rc2, rc1, rc0}), .step(step)
+    );
+
+    seltrim_sequencer sequencer (
+        .clk(gated_clk), .reset(reset_ref),
+        .enable(enable), .trim_auto(trim_auto), .recal(recal), .retrim(retrim),
+        .ratio(ratio), .ratio_write(ratio_write),
+        .table_index(table_index), .table_data(table_data),
+        .step(step), .locked(locked_ref), .lost_sync(lost_sync), .lost_event(lost_event),
+        .trim_busy(trim_busy),
+        .bias_en(bias_en), .preset(preset), .tap({p5, p4, p3, p2, p1, p0}), .band({bin2, bin1, bin0}),
+        .nsel({nsel2, nsel1, nsel0}), .inj_en(sequencer_inj_en), .cp_en(sequencer_cp_en),
+        .acknowledge(acknowledge), .cal_fail(cal_fail),
+        .trim_start(trim_start), .trim_run(trim_run), .trim_abort(trim_abort),
+        .lock_active(lock_active), .idle(sequencer_idle), .busy(busy)
+    );
+
+    seltrim_trim trim_search (
+        .clk(gated_clk), .reset(reset_ref), .late(late),
+        .start(trim_start), .run(trim_run), .abort(trim_abort),
+        .load(trim_write), .load_code(trim_value),
+        .code(trim_code), .busy(trim_busy), .slewing(trim_slewing)
+    );
 
     // -------------------------------------------------------------------------
     // Watchdog, div domain
     // -------------------------------------------------------------------------
-    // A Gray count of reference cycles rather than a toggle, because a div
-    // slower than the reference can sample a toggle at the same level every
-    // time and take a running reference for a stopped one.
-    logic [3:0] ref_cycles;
-    logic [3:0] ref_gray;
-    logic       gate;
-
-    always_ff @(posedge ref_clk or posedge reset) begin
-        if (reset) begin
-            ref_cycles <= '0;
-            ref_gray   <= '0;
-        end else begin
-            ref_cycles <= ref_cycles + 4'd1;
-            ref_gray   <= (ref_cycles + 4'd1) ^ ((ref_cycles + 4'd1) >> 1);
-        end
-    end
-
     seltrim_watchdog watchdog (
         .div(div), .reset(reset),
-        .ref_activity(ref_gray),
-        .locked_ref(seq_locked), .acknowledge(out_acknowledge),
-        .lor(lor), .locked(locked), .gate(gate), .lost(lost)
+        .ref_activity(ref_activity), .acknowledge(acknowledge),
+        .lor(lor), .gate(gate), .lost(lost)
     );
 
     // -------------------------------------------------------------------------
     // Pins
     // -------------------------------------------------------------------------
-    assign band_out              = out_band;
-    assign {bin2, bin1, bin0}    = out_band;
-    assign {nsel2, nsel1, nsel0} = out_nsel;
-    assign inj_en                = out_inj_en & ~gate;
-    assign cp_en                 = out_cp_en & ~gate;
-    assign preset                = out_preset;
-    assign {p5, p4, p3, p2, p1, p0} = out_tap;
-    assign bias_en               = out_bias_en;
-    assign {t4, t3, t2, t1, t0}  = out_trim;
-    assign cal_fail              = out_cal_fail;
+    // The reference side's own lock flag clears the pin at once when bias_en
+    // drops, and the watchdog's gate clears it while the reference is lost.
+    assign inj_en               = sequencer_inj_en & ~gate;
+    assign cp_en                = sequencer_cp_en & ~gate;
+    assign locked               = locked_ref & ~gate;
+    assign {t4, t3, t2, t1, t0} = trim_code;
 
 endmodule

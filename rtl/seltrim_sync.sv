@@ -12,16 +12,19 @@ module seltrim_sync #(
     output logic [WIDTH-1:0] q
 );
 
-    logic [WIDTH-1:0] meta;
+    logic [WIDTH-1:0] meta_q;
+    logic [WIDTH-1:0] sync_q;
 
     always_ff @(posedge clk or posedge reset) begin
         if (reset) begin
-            meta <= '0;
-            q    <= '0;
+            meta_q <= '0;
+            sync_q <= '0;
         end else begin
-            meta <= d;
-            q    <= meta;
+            meta_q <= d;
+            sync_q <= meta_q;
         end
     end
+
+    assign q = sync_q;
 
 endmodule

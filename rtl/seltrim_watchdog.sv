@@ -8,90 +8,79 @@ module seltrim_watchdog #(
 ) (
     input  logic       div,
     input  logic       reset,
-    input  logic [3:0] ref_activity,
-    input  logic       locked_ref,
+    input  logic [2:0] ref_activity,
     input  logic       acknowledge,
     output logic       lor,
-    output logic       locked,
     output logic       gate,
     output logic       lost
 );
 
-    logic [3:0] activity_sync;
-    logic [3:0] activity_last;
-    logic       locked_sync;
-    logic       acknowledge_meta;
+    typedef enum logic {
+        RUNNING,
+        STOPPED
+    } state_t;
+
+    state_t     state_q, state_d;
+    logic       reset_div;
+    logic [2:0] activity_sync;
+    logic [2:0] activity_q, activity_d;
+    logic [1:0] quiet_q, quiet_d;
+    logic       lost_q, lost_d;
+    logic       gate_q, gate_d;
     logic       acknowledge_sync;
-    logic [2:0] quiet_cycles;
-    logic       pending;
-    logic       locked_held;
 
-    logic [2:0] quiet_next;
-    logic       lor_next;
-    logic       lost_next;
-    logic       gate_next;
+    seltrim_reset_sync reset_div_sync (
+        .clk(div), .reset(reset), .reset_sync(reset_div)
+    );
 
-    seltrim_sync #(.WIDTH(5)) sync_ref (
-        .clk(div), .reset(reset),
-        .d({ref_activity, locked_ref}),
-        .q({activity_sync, locked_sync})
+    seltrim_sync #(.WIDTH(4)) sync_ref (
+        .clk(div), .reset(reset_div),
+        .d({ref_activity, acknowledge}),
+        .q({activity_sync, acknowledge_sync})
     );
 
     // -------------------------------------------------------------------------
     // Quiet reference
     // -------------------------------------------------------------------------
     always_comb begin
-        quiet_next = quiet_cycles;
-        lor_next   = lor;
-        lost_next  = lost;
-        if (activity_sync != activity_last) begin
-            quiet_next = '0;
-            lor_next   = 1'b0;
-        end else if (quiet_cycles != 3'(QUIET - 1)) begin
-            quiet_next = quiet_cycles + 3'd1;
-        end else if (!lor) begin
-            lor_next  = 1'b1;
-            lost_next = ~lost;
+        state_d    = state_q;
+        quiet_d    = quiet_q;
+        lost_d     = lost_q;
+        activity_d = activity_sync;
+
+        if (activity_sync != activity_q) begin
+            quiet_d = '0;
+            state_d = RUNNING;
+        end else if (quiet_q != 2'(QUIET - 1)) begin
+            quiet_d = quiet_q + 2'd1;
+        end else if (state_q == RUNNING) begin
+            state_d = STOPPED;
+            lost_d  = ~lost_q;
         end
+
+        // A loss stays pending until the reference domain has dropped its own
+        // enables and answered, so the pins never see the old inj_en and cp_en.
+        gate_d = (state_d == STOPPED) || (lost_d != acknowledge_sync);
     end
 
-    // -------------------------------------------------------------------------
-    // Gate and lock flag
-    // -------------------------------------------------------------------------
-    // A loss stays pending until the reference domain has dropped its own
-    // enables and answered, so the pins never see the old inj_en and cp_en.
-    // gate and locked_held are registered from the next state, so both
-    // change at the same div edge as a gate formed from the present state.
-    // gate_next is lor_next | (lost_next != acknowledge_meta) | pending,
-    // written out so that the quiet test is the only long input.
-    assign pending   = lost != acknowledge_sync;
-    assign gate_next = (lost != acknowledge_meta) | pending |
-                       ((activity_sync == activity_last) && (lor || quiet_cycles == 3'(QUIET - 1)));
-
-    // The reference side's own flag clears the pin at once when bias_en
-    // drops, because div stops with the ring.
-    assign locked = locked_held & locked_ref;
-
-    always_ff @(posedge div or posedge reset) begin
-        if (reset) begin
-            acknowledge_meta <= 1'b0;
-            acknowledge_sync <= 1'b0;
-            activity_last    <= '0;
-            quiet_cycles     <= '0;
-            lor              <= 1'b0;
-            lost             <= 1'b0;
-            locked_held      <= 1'b0;
-            gate             <= 1'b0;
+    always_ff @(posedge div or posedge reset_div) begin
+        if (reset_div) begin
+            state_q    <= RUNNING;
+            quiet_q    <= '0;
+            lost_q     <= 1'b0;
+            gate_q     <= 1'b0;
+            activity_q <= '0;
         end else begin
-            acknowledge_meta <= acknowledge;
-            acknowledge_sync <= acknowledge_meta;
-            activity_last    <= activity_sync;
-            quiet_cycles     <= quiet_next;
-            lor              <= lor_next;
-            lost             <= lost_next;
-            gate             <= gate_next;
-            locked_held      <= locked_sync & ~gate_next;
+            state_q    <= state_d;
+            quiet_q    <= quiet_d;
+            lost_q     <= lost_d;
+            gate_q     <= gate_d;
+            activity_q <= activity_d;
         end
     end
+
+    assign lor  = state_q == STOPPED;
+    assign gate = gate_q;
+    assign lost = lost_q;
 
 endmodule

@@ -37,14 +37,14 @@ def start(**changes):
 
 def test_preload_lines_known_values():
     lines = cosim.preload_lines(start())
-    assert "logic_block.sequencer.reciprocal[0] = 16'd583;" in lines          # 176 * 1024 // 309
-    assert "logic_block.sequencer.slope_down = 12'd117;" in lines              # 8192 // 70
-    assert "logic_block.sequencer.slope_up = 12'd116;" in lines                # 7936 // 68
-    assert "logic_block.sequencer.table_ok = 5'd31;" in lines
-    assert "logic_block.sequencer.confirmed = 5'd16;" in lines
-    assert "logic_block.sequencer.tap = 6'd30;" in lines
-    assert "logic_block.out_trim = 5'd21;" in lines
-    assert "logic_block.sequencer.state = logic_block.sequencer.START_SETTLE;" in lines
+    assert "logic_block.sequencer.k_down_q = 8'd80;" in lines                # 32 * 176 // 70
+    assert "logic_block.sequencer.k_up_q = 8'd80;" in lines                  # 31 * 176 // 68
+    assert "logic_block.sequencer.entry_q[0] = 8'd156;" in lines             # accepted, tap 28
+    assert "logic_block.sequencer.entry_q[4] = 8'd222;" in lines             # accepted, confirmed, tap 30
+    assert "logic_block.sequencer.tap_q = 6'd30;" in lines
+    assert "logic_block.trim_search.code_q = 5'd21;" in lines
+    assert "logic_block.reset_ref_sync.sync_q = 1'd0;" in lines
+    assert "logic_block.sequencer.state_q = logic_block.sequencer.START_SETTLE;" in lines
 
 
 @pytest.mark.parametrize("changes, message", [
@@ -194,8 +194,8 @@ RATIO_DECK = DECK.replace("adrive [inj cp preset bias p5 p0 t4 t0] [a_inj a_cp a
 
 def test_ratio_write_from_lock(tmp_path):
     # A RATIO write of 3 in lock is taken at a rising edge, and the sequencer
-    # answers at the next one: enables off, N - 1 = 3 and preset on at the
-    # falling edge after that.
+    # answers at the falling edge of the same cycle: enables off, N - 1 = 3
+    # and preset on.
     write_at = FIRST_RISE + 2.5 * TREF
     cosim.build(tmp_path, start(), writes=[(write_at, 1, 3)], locked=True)
     deck = RATIO_DECK.replace("{first}", repr(FIRST_RISE)).replace("{half}", repr(TREF / 2 - 50e-12)) \
@@ -206,13 +206,13 @@ def test_ratio_write_from_lock(tmp_path):
     found = figures(result.stdout)
     taken = FIRST_RISE + 3 * TREF
     for name in ("inj_fall", "n2_fall", "preset_rise"):
-        assert found[name] == pytest.approx(taken + 1.5 * TREF, abs=0.2e-9), name
+        assert found[name] == pytest.approx(taken + 0.5 * TREF, abs=0.2e-9), name
     assert found["p0_end"] == pytest.approx(1.8, abs=0.01)
 
 
 def test_preload_wait_and_lock():
-    assert "logic_block.sequencer.timer = 8'd2;" in cosim.preload_lines(start(), wait=2)
+    assert "logic_block.sequencer.timer_q = 5'd2;" in cosim.preload_lines(start(), wait=2)
     locked = cosim.preload_lines(start(), locked=True)
-    assert "logic_block.sequencer.state = logic_block.sequencer.LOCKED;" in locked
-    assert "logic_block.out_inj_en = 1'd1;" in locked and "logic_block.out_preset = 1'd0;" in locked
+    assert "logic_block.sequencer.state_q = logic_block.sequencer.LOCKED;" in locked
+    assert "logic_block.sequencer.inj_en_q = 1'd1;" in locked and "logic_block.sequencer.preset_q = 1'd0;" in locked
     assert not any("timer" in line for line in locked)

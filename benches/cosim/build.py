@@ -12,6 +12,7 @@ WRAPPER = ROOT / "benches" / "cosim" / "seltrim_cosim.sv"
 IMAGE   = "seltrim_cosim.vvp"
 
 SEQUENCER = "logic_block.sequencer"
+MONITOR   = "logic_block.monitor"
 RATIOS    = (4, 5, 6, 7, 8)
 
 
@@ -64,10 +65,11 @@ def preload_lines(start, locked=False, wait=0):
     """Hierarchical assignments that put the logic at a start's release, or in lock.
 
     At a release the sequencer sits in the settling after a start's last tap
-    jump, which releases without a count at the next reference edge. In lock
-    it has declared lock with the loop running. Either way the trim search has
-    ended at the given code, as after a ratio change. wait delays the release
-    by that many reference edges.
+    jump, which releases without a count at the next falling reference edge.
+    In lock it has declared lock with the loop running. Either way the trim
+    search has ended at the given code, as after a ratio change. wait delays
+    the release by that many reference edges. The reset synchronisers are
+    preloaded as released, so that the preload is not cleared.
     """
     low, mid, high = start.shape
     lines = []
@@ -75,53 +77,41 @@ def preload_lines(start, locked=False, wait=0):
     def put(name, width, value):
         lines.append(f"{name} = {width}'d{value};")
 
-    # band table
-    for band, count in enumerate(start.band_counts):
-        put(f"{SEQUENCER}.band_count[{band}]", 9, count)
-        put(f"{SEQUENCER}.reciprocal[{band}]", 16, min(0xFFFF, (mid << 10) // count))
-    put(f"{SEQUENCER}.shape_low", 9, low)
-    put(f"{SEQUENCER}.shape_high", 9, high)
-    put(f"{SEQUENCER}.slope_down", 12, min(0xFFF, 8192 // (mid - low)))
-    put(f"{SEQUENCER}.slope_up", 12, min(0xFFF, 7936 // (high - mid)))
+    # reset released
+    for block in ("logic_block.reset_ref_sync", "logic_block.watchdog.reset_div_sync"):
+        put(f"{block}.meta_q", 1, 0)
+        put(f"{block}.sync_q", 1, 0)
+
+    # band table: the running ratio confirmed at its tap, the slopes from band 3
     for index, (band, tap, holds) in enumerate(start.table):
-        put(f"{SEQUENCER}.table_band[{index}]", 3, band)
-        put(f"{SEQUENCER}.table_tap[{index}]", 6, tap)
-    put(f"{SEQUENCER}.table_ok", 5, sum(int(bool(entry[2])) << index for index, entry in enumerate(start.table)))
-    put(f"{SEQUENCER}.confirmed", 5, 1 << (start.ratio - 4))
+        confirmed = int(index == start.ratio - 4)
+        put(f"{SEQUENCER}.table_band_q[{index}]", 3, band)
+        put(f"{SEQUENCER}.entry_q[{index}]", 8, (int(bool(holds)) << 7) | (confirmed << 6) | tap)
+    put(f"{SEQUENCER}.offset_q", 7, 0)
+    put(f"{SEQUENCER}.k_down_q", 8, min(255, 32 * mid // (mid - low)))
+    put(f"{SEQUENCER}.k_up_q", 8, min(255, 31 * mid // (high - mid)))
 
     # start after its last jump, one cycle before inj_en, or locked
     if locked:
-        lines.append(f"{SEQUENCER}.state = {SEQUENCER}.LOCKED;")
-        put(f"{SEQUENCER}.inside_cycles", 8, 16)
-        put(f"{SEQUENCER}.locked", 1, 1)
-        put(f"{SEQUENCER}.inj_en", 1, 1)
-        put(f"{SEQUENCER}.cp_en", 1, 1)
+        lines.append(f"{SEQUENCER}.state_q = {SEQUENCER}.LOCKED;")
+        lines.append(f"{MONITOR}.state_q = {MONITOR}.HOLDING;")
+        put(f"{SEQUENCER}.inj_en_q", 1, 1)
+        put(f"{SEQUENCER}.cp_en_q", 1, 1)
     else:
-        lines.append(f"{SEQUENCER}.state = {SEQUENCER}.START_SETTLE;")
-        put(f"{SEQUENCER}.timer", 8, wait)
-        put(f"{SEQUENCER}.final_jump", 1, 1)
-        put(f"{SEQUENCER}.count_number", 2, 2)
-    put(f"{SEQUENCER}.band", 3, start.band)
-    put(f"{SEQUENCER}.tap", 6, start.tap)
-    put(f"{SEQUENCER}.nsel", 3, start.ratio - 1)
-    put(f"{SEQUENCER}.bias_en", 1, 1)
-    put(f"{SEQUENCER}.preset", 1, int(not locked))
-    put(f"{SEQUENCER}.need_trim", 1, 0)
-    put("logic_block.regs.ratio", 3, start.ratio - 1)
+        lines.append(f"{SEQUENCER}.state_q = {SEQUENCER}.START_SETTLE;")
+        put(f"{SEQUENCER}.timer_q", 5, wait)
+        put(f"{SEQUENCER}.pass_q", 2, 2)
+    put(f"{SEQUENCER}.band_q", 3, start.band)
+    put(f"{SEQUENCER}.tap_q", 6, start.tap)
+    put(f"{SEQUENCER}.nsel_q", 3, start.ratio - 1)
+    put(f"{SEQUENCER}.bias_en_q", 1, 1)
+    put(f"{SEQUENCER}.preset_q", 1, int(not locked))
+    put(f"{SEQUENCER}.need_trim_q", 1, 0)
+    put("logic_block.regs.ratio_q", 3, start.ratio - 1)
 
     # trim search ended at the code
-    put(f"{SEQUENCER}.trim_search.target", 5, start.trim)
-    put(f"{SEQUENCER}.trim_search.code", 5, start.trim)
-
-    # falling-edge output registers
-    put("logic_block.out_bias_en", 1, 1)
-    put("logic_block.out_preset", 1, int(not locked))
-    put("logic_block.out_inj_en", 1, int(locked))
-    put("logic_block.out_cp_en", 1, int(locked))
-    put("logic_block.out_tap", 6, start.tap)
-    put("logic_block.out_band", 3, start.band)
-    put("logic_block.out_nsel", 3, start.ratio - 1)
-    put("logic_block.out_trim", 5, start.trim)
+    put("logic_block.trim_search.target_q", 5, start.trim)
+    put("logic_block.trim_search.code_q", 5, start.trim)
     return lines
 
 

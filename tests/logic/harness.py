@@ -15,6 +15,9 @@ PERIOD_PS = 13333
 DIV_PULSE = 1000
 INPUT_PS  = 1000
 
+# sequencer states, as encoded in seltrim_sequencer
+SEARCH_COUNT = 3
+
 # register addresses
 CONTROL     = 0
 RATIO       = 1
@@ -44,6 +47,7 @@ class Record:
     lor:      int
     cal_fail: int
     ref_on:   bool
+    gated:    bool = False
     error_ps: float = math.nan
     vctrl:    float = 0.0
     f_ring:   float = 0.0
@@ -69,6 +73,8 @@ class Bench:
         self.writes = []
         self.hooks = []
         self.div_carry = []
+        self.counts = []
+        self.counting = None
 
     # --------------------------------------------------------------------------
     # Pins
@@ -113,6 +119,14 @@ class Bench:
             await Timer(PERIOD_PS - PERIOD_PS // 2, unit="ps")
         dut.reset.value = 0
 
+        # The reset synchronisers hold the logic for two more rising edges, and
+        # a register write is taken from the third on.
+        for _ in range(2):
+            dut.ref_clk.value = 1
+            await Timer(PERIOD_PS // 2, unit="ps")
+            dut.ref_clk.value = 0
+            await Timer(PERIOD_PS - PERIOD_PS // 2, unit="ps")
+
     # --------------------------------------------------------------------------
     # Register bus
     # --------------------------------------------------------------------------
@@ -131,19 +145,30 @@ class Bench:
         return int(value)
 
     async def table(self):
-        """Band table as read from the registers: counts, and band, tap, ok per ratio."""
+        """Band table as read from the registers: band, start tap, ok and confirmed per ratio.
+
+        A ratio not yet confirmed by a count starts at its entry moved by the
+        common offset, held inside the ladder.
+        """
         entries = {}
-        for index in list(range(13)) + list(range(16, 21)) + list(range(24, 29)):
+        for index in list(range(5)) + list(range(8, 13)) + [15]:
             self.write(TABLE_INDEX, index)
             await self.run(1)
             entries[index] = await self.read(TABLE_DATA)
-        counts = [entries[b] + 256 * ((entries[11] >> b) & 1) for b in range(8)]
-        shape = [entries[8 + i] + 256 * ((entries[12] >> i) & 1) for i in range(3)]
+        offset = entries[15] - 256 if entries[15] & 0x80 else entries[15]
         ratios = {}
         for n in range(5):
-            ratios[n + 4] = dict(tap=entries[16 + n], band=entries[24 + n] & 7,
-                                 ok=entries[24 + n] >> 7)
-        return dict(counts=counts, shape=shape, ratios=ratios)
+            entry = entries[n]
+            confirmed = (entry >> 6) & 1
+            tap = entry & 0x3f
+            if not confirmed:
+                tap = min(63, max(0, tap + offset))
+            ratios[n + 4] = dict(tap=tap, band=entries[8 + n] & 7, ok=entry >> 7, confirmed=confirmed)
+        return dict(offset=offset, ratios=ratios)
+
+    def search_counts(self):
+        """Counts of the last band search as (band, tap, count), from the sequencer's own count."""
+        return list(self.counts)
 
     # --------------------------------------------------------------------------
     # One reference cycle
@@ -181,10 +206,13 @@ class Bench:
         out = self.plant.cycle(controls["bias_en"], controls["preset"], controls["tap"],
                                controls["band"], controls["nsel"], controls["inj_en"],
                                controls["cp_en"], controls["trim"], ref_on=self.ref_on)
-        record = Record(cycle=len(self.records), ref_on=self.ref_on, **controls, **status)
+        record = Record(cycle=len(self.records), ref_on=self.ref_on, gated=self.gated(), **controls, **status)
         record.error_ps, record.vctrl, record.f_ring = out.error_ps, out.vctrl, out.f_ring
         record.late, record.inwin = out.late, out.inwin
         self.records.append(record)
+        # The ring count moves on twice a cycle, so that a ring of more than
+        # 16 edges a cycle is seen as the counter's Gray code would show it.
+        half = gray(self.ring_total + out.ring_edges // 2)
         self.ring_total += out.ring_edges
         rc = gray(self.ring_total)
 
@@ -200,7 +228,8 @@ class Bench:
                 events.append((time + width, "div", 0))
             else:
                 self.div_carry.append((time + width - PERIOD_PS, 0))
-        events.append((INPUT_PS, "inputs", (rc, out.late, out.inwin)))
+        events.append((INPUT_PS, "inputs", (half, out.late, out.inwin)))
+        events.append((INPUT_PS + PERIOD_PS // 2, "count", rc))
         if writing:
             events.append((INPUT_PS, "release", None))
         if self.ref_on:
@@ -220,12 +249,37 @@ class Bench:
                     getattr(dut, f"rc{i}").value = (rc >> i) & 1
                 dut.late.value = late
                 dut.inwin.value = inwin
+            elif kind == "count":
+                for i in range(4):
+                    getattr(dut, f"rc{i}").value = (value >> i) & 1
             elif kind == "release":
                 dut.reg_write.value = 0
             elif kind == "fall":
                 dut.ref_clk.value = 0
         if now < PERIOD_PS:
             await Timer(PERIOD_PS - now, unit="ps")
+        self._watch_counts()
+
+    # --------------------------------------------------------------------------
+    # Views inside the logic
+    # --------------------------------------------------------------------------
+
+    def gated(self):
+        """True when the sequencer's clock is stopped for the coming falling edge."""
+        value = self.dut.clock_enable.value
+        if not value.is_resolvable:
+            raise BenchError(f"clock enable is unknown: {value}")
+        return not int(value)
+
+    def _watch_counts(self):
+        sequencer = self.dut.sequencer
+        state = int(sequencer.state_q.value)
+        measured = (int(sequencer.band_q.value), int(sequencer.tap_q.value))
+        if self.counting is not None and state != SEARCH_COUNT:
+            if self.counting == (3, 32):
+                self.counts = []
+            self.counts.append((*self.counting, int(sequencer.work_q.value)))
+        self.counting = measured if state == SEARCH_COUNT else None
 
     # --------------------------------------------------------------------------
     # Views of the record

@@ -170,10 +170,11 @@ async def close_bands(dut, counts, want_tie):
         bench = Bench(dut, exact_bands(example("tt"), counts), seed=seed)
         await cold_start(bench, ratio=4)
         table = await bench.table()
-        faster, slower = table["counts"][5], table["counts"][6]
+        measured = {band: count for band, tap, count in bench.search_counts() if tap == 32}
+        faster, slower = measured[5], measured[6]
         entry = table["ratios"][4]
         dut._log.info("seed %d: counts %d and %d, N = 4 took %s", seed, faster, slower, entry)
-        check(entry["ok"] and entry["band"] in (5, 6), f"N = 4 took {entry} with counts {table['counts']}")
+        check(entry["ok"] and entry["band"] in (5, 6), f"N = 4 took {entry} with counts {measured}")
         check(bench.records[-1].band == entry["band"], f"running in band {bench.records[-1].band}")
         if min(faster, slower) < 128:
             continue
