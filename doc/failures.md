@@ -819,3 +819,19 @@ Each failure met while building the loop is kept here with its symptom, its caus
 - Symptom: static_error 47.3 ps at ss, with the search at code 31.
 - Cause: the injected edge's error at the middle code is 165 ps on the extraction, against a reach of about 116 ps.
 - Fix: not made; follows from 19.2's operating point or needs a wider trim.
+
+## 20 Faults and the loop bench on the extraction
+
+### 20.1 Band-bank fault moved into the layout script
+- Symptom: the band-bank fault of 19.1 reached no bench.
+- Cause: it patched the core's schematic, which no bench simulates since the array is drawn.
+- Fix: the fault reverses the band switches' gate tracks in layout/seltrim_array.py, and both configurations rebuild
+  the GDS in the patched copy. LVS then fails on the swapped capacitor and switch sizes, and band_overlap falls from
+  59.2 % to 6.2 % at ss and 125 C on the extracted array (signoff sim of the osc bench on a patched copy).
+
+### 20.2 Loop bench lost every figure of an unsettled run
+- Symptom: at ss the loop bench exited non-zero (19.2), so lock_all, lock_detect, spur and model_agreement had no
+  figure there, although the run had produced them.
+- Cause: loop_post.py treated the settling time, which no row judges, as a failure of the whole bench.
+- Fix: the settling time is now only reported when it cannot be measured, and the lock rows judge the run by its hold
+  figure.
