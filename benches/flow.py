@@ -22,6 +22,9 @@ DRC_TOTAL      = re.compile(r"Number of violations = (\d+)\.?\s*$")
 ANTENNA_NETS   = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations\.\s*$")
 AREA_LINE      = re.compile(r"^Design area (\d+(?:\.\d+)?) (?:u\^2|um\^2) (\d+(?:\.\d+)?)% utilization\.\s*$")
 CELL_TOTAL     = re.compile(r"^\s*Total\s+(\d+)\s+(\d+(?:\.\d+)?)\s*$")
+FLIPFLOP_LINE  = re.compile(r"^\s*Sequential cell\s+(\d+)\s+(\d+(?:\.\d+)?)\s*$")
+POWER_TOTAL    = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100\.0%\s*$")
+NUMBER         = re.compile(r"^-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?$")
 PHYSICAL_CELLS = re.compile(r"^\s*(Fill cell|Tap cell|Endcap cell|Antenna cell)\s+(\d+)\s+(\d+(?:\.\d+)?)\s*$")
 
 
@@ -146,6 +149,53 @@ def cell_count(log):
     return totals[0] - physical
 
 
+def flip_flops(log):
+    """Sequential cells of the netlist, from the cell usage report."""
+    counts = [int(m.group(1)) for m in map(FLIPFLOP_LINE.match, log.splitlines()) if m]
+    if len(counts) != 1:
+        raise ReportError(f"expected one sequential cell count, found {len(counts)}")
+    return counts[0]
+
+
+# ------------------------------------------------------------------------------
+# Power
+# ------------------------------------------------------------------------------
+def power(text):
+    """Total power in watts at each corner of the report_power section.
+
+    The activity is the one the timer assumes with no activity file: every
+    clock toggles at its frequency, the other inputs at 0.1 of it, and the
+    nets inside are propagated through the cells' functions.
+    """
+    totals = {}
+    corner = None
+    for line in section(text, "report_power"):
+        match = CORNER_LINE.match(line)
+        if match:
+            if corner is not None:
+                raise ReportError(f"corner {corner} has no total power")
+            corner = match.group(1)
+            continue
+        if not line.startswith("Total"):
+            continue
+        match = POWER_TOTAL.match(line.strip())
+        if not match or not all(NUMBER.match(group) for group in match.groups()):
+            raise ReportError(f"unparsed power total: {line.strip()}")
+        if corner is None:
+            raise ReportError("a power total names no corner")
+        internal, switching, leakage, total = (float(group) for group in match.groups())
+        if total <= 0 or abs(internal + switching + leakage - total) > 0.02 * total:
+            raise ReportError(f"power total {total} is not the sum of its parts at {corner}")
+        totals[corner] = total
+        corner = None
+    if corner is not None:
+        raise ReportError(f"corner {corner} has no total power")
+    missing = [name for name in CORNERS if name not in totals]
+    if missing:
+        raise ReportError(f"no total power at corner {', '.join(missing)}")
+    return totals
+
+
 # ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
@@ -187,12 +237,17 @@ def figures(work):
     corners_named(finish)
     setup, setup_corner = worst_slack(finish, "max")
     hold, hold_corner = worst_slack(finish, "min")
+    totals = power(finish)
+    power_corner = max(totals, key=totals.get)
     return {
         "drc":          drc_count(read(reports / "5_route_drc.rpt"), route_log),
         "antenna":      antenna_count(route_log),
         "setup_ns":     setup,
         "hold_ns":      hold,
         "cells":        cell_count(final_log),
+        "flip_flops":   flip_flops(final_log),
+        "power_mw":     1e3 * totals[power_corner],
+        "power_corner": power_corner,
         "area_um2":     design_area(final_log),
         "setup_corner": setup_corner,
         "hold_corner":  hold_corner,
@@ -213,13 +268,16 @@ def main():
     except ReportError as error:
         fail(str(error))
 
-    print(f"worst setup at {result['setup_corner']}, worst hold at {result['hold_corner']}")
+    print(f"worst setup at {result['setup_corner']}, worst hold at {result['hold_corner']}, "
+          f"most power at {result['power_corner']}")
     print(f"drc = {result['drc']}")
     print(f"antenna = {result['antenna']}")
     print(f"setup_ns = {result['setup_ns']:.3f}")
     print(f"hold_ns = {result['hold_ns']:.3f}")
     print(f"cells = {result['cells']}")
+    print(f"flip_flops = {result['flip_flops']}")
     print(f"area_um2 = {result['area_um2']:.1f}")
+    print(f"power_mw = {result['power_mw']:.3f}")
 
 
 if __name__ == "__main__":

@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT    = Path(__file__).resolve().parent.parent
 TESTS   = ROOT / "tests" / "logic"
 POINTS  = 4
+SEEDS   = 8
 
 
 def fail(message):
@@ -38,6 +39,7 @@ def run_cases(folder):
 # Reset test
 # ------------------------------------------------------------------------------
 def run_reset(folder):
+    """Unknown output bits and runs that never started, over reset released at seeded phases."""
     image = folder / "reset.vvp"
     compile_log = subprocess.run(
         ["iverilog", "-g2012", "-o", str(image), "-s", "reset_tb", *map(str, rtl_sources()),
@@ -45,11 +47,20 @@ def run_reset(folder):
     (folder / "reset_build.log").write_text(compile_log.stdout + compile_log.stderr)
     if compile_log.returncode != 0:
         fail(f"iverilog failed on the reset test; see {folder / 'reset_build.log'}")
-    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=120)
-    (folder / "reset.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        fail(f"vvp failed on the reset test; see {folder / 'reset.log'}")
-    return unknown_bits(run.stdout, POINTS)
+    unknown, stuck = 0, 0
+    for seed in range(1, SEEDS + 1):
+        log = folder / f"reset_{seed}.log"
+        run = subprocess.run(["vvp", "-n", str(image), f"+seed={seed}"], capture_output=True, text=True,
+                             timeout=120)
+        log.write_text(run.stdout + run.stderr)
+        if run.returncode != 0:
+            fail(f"vvp failed on the reset test; see {log}")
+        unknown += unknown_bits(run.stdout, POINTS)
+        started = [line.split()[1] for line in run.stdout.splitlines() if line.startswith("started ")]
+        if len(started) != 1 or started[0] not in ("0", "1"):
+            fail(f"the reset test printed no start flag; see {log}")
+        stuck += started[0] != "1"
+    return unknown, stuck
 
 
 def main():
@@ -61,7 +72,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     try:
         cases, failures, missed = run_cases(folder)
-        reset_x = run_reset(folder)
+        reset_x, reset_stuck = run_reset(folder)
     except (FigureError, OSError, subprocess.TimeoutExpired) as error:
         fail(str(error))
 
@@ -70,6 +81,7 @@ def main():
     print(f"cases = {cases}")
     print(f"failures = {failures}")
     print(f"reset_x = {reset_x}")
+    print(f"reset_stuck = {reset_stuck}")
 
 
 if __name__ == "__main__":

@@ -12,6 +12,10 @@ export PLATFORM           = sky130hd
 
 export VERILOG_FILES      = $(sort $(wildcard $(RTL_DIR)/*.sv))
 export SYNTH_HDL_FRONTEND = slang
+
+# The clock gate is the kit's cell, read from its Liberty. Without this define
+# the sources carry a behavioural model of it for simulation.
+export VERILOG_DEFINES    = -D SELTRIM_KIT_CELLS
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 
 # The kit's full adder cells ripple at about 0.9 ns a bit at the slow

@@ -7,17 +7,20 @@ current_design seltrim_logic
 #------------------------------------------------------------------------------
 # Clocks
 #------------------------------------------------------------------------------
-set ref_period 13.333
-set div_period 3.0
+set ref_period  13.333
+set div_period  2.85
+set ring_period 0.714
 
 create_clock -name ref_clk -period $ref_period [get_ports ref_clk]
 
 # div is core 1's ring divided by N, and a free-running ring can sit far from
-# N times the reference while the bands are searched. The fastest ring on the
-# schematic (1358 MHz, ff at -40 C) over N = 4 gives 2.95 ns, within 2 % of
-# the 3.0 ns set here. No start aims for band 0 at the top of the ladder with
-# N = 4.
+# N times the reference while the bands are searched. Band 0 at its top tap at
+# ff and -40 C runs up to 1.4 GHz, which over N = 4 gives the 2.85 ns here.
 create_clock -name div -period $div_period [get_ports div]
+
+# The sequencer, the trim search and the counts' falling-edge samples run on
+# the kit's clock gate, fed the inverted reference. The gate's own timing
+# arcs check its enable, which settles while ref_clk is high.
 
 set_clock_uncertainty -setup 0.10 [all_clocks]
 set_clock_uncertainty -hold  0.05 [all_clocks]
@@ -59,9 +62,9 @@ set_output_delay -clock div -min 0.0 $div_outputs
 #------------------------------------------------------------------------------
 # Crossings between ref_clk and div
 #------------------------------------------------------------------------------
-# Every crossing lands on a two-flop synchroniser or on a pin that the
-# analog side does not sample on either clock. One div period bounds the skew
-# between the bits of the Gray reference count, and hold is not checked.
+# Every crossing lands on a two-flop synchroniser, and only the second flop is
+# used. One div period bounds the skew between the bits of the Gray reference
+# activity count, and hold is not checked.
 set_max_delay -ignore_clock_latency $div_period -from [get_clocks ref_clk] -to [get_clocks div]
 set_max_delay -ignore_clock_latency $div_period -from [get_clocks div] -to [get_clocks ref_clk]
 
@@ -76,14 +79,23 @@ set_false_path -hold -from [get_clocks div] -to [get_clocks ref_clk]
 #------------------------------------------------------------------------------
 # Asynchronous inputs
 #------------------------------------------------------------------------------
-# rc0 to rc3, late and inwin come from the counter, clocked by core 1's ring,
-# and each is taken through a two-flop synchroniser on ref_clk. The Gray count
-# needs its bits to arrive within one div period of each other.
-set ring_inputs [get_ports {rc0 rc1 rc2 rc3 late inwin}]
-set_max_delay $div_period -from $ring_inputs
-set_false_path -hold -from $ring_inputs
+# rc0 to rc3 are the counter's Gray count of core 1's edges, sampled on both
+# edges of ref_clk through two-flop synchronisers. A sample may catch one bit
+# in change only if the bits reach the first flops within one ring period of
+# each other at the fastest ring, so their delays are held between 0.2 ns and
+# 0.2 ns plus that period.
+set ring_count [get_ports {rc0 rc1 rc2 rc3}]
+set_max_delay -ignore_clock_latency [expr {0.2 + $ring_period}] -from $ring_count
+set_min_delay -ignore_clock_latency 0.2 -from $ring_count
 
-# reset clears both domains at once and is released with no synchroniser on
-# either clock, so its release is bounded here rather than timed.
-set_max_delay 5.0 -from [get_ports reset]
-set_false_path -hold -from [get_ports reset]
+# late and inwin are single bits from the detector's latches, each taken
+# through a two-flop synchroniser.
+set ring_flags [get_ports {late inwin}]
+set_max_delay $div_period -from $ring_flags
+set_false_path -hold -from $ring_flags
+
+# reset is asserted at once in both domains and released through a two-flop
+# synchroniser in each. Only its assertion leaves the port untimed. The
+# synchronisers' outputs are timed for recovery and removal at every flop,
+# the falling-edge and gated ones too.
+set_false_path -from [get_ports reset]

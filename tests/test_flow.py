@@ -142,11 +142,56 @@ def test_size_known():
     assert flow.design_area(log) == 62117.0
 
 
+def test_flip_flops_known():
+    assert flow.flip_flops(case("report.log")) == 603
+
+
+def test_flip_flops_missing_or_twice():
+    log = case("report.log")
+    with pytest.raises(flow.ReportError, match="sequential"):
+        flow.flip_flops(log.replace("Sequential cell", "Sequence cell"))
+    with pytest.raises(flow.ReportError, match="found 2"):
+        flow.flip_flops(log + "  Sequential cell                          12     200.00\n")
+
+
 def test_size_missing():
     with pytest.raises(flow.ReportError):
         flow.cell_count("Design area 62117 um^2 46% utilization.\n")
     with pytest.raises(flow.ReportError):
         flow.design_area("  Total                                  8961   65513.02\n")
+
+
+# ------------------------------------------------------------------------------
+# Power
+# ------------------------------------------------------------------------------
+def test_power_known():
+    totals = flow.power(case("finish.rpt"))
+    assert totals == {"slow": pytest.approx(3.67e-4), "fast": pytest.approx(5.25e-4)}
+
+
+def test_power_corners_in_both_orders():
+    text = case("finish.rpt")
+    body = text[text.index("Corner: slow\nGroup"):]
+    slow, fast = body.split("Corner: fast\n")
+    swapped = text.replace(body, "Corner: fast\n" + fast.rstrip("\n") + "\n" + slow.replace("Corner: slow", "Corner: slow", 1))
+    assert flow.power(swapped) == flow.power(text)
+    assert max(flow.power(text), key=flow.power(text).get) == "fast"
+
+
+def test_power_garbled():
+    text = case("finish.rpt")
+    with pytest.raises(flow.ReportError, match="unparsed"):
+        flow.power(text.replace("Total                  3.22e-04", "Total                  3.2x-04"))
+    with pytest.raises(flow.ReportError, match="sum of its parts"):
+        flow.power(text.replace("5.25e-04 100.0%", "1.05e-03 100.0%"))
+
+
+def test_power_missing():
+    text = case("finish.rpt")
+    with pytest.raises(flow.ReportError, match="report_power"):
+        flow.power(text.replace("finish report_power", "finish report_energy"))
+    with pytest.raises(flow.ReportError, match="fast"):
+        flow.power(text[:text.index("Corner: fast\nGroup")])
 
 
 # ------------------------------------------------------------------------------
@@ -171,6 +216,8 @@ def test_figures_of_a_run(tmp_path):
     assert result["setup_ns"] == -0.42
     assert result["hold_ns"] == 0.08
     assert (result["drc"], result["antenna"], result["cells"]) == (2, 1, 6263)
+    assert result["flip_flops"] == 603
+    assert (result["power_mw"], result["power_corner"]) == (pytest.approx(0.525), "fast")
 
 
 @pytest.mark.parametrize("name", ["6_finish.rpt", "5_route_drc.rpt", "drt_antennas.log"])

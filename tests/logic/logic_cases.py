@@ -592,3 +592,97 @@ async def registers(dut):
 async def cold_start_wait(bench):
     cycles = await bench.until(lambda record: record.locked, COLD_LIMIT)
     check(cycles is not None, "no lock after a cold start")
+
+
+@cocotb.test()
+async def fastest_band_count(dut):
+    """Fast-corner stand-ins at the cold end run 54 % fast, so band 0 runs 1.30 GHz at the
+    middle tap and band 3 1.25 GHz at the top, past 16 edges a reference cycle: every
+    count of the band search reads the ring within two edges, and the cold start locks."""
+    _, cold = fast_ends()
+    params = scaled(cold, 1.30e9 / cold.frequency(0, cold.tap_voltage(32)))
+    bench = Bench(dut, params)
+    await cold_start(bench)
+    counts = bench.search_counts()
+    check(len(counts) == 10, f"{len(counts)} counts in the band search, expected 10")
+    for band, tap, count in counts:
+        expected = params.frequency(band, params.tap_voltage(tap)) * 32 / params.f_ref
+        check(abs(count - expected) <= 2, f"band {band} at tap {tap} read {count}, expected {expected:.1f}")
+    fastest = next(count for band, tap, count in counts if band == 0)
+    check(fastest > 16 * 32, f"band 0 read {fastest}, no faster than 16 edges a cycle")
+    dut._log.info("band 0 read %d edges in 32 cycles", fastest)
+
+
+async def until_gated(bench, cycles=10, limit=400):
+    """Run until the sequencer's clock has been gated for `cycles` cycles in a row."""
+    run = 0
+    for _ in range(limit):
+        await bench.run(1)
+        run = run + 1 if bench.records[-1].gated else 0
+        if run >= cycles:
+            return
+    raise AssertionError(f"the sequencer's clock was not gated for {cycles} cycles within {limit}")
+
+
+@cocotb.test()
+async def gated_ratio_write(dut):
+    """Ratio write while the sequencer's clock is gated: the write wakes it, and the relock
+    ends within 1.5 us with the glitch rules kept."""
+    bench = Bench(dut, example("tt"))
+    await cold_start(bench)
+    await until_gated(bench)
+    mark = bench.cycle
+    microseconds = await relock(bench, 6, "gated: ")
+    check(not all(record.gated for record in bench.records[mark:]), "the write did not wake the sequencer")
+    check(bench.records[-1].nsel == 5, f"N - 1 = {bench.records[-1].nsel} after the write of 5")
+    check_changes(bench.records, "gated: ")
+    await until_gated(bench)
+    dut._log.info("relock from the gated clock %.2f us", microseconds)
+
+
+@cocotb.test()
+async def gated_reference_stopped(dut):
+    """Reference stopped while the sequencer's clock is gated: lor and not locked at the pins,
+    enables off, then a start and a relock within 1.5 us on its return."""
+    bench = Bench(dut, example("tt"))
+    await cold_start(bench)
+    await until_gated(bench)
+
+    bench.ref_on = False
+    stop = bench.cycle
+    await bench.run(20)
+    pins = bench.status_pins()
+    status = await bench.read(STATUS)
+    check(pins["lor"] == 1 and pins["locked"] == 0, f"pins {pins} while stopped")
+    check(status & 0x03 == 0x02, f"status {status:#04x} while stopped, expected lor and not locked")
+    check(not any(record.inj_en or record.cp_en for record in bench.records[stop + 8:]),
+          "inj_en or cp_en on while stopped")
+
+    bench.ref_on = True
+    back = bench.cycle
+    again = await bench.until(lambda record: record.locked, 300)
+    check(again is not None, "no lock after the reference returned")
+    await bench.run(SETTLE_TAIL)
+    check(any(record.preset for record in bench.records[back:]), "no start after the reference returned")
+    taken, ended = settle(bench.errors(), back)
+    check(ended and bench.microseconds(taken) <= RELOCK_US,
+          f"relock after the return took {bench.microseconds(taken):.2f} us")
+
+
+@cocotb.test()
+async def gated_lock_lost(dut):
+    """The ring steps 10 % slow while the sequencer's clock is gated: the lock monitor sees the
+    loss on the free clock, wakes the sequencer, and a start locks again."""
+    base = example("tt")
+    bench = Bench(dut, base)
+    await cold_start(bench)
+    await until_gated(bench)
+
+    bench.plant.retune(scaled(base, 0.90))
+    mark = bench.cycle
+    lost = await bench.until(lambda record: not record.locked, 100)
+    check(lost is not None, "lock never lost after a 10 % step")
+    again = await bench.until(lambda record: record.locked, 600)
+    check(again is not None, "no lock after the loss")
+    check(any(record.preset for record in bench.records[mark:]), "no start after the loss of lock")
+    check(not bench.records[-1].cal_fail, "cal_fail raised")

@@ -15,6 +15,12 @@ module reset_tb;
     logic [4:0] trim;
     logic       inj_en, cp_en, preset, bias_en, locked, lor, cal_fail;
 
+    int          seed;
+    int          state;
+    int unsigned release_ps;
+    int unsigned div_half_ps;
+    int unsigned div_start_ps;
+
     seltrim_logic dut (
         .ref_clk(ref_clk), .div(div), .reset(reset),
         .rc0(1'b0), .rc1(1'b0), .rc2(1'b0), .rc3(1'b0), .late(1'b0), .inwin(1'b0),
@@ -28,25 +34,48 @@ module reset_tb;
         .locked(locked), .lor(lor), .cal_fail(cal_fail)
     );
 
-    // 75 MHz reference, div from a ring that keeps running
+    // -------------------------------------------------------------------------
+    // Clocks at seeded phases
+    // -------------------------------------------------------------------------
+    // 75 MHz reference, and div from a ring that keeps running at 0.7 to
+    // 1.5 times the reference
+    initial begin
+        if (!$value$plusargs("seed=%d", seed))
+            seed = 1;
+        state        = seed * 7919;
+        release_ps   = 100000 + ($unsigned($random(state)) % 13333);
+        div_half_ps  = 4445 + ($unsigned($random(state)) % 5000);
+        div_start_ps = $unsigned($random(state)) % (2 * div_half_ps);
+        $display("phases seed %0d release %0d div_half %0d div_start %0d", seed, release_ps,
+                 div_half_ps, div_start_ps);
+    end
+
     always #6667 ref_clk = ~ref_clk;
-    always #5000 div     = ~div;
+
+    initial begin
+        #1;
+        #(div_start_ps);
+        forever #(div_half_ps) div = ~div;
+    end
 
     task automatic show();
         $display("outputs %0t %b", $time,
                  {band, nsel, inj_en, cp_en, preset, tap, bias_en, trim, locked, lor, cal_fail, read_data});
     endtask
 
-    // reset asserted before the first clock edge, held, then released
+    // -------------------------------------------------------------------------
+    // Reset asserted before the first clock edge, held, then released
+    // -------------------------------------------------------------------------
     initial begin
         #10      reset = 1'b1;
         #1       show();
-        #100000  show();
+        #(release_ps - 11) show();
         reset = 1'b0;
         repeat (3)  @(posedge ref_clk);
         #100     show();
         repeat (50) @(posedge ref_clk);
         #100     show();
+        $display("started %0d", bias_en);
         $finish;
     end
 
