@@ -176,6 +176,11 @@ module seltrim_sequencer #(
     // One entry is written a cycle, at the index the sequencer works on.
     logic [2:0] work_index;
     logic [7:0] work_entry;
+    logic [8:0] target;
+    logic signed [11:0] count_error;
+    logic [7:0] error8;
+    logic [6:0] error_size;
+    logic [6:0] entry_size;
     logic       write_entry;
     logic       write_band;
     logic [2:0] write_index;
@@ -231,9 +236,9 @@ module seltrim_sequencer #(
     // nearest band by count, a tie to the slower band
     assign score_index = work_index;
     assign score_band  = (state_q == TABLE) ? 3'd7 : previous_band;
-    assign score_error = saturate($signed({3'b000, 4'(score_index) + 4'd4, 5'd0}) - $signed({2'b00, count_value}));
-    assign score_new   = magnitude(score_error);
-    assign score_old   = magnitude(work_entry);
+    assign score_error = error8;
+    assign score_new   = error_size;
+    assign score_old   = entry_size;
 
     always_comb begin
         if (score_new != score_old)
@@ -249,7 +254,6 @@ module seltrim_sequencer #(
     logic [2:0]  build_index;
     logic [1:0]  build_phase;
     logic [9:0]  build_bent;
-    logic [7:0]  build_entry;
     logic        build_up;
     logic [11:0] build_shift;
     // the low bits are the fraction that the rounding has used
@@ -264,8 +268,7 @@ module seltrim_sequencer #(
     assign build_phase  = timer_q[1:0];
     assign work_index   = (state_q != TABLE) ? process_index : (timer_q < 5'd8) ? timer_q[2:0] : build_index;
     assign work_entry   = entry_q[work_index];
-    assign build_entry  = work_entry;
-    assign build_up     = !build_entry[7];
+    assign build_up     = !work_entry[7];
     assign build_shift  = product[15:4];
 
     // The error is taken over the target, x = d / T, and the band's own count
@@ -291,9 +294,6 @@ module seltrim_sequencer #(
     logic [2:0]         new_index;
     logic [7:0]         run_entry;
     logic [7:0]         new_entry;
-    logic [8:0]         target;
-    logic signed [11:0] count_error;
-    logic [7:0]         error8;
     logic               in_window;
     logic               hold_mode;
     logic [5:0]         first_tap;
@@ -311,9 +311,13 @@ module seltrim_sequencer #(
     assign count_value = work_q[9:0];
     assign run_index   = nsel_q - 3'd3;
     assign new_index   = ratio - 3'd3;
-    assign target      = {4'({1'b0, nsel_q} + 4'd1), 5'd0};
+    // one subtractor serves the search's ratios and the start's own
+    assign target      = (state_q == SEARCH_SETTLE || state_q == TABLE) ? {4'(score_index) + 4'd4, 5'd0}
+                                                                       : {4'({1'b0, nsel_q} + 4'd1), 5'd0};
     assign count_error = $signed({3'b000, target}) - $signed({2'b00, count_value});
     assign error8      = saturate(count_error);
+    assign error_size  = magnitude(error8);
+    assign entry_size  = magnitude(work_entry);
     assign in_window   = (count_error <= 0) && (count_error >= -12'(WINDOW_HI));
     assign run_entry   = entry_q[run_index];
     assign new_entry   = entry_q[new_index];
@@ -350,30 +354,34 @@ module seltrim_sequencer #(
     // counts on both sides of the target interpolates and is taken whole.
     logic [11:0]        jump16;
     logic               jump_secant;
-    logic [12:0]        lean16;
-    logic signed [14:0] rounded16;
+    logic [10:0]        jump_capped;
+    logic [10:0]        lean16;
+    logic signed [12:0] rounded16;
     logic [5:0]         corrected_tap;
     logic               beyond_range;
 
+    // A jump of 64 taps or more leaves the ladder whatever the tap, so the
+    // step is capped there before the leans.
     assign jump16      = (state_q == START_SECANT) ? {4'd0, secant_quotient, 3'd0} : chord_shift;
     assign jump_secant = state_q == START_SECANT;
+    assign jump_capped = (jump16[11:10] != 2'd0) ? 11'd1024 : {1'b0, jump16[9:0]};
 
     always_comb begin
         if (jump_secant && bracketed_q)
-            lean16 = {1'b0, jump16};
+            lean16 = jump_capped;
         else if (!correct_up_q)
-            lean16 = {1'b0, jump16 - (jump16 >> 2)};
+            lean16 = jump_capped - (jump_capped >> 2);
         else if (pass_q != 2'd0)
-            lean16 = {1'b0, jump16} + {2'b00, jump16[11:1]};
+            lean16 = jump_capped + (jump_capped >> 1);
         else
-            lean16 = {1'b0, jump16};
+            lean16 = jump_capped;
     end
 
     // the 15/16 that rounds up is added with the tap, so the range test is moved by 15 too
-    assign rounded16     = correct_up_q ? $signed({5'b00000, tap_q, 4'b1111}) + $signed({2'b00, lean16})
-                                        : $signed({5'b00000, tap_q, 4'b1111}) - $signed({2'b00, lean16});
+    assign rounded16     = $signed({3'b000, tap_q, 4'b1111}) +
+                           (correct_up_q ? $signed({2'b00, lean16}) : -$signed({2'b00, lean16}));
     assign corrected_tap = clamp_tap(10'(rounded16 >>> 4));
-    assign beyond_range  = (rounded16 < -15'sd17) || (rounded16 > 15'sd1055);
+    assign beyond_range  = (rounded16 < -13'sd17) || (rounded16 > 13'sd1055);
 
     // -------------------------------------------------------------------------
     // Multiplier operands
@@ -388,7 +396,7 @@ module seltrim_sequencer #(
             end
             TABLE: begin
                 if (build_phase == 2'd0) begin
-                    multiply_a = {1'b0, magnitude(build_entry)};
+                    multiply_a = {1'b0, entry_size};
                     multiply_b = per_target(4'(build_index) + 4'd4);
                 end else if (build_phase == 2'd1) begin
                     multiply_a = work_q[7:0];
@@ -399,13 +407,11 @@ module seltrim_sequencer #(
                 end
             end
             START_CHECK: begin
-                if (pass_q != 2'd0 && secant_ok) begin
-                    multiply_a = {1'b0, magnitude(error8)};
+                multiply_a = {1'b0, error_size};
+                if (pass_q != 2'd0 && secant_ok)
                     multiply_b = {1'b0, tap_distance, 1'b0};
-                end else begin
-                    multiply_a = {1'b0, magnitude(error8)};
+                else
                     multiply_b = per_target({1'b0, nsel_q} + 4'd1);
-                end
             end
             START_CHORD: begin
                 multiply_a = chord_k;
@@ -422,6 +428,12 @@ module seltrim_sequencer #(
     // -------------------------------------------------------------------------
     // Next state
     // -------------------------------------------------------------------------
+    logic go_search;
+    logic go_start;
+    logic go_after_loss;
+    logic go_release;
+    logic go_correct;
+
     always_comb begin
         state_d       = state_q;
         timer_d       = timer_q;
@@ -454,6 +466,11 @@ module seltrim_sequencer #(
         need_trim_d   = need_trim_q;
         trim_start    = 1'b0;
         trim_abort    = 1'b0;
+        go_search     = 1'b0;
+        go_start      = 1'b0;
+        go_after_loss = 1'b0;
+        go_release    = 1'b0;
+        go_correct    = 1'b0;
 
         if (!enable) begin
             state_d    = IDLE;
@@ -469,19 +486,19 @@ module seltrim_sequencer #(
             acknowledge_d = lost_sync;
             case (state_q)
                 IDLE:                                                   ;
-                BIAS, SEARCH_SETTLE, SEARCH_COUNT, TABLE:               enter_search();
-                default:                                                enter_start(1'b0);
+                BIAS, SEARCH_SETTLE, SEARCH_COUNT, TABLE:               go_search = 1'b1;
+                default:                                                go_start = 1'b1;
             endcase
         end else if (recal && state_q != IDLE) begin
             need_trim_d  = 1'b1;
             fail_count_d = 1'b0;
             cal_fail_d   = 1'b0;
             trim_abort   = trim_busy;
-            enter_search();
+            go_search = 1'b1;
         end else if (ratio_write && state_q >= START_SETTLE) begin
             fail_count_d = 1'b0;
             cal_fail_d   = 1'b0;
-            enter_start(1'b0);
+            go_start = 1'b1;
         end else begin
             case (state_q)
 
@@ -502,7 +519,7 @@ module seltrim_sequencer #(
                 BIAS: begin
                     timer_d = timer_q - 5'd1;
                     if (timer_q == 5'd0)
-                        enter_search();
+                        go_search = 1'b1;
                 end
 
                 // -- band search: band 3 at taps 32, 0 and 63, then the other
@@ -563,7 +580,7 @@ module seltrim_sequencer #(
                             write_band  = 1'b1;
                         end
                     end else if (timer_q == 5'd28) begin
-                        enter_start(1'b0);
+                        go_start = 1'b1;
                     end else if (build_phase == 2'd0) begin
                         work_d = 13'(product[15:6]);
                     end else if (build_phase == 2'd1) begin
@@ -579,7 +596,7 @@ module seltrim_sequencer #(
                     timer_d = timer_q - 5'd1;
                     if (timer_q == 5'd0) begin
                         if (pass_q == 2'd2) begin
-                            release_start();
+                            go_release = 1'b1;
                         end else begin
                             work_d  = '0;
                             timer_d = 5'd31;
@@ -599,9 +616,9 @@ module seltrim_sequencer #(
                     correct_up_d = !count_error[11] && count_error != 0;
                     if (in_window) begin
                         if (from_loss_q && outer_tap(tap_q))
-                            enter_search();
+                            go_search = 1'b1;
                         else
-                            release_start();
+                            go_release = 1'b1;
                     end else if (pass_q != 2'd0 && secant_ok) begin
                         // After a correction the slope comes from the two
                         // counts, because the straight segments can be several
@@ -618,13 +635,13 @@ module seltrim_sequencer #(
                     end
                 end
 
-                START_CHORD: apply_correction();
+                START_CHORD: go_correct = 1'b1;
 
                 START_SECANT: begin
                     quotient_d = secant_quotient;
                     timer_d    = timer_q - 5'd1;
                     if (timer_q == 5'd0)
-                        apply_correction();
+                        go_correct = 1'b1;
                 end
 
                 // -- release: cp_en follows inj_en by one cycle
@@ -654,7 +671,7 @@ module seltrim_sequencer #(
                             state_d    = HOLD;
                         end else begin
                             fail_count_d = 1'b1;
-                            enter_search();
+                            go_search = 1'b1;
                         end
                     end
                 end
@@ -664,15 +681,18 @@ module seltrim_sequencer #(
                 // next lock. Only a band search asked for on the bus, or a
                 // cold start, begins a new one from code 16.
                 TRIM: begin
-                    if (!locked)
-                        enter_start(1'b1);
-                    else if (!trim_busy)
+                    if (!locked) begin
+                        go_start      = 1'b1;
+                        go_after_loss = 1'b1;
+                    end else if (!trim_busy) begin
                         state_d = LOCKED;
+                    end
                 end
 
                 LOCKED: begin
                     if (!locked) begin
-                        enter_start(1'b1);
+                        go_start      = 1'b1;
+                        go_after_loss = 1'b1;
                     end else if (retrim) begin
                         trim_start = 1'b1;
                         state_d    = TRIM;
@@ -685,6 +705,29 @@ module seltrim_sequencer #(
                 default: state_d = IDLE;
             endcase
         end
+
+        // steps taken once, after the state's own choice
+        if (go_correct) begin
+            // A tap beyond the ladder means the band is wrong, so the bands
+            // are measured again. That counts as the one retry.
+            if (beyond_range && !hold_mode && !fail_count_q) begin
+                fail_count_d = 1'b1;
+                go_search    = 1'b1;
+            end else if (from_loss_q && outer_tap(corrected_tap)) begin
+                go_search = 1'b1;
+            end else begin
+                tap_d   = corrected_tap;
+                pass_d  = pass_q + 2'd1;
+                timer_d = 5'(JUMP_SETTLE - 1);
+                state_d = START_SETTLE;
+            end
+        end
+        if (go_search)
+            enter_search();
+        else if (go_start)
+            enter_start(go_after_loss);
+        else if (go_release)
+            release_start();
     end
 
     // -------------------------------------------------------------------------
@@ -721,22 +764,6 @@ module seltrim_sequencer #(
         timer_d       = 5'(SETTLE - 1);
         if (!new_entry[7])
             cal_fail_d = 1'b1;
-    endtask
-
-    task automatic apply_correction();
-        // A tap beyond the ladder means the band is wrong, so the bands are
-        // measured again. That counts as the one retry.
-        if (beyond_range && !hold_mode && !fail_count_q) begin
-            fail_count_d = 1'b1;
-            enter_search();
-        end else if (from_loss_q && outer_tap(corrected_tap)) begin
-            enter_search();
-        end else begin
-            tap_d   = corrected_tap;
-            pass_d  = pass_q + 2'd1;
-            timer_d = 5'(JUMP_SETTLE - 1);
-            state_d = START_SETTLE;
-        end
     endtask
 
     // Ratios not yet confirmed by a count of their own share the table as
