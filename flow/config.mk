@@ -19,8 +19,11 @@ export VERILOG_DEFINES    = -D SELTRIM_KIT_CELLS
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 
 # The kit's full adder cells ripple at about 0.9 ns a bit at the slow
-# corner, which no resizing recovers. Yosys's own carry lookahead is used.
+# corner, which no resizing recovers. Yosys's own carry lookahead is used,
+# and the sequencer's one multiplier is Booth-encoded, so that it and its
+# operand selection fit one reference cycle at the slow corner.
 export ADDER_MAP_FILE     =
+export SYNTH_OPERATIONS_ARGS = -extra-map $(FLOW_HOME)/platforms/common/lcu_kogge_stone.v -booth
 
 #------------------------------------------------------------------------------
 # Corners

@@ -23,14 +23,35 @@ module seltrim_counts (
     // The count is sampled on both edges of the reference, so a ring of up to
     // 2.4 GHz moves it by fewer than 16 between samples and cannot alias.
     // The Gray count changes one bit at a time, so each edge takes it through
-    // a plain two-flop synchroniser.
-    seltrim_sync #(.WIDTH(4)) sync_rise (
-        .clk(clk), .reset(reset), .d(rc_gray), .q(rise_sync)
-    );
+    // a plain two-flop synchroniser. The rising-edge sample is taken again on
+    // the falling edge, which leaves it half a period to resolve and keeps
+    // every path to the sequencer within the falling-edge domain.
+    logic [3:0] rise_meta_q;
+    logic [3:0] rise_sync_q;
+    logic [3:0] fall_meta_q;
+    logic [3:0] fall_sync_q;
 
-    seltrim_sync #(.WIDTH(4)) sync_fall (
-        .clk(gated_clk), .reset(reset), .d(rc_gray), .q(fall_sync)
-    );
+    always_ff @(posedge clk or posedge reset) begin
+        if (reset)
+            rise_meta_q <= '0;
+        else
+            rise_meta_q <= rc_gray;
+    end
+
+    always_ff @(posedge gated_clk or posedge reset) begin
+        if (reset) begin
+            rise_sync_q <= '0;
+            fall_meta_q <= '0;
+            fall_sync_q <= '0;
+        end else begin
+            rise_sync_q <= rise_meta_q;
+            fall_meta_q <= rc_gray;
+            fall_sync_q <= fall_meta_q;
+        end
+    end
+
+    assign rise_sync = rise_sync_q;
+    assign fall_sync = fall_sync_q;
 
     function automatic logic [3:0] binary(input logic [3:0] gray);
         binary = {gray[3], ^gray[3:2], ^gray[3:1], ^gray[3:0]};

@@ -43,12 +43,13 @@ module seltrim_monitor #(
     logic [2:0] activity_q, activity_d;
     logic [1:0] inwin_q;
     logic [1:0] lost_q;
-    logic [7:0] lock_needed;
+    logic [8:0] inside_next;
     logic       inwin_sync;
 
     assign inwin_sync  = inwin_q[1];
     assign lost_sync   = lost_q[1];
-    assign lock_needed = (lock_count == 8'd0) ? 8'd1 : lock_count;
+    // A lock count of 0 acts as 1, which this comparison gives by itself.
+    assign inside_next = {1'b0, cycles_q} + 9'd1;
 
     // -------------------------------------------------------------------------
     // Lock and loss of lock
@@ -64,7 +65,7 @@ module seltrim_monitor #(
         end else if (state_q == SEEKING) begin
             if (inwin_sync) begin
                 cycles_d = (cycles_q == 8'hff) ? cycles_q : cycles_q + 8'd1;
-                if (cycles_q + 8'd1 >= lock_needed) begin
+                if (inside_next >= {1'b0, lock_count}) begin
                     state_d  = HOLDING;
                     cycles_d = '0;
                 end

@@ -65,7 +65,7 @@ module seltrim_sequencer #(
         START_SETTLE,
         START_COUNT,
         START_CHECK,
-        START_CHORD,
+        START_FIX,
         START_SECANT,
         INJECT,
         RUN,
@@ -78,7 +78,7 @@ module seltrim_sequencer #(
     localparam logic [5:0] MID_TAP = 6'd32;
 
     state_t           state_q, state_d;
-    logic [4:0]       timer_q, timer_d;
+    logic [5:0]       timer_q, timer_d;
     logic [12:0]      work_q, work_d;
     logic [9:0]       count_value;
     logic             bias_en_q, bias_en_d;
@@ -103,7 +103,6 @@ module seltrim_sequencer #(
 
     // start
     logic [7:0]       first_error_q, first_error_d;
-    logic [4:0]       quotient_q, quotient_d;
     logic [1:0]       pass_q, pass_d;
     logic             correct_up_q, correct_up_d;
     logic             bracketed_q, bracketed_d;
@@ -204,9 +203,7 @@ module seltrim_sequencer #(
     logic [9:0]  shape_mid;
     logic [9:0]  shape_step;
     logic [7:0]  shape_step8;
-    logic [14:0] slope_numerator;
-    logic [7:0]  slope_trial;
-    logic        slope_keep;
+    logic        slope_overflow;
     logic [2:0]  score_index;
     logic [2:0]  score_band;
     logic [7:0]  score_error;
@@ -220,18 +217,10 @@ module seltrim_sequencer #(
     assign shape_step      = (band_q == SHAPE) ? shape_mid - count_value : count_value - shape_mid;
     assign shape_step8     = (shape_step[9] || shape_step == 10'd0) ? 8'd0 :
                              (shape_step[8]) ? 8'hff : shape_step[7:0];
-    assign slope_numerator = (band_q == SHAPE) ? {shape_mid, 5'd0} : {shape_mid, 5'd0} - 15'(shape_mid);
-
-    // slope k, taps per unit of relative frequency, one bit a cycle from the top
-    always_comb begin
-        logic [7:0] kept;
-        kept        = (band_q == SHAPE) ? k_down_q : k_up_q;
-        if (timer_q == 5'd7)
-            kept = '0;
-        slope_trial = kept | 8'(1 << timer_q[2:0]);
-    end
-
-    assign slope_keep = {1'b0, product} <= {2'b00, slope_numerator};
+    // Slope k = 32 A32 / D, taps per unit of relative frequency, by restoring
+    // division into the slope register, one bit a cycle from the top. A
+    // quotient of 256 or more ends at 255, which refuses the shape.
+    assign slope_overflow = {3'b000, shape_mid[9:3]} >= {2'b00, first_error_q};
 
     // nearest band by count, a tie to the slower band
     assign score_index = work_index;
@@ -249,10 +238,36 @@ module seltrim_sequencer #(
     end
 
     // -------------------------------------------------------------------------
+    // Restoring divide step
+    // -------------------------------------------------------------------------
+    // The remainder sits in work with the divisor in first_error. The slopes
+    // shift their dividend in from A32, the secant from the low bits of work,
+    // where its quotient bits gather.
+    logic [8:0]  divide_trial;
+    logic [7:0]  divide_difference;
+    logic        divide_bit;
+    logic [7:0]  divide_remainder;
+    logic        dividend_bit;
+
+    always_comb begin
+        case (timer_q[2:0])
+            3'd7:    dividend_bit = shape_mid[2];
+            3'd6:    dividend_bit = shape_mid[1];
+            3'd5:    dividend_bit = shape_mid[0];
+            default: dividend_bit = 1'b0;
+        endcase
+    end
+
+    assign divide_trial      = (state_q == START_SECANT) ? work_q[12:4] : {work_q[7:0], dividend_bit};
+    assign divide_difference = 8'(divide_trial - {1'b0, first_error_q});
+    assign divide_bit        = divide_trial >= {1'b0, first_error_q};
+    assign divide_remainder  = divide_bit ? divide_difference : divide_trial[7:0];
+
+    // -------------------------------------------------------------------------
     // Table build
     // -------------------------------------------------------------------------
     logic [2:0]  build_index;
-    logic [1:0]  build_phase;
+    logic [2:0]  build_phase;
     logic [9:0]  build_bent;
     logic        build_up;
     logic [11:0] build_shift;
@@ -264,19 +279,19 @@ module seltrim_sequencer #(
     logic        build_accept;
     logic        shape_ok;
 
-    assign build_index  = 3'(timer_q[4:2] - 3'd2);
-    assign build_phase  = timer_q[1:0];
-    assign work_index   = (state_q != TABLE) ? process_index : (timer_q < 5'd8) ? timer_q[2:0] : build_index;
+    assign build_index  = 3'(timer_q[5:3] - 3'd1);
+    assign build_phase  = timer_q[2:0];
+    assign work_index   = (state_q != TABLE) ? process_index : (timer_q < 6'd8) ? timer_q[2:0] : build_index;
     assign work_entry   = entry_q[work_index];
     assign build_up     = !work_entry[7];
-    assign build_shift  = product[15:4];
+    assign build_shift  = work_q[11:0];
 
     // The error is taken over the target, x = d / T, and the band's own count
     // needs x / (1 - x), here x + x^2, which refuses a band far too slow that
     // x alone would accept.
     always_comb begin
         logic [9:0] bend;
-        bend = build_up ? count_value + 10'(product[15:8]) : count_value - 10'(product[15:8]);
+        bend = build_up ? {2'b00, first_error_q} + count_value : {2'b00, first_error_q} - count_value;
         build_bent = (bend > 10'd255) ? 10'd255 : bend;
     end
     assign shape_ok     = (k_up_q != 8'hff) && (k_down_q != 8'hff);
@@ -293,7 +308,6 @@ module seltrim_sequencer #(
     logic [2:0]         run_index;
     logic [2:0]         new_index;
     logic [7:0]         run_entry;
-    logic [7:0]         new_entry;
     logic               in_window;
     logic               hold_mode;
     logic [5:0]         first_tap;
@@ -304,9 +318,6 @@ module seltrim_sequencer #(
     logic               secant_ok;
     logic [7:0]         chord_k;
     logic [11:0]        chord_shift;
-    logic [4:0]         secant_trial;
-    logic               secant_keep;
-    logic [4:0]         secant_quotient;
 
     assign count_value = work_q[9:0];
     assign run_index   = nsel_q - 3'd3;
@@ -320,7 +331,6 @@ module seltrim_sequencer #(
     assign entry_size  = magnitude(work_entry);
     assign in_window   = (count_error <= 0) && (count_error >= -12'(WINDOW_HI));
     assign run_entry   = entry_q[run_index];
-    assign new_entry   = entry_q[new_index];
     assign hold_mode   = !run_entry[7];
 
     // the first tap of this start, still in the table until the release
@@ -343,9 +353,6 @@ module seltrim_sequencer #(
     end
 
     assign chord_shift     = product[15:4];
-    assign secant_trial    = ((timer_q == 5'd4) ? 5'd0 : quotient_q) | 5'(1 << timer_q[2:0]);
-    assign secant_keep     = {3'd0, product} <= {6'd0, work_q};
-    assign secant_quotient = secant_keep ? secant_trial : (timer_q == 5'd4 ? 5'd0 : quotient_q);
 
     // Jumps lean to the fast side, where capture is wider. A downward jump
     // takes three quarters of the step. The last jump upward, released without
@@ -353,7 +360,6 @@ module seltrim_sequencer #(
     // the top of the ladder and the secant then falls short. A secant between
     // counts on both sides of the target interpolates and is taken whole.
     logic [11:0]        jump16;
-    logic               jump_secant;
     logic [10:0]        jump_capped;
     logic [10:0]        lean16;
     logic signed [12:0] rounded16;
@@ -362,12 +368,11 @@ module seltrim_sequencer #(
 
     // A jump of 64 taps or more leaves the ladder whatever the tap, so the
     // step is capped there before the leans.
-    assign jump16      = (state_q == START_SECANT) ? {4'd0, secant_quotient, 3'd0} : chord_shift;
-    assign jump_secant = state_q == START_SECANT;
+    assign jump16      = work_q[11:0];
     assign jump_capped = (jump16[11:10] != 2'd0) ? 11'd1024 : {1'b0, jump16[9:0]};
 
     always_comb begin
-        if (jump_secant && bracketed_q)
+        if (bracketed_q)
             lean16 = jump_capped;
         else if (!correct_up_q)
             lean16 = jump_capped - (jump_capped >> 2);
@@ -386,44 +391,27 @@ module seltrim_sequencer #(
     // -------------------------------------------------------------------------
     // Multiplier operands
     // -------------------------------------------------------------------------
+    // The second operand is always the work register, so that only the first
+    // is selected ahead of the product.
     always_comb begin
         multiply_a = '0;
-        multiply_b = '0;
-        case (state_q)
-            SEARCH_SETTLE: begin
-                multiply_a = slope_trial;
-                multiply_b = shape_step8;
-            end
-            TABLE: begin
-                if (build_phase == 2'd0) begin
-                    multiply_a = {1'b0, entry_size};
-                    multiply_b = per_target(4'(build_index) + 4'd4);
-                end else if (build_phase == 2'd1) begin
-                    multiply_a = work_q[7:0];
-                    multiply_b = work_q[7:0];
-                end else begin
-                    multiply_a = build_up ? k_up_q : k_down_q;
-                    multiply_b = work_q[7:0];
-                end
-            end
-            START_CHECK: begin
-                multiply_a = {1'b0, error_size};
-                if (pass_q != 2'd0 && secant_ok)
-                    multiply_b = {1'b0, tap_distance, 1'b0};
-                else
-                    multiply_b = per_target({1'b0, nsel_q} + 4'd1);
-            end
-            START_CHORD: begin
-                multiply_a = chord_k;
-                multiply_b = work_q[7:0];
-            end
-            START_SECANT: begin
-                multiply_a = {3'd0, secant_trial};
-                multiply_b = first_error_q;
-            end
-            default: ;
-        endcase
+        if (state_q == TABLE) begin
+            if (build_phase == 3'd1)
+                multiply_a = per_target(4'(build_index) + 4'd4);
+            else if (build_phase == 3'd2)
+                multiply_a = work_q[7:0];
+            else
+                multiply_a = build_up ? k_up_q : k_down_q;
+        end else if (timer_q[3]) begin
+            multiply_a = {2'b00, work_q[12:8], 1'b0};
+        end else if (timer_q[0]) begin
+            multiply_a = chord_k;
+        end else begin
+            multiply_a = per_target({1'b0, nsel_q} + 4'd1);
+        end
     end
+
+    assign multiply_b = work_q[7:0];
 
     // -------------------------------------------------------------------------
     // Next state
@@ -456,7 +444,6 @@ module seltrim_sequencer #(
         k_up_d        = k_up_q;
         k_down_d      = k_down_q;
         first_error_d = first_error_q;
-        quotient_d    = quotient_q;
         pass_d        = pass_q;
         correct_up_d  = correct_up_q;
         bracketed_d   = bracketed_q;
@@ -512,56 +499,71 @@ module seltrim_sequencer #(
                     nsel_d      = 3'd7;
                     need_trim_d = 1'b1;
                     fail_count_d = 1'b0;
-                    timer_d     = 5'(BIAS_CYCLES - 1);
+                    timer_d     = 6'(BIAS_CYCLES - 1);
                 end
 
                 // -- bias start-up
                 BIAS: begin
-                    timer_d = timer_q - 5'd1;
-                    if (timer_q == 5'd0)
+                    timer_d = timer_q - 6'd1;
+                    if (timer_q == 6'd0)
                         go_search = 1'b1;
                 end
 
                 // -- band search: band 3 at taps 32, 0 and 63, then the other
                 // bands at tap 32. Each settling works on the count before it.
                 SEARCH_SETTLE: begin
-                    timer_d = timer_q - 5'd1;
+                    timer_d = timer_q - 6'd1;
                     if (band_q == SHAPE && tap_q == 6'd0) begin
                         if (process_index < 3'd5) begin
                             write_entry   = 1'b1;
                             write_band    = 1'b1;
                             write_band_to = SHAPE;
                         end
+                    end else if (timer_q == 6'(SETTLE)) begin
+                        // A divisor under 4 counts is taken as 0, which gives
+                        // 255 and refuses the shape.
+                        first_error_d = (shape_step8 < 8'd4) ? 8'd0 : shape_step8;
+                        work_d        = 13'(shape_mid[9:3]);
+                    end else if (timer_q == 6'd7 && (band_q == SHAPE || band_q == 3'd0) &&
+                                 slope_overflow && first_error_q != 8'd0) begin
+                        work_d   = 13'(first_error_q - 8'd1);
+                        k_down_d = (band_q == SHAPE) ? 8'hff : k_down_q;
+                        k_up_d   = (band_q == SHAPE) ? k_up_q : 8'hff;
                     end else if (band_q == SHAPE && tap_q == 6'd63) begin
-                        k_down_d = slope_keep ? slope_trial : (timer_q == 5'd7 ? 8'd0 : k_down_q);
+                        work_d   = 13'(divide_remainder);
+                        k_down_d = {k_down_q[6:0], divide_bit};
                     end else if (band_q == 3'd0) begin
-                        k_up_d = slope_keep ? slope_trial : (timer_q == 5'd7 ? 8'd0 : k_up_q);
+                        work_d = 13'(divide_remainder);
+                        k_up_d = {k_up_q[6:0], divide_bit};
                     end else if (band_q != SHAPE) begin
                         if (process_index < 3'd5 && score_better) begin
                             write_entry = 1'b1;
                             write_band  = 1'b1;
                         end
                     end
-                    if (timer_q == 5'd0) begin
+                    if (timer_q == 6'd0) begin
                         work_d  = '0;
-                        timer_d = 5'd31;
+                        timer_d = 6'd31;
                         state_d = SEARCH_COUNT;
                     end
                 end
 
                 SEARCH_COUNT: begin
                     work_d  = work_q + 13'(step);
-                    timer_d = timer_q - 5'd1;
-                    if (timer_q == 5'd0) begin
-                        timer_d = 5'(SETTLE - 1);
+                    timer_d = timer_q - 6'd1;
+                    if (timer_q == 6'd0) begin
+                        timer_d = 6'(SETTLE - 1);
                         state_d = SEARCH_SETTLE;
                         tap_d   = MID_TAP;
+                        // a slope settles one cycle more, which takes its divisor
                         if (band_q == SHAPE && tap_q == MID_TAP) begin
                             tap_d = 6'd0;
                         end else if (band_q == SHAPE && tap_q == 6'd0) begin
-                            tap_d = 6'd63;
+                            tap_d   = 6'd63;
+                            timer_d = 6'(SETTLE);
                         end else if (band_q == SHAPE) begin
-                            band_d = 3'd0;
+                            band_d  = 3'd0;
+                            timer_d = 6'(SETTLE);
                         end else if (band_q == 3'd7) begin
                             timer_d = '0;
                             state_d = TABLE;
@@ -573,19 +575,26 @@ module seltrim_sequencer #(
 
                 // -- band 7 scored, then the tap of each N
                 TABLE: begin
-                    timer_d = timer_q + 5'd1;
-                    if (timer_q < 5'd8) begin
-                        if (timer_q < 5'd5 && score_better) begin
+                    timer_d = timer_q + 6'd1;
+                    if (timer_q < 6'd8) begin
+                        if (timer_q < 6'd5 && score_better) begin
                             write_entry = 1'b1;
                             write_band  = 1'b1;
                         end
-                    end else if (timer_q == 5'd28) begin
+                    end else if (timer_q == 6'd48) begin
                         go_start = 1'b1;
-                    end else if (build_phase == 2'd0) begin
+                    end else if (build_phase == 3'd0) begin
+                        work_d = 13'(entry_size);
+                    end else if (build_phase == 3'd1) begin
                         work_d = 13'(product[15:6]);
-                    end else if (build_phase == 2'd1) begin
+                    end else if (build_phase == 3'd2) begin
+                        first_error_d = work_q[7:0];
+                        work_d        = 13'(product[15:8]);
+                    end else if (build_phase == 3'd3) begin
                         work_d = 13'(build_bent);
-                    end else if (build_phase == 2'd2) begin
+                    end else if (build_phase == 3'd4) begin
+                        work_d = 13'(product[15:4]);
+                    end else if (build_phase == 3'd5) begin
                         write_entry = 1'b1;
                         write_value = {build_accept, 1'b0, build_tap[6] ? 6'd63 : build_tap[5:0]};
                     end
@@ -593,13 +602,19 @@ module seltrim_sequencer #(
 
                 // -- start: preset, count, correct
                 START_SETTLE: begin
-                    timer_d = timer_q - 5'd1;
-                    if (timer_q == 5'd0) begin
+                    timer_d = timer_q - 6'd1;
+                    if (timer_q == 6'(SETTLE)) begin
+                        tap_d         = first_tap;
+                        first_visit_d = !run_entry[6];
+                        if (!run_entry[7])
+                            cal_fail_d = 1'b1;
+                    end
+                    if (timer_q == 6'd0) begin
                         if (pass_q == 2'd2) begin
                             go_release = 1'b1;
                         end else begin
                             work_d  = '0;
-                            timer_d = 5'd31;
+                            timer_d = 6'd31;
                             state_d = START_COUNT;
                         end
                     end
@@ -607,8 +622,8 @@ module seltrim_sequencer #(
 
                 START_COUNT: begin
                     work_d  = work_q + 13'(step);
-                    timer_d = timer_q - 5'd1;
-                    if (timer_q == 5'd0)
+                    timer_d = timer_q - 6'd1;
+                    if (timer_q == 6'd0)
                         state_d = START_CHECK;
                 end
 
@@ -624,24 +639,52 @@ module seltrim_sequencer #(
                         // counts, because the straight segments can be several
                         // times off away from the middle tap.
                         bracketed_d   = error8[7] != first_error_q[7];
-                        work_d        = (product[15:13] != 3'd0) ? 13'h1fff : product[12:0];
-                        first_error_d = count_distance;
-                        timer_d       = 5'd4;
-                        state_d       = START_SECANT;
+                        first_error_d = (count_distance > 8'd127) ? 8'd127 : count_distance;
+                        work_d        = {(tap_distance > 6'd31) ? 5'd31 : tap_distance[4:0], 1'b0, error_size};
+                        timer_d       = 6'd8;
+                        state_d       = START_FIX;
                     end else begin
-                        first_error_d = error8;
-                        work_d        = 13'(product[15:6]);
-                        state_d       = START_CHORD;
+                        bracketed_d = 1'b0;
+                        if (pass_q == 2'd0)
+                            first_error_d = error8;
+                        work_d  = 13'(error_size);
+                        timer_d = '0;
+                        state_d = START_FIX;
                     end
                 end
 
-                START_CHORD: go_correct = 1'b1;
-
-                START_SECANT: begin
-                    quotient_d = secant_quotient;
-                    timer_d    = timer_q - 5'd1;
-                    if (timer_q == 5'd0)
+                // The jump is formed over three cycles, each with at most one
+                // product, so that every path fits a reference cycle at the
+                // slow corner: the error scaled to the target, the chord's
+                // taps, and the jump applied.
+                START_FIX: begin
+                    timer_d = timer_q + 6'd1;
+                    if (timer_q == 6'd8) begin
+                        work_d  = (product[15:13] != 3'd0) ? 13'h1fff : product[12:0];
+                        timer_d = 6'd4;
+                        state_d = START_SECANT;
+                    end else if (timer_q == 6'd0) begin
+                        work_d = 13'(product[15:6]);
+                    end else if (timer_q == 6'd1) begin
+                        work_d = 13'(chord_shift);
+                    end else begin
                         go_correct = 1'b1;
+                    end
+                end
+
+                // half taps of the secant, |e2| |dp| 2 / |e1 - e2|, by
+                // restoring division, and at most 31 of them
+                START_SECANT: begin
+                    timer_d = timer_q - 6'd1;
+                    if (timer_q == 6'd4 && work_q[12:5] >= first_error_q)
+                        work_d = {first_error_q - 8'd1, 5'h1f};
+                    else
+                        work_d = {divide_remainder, work_q[3:0], divide_bit};
+                    if (timer_q == 6'd0) begin
+                        work_d  = {5'd0, work_q[3:0], divide_bit, 3'd0};
+                        timer_d = 6'd2;
+                        state_d = START_FIX;
+                    end
                 end
 
                 // -- release: cp_en follows inj_en by one cycle
@@ -718,7 +761,7 @@ module seltrim_sequencer #(
             end else begin
                 tap_d   = corrected_tap;
                 pass_d  = pass_q + 2'd1;
-                timer_d = 5'(JUMP_SETTLE - 1);
+                timer_d = 6'(JUMP_SETTLE - 1);
                 state_d = START_SETTLE;
             end
         end
@@ -746,13 +789,15 @@ module seltrim_sequencer #(
         cp_en_d     = 1'b0;
         from_loss_d = 1'b0;
         offset_d    = '0;
-        timer_d     = 5'(SETTLE - 1);
+        timer_d     = 6'(SETTLE - 1);
     endtask
 
+    // The band is taken with N. The tap, which needs the offset added, is
+    // loaded at the next falling edge from the N then registered, so that a
+    // write on the bus's rising edge has half a period to reach only the band.
     task automatic enter_start(input logic after_loss);
         state_d       = START_SETTLE;
         band_d        = table_band_q[new_index];
-        tap_d         = start_tap(new_entry[6:0], offset_q);
         nsel_d        = ratio;
         bias_en_d     = 1'b1;
         preset_d      = 1'b1;
@@ -760,10 +805,7 @@ module seltrim_sequencer #(
         cp_en_d       = 1'b0;
         from_loss_d   = after_loss;
         pass_d        = '0;
-        first_visit_d = !new_entry[6];
-        timer_d       = 5'(SETTLE - 1);
-        if (!new_entry[7])
-            cal_fail_d = 1'b1;
+        timer_d       = 6'(SETTLE);
     endtask
 
     // Ratios not yet confirmed by a count of their own share the table as
@@ -804,7 +846,6 @@ module seltrim_sequencer #(
             k_up_q        <= '0;
             k_down_q      <= '0;
             first_error_q <= '0;
-            quotient_q    <= '0;
             pass_q        <= '0;
             correct_up_q  <= 1'b0;
             bracketed_q   <= 1'b0;
@@ -831,7 +872,6 @@ module seltrim_sequencer #(
             k_up_q        <= k_up_d;
             k_down_q      <= k_down_d;
             first_error_q <= first_error_d;
-            quotient_q    <= quotient_d;
             pass_q        <= pass_d;
             correct_up_q  <= correct_up_d;
             bracketed_q   <= bracketed_d;

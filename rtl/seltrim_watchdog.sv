@@ -60,7 +60,9 @@ module seltrim_watchdog #(
 
         // A loss stays pending until the reference domain has dropped its own
         // enables and answered, so the pins never see the old inj_en and cp_en.
-        gate_d = (state_d == STOPPED) || (lost_d != acknowledge_sync);
+        // The gate rises with lor, so the pending term can take the loss flag
+        // as it stood, which keeps the path within a div period.
+        gate_d = (state_d == STOPPED) || (lost_q != acknowledge_sync);
     end
 
     always_ff @(posedge div or posedge reset_div) begin

@@ -211,7 +211,7 @@ def test_ratio_write_from_lock(tmp_path):
 
 
 def test_preload_wait_and_lock():
-    assert "logic_block.sequencer.timer_q = 5'd2;" in cosim.preload_lines(start(), wait=2)
+    assert "logic_block.sequencer.timer_q = 6'd2;" in cosim.preload_lines(start(), wait=2)
     locked = cosim.preload_lines(start(), locked=True)
     assert "logic_block.sequencer.state_q = logic_block.sequencer.LOCKED;" in locked
     assert "logic_block.sequencer.inj_en_q = 1'd1;" in locked and "logic_block.sequencer.preset_q = 1'd0;" in locked

@@ -99,7 +99,7 @@ def preload_lines(start, locked=False, wait=0):
         put(f"{SEQUENCER}.cp_en_q", 1, 1)
     else:
         lines.append(f"{SEQUENCER}.state_q = {SEQUENCER}.START_SETTLE;")
-        put(f"{SEQUENCER}.timer_q", 5, wait)
+        put(f"{SEQUENCER}.timer_q", 6, wait)
         put(f"{SEQUENCER}.pass_q", 2, 2)
     put(f"{SEQUENCER}.band_q", 3, start.band)
     put(f"{SEQUENCER}.tap_q", 6, start.tap)
