@@ -49,13 +49,20 @@ set_input_delay -clock ref_clk -min 0.0 $bus_inputs
 #------------------------------------------------------------------------------
 # The 1 ns is wiring to the analog blocks. The counter takes band, N and
 # inj_en again at its own wrap, half a reference period after they change.
+# locked is the reference domain's falling-edge flag gated by the watchdog,
+# so it is timed with the reference outputs, and its div part with the gate.
 set ref_outputs [get_ports {bin0 bin1 bin2 nsel0 nsel1 nsel2 inj_en cp_en preset
                             p0 p1 p2 p3 p4 p5 bias_en t0 t1 t2 t3 t4 cal_fail
-                            reg_read_data[*]}]
+                            locked reg_read_data[*]}]
 set_output_delay -clock ref_clk -max 1.0 $ref_outputs
 set_output_delay -clock ref_clk -min 0.0 $ref_outputs
 
-set div_outputs [get_ports {locked lor}]
+# The read port has no side effect, and the table and status bits that come
+# from falling-edge registers may reach the host a reference period after
+# they change, so its paths are held to one period.
+set_max_delay $ref_period -to [get_ports {reg_read_data[*]}]
+
+set div_outputs [get_ports {lor}]
 set_output_delay -clock div -max 0.6 $div_outputs
 set_output_delay -clock div -min 0.0 $div_outputs
 
@@ -82,11 +89,10 @@ set_false_path -hold -from [get_clocks div] -to [get_clocks ref_clk]
 # rc0 to rc3 are the counter's Gray count of core 1's edges, sampled on both
 # edges of ref_clk through two-flop synchronisers. A sample may catch one bit
 # in change only if the bits reach the first flops within one ring period of
-# each other at the fastest ring, so their delays are held between 0.2 ns and
-# 0.2 ns plus that period.
+# each other at the fastest ring, so each arrives within that period.
 set ring_count [get_ports {rc0 rc1 rc2 rc3}]
-set_max_delay -ignore_clock_latency [expr {0.2 + $ring_period}] -from $ring_count
-set_min_delay -ignore_clock_latency 0.2 -from $ring_count
+set_max_delay -ignore_clock_latency $ring_period -from $ring_count
+set_false_path -hold -from $ring_count
 
 # late and inwin are single bits from the detector's latches, each taken
 # through a two-flop synchroniser.

@@ -291,16 +291,16 @@ module seltrim_sequencer #(
     // x alone would accept.
     always_comb begin
         logic [9:0] bend;
-        bend = build_up ? {2'b00, first_error_q} + count_value : {2'b00, first_error_q} - count_value;
+        bend = correct_up_q ? {2'b00, first_error_q} + count_value : {2'b00, first_error_q} - count_value;
         build_bent = (bend > 10'd255) ? 10'd255 : bend;
     end
     assign shape_ok     = (k_up_q != 8'hff) && (k_down_q != 8'hff);
 
     // the estimate is rounded up, to the fast side, and held in the ladder
-    assign build_tap16  = build_up ? ((build_shift >= 12'd512) ? 11'd1023 : 11'd527 + 11'(build_shift))
+    assign build_tap16  = correct_up_q ? ((build_shift >= 12'd512) ? 11'd1023 : 11'd527 + 11'(build_shift))
                                    : ((build_shift > 12'd527) ? 11'd0 : 11'd527 - 11'(build_shift));
     assign build_tap    = build_tap16[10:4];
-    assign build_accept = shape_ok && (build_up ? build_shift <= 12'd520 : build_shift <= 12'd536);
+    assign build_accept = shape_ok && (correct_up_q ? build_shift <= 12'd520 : build_shift <= 12'd536);
 
     // -------------------------------------------------------------------------
     // Start arithmetic
@@ -392,22 +392,26 @@ module seltrim_sequencer #(
     // Multiplier operands
     // -------------------------------------------------------------------------
     // The second operand is always the work register, so that only the first
-    // is selected ahead of the product.
+    // is selected ahead of the product. Only TABLE and START_FIX multiply, and
+    // their codes differ in bit 3, which alone picks between them.
+    logic [3:0] per_target_n;
+
+    assign per_target_n = state_q[3] ? {1'b0, nsel_q} + 4'd1 : 4'(build_index) + 4'd4;
+
     always_comb begin
-        multiply_a = '0;
-        if (state_q == TABLE) begin
-            if (build_phase == 3'd1)
-                multiply_a = per_target(4'(build_index) + 4'd4);
-            else if (build_phase == 3'd2)
+        if (!state_q[3]) begin
+            if (build_phase == 3'd2)
                 multiply_a = work_q[7:0];
+            else if (build_phase == 3'd4)
+                multiply_a = correct_up_q ? k_up_q : k_down_q;
             else
-                multiply_a = build_up ? k_up_q : k_down_q;
+                multiply_a = per_target(per_target_n);
         end else if (timer_q[3]) begin
             multiply_a = {2'b00, work_q[12:8], 1'b0};
         end else if (timer_q[0]) begin
             multiply_a = chord_k;
         end else begin
-            multiply_a = per_target({1'b0, nsel_q} + 4'd1);
+            multiply_a = per_target(per_target_n);
         end
     end
 
@@ -584,7 +588,8 @@ module seltrim_sequencer #(
                     end else if (timer_q == 6'd48) begin
                         go_start = 1'b1;
                     end else if (build_phase == 3'd0) begin
-                        work_d = 13'(entry_size);
+                        correct_up_d = build_up;
+                        work_d       = 13'(entry_size);
                     end else if (build_phase == 3'd1) begin
                         work_d = 13'(product[15:6]);
                     end else if (build_phase == 3'd2) begin
