@@ -435,14 +435,17 @@ whether it exists on this tree.
      - moderate
      - The fault moves into the layout script.
      - band-bank fault caught by LVS and by the oscillator bench's rows
-     - see signoff/array.toml and signoff/seltrim.toml
+     - yes: the patch reverses the switches' gate tracks in
+       layout/seltrim_array.py, and signoff sim of the osc bench on a patched
+       copy gave band_overlap 6.2 % at ss and 125 C (59.2 % unpatched)
    * - RV-9
      - The layout script holds a channel router, a column allocator and a
        general device generator.
      - moderate
      - Devices and tracks written out for this core.
      - the layout script read; DRC, LVS and the extraction's loads unchanged
-     - see doc/runs.md
+     - yes: the script writes the core from tables (584 lines), and its GDS
+       is identical to the old script's by an XOR of every layer and label
    * - RV-10
      - The datasheet's text and figures trail the design, benches/ holds files
        of five kinds, the cocotb harness lives in tests/, three files share a
