@@ -137,8 +137,8 @@ cdnb   dnb     0 5f
 * first wrap without these lines, the window latch at the first window. The
 * ring count needs its lines, because its toggles keep whatever code they
 * start from, and a start that breaks rc2 xor rc3 xor rc1 = x counts down.
-.ic v(xcnt.s0) = 0 v(xcnt.s0b) = {vdd} v(xcnt.s1) = {vdd} v(xcnt.s1b) = 0 v(xcnt.s2) = 0
-.ic v(xcnt.injn) = {vdd} v(xcnt.runq) = 0 v(xcnt.missq) = 0 v(xcnt.missqb) = {vdd}
+.ic v(xcnt.s0) = 0 v(xcnt.s0b) = {vdd} v(xcnt.s1) = {vdd} v(xcnt.s1b) = 0 v(xcnt.s2) = 0 v(xcnt.s2b) = {vdd}
+.ic v(xcnt.injn) = {vdd} v(xcnt.runq) = 0 v(miss) = 0 v(xcnt.missqb) = {vdd}
 .ic v(sel) = 0 v(xcnt.selqb) = {vdd}
 .ic v(b0) = {vdd} v(xcnt.b0x) = 0 v(b1) = 0 v(xcnt.b1x) = {vdd} v(b2) = 0 v(xcnt.b2x) = {vdd}
 .ic v(xcnt.gan) = {vdd} v(rc0) = 0 v(xcnt.gxn) = {vdd} v(xcnt.gx) = 0 v(xcnt.g1n) = {vdd}

@@ -97,9 +97,9 @@ COUNTER_START = {
     ],
     "hold": [
         ".ic v(xtop.xcounter.s0) = 0 v(xtop.xcounter.s0b) = {vdd} v(xtop.xcounter.s1) = {vdd}",
-        ".ic v(xtop.xcounter.s1b) = 0 v(xtop.xcounter.s2) = 0",
+        ".ic v(xtop.xcounter.s1b) = 0 v(xtop.xcounter.s2) = 0 v(xtop.xcounter.s2b) = {vdd}",
         ".ic v(xtop.xcounter.injn) = {vdd} v(xtop.xcounter.runq) = 0",
-        ".ic v(xtop.xcounter.missq) = 0 v(xtop.xcounter.missqb) = {vdd}",
+        ".ic v(xtop.miss) = 0 v(xtop.xcounter.missqb) = {vdd}",
         ".ic v(xtop.sel) = 0 v(xtop.xcounter.selqb) = {vdd}",
         ".ic v(xtop.b0) = {vdd * bb0} v(xtop.xcounter.b0x) = {vdd * (1 - bb0)}",
         ".ic v(xtop.b1) = {vdd * bb1} v(xtop.xcounter.b1x) = {vdd * (1 - bb1)}",

@@ -45,68 +45,6 @@ xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} 
 xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends seltrim_counter_nor2
 
-.subckt seltrim_counter_nor3 a b c y vdd vss
-* three in series, 3x a unit pfet
-xpa m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
-xpb m2 b m1  vdd sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
-xpc y  c m2  vdd sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
-xna y  a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnb y  b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnc y  c vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-.ends seltrim_counter_nor3
-
-* y = not (s0b (zb + n0) hb), the next bit 0 inverted, forced to 0 by hb low
-.subckt seltrim_counter_next0 s0b zb n0 hb y vdd vss
-* three in series, 3x a unit nfet
-xna y  s0b a1  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xnz a1 zb  a2  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xnn a1 n0  a2  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xnh a2 hb  vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* two in series, 2x a unit pfet
-xpa y  s0b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpz c1 zb  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpn y  n0  c1  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xph y  hb  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends seltrim_counter_next0
-
-* y = not ((s1 s0 + s1b s0b (s2 + n1)) hb), the next bit 1 inverted
-.subckt seltrim_counter_next1 s0 s0b s1 s1b s2 n1 hb y vdd vss
-* up to four in series, 4x a unit nfet
-xna1 y  s1  a1  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xna0 a1 s0  h   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnb1 y  s1b b1  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnb0 b1 s0b b2  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnb2 b2 s2  h   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnbn b2 n1  h   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnh  h  hb  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* up to three in series, 3x a unit pfet
-xpa1 c1 s1  vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpa0 c1 s0  vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpb1 y  s1b c1  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpb0 y  s0b c1  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpb2 c2 s2  c1  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpbn y  n1  c2  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xph  y  hb  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends seltrim_counter_next1
-
-* y = not ((s2 (s1 + s0) + z n2) hb), the next bit 2 inverted
-.subckt seltrim_counter_next2 s0 s1 s2 z n2 hb y vdd vss
-* three in series, 3x a unit nfet
-xna2 y  s2 a1  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xna1 a1 s1 h   vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xna0 a1 s0 h   vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xnz  y  z  a2  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xnn  a2 n2 h   vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xnh  h  hb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* up to three in series, 3x a unit pfet
-xpa2 c1 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpa1 c2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpa0 c1 s0 c2  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpz  y  z  c1  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpn  y  n2 c1  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xph  y  hb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends seltrim_counter_next2
-
 * y = not (c1 c2 z (inj + hs)), the window's opening
 .subckt seltrim_counter_open c1 c2 z inj hs y vdd vss
 * four in series, 6x a unit nfet, the tap input nearest the output
@@ -146,6 +84,83 @@ xpf y  refb c1  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 *------------------------------------------------------------------------------
 * Storage
 *------------------------------------------------------------------------------
+* positive-edge TSPC flip-flop with the next bit 0 as its first stage,
+* qn = not (s0b (zb + n0) hb) after the edge, the new s0b
+.subckt seltrim_counter_bit0 ck hb zb n0 qn vdd vss
+* three in series, 3x a unit nfet
+xna  a   qn  a1  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnz  a1  zb  a2  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnn  a1  n0  a2  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnh  a2  hb  vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* up to three in series with the clock, 2x a unit pfet there
+xpq  x   qn  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpz  c1  zb  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpn  x   n0  c1  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xph  x   hb  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc  a   ck  x   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* stages 2 and 3, unit devices but a 2x pull-up on qn, whose rise sets zero
+xp3  b   ck  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2  b   a   y   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn3  y   ck  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp4  qn  b   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn4  qn  ck  t   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn5  t   b   vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends seltrim_counter_bit0
+
+* the same for bit 1, qn = not ((s1 s0 + s1b s0b (s2 + n1)) hb)
+.subckt seltrim_counter_bit1 ck hb s0 s0b s1 s2 n1 qn vdd vss
+* up to four in series, 4x a unit nfet
+xna1 a   s1  a1  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xna0 a1  s0  h   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb1 a   qn  b1  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb0 b1  s0b b2  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb2 b2  s2  h   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnbn b2  n1  h   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnh  h   hb  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* up to four in series with the clock, 3x a unit pfet, the clock 2x
+xpa1 c1  s1  vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpa0 c1  s0  vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpb1 x   qn  c1  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpb0 x   s0b c1  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpb2 c2  s2  c1  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpbn x   n1  c2  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xph  x   hb  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc  a   ck  x   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* stages 2 and 3, unit devices but a 2x pull-up on qn, whose rise sets zero
+xp3  b   ck  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2  b   a   y   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn3  y   ck  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp4  qn  b   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn4  qn  ck  t   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn5  t   b   vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends seltrim_counter_bit1
+
+* the same for bit 2, qn = not ((s2 (s1 + s0) + z n2) hb)
+.subckt seltrim_counter_bit2 ck hb s0 s1 s2 z n2 qn vdd vss
+* three in series, 3x a unit nfet
+xna2 a   s2  a1  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xna1 a1  s1  h   vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xna0 a1  s0  h   vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnz  a   z   a2  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnn  a2  n2  h   vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnh  h   hb  vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* up to four in series with the clock, 3x a unit pfet, the clock 2x
+xpa2 c1  s2  vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpa1 c2  s1  vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpa0 c1  s0  c2  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpz  x   z   c1  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpn  x   n2  c1  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xph  x   hb  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc  a   ck  x   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* stages 2 and 3, unit devices but a 2x pull-up on qn, whose rise sets zero
+xp3  b   ck  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2  b   a   y   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn3  y   ck  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp4  qn  b   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn4  qn  ck  t   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn5  t   b   vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends seltrim_counter_bit2
+
 * positive-edge TSPC flip-flop, qn = not d after the edge, no output buffer
 .subckt seltrim_counter_tspcn ck d qn vdd vss
 * stage 1, unit devices
@@ -230,22 +245,25 @@ xrf2 refb    refc vdd vss seltrim_counter_inv wp=2 wn=1
 
 * Down count from nsel, loaded when it reaches 0. It is cleared while a start
 * waits for its window, so the tap's rise in the hold loads nsel and the count
-* runs from the release. Unit flip-flops and gates.
-xs0 clk d0 s0 s0b vdd vss seltrim_counter_tspc
-xs1 clk d1 s1 s1b vdd vss seltrim_counter_tspc
-xs2 clk d2 s2     vdd vss seltrim_counter_tspcn
-xz  s0 s1 s2 z    vdd vss seltrim_counter_nor3
-xzb z zb          vdd vss seltrim_counter_inv
-xd0 s0b zb nsel0 hsb d0          vdd vss seltrim_counter_next0
-xd1 s0 s0b s1 s1b s2 nsel1 hsb d1 vdd vss seltrim_counter_next1
-xd2 s0 s1 s2 z nsel2 hsb d2       vdd vss seltrim_counter_next2
+* runs from the release. Each bit's next-state gate is the first stage of its
+* flip-flop, which therefore stores the complement.
+xs0 clk hsb zb nsel0 s0b           vdd vss seltrim_counter_bit0
+xs1 clk hsb s0 s0b s1 s2 nsel1 s1b vdd vss seltrim_counter_bit1
+xs2 clk hsb s0 s1 s2 z nsel2 s2b   vdd vss seltrim_counter_bit2
+* 2x, each bit drives about 10 to 13 um of next-state and zero gates
+xi0 s0b s0                         vdd vss seltrim_counter_inv wp=2 wn=1
+xi1 s1b s1                         vdd vss seltrim_counter_inv wp=2 wn=1
+xi2 s2b s2                         vdd vss seltrim_counter_inv wp=2 wn=1
+* Zero is taken from the stored complements, one gate after the flip-flops.
+* Through the inverters it came 140 ps later and missed the wrap at 1.4 GHz.
+xzb s0b s1b s2b zb                 vdd vss seltrim_counter_nand3
+* 2x, z drives the window, hold window and bit 2 gates
+xz  zb z                           vdd vss seltrim_counter_inv wp=2 wn=1
 
 * wrap: z held through the wrap edge, and a pulse while the tap is high after it
 xw0 o1f   zb wrapn wrap vdd vss seltrim_counter_pulse
-* drives four latch enables
-xw2 wrapn en            vdd vss seltrim_counter_inv wp=2 wn=1
-* drives the logic input and its wire
-xw3 wrapn div           vdd vss seltrim_counter_inv wp=2 wn=1
+* drives the logic input, its wire and the four latch enables
+xw2 wrapn div           vdd vss seltrim_counter_inv wp=2 wn=1
 
 * feedback edge, the tap's rising edge at the wrap
 xf0 o1f   wrap fbxb     vdd vss seltrim_counter_nand2 wp=2 wn=2
@@ -254,10 +272,10 @@ xf1 fbxb  fbn           vdd vss seltrim_counter_inv   wp=6 wn=3
 
 * band and injection enable, latched during the wrap pulse
 * band outputs drive about 100 fF of switch gates and wire, inj two gates
-xlb0 bin0   en wrapn b0  b0x  vdd vss seltrim_counter_latch wp=4 wn=2
-xlb1 bin1   en wrapn b1  b1x  vdd vss seltrim_counter_latch wp=4 wn=2
-xlb2 bin2   en wrapn b2  b2x  vdd vss seltrim_counter_latch wp=4 wn=2
-xli  inj_en en wrapn inj injn vdd vss seltrim_counter_latch
+xlb0 bin0   div wrapn b0  b0x  vdd vss seltrim_counter_latch wp=4 wn=2
+xlb1 bin1   div wrapn b1  b1x  vdd vss seltrim_counter_latch wp=4 wn=2
+xlb2 bin2   div wrapn b2  b2x  vdd vss seltrim_counter_latch wp=4 wn=2
+xli  inj_en div wrapn inj injn vdd vss seltrim_counter_latch
 
 *------------------------------------------------------------------------------
 * Injection window
@@ -285,11 +303,10 @@ xtb2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.5
 xt1 sel t1 b0 b1 b2 pbias ib vdd vss seltrim_counter_delay k=0.5
 xt2 t1 tx               vdd vss seltrim_counter_inv
 xt3 tx sel run refb toutn vdd vss seltrim_counter_nand4 wn=1
-* miss, set by the timeout and cleared when the next window opens
-xm0 toutn missqb missq  vdd vss seltrim_counter_nand2
-xm1 missq openn missqb  vdd vss seltrim_counter_nand2
-* drives the detector's clear input
-xm2 missqb miss         vdd vss seltrim_counter_inv wp=2 wn=1
+* miss, set by the timeout and cleared when the next window opens. The
+* detector's clear inverter hangs on the latch itself.
+xm0 toutn missqb miss   vdd vss seltrim_counter_nand2
+xm1 miss openn missqb   vdd vss seltrim_counter_nand2
 
 *------------------------------------------------------------------------------
 * Hold and release at a start
