@@ -505,3 +505,110 @@ the same machine.
 
 The flow bench was listed last in the configuration and started 49 minutes into the run, so its 50 minutes on one
 core set the wall time. It is now listed first.
+
+## 13 Counter size
+
+The counter switches at the ring's rate, so every whole-loop run evaluates its devices at every time step. The plan
+asks for a counter of at most 150 FETs. It now has 286 (benches/fet_count.py), against 294 before. Each bit of the
+down count carries its next-state gate as the first stage of its flip-flop, which then stores the complement, and
+zero is taken from those complements by one NAND3. The four latch enables share the div driver, and miss is taken
+straight from its set-reset latch. The functions that remain need more than 150 FETs (section 13.3).
+
+### 13.1 Counter bench before and after
+
+The counter bench was run through `signoff sim signoff/seltrim.toml counter -j 1` with the counter's schematic on the
+extracted array (build/layout/seltrim_array.gds as built for commit 56102e0), before the change in build/ctr/before_tt,
+before_ss and before_ff and after it in build/ctr/after2_tt, after2_ss and after2_ff. One other run shared the
+machine's two cores with each. The table gives the bench's figures for the whole run.
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| Ring period (ps) | 1810.2 | 1810.2 | 2222.6 | 2222.6 | 1484.1 | 1484.1 |
+| fbn delay from the tap (ps) | 365.5 | 365.9 | 493.8 | 494.4 | 274.1 | 274.9 |
+| Ring late captured (ring period) | 0.178 | 0.178 | 0.186 | 0.186 | 0.226 | 0.222 |
+| Ring late not captured | 0.248 | 0.248 | 0.257 | 0.257 | 0.278 | 0.279 |
+| Ring early captured | 0.647 | 0.647 | 0.640 | 0.640 | 0.671 | 0.669 |
+| Ring early not captured | 0.719 | 0.718 | 0.712 | 0.712 | 0.747 | 0.745 |
+| Release, in-phase error (ps) | 167.5 | 167.7 | 256.1 | 256.0 | 99.0 | 99.0 |
+| Release, smallest (ps) | 160.9 | 160.9 | 245.8 | 245.6 | 87.7 | 87.3 |
+| Release, largest (ps) | 175.7 | 176.2 | 265.2 | 265.2 | 105.6 | 105.6 |
+| Release, core 1 (ps) | 166.4 | 166.6 | 255.0 | 254.9 | 99.9 | 99.8 |
+| Shortest tap phase (% of half period) | 78.6 | 78.6 | 78.6 | 78.6 | 77.9 | 77.9 |
+| Shortest mux phase (%) | 46.0 | 45.9 | 44.4 | 44.4 | 44.9 | 44.9 |
+| Shortest held-core phase (%) | 91.4 | 91.4 | 89.3 | 89.3 | 90.9 | 90.9 |
+| Misses, stopped reference | 2 | 2 | 2 | 2 | 2 | 2 |
+| div edges, stopped reference | 2 | 2 | 2 | 2 | 2 | 2 |
+| Longest up or dn pulse, stopped (ps) | 1387 | 1337 | 1638 | 1567 | 1042 | 996 |
+| Windows after restart | 0 | 0 | 2 | 2 | 0 | 0 |
+| Slips after restart | 0 | 0 | 0 | 0 | 0 | 0 |
+| Early/late latch point (ps) | -1.3 | -1.4 | 0.6 | 0.5 | -6.6 | -5.2 |
+| Ring count errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| FETs | 294 | 286 | 294 | 286 | 294 | 286 |
+| Wall time (s) | 333 | 316 | 357 | 367 | 543 | 550 |
+
+The per-point figures kept their slips and misses at every corner, and each point's offset moved by at most 0.004
+ring period and its release by at most 0.5 ps. At tt the last late point, which is not captured either way, found the
+window shut at two edges against one. miss now reaches the detector one gate after the timeout rather than three, so
+the longest pump pulse during the stopped reference is 46 to 71 ps shorter. The wall times are each run's own, beside
+one other run.
+
+### 13.2 Whole loop at tt
+
+The loop bench ran with the new counter through `signoff sim signoff/seltrim.toml loop --corner tt -j 1` on the
+extracted array (build/ctr/loop2_tt), beside the counter bench at ss and ff. An intermediate counter of 290 FETs,
+with only the two buffers removed, ran the same way in build/ctr/loop_tt, and its counter benches
+(build/ctr/after_tt, after_ss and after_ff) matched the capture figures of before within 0.002 ring period. The table
+compares both with the CI run of d348895 (section 12), whose wall times were taken under CI's load and are not
+repeated.
+
+| Figure | CI run of d348895 (294 FETs) | build/ctr/loop_tt (290) | build/ctr/loop2_tt (286) |
+|---|---|---|---|
+| hold_ps | 16.5 | 17.1 | 15.1 |
+| locked | 1 | 1 | 1 |
+| spur_dbc | -29.8 | -29.8 | -29.8 |
+| power_mw | 7.69 | 7.69 | 7.69 |
+| step_pct | 5.4 | 4.5 | 5.4 |
+| wall_model_s | | 461 | 421 |
+| wall_loop_s, 44 cycles | | 1118 | 1112 |
+
+The loop locks with the hold under 50 ps, and the spur row is missed as before (section 11.1). Both whole loops ran
+at about 25 s a reference cycle beside another run, so removing 2.7 % of the counter's devices did not change the
+rate measurably.
+
+### 13.3 Where the devices go
+
+The table gives the FETs of each function of the counter as it now stands.
+
+| Function | FETs |
+|---|---|
+| Tap inverter and clock chain | 8 |
+| Reference inverters | 4 |
+| Down count modulo N, three bits with their next-state gates, zero | 69 |
+| Wrap pulse and div | 8 |
+| Feedback edge (fbn) | 6 |
+| Band and inj_en latches | 24 |
+| Window opening, closing and select latch, with one starved stage | 31 |
+| Timeout, with its bias copy and one starved stage | 19 |
+| miss latch | 8 |
+| Hold and release | 39 |
+| Early/late latch with its clock inverters | 15 |
+| Gray ring count | 55 |
+| Total | 286 |
+
+Storage alone takes about 145 FETs. Ten edge-triggered flip-flops hold state (three for the down count, five for the
+Gray count, run and late), at 9 FETs each in TSPC, and rc0 to rc3, gx and late need static drivers because they are
+ports or clock other flip-flops. The four wrap latches, the select latch and the miss latch add 42. The window
+closing and the timeout each hold a starved stage with its own band switches, so that both track the ring's band,
+and the window, hold and release gates set the capture and release figures of section 13.1. A counter of 150 FETs
+would therefore have to leave a function out.
+
+The Gray count must not alias at the fastest ring. Band 0 at its top tap at ff and -40 C gives 16 to 19 ring edges a
+reference cycle, and a 4-bit count, whose step the logic takes modulo 16, then reads 0 to 3. A count that covers it
+needs 5 bits (modulo 32). In the same structure that is two more flip-flops with their drivers (22 FETs), a fifth
+port and a 5-bit step in the logic. The count keeps 4 bits here because the port list and the logic take 4, so this
+alias stays open.
+
+The first draft merged bits 0 and 1 only and kept zero on the true outputs, through the inverters. On a unit deck
+(build/ctr/unit, the counter's schematic with a driven 1.41 GHz tap at tt) s0 then fell 214 ps after the clock against
+70 ps, z rose 140 ps later and div never rose at N = 4. Zero from the stored complements, with a 2 um pull-up in each
+flip-flop's last stage, gave div periods of exactly 4 and 8 ring periods at tt and ff on the same deck.
