@@ -282,7 +282,7 @@ sequencer.
 
 | Module | Cells | Flip-flops | Before: cells, flip-flops |
 |---|---|---|---|
-| seltrim_sequencer | 3129 | 135 | 5904, 481 (without the modules inside it) |
+| seltrim_sequencer | 3141 | 135 | 5904, 481 (without the modules inside it) |
 | seltrim_trim with its synchroniser | 201 | 25 | 217, 30 |
 | seltrim_regs | 115 | 26 | 118, 27 |
 | seltrim_monitor | 102 | 16 | |
@@ -290,11 +290,11 @@ sequencer.
 | seltrim_watchdog with its synchronisers | 34 | 18 | 50, 23 |
 | seltrim_divider | | | 205, 63 |
 | seltrim_logic, its reset synchroniser and the clock gate | 13 | 2 | 42, 30 |
-| whole logic, by module | 3667 | 242 | 7184, 829 |
-| whole logic, flattened | 3683 | 243 | 7140, 828 |
+| whole logic, by module | 3679 | 242 | 7184, 829 |
+| whole logic, flattened | 3715 | 243 | 7140, 828 |
 
 The model runs (`benches/logic_model.py` on the params.json and params_far.json that the model bench wrote at each
-corner, build/ref/model_CORNER, 25 to 40 s wall each) give the figures below, with those of the controller before this
+corner, build/ref/model_CORNER, about 25 s wall each) give the figures below, with those of the controller before this
 one. Each relock sweep holds 320 ratio changes, and a relock ends when the detector error stays within 50 ps for 32
 cycles.
 
@@ -309,16 +309,34 @@ figures below. The power is the flow's report_power at 75 MHz with the activity 
 activity file: every clock toggles at its frequency, the other inputs at 0.1 of it, and the nets inside follow the
 cells' functions. It knows nothing of the idle state, so it takes the gated clock as running.
 
-FLOW_TABLE
+| Figure | Value |
+|---|---|
+| DRC violations after detailed routing | 0 |
+| antenna violations | 0 |
+| worst setup slack at slow | -0.45 ns (sequencer state to the work register through the multiplier) |
+| worst hold slack at fast | +0.12 ns |
+| cells (sky130hd, without fill and tap cells) | 4309 |
+| flip-flops | 242 |
+| design area | 35,446 um2 |
+| power at 75 MHz, fast corner | 22.4 mW (clock tree 1.45, flip-flops 1.53, logic 19.4) |
+| power at 75 MHz, slow corner | 15.7 mW (clock tree 1.01, flip-flops 1.03, logic 13.6) |
+| wall time on one core | 51 minutes (global routing 7, detailed routing and antenna repair about 30) |
+
+These figures come from the controller at the commit before the last one, whose multiplier operand was still picked by a
+full state decode (build/rtl/flow). Global routing of the last one met setup with +0.05 ns.
+The flow still takes about as long as the previous controller's, most of it in detailed routing, so NUM_CORES is left
+at 1 in flow/config.mk and benches/flow.py. The logic's power at the default activity is an upper bound, because the
+inputs of the multiplier and the table ports change far less often than the timer assumes.
 
 ## 9 Limitations
 
 The controller is not yet of customary size. It keeps every function and the model's relock and cold start figures
-with some 3,700 generic cells and 243 flip-flops, against 2,000 and 200. Most of the rest is the start's arithmetic
-(the slopes, the x^2 term, the chord and the secant) and the per-ratio table of band, tap, acceptance and
-confirmation. The secant cannot go: without it table_across_knee and table_from_hot_end fail, and the worst relock at
-ff is 4.5 us. The next cuts are the trim search's own counters, shared with the sequencer's timer, and the table's
-acceptance bits.
+with 3,715 generic cells and 243 flip-flops, against 2,000 and 200. Most of the cells are the start's arithmetic (the
+slopes, the x^2 term, the chord and the secant) and the table's read and write ports. Of the flip-flops, the
+per-ratio table of band, tap, acceptance and confirmation holds 55 and the ring count's samples on both edges 20. The
+secant cannot go: in a bench run of this controller without it, table_across_knee and table_from_hot_end failed and
+the worst relock at ff was 4.53 us. The next cuts are the trim search's own counters, which could share the
+sequencer's timer, and the table's acceptance bits.
 
 The tie case runs fixed seeds until the two bands read equal, because the reading of a rate that lies between two
 counts depends on the ring's starting phase. A table taken at another process corner (the ss and ff stand-ins, about
