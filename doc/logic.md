@@ -313,17 +313,17 @@ cells' functions. It knows nothing of the idle state, so it takes the gated cloc
 |---|---|
 | DRC violations after detailed routing | 0 |
 | antenna violations | 0 |
-| worst setup slack at slow | -0.45 ns (sequencer state to the work register through the multiplier) |
-| worst hold slack at fast | +0.12 ns |
-| cells (sky130hd, without fill and tap cells) | 4309 |
+| worst setup slack at slow | +0.07 ns |
+| worst hold slack at fast | +0.13 ns |
+| cells (sky130hd, without fill and tap cells) | 4003 |
 | flip-flops | 242 |
-| design area | 35,446 um2 |
-| power at 75 MHz, fast corner | 22.4 mW (clock tree 1.45, flip-flops 1.53, logic 19.4) |
-| power at 75 MHz, slow corner | 15.7 mW (clock tree 1.01, flip-flops 1.03, logic 13.6) |
-| wall time on one core | 51 minutes (global routing 7, detailed routing and antenna repair about 30) |
+| design area | 32,836 um2 |
+| power at 75 MHz, fast corner | 16.4 mW (clock tree 1.43, flip-flops 1.56, logic 13.4) |
+| power at 75 MHz, slow corner | 11.4 mW (clock tree 1.00, flip-flops 1.04, logic 9.39) |
+| wall time on one core | 45 minutes (global routing 5, detailed routing with antenna repair 37) |
 
-These figures come from the controller at the commit before the last one, whose multiplier operand was still picked by a
-full state decode (build/rtl/flow). Global routing of the last one met setup with +0.05 ns.
+These figures come from build/rtl/flow2. An earlier run of the commit before, whose multiplier operand was still picked
+by a full state decode, missed setup by 0.45 ns at slow (build/rtl/flow).
 The flow still takes about as long as the previous controller's, most of it in detailed routing, so NUM_CORES is left
 at 1 in flow/config.mk and benches/flow.py. The logic's power at the default activity is an upper bound, because the
 inputs of the multiplier and the table ports change far less often than the timer assumes.
