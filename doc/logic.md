@@ -324,8 +324,8 @@ cells' functions. It knows nothing of the idle state, so it takes the gated cloc
 
 These figures come from build/rtl/flow2. An earlier run of the commit before, whose multiplier operand was still picked
 by a full state decode, missed setup by 0.45 ns at slow (build/rtl/flow).
-The flow still takes about as long as the previous controller's, most of it in detailed routing, so NUM_CORES is left
-at 1 in flow/config.mk and benches/flow.py. The logic's power at the default activity is an upper bound, because the
+The flow still takes about as long as the previous controller's, most of it in detailed routing on one thread, and
+NUM_CORES is still 1 in flow/config.mk and benches/flow.py. The logic's power at the default activity is an upper bound, because the
 inputs of the multiplier and the table ports change far less often than the timer assumes.
 
 ## 9 Limitations
