@@ -84,7 +84,7 @@ $(GDS): layout/seltrim_array.py | $(PYTHON)
 # committed plots, from runs of this tree
 plots: $(PYTHON)
 	cp $(RUNS).loop/spec/loop/tt/loop/lock_transient.png doc/lock_transient.png
-	$(PYTHON) benches/osc_plot.py doc/tuning_curves.png $(wildcard $(RUNS).osc/spec/osc/*/osc_points.txt)
+	$(PYTHON) benches/plots/tuning_curves.py doc/tuning_curves.png $(wildcard $(RUNS).osc/spec/osc/*/osc_points.txt)
 
 #------------------------------------------------------------------------------
 # Tests

@@ -12,8 +12,8 @@ class MeasureError(ValueError):
 
 from .waveform import average, average_power, column_key, read_wrdata  # noqa: E402
 from .edges import crossings  # noqa: E402
-from .loop import detector_errors, hold, settle, spur, start_error, worst_spur  # noqa: E402
-from .array import beta, mean_offsets, skew  # noqa: E402
+from .detector import detector_errors, hold, settle, spur, start_error, worst_spur  # noqa: E402
+from .skew import beta, mean_offsets, skew  # noqa: E402
 
 __all__ = [
     "MeasureError",

@@ -1,12 +1,12 @@
 # ------------------------------------------------------------------------------
-# array.py
+# skew.py
 # Skew and injection share of the four-core array
 # ------------------------------------------------------------------------------
 
 import numpy as np
 
 from . import MeasureError
-from .loop import edge_times
+from .detector import edge_times
 
 
 def nearest_offsets(times, edges, period, label):

@@ -126,7 +126,7 @@ def test_beta_refuses_missing_output_edges():
 
 
 # ------------------------------------------------------------------------------
-# Skew window of array_post.py
+# Skew window of skew_beta.py
 # ------------------------------------------------------------------------------
 
 ROOT       = Path(__file__).resolve().parents[1]
@@ -163,7 +163,7 @@ def write_run_a(path, offsets_in, offsets_out, last_edge=LAST_EDGE):
 
 
 def post_skew(folder):
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "array_post.py"), "--dir", str(folder),
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "post" / "skew_beta.py"), "--dir", str(folder),
                              "--skew-only"], capture_output=True, text=True, cwd=ROOT, timeout=120)
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     return result, {name: float(value) for name, value in figures.items()}

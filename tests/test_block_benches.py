@@ -33,9 +33,9 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10
 
 
 def run_bench(deck, cells, folder, params=None):
-    """Run benches/DECK with the stand-in CELLS in place of spice/; returns (exit code, figures, log)."""
+    """Run benches/decks/DECK with the stand-in CELLS in place of spice/; returns (exit code, figures, log)."""
     assert (KIT / "corners" / "tt.spice").is_file(), f"no SKY130 combined models under {KIT}"
-    lines = (ROOT / "benches" / deck).read_text().splitlines()
+    lines = (ROOT / "benches" / "decks" / deck).read_text().splitlines()
     body = [line for line in lines[1:] if not INCLUDE.match(line)]
     for name, value in (params or {}).items():
         pattern = re.compile(rf"^\.param\s+{name}\s*=.*$")
@@ -551,7 +551,7 @@ def test_osc_known_ring(tmp_path):
 
 def osc_bench():
     import importlib.util
-    spec = importlib.util.spec_from_file_location("osc_bench", ROOT / "benches" / "osc.py")
+    spec = importlib.util.spec_from_file_location("osc_bench", ROOT / "benches" / "commands" / "band_range.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
@@ -566,7 +566,7 @@ def osc_corner(monkeypatch, tmp_path, vdd="1.71", temp="125"):
 
 
 class FakeDecks:
-    """Records the decks that osc.py runs and answers with known figures."""
+    """Records the decks that band_range.py runs and answers with known figures."""
 
     def __init__(self, pump=None, rings=None, fail=()):
         self.calls, self.fail = [], fail
@@ -602,7 +602,7 @@ def test_osc_bench_prints_every_figure(monkeypatch, tmp_path, capsys):
     osc = osc_bench()
     osc_corner(monkeypatch, tmp_path)
     monkeypatch.setattr(osc, "simulate", FakeDecks())
-    monkeypatch.setattr(osc.sys, "argv", ["osc.py"])
+    monkeypatch.setattr(osc.sys, "argv", ["band_range.py"])
     assert osc.main() == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines == ["comp_lo_v = 0.21", "comp_hi_v = 1.63", "f_low_mhz = 251.5", "f_high_mhz = 612.25",
@@ -642,8 +642,8 @@ def test_osc_bench_refuses_rings_of_another_end(monkeypatch, tmp_path, rings, me
 
 def test_osc_bench_needs_its_corner(tmp_path):
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    done = subprocess.run(["python3", str(ROOT / "benches" / "osc.py")], cwd=tmp_path, env=environment,
-                          capture_output=True, text=True, timeout=60)
+    done = subprocess.run(["python3", str(ROOT / "benches" / "commands" / "band_range.py")], cwd=tmp_path,
+                          env=environment, capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
     assert "SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_TEMP not set" in done.stderr
     assert done.stdout == ""
@@ -658,10 +658,10 @@ def test_osc_bench_refuses_a_garbled_supply(monkeypatch, tmp_path):
 
 
 def test_osc_bench_sets_the_ring_range(monkeypatch, tmp_path):
-    # the real deck, prepared as osc.py prepares it, carries the range exactly
+    # the real deck, prepared as band_range.py prepares it, carries the range exactly
     osc = osc_bench()
     osc_corner(monkeypatch, tmp_path)
-    import decks
+    import deck_runner as decks
     deck = decks.prepare(osc.RING_DECK, tmp_path / "run", {"comp_lo": 0.201303, "comp_hi": 1.66383})
     lines = deck.read_text().splitlines()
     assert ".param comp_lo = 0.201303" in lines

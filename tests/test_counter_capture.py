@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_counter_check.py
+# test_counter_capture.py
 # Counter testbench figures on synthetic waveforms
 # ------------------------------------------------------------------------------
 
@@ -13,7 +13,7 @@ import numpy as np
 import pytest
 
 ROOT   = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "counter_check.py"
+SCRIPT = ROOT / "benches" / "post" / "counter_capture.py"
 VDD    = 1.8
 LEVEL  = 0.9
 RAMP   = 20e-12
@@ -24,7 +24,7 @@ FBN    = 0.2 * P
 WIRE   = 30e-12
 DIV    = 0.3 * P
 
-spec = importlib.util.spec_from_file_location("counter_check", SCRIPT)
+spec = importlib.util.spec_from_file_location("counter_capture", SCRIPT)
 check = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(check)
 
@@ -515,7 +515,7 @@ def test_missing_file_refused(tmp_path, name):
     result, figures = run_script("--dir", str(tmp_path))
     assert result.returncode == 1
     assert not figures
-    assert "counter_check:" in result.stderr
+    assert "counter_capture:" in result.stderr
 
 
 def test_netlist_from_the_environment(tmp_path):

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "post"))
 
 from fet_count import CountError, count, subcircuits  # noqa: E402
 
@@ -65,7 +65,7 @@ def test_open_subcircuit_fails():
 def test_script_prints_and_refuses(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(NETLIST)
-    script = [sys.executable, str(ROOT / "benches" / "fet_count.py")]
+    script = [sys.executable, str(ROOT / "benches" / "post" / "fet_count.py")]
 
     done = subprocess.run(script + ["top", "--netlist", str(netlist)], capture_output=True, text=True)
     assert done.returncode == 0, done.stderr

@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 
 ROOT   = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "flow.py"
+SCRIPT = ROOT / "benches" / "commands" / "logic_flow.py"
 CASES  = ROOT / "tests" / "cases" / "flow"
 
 spec = importlib.util.spec_from_file_location("flow", SCRIPT)

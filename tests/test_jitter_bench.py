@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-SPEC = importlib.util.spec_from_file_location("jitter_bench", ROOT / "benches" / "jitter.py")
+SPEC = importlib.util.spec_from_file_location("jitter_bench", ROOT / "benches" / "commands" / "jitter_budget.py")
 bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
 
@@ -265,7 +265,7 @@ def test_measure_needs_the_loop_params(tmp_path):
 
 
 def test_every_deck_param_that_measure_sets_exists():
-    decks = {name: (ROOT / "benches" / name).read_text() for name in
+    decks = {name: (ROOT / "benches" / "decks" / name).read_text() for name in
              ("isf.sp", "noise_ring.sp", "noise_v2i.sp", "noise_cp.sp", "noise_path.sp")}
     bench.replace_params(decks["isf.sp"], {"band": 1, "vctrl": 0.9, "qkick": 8e-15, "tring": 1.6e-9,
                                            "dvctrl": 0.02, "steps": 300})
@@ -278,7 +278,7 @@ def test_every_deck_param_that_measure_sets_exists():
 
 
 def test_plot_refuses_a_missing_or_garbled_run(tmp_path):
-    spec = importlib.util.spec_from_file_location("plot_noise", ROOT / "benches" / "plot_noise.py")
+    spec = importlib.util.spec_from_file_location("phase_noise", ROOT / "benches" / "plots" / "phase_noise.py")
     plot = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(plot)
     with pytest.raises(ValueError, match="no such file"):

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import (MeasureError, detector_errors, hold, settle, spur,  # noqa: E402
                      start_error, worst_spur)
-from measure.loop import window_edges  # noqa: E402
+from measure.detector import window_edges  # noqa: E402
 
 TREF = 1 / 75e6
 N    = 8

@@ -12,11 +12,11 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path[:0] = [str(ROOT), str(ROOT / "benches"), str(ROOT / "benches" / "cosim")]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "commands"), str(ROOT / "benches" / "cosim")]
 
 import build as cosim  # noqa: E402
-import loop as bench  # noqa: E402
-from decks import figures  # noqa: E402
+import closed_loop as bench  # noqa: E402
+from deck_runner import figures  # noqa: E402
 from model.params import example  # noqa: E402
 
 TREF = 1 / 75e6

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_modes_post.py
+# test_mode_starts.py
 # Mode judgement on synthetic array starts
 # ------------------------------------------------------------------------------
 
@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 ROOT   = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "modes_post.py"
+SCRIPT = ROOT / "benches" / "post" / "mode_starts.py"
 VDD    = 1.8
 PERIOD = 1 / 600e6
 CYCLES = 40

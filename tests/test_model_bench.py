@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SPEC = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+SPEC = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "commands" / "relock_jitter.py")
 bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
 
@@ -149,7 +149,7 @@ def test_loop_step_list_runs_compliance_before_the_rings(monkeypatch, tmp_path):
     monkeypatch.setattr(bench, "step", fake)
     steps = bench.Steps(tmp_path)
     bench.block_steps(steps, ["refin", "osc_points"])
-    assert "benches/compliance.sp" in bench.PIECES
+    assert "benches/decks/compliance.sp" in bench.PIECES
     assert [name for name, _ in fake.calls] == ["refin", "compliance", "osc_points"]
     assert fake.calls[2][1] == {"comp_lo": 0.21, "comp_hi": 1.63}
     assert steps.figures["osc_points"]["comp_hi_v"] == 1.63

@@ -11,9 +11,9 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "commands"))
 
-from decks import DeckError, faults, figures, prepare, simulate  # noqa: E402
+from deck_runner import DeckError, faults, figures, prepare, simulate  # noqa: E402
 
 needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 

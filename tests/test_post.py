@@ -88,7 +88,7 @@ def run(script, folder, *options, env=None):
     environment.pop("SIGNOFF_DIR", None)
     environment.update(env or {})
     where = ["--dir", str(folder)] if folder is not None else []
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / script), *where, *options],
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "post" / script), *where, *options],
                             capture_output=True, text=True, env=environment, cwd=ROOT, timeout=120)
     figures = {}
     for line in result.stdout.splitlines():
@@ -106,7 +106,7 @@ def garble(path, line_number, text):
 
 
 # ------------------------------------------------------------------------------
-# loop_post.py
+# lock_figures.py
 # ------------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
@@ -116,8 +116,8 @@ def loop_run(tmp_path_factory):
     return folder
 
 
-def test_loop_post_figures(loop_run):
-    result, figures = run("loop_post.py", loop_run, "--vdd", "1.8")
+def test_lock_figures_figures(loop_run):
+    result, figures = run("lock_figures.py", loop_run, "--vdd", "1.8")
     assert result.returncode == 0, result.stderr
     assert list(figures) == ["hold_ps", "start_err_ps", "settle_ns", "spur_dbc", "power_mw", "cycles"]
     assert figures["hold_ps"] == pytest.approx(400 * 0.6 ** 11, abs=0.01)
@@ -129,24 +129,24 @@ def test_loop_post_figures(loop_run):
     assert figures["cycles"] == 21
 
 
-def test_loop_post_folder_and_supply_from_environment(loop_run):
-    result, figures = run("loop_post.py", None, "--plot", str(loop_run / "lock.png"),
+def test_lock_figures_folder_and_supply_from_environment(loop_run):
+    result, figures = run("lock_figures.py", None, "--plot", str(loop_run / "lock.png"),
                           env={"SIGNOFF_VDD": "1.71", "SIGNOFF_DIR": str(loop_run)})
     assert result.returncode == 0, result.stderr
     assert figures["power_mw"] == pytest.approx(3.6 * 1.71 / 1.8, rel=1e-6)
     assert (loop_run / "lock.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 
-def test_loop_post_branch_spelling(tmp_path):
+def test_lock_figures_branch_spelling(tmp_path):
     write_wrdata(tmp_path / "loop.txt", loop_columns(current="vvdd#branch"))
-    result, figures = run("loop_post.py", tmp_path, "--vdd", "1.8")
+    result, figures = run("lock_figures.py", tmp_path, "--vdd", "1.8")
     assert result.returncode == 0, result.stderr
     assert figures["power_mw"] == pytest.approx(3.6, rel=1e-6)
 
 
-def test_loop_post_slip_in_hold_fails_but_keeps_figures(tmp_path):
+def test_lock_figures_slip_in_hold_fails_but_keeps_figures(tmp_path):
     write_wrdata(tmp_path / "loop.txt", loop_columns(drop_feedback=[17]))
-    result, figures = run("loop_post.py", tmp_path, "--vdd", "1.8")
+    result, figures = run("lock_figures.py", tmp_path, "--vdd", "1.8")
     assert result.returncode == 1
     assert "hold_ps: feedback slipped" in result.stderr
     assert "settle_ns not measured: never settled" in result.stderr
@@ -154,9 +154,9 @@ def test_loop_post_slip_in_hold_fails_but_keeps_figures(tmp_path):
     assert figures["power_mw"] == pytest.approx(3.6, rel=1e-6)
 
 
-def test_loop_post_unsettled_run_keeps_its_hold(tmp_path):
+def test_lock_figures_unsettled_run_keeps_its_hold(tmp_path):
     write_wrdata(tmp_path / "loop.txt", loop_columns(floor=60e-12))
-    result, figures = run("loop_post.py", tmp_path, "--vdd", "1.8")
+    result, figures = run("lock_figures.py", tmp_path, "--vdd", "1.8")
     assert result.returncode == 0, result.stderr
     assert "settle_ns not measured: never settled" in result.stderr
     assert "settle_ns" not in figures
@@ -167,44 +167,44 @@ def test_loop_post_unsettled_run_keeps_its_hold(tmp_path):
     ((), "no supply"),
     (("--vdd", "1.8", "--fref", "50e6"), "does not match --fref"),
 ])
-def test_loop_post_refuses_options(loop_run, options, message):
-    result, figures = run("loop_post.py", loop_run, *options)
+def test_lock_figures_refuses_options(loop_run, options, message):
+    result, figures = run("lock_figures.py", loop_run, *options)
     assert result.returncode != 0 and message in result.stderr
     assert figures == {}
 
 
-def test_loop_post_refuses_garbled_environment(loop_run):
-    result, figures = run("loop_post.py", loop_run, env={"SIGNOFF_VDD": "1.8V"})
+def test_lock_figures_refuses_garbled_environment(loop_run):
+    result, figures = run("lock_figures.py", loop_run, env={"SIGNOFF_VDD": "1.8V"})
     assert result.returncode != 0 and "not a number" in result.stderr
 
 
-def test_loop_post_refuses_garbled_file(tmp_path):
+def test_lock_figures_refuses_garbled_file(tmp_path):
     write_wrdata(tmp_path / "loop.txt", loop_columns())
     garble(tmp_path / "loop.txt", 100, "0.9O")
-    result, figures = run("loop_post.py", tmp_path, "--vdd", "1.8")
+    result, figures = run("lock_figures.py", tmp_path, "--vdd", "1.8")
     assert result.returncode != 0 and "loop.txt:100: non-numeric" in result.stderr
     assert figures == {}
 
 
-def test_loop_post_refuses_missing_file_and_column(tmp_path):
-    result, _ = run("loop_post.py", tmp_path, "--vdd", "1.8")
+def test_lock_figures_refuses_missing_file_and_column(tmp_path):
+    result, _ = run("lock_figures.py", tmp_path, "--vdd", "1.8")
     assert result.returncode != 0 and "no such file" in result.stderr
     columns = loop_columns()
     del columns["clk3"]
     write_wrdata(tmp_path / "loop.txt", columns)
-    result, _ = run("loop_post.py", tmp_path, "--vdd", "1.8")
+    result, _ = run("lock_figures.py", tmp_path, "--vdd", "1.8")
     assert result.returncode != 0 and "no column clk3" in result.stderr
 
 
-def test_loop_post_refuses_short_run(tmp_path):
+def test_lock_figures_refuses_short_run(tmp_path):
     write_wrdata(tmp_path / "loop.txt", loop_columns(references=11))
-    result, figures = run("loop_post.py", tmp_path, "--vdd", "1.8")
+    result, figures = run("lock_figures.py", tmp_path, "--vdd", "1.8")
     assert result.returncode != 0 and "11 detector comparisons" in result.stderr
     assert figures == {}
 
 
 # ------------------------------------------------------------------------------
-# array_post.py
+# skew_beta.py
 # ------------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
@@ -215,58 +215,58 @@ def array_run(tmp_path_factory):
     return folder
 
 
-def test_array_post_figures(array_run):
-    result, figures = run("array_post.py", None, env={"SIGNOFF_DIR": str(array_run)})
+def test_skew_beta_figures(array_run):
+    result, figures = run("skew_beta.py", None, env={"SIGNOFF_DIR": str(array_run)})
     assert result.returncode == 0, result.stderr
     assert figures["skew_ps"] == pytest.approx(9.0, abs=0.01)
     assert figures["beta"] == pytest.approx(0.25, abs=1e-3)
 
 
-def test_array_post_options(tmp_path):
+def test_skew_beta_options(tmp_path):
     write_wrdata(tmp_path / "array_a.txt", array_columns())
     write_wrdata(tmp_path / "array_b.txt", array_columns(step_edge=7, shares=(0.1, 0.1, 0.1, 0.1)))
-    result, figures = run("array_post.py", tmp_path, "--step-edge", "7", "--step-ps", "20")
+    result, figures = run("skew_beta.py", tmp_path, "--step-edge", "7", "--step-ps", "20")
     assert result.returncode == 0, result.stderr
     assert figures["beta"] == pytest.approx(0.1, abs=1e-3)
-    result, figures = run("array_post.py", tmp_path)
+    result, figures = run("skew_beta.py", tmp_path)
     assert result.returncode == 1 and "beta: reference edge 7" in result.stderr
     assert figures["skew_ps"] == pytest.approx(9.0, abs=0.01)
 
 
-def test_array_post_refuses_swapped_runs(array_run, tmp_path):
+def test_skew_beta_refuses_swapped_runs(array_run, tmp_path):
     (tmp_path / "array_a.txt").write_bytes((array_run / "array_b.txt").read_bytes())
     (tmp_path / "array_b.txt").write_bytes((array_run / "array_a.txt").read_bytes())
-    result, figures = run("array_post.py", tmp_path)
+    result, figures = run("skew_beta.py", tmp_path)
     assert result.returncode == 1 and "-20.00 ps" in result.stderr
     assert "beta" not in figures
 
 
-def test_array_post_refuses_garbled_and_missing(array_run, tmp_path):
+def test_skew_beta_refuses_garbled_and_missing(array_run, tmp_path):
     (tmp_path / "array_a.txt").write_bytes((array_run / "array_a.txt").read_bytes())
-    result, figures = run("array_post.py", tmp_path)
+    result, figures = run("skew_beta.py", tmp_path)
     assert result.returncode != 0 and "array_b.txt: no such file" in result.stderr
     assert figures == {}
     (tmp_path / "array_b.txt").write_bytes((array_run / "array_b.txt").read_bytes())
     garble(tmp_path / "array_b.txt", 50, "nan")
-    result, figures = run("array_post.py", tmp_path)
+    result, figures = run("skew_beta.py", tmp_path)
     assert result.returncode != 0 and "array_b.txt:50: non-numeric" in result.stderr
     assert figures == {}
 
 
-def test_array_post_skew_only(array_run, tmp_path):
+def test_skew_beta_skew_only(array_run, tmp_path):
     (tmp_path / "array_a.txt").write_bytes((array_run / "array_a.txt").read_bytes())
-    result, figures = run("array_post.py", tmp_path, "--skew-only")
+    result, figures = run("skew_beta.py", tmp_path, "--skew-only")
     assert result.returncode == 0, result.stderr
     assert figures == {"skew_ps": pytest.approx(9.0, abs=0.01)}
     assert "beta is not measured" in result.stderr
 
     # without the flag a missing run B is still an error
-    result, figures = run("array_post.py", tmp_path)
+    result, figures = run("skew_beta.py", tmp_path)
     assert result.returncode != 0 and "array_b.txt: no such file" in result.stderr
 
 
 # ------------------------------------------------------------------------------
-# loop_post.py: lock flag and phase step
+# lock_figures.py: lock flag and phase step
 # ------------------------------------------------------------------------------
 
 STEP_PS    = 150.0
@@ -310,50 +310,50 @@ def step_options(step_time):
 
 
 @pytest.mark.parametrize("response, expected", [(1.0, 0.0), (0.5, 50.0), (-1.0, 200.0), (2.0, 100.0)])
-def test_loop_post_step_against_model(tmp_path, response, expected):
+def test_lock_figures_step_against_model(tmp_path, response, expected):
     columns, step_time = stepped_columns(response)
     write_wrdata(tmp_path / "loop.txt", columns)
-    result, figures = run("loop_post.py", tmp_path, *step_options(step_time))
+    result, figures = run("lock_figures.py", tmp_path, *step_options(step_time))
     assert result.returncode == 0, result.stderr
     assert figures["step_pct"] == pytest.approx(expected, abs=0.5)
 
 
-def test_loop_post_window_ends_before_the_step(tmp_path):
+def test_lock_figures_window_ends_before_the_step(tmp_path):
     columns, step_time = stepped_columns()
     write_wrdata(tmp_path / "loop.txt", columns)
-    result, figures = run("loop_post.py", tmp_path, *step_options(step_time))
+    result, figures = run("lock_figures.py", tmp_path, *step_options(step_time))
     assert result.returncode == 0, result.stderr
     assert figures["hold_ps"] == pytest.approx(STATIC * 1e12, abs=0.05)
     assert figures["locked"] == 1
 
 
-def test_loop_post_lock_flag_low_at_end(tmp_path):
+def test_lock_figures_lock_flag_low_at_end(tmp_path):
     columns, step_time = stepped_columns(locked_end=0.0)
     write_wrdata(tmp_path / "loop.txt", columns)
-    result, figures = run("loop_post.py", tmp_path, *step_options(step_time))
+    result, figures = run("lock_figures.py", tmp_path, *step_options(step_time))
     assert result.returncode == 0, result.stderr
     assert figures["locked"] == 0
 
 
-def test_loop_post_step_refuses(tmp_path):
+def test_lock_figures_step_refuses(tmp_path):
     columns, step_time = stepped_columns()
     write_wrdata(tmp_path / "loop.txt", columns)
-    result, figures = run("loop_post.py", tmp_path, "--vdd", "1.8", "--step-time", repr(step_time))
+    result, figures = run("lock_figures.py", tmp_path, "--vdd", "1.8", "--step-time", repr(step_time))
     assert result.returncode != 0 and "together" in result.stderr and figures == {}
 
     # too few comparisons after the step: the figure is missing and the script fails
-    result, figures = run("loop_post.py", tmp_path, *step_options(step_time + 8 * TREF))
+    result, figures = run("lock_figures.py", tmp_path, *step_options(step_time + 8 * TREF))
     assert result.returncode != 0 and "step_pct:" in result.stderr and "step_pct" not in figures
 
     del columns["locked"]
     write_wrdata(tmp_path / "loop.txt", columns)
-    result, _ = run("loop_post.py", tmp_path, *step_options(step_time))
+    result, _ = run("lock_figures.py", tmp_path, *step_options(step_time))
     assert result.returncode != 0 and "no column locked" in result.stderr
 
 
 def test_lock_plot_marks_the_step(tmp_path):
-    sys.path.insert(0, str(ROOT / "benches"))
-    from plot_lock import draw_lock
+    sys.path.insert(0, str(ROOT / "benches" / "plots"))
+    from lock_transient import draw_lock
     time = np.linspace(0, 400e-9, 200)
     t_ref = np.arange(1, 30) * TREF
     error = 100e-12 * 0.7 ** np.arange(len(t_ref))

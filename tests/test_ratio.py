@@ -10,9 +10,9 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path[:0] = [str(ROOT), str(ROOT / "benches"), str(ROOT / "benches" / "cosim")]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "commands"), str(ROOT / "benches" / "cosim")]
 
-import ratio  # noqa: E402
+import ratio_change as ratio  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 VDD  = 1.8

@@ -11,10 +11,10 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "commands"), str(ROOT / "benches" / "post")]
 
-import static  # noqa: E402
-import static_post as post  # noqa: E402
+import static_error as static  # noqa: E402
+import static_figures as post  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from static_search import SearchError, search_params  # noqa: E402
 
@@ -442,7 +442,7 @@ def test_deck_takes_the_counter_start_and_step_command(tmp_path, monkeypatch, co
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     text = static.deck(tmp_path / "run", counter).read_text()
     assert "$PYTHON" not in text and "$SCRIPT" not in text and "$ROOT" not in text
-    assert f"shell {sys.executable} {ROOT / 'benches' / 'static.py'} step" in text
+    assert f"shell {sys.executable} {ROOT / 'benches' / 'commands' / 'static_error.py'} step" in text
     lines = text.splitlines()
     control = lines.index(".control")
     for line in static.COUNTER_START[counter]:

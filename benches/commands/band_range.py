@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# osc.py
+# band_range.py
 # Oscillator bench: compliance range, then ring runs
 # ------------------------------------------------------------------------------
 
@@ -9,14 +9,14 @@ import sys
 import time
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path[:0] = [str(ROOT / "benches")]
+ROOT = Path(__file__).resolve().parents[2]
+sys.path[:0] = [str(ROOT / "benches" / "commands")]
 
-from decks import DeckError, simulate  # noqa: E402
+from deck_runner import DeckError, simulate  # noqa: E402
 from pump_range import FIGURES, RangeError, check_end, ring_params  # noqa: E402
 
-PUMP_DECK = ROOT / "benches" / "compliance.sp"
-RING_DECK = ROOT / "benches" / "osc.sp"
+PUMP_DECK = ROOT / "benches" / "decks" / "compliance.sp"
+RING_DECK = ROOT / "benches" / "decks" / "osc.sp"
 
 RING_FIGURES = ["comp_lo_v", "comp_hi_v", "f_low_mhz", "f_high_mhz", "overlap_pct", "temp_used_c", "vsup_v"]
 

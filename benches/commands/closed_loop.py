@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# loop.py
+# closed_loop.py
 # Loop bench: whole transistor loop with the logic
 # ------------------------------------------------------------------------------
 
@@ -14,21 +14,21 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path[:0] = [str(ROOT), str(ROOT / "benches"), str(ROOT / "benches" / "cosim")]
+ROOT = Path(__file__).resolve().parents[2]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "commands"), str(ROOT / "benches" / "cosim")]
 
 import build as cosim  # noqa: E402
-from decks import DeckError, faults, figures as printed, prepare  # noqa: E402
+from deck_runner import DeckError, faults, figures as printed, prepare  # noqa: E402
 from measure import MeasureError, read_wrdata  # noqa: E402
 from model.fit import FitError  # noqa: E402
 from model.phase import release_run, worst_phase  # noqa: E402
 from model.start import table, trim_code  # noqa: E402
 
-SPEC = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+SPEC = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "commands" / "relock_jitter.py")
 model_bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(model_bench)
 
-DECK         = ROOT / "benches" / "loop.sp"
+DECK         = ROOT / "benches" / "decks" / "loop.sp"
 RATIO        = 8
 STEPS        = ["cp", "pfd", "refin", "osc_points", "array", "counter"]
 TEDGE        = 30e-9     # release edge before the starting phase offset
@@ -122,12 +122,13 @@ def vctrl_at(folder, when):
 
 
 def post(folder, vdd, settings, beta, g):
-    command = [sys.executable, str(ROOT / "benches" / "loop_post.py"), "--dir", str(folder), "--vdd", str(vdd),
-               "--start", repr(settings["first_compared"]), "--stop", repr(settings["tstep"]), "--locked",
+    command = [sys.executable, str(ROOT / "benches" / "post" / "lock_figures.py"), "--dir", str(folder),
+               "--vdd", str(vdd), "--start", repr(settings["first_compared"]),
+               "--stop", repr(settings["tstep"]), "--locked",
                "--step-time", repr(settings["tstep"]), "--step-ps", repr(settings["step_s"] * 1e12),
                "--beta", repr(beta), "--g", repr(g), "--plot", str(Path(folder) / "lock_transient.png")]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (Path(folder) / "loop_post.log").write_text(result.stdout + result.stderr)
+    (Path(folder) / "lock_figures.log").write_text(result.stdout + result.stderr)
     messages = result.stderr.strip().splitlines()
     if not result.returncode:
         for message in messages:

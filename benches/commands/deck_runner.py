@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# decks.py
+# deck_runner.py
 # Block decks run at a corner for command benches
 # ------------------------------------------------------------------------------
 
@@ -8,7 +8,7 @@ import re
 import subprocess
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$")

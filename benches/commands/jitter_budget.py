@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# jitter.py
+# jitter_budget.py
 # Noise sensitivities and device noise for the jitter budget
 # ------------------------------------------------------------------------------
 
@@ -15,14 +15,14 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, crossings, read_wrdata  # noqa: E402
 from model import jitter as budget_model  # noqa: E402
 from model.jitter import trapezoid  # noqa: E402
 
-BENCHES = Path(__file__).resolve().parent
+BENCHES = ROOT / "benches" / "decks"
 NODES   = ("m", "a", "o")
 CORES   = 4
 POINTS  = 24
@@ -585,7 +585,7 @@ def local_simulate(corner):
         folder.mkdir(parents=True, exist_ok=True)
         text = Path(deck).read_text()
         title, body = text.split("\n", 1)
-        body = re.sub(r"(?m)^\.include\s+\.\./spice/", f".include {ROOT}/spice/", body)
+        body = re.sub(r"(?m)^\.include\s+\.\./\.\./spice/", f".include {ROOT}/spice/", body)
         deck_text = title + "\n" + header(corner) + replace_params(body, params or {})
         (folder / "run.sp").write_text(deck_text)
         (folder / ".spiceinit").write_text(SPICEINIT)
@@ -626,11 +626,11 @@ def main():
             inputs = measure(local_simulate(arguments.corner), folder, params)
             figures = report(inputs)
     except (MeasureError, ValueError) as error:
-        print(f"jitter: {error}", file=sys.stderr)
+        print(f"jitter_budget: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"jitter: {arguments.corner}, {clock.time() - started:.0f} s, run in {folder}", file=sys.stderr)
+    print(f"jitter_budget: {arguments.corner}, {clock.time() - started:.0f} s, run in {folder}", file=sys.stderr)
     return 0
 
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# logic.py
+# logic_bench.py
 # Logic bench: cocotb cases and the reset test
 # ------------------------------------------------------------------------------
 import os
@@ -8,8 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT    = Path(__file__).resolve().parent.parent
-TESTS   = ROOT / "tests" / "logic"
+ROOT    = Path(__file__).resolve().parents[2]
+HARNESS = ROOT / "benches" / "logic"
 POINTS  = 4
 
 
@@ -18,8 +18,8 @@ def fail(message):
     sys.exit(1)
 
 
-sys.path[:0] = [str(ROOT), str(TESTS)]
-from figures import FigureError, results, unknown_bits  # noqa: E402
+sys.path[:0] = [str(ROOT), str(HARNESS)]
+from logic_figures import FigureError, results, unknown_bits  # noqa: E402
 from runner import RunnerError, in_venv, run_module, sources as rtl_sources  # noqa: E402
 
 
@@ -41,7 +41,7 @@ def run_reset(folder):
     image = folder / "reset.vvp"
     compile_log = subprocess.run(
         ["iverilog", "-g2012", "-o", str(image), "-s", "reset_tb", *map(str, rtl_sources()),
-         str(TESTS / "reset_tb.sv")], capture_output=True, text=True)
+         str(HARNESS / "reset_tb.sv")], capture_output=True, text=True)
     (folder / "reset_build.log").write_text(compile_log.stdout + compile_log.stderr)
     if compile_log.returncode != 0:
         fail(f"iverilog failed on the reset test; see {folder / 'reset_build.log'}")

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# flow.py
+# logic_flow.py
 # Logic through the stock OpenROAD flow
 # ------------------------------------------------------------------------------
 import os
@@ -10,7 +10,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT      = Path(__file__).resolve().parent.parent
+ROOT      = Path(__file__).resolve().parents[2]
 CONFIG    = ROOT / "flow" / "config.mk"
 DESIGN    = "seltrim_logic"
 PLATFORM  = "sky130hd"

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# logic_model.py
+# logic_relock.py
 # Relock sweep and cold start of the logic around the model
 # ------------------------------------------------------------------------------
 import argparse
@@ -8,18 +8,18 @@ import json
 import sys
 from pathlib import Path
 
-ROOT  = Path(__file__).resolve().parent.parent
-TESTS = ROOT / "tests" / "logic"
+ROOT    = Path(__file__).resolve().parents[2]
+HARNESS = ROOT / "benches" / "logic"
 KEYS  = ("relock_us", "relock_case", "relock_all", "coldstart_us", "cal_fail", "cycles")
 
 
 def fail(message):
-    print(f"logic_model: {message}", file=sys.stderr)
+    print(f"logic_relock: {message}", file=sys.stderr)
     sys.exit(1)
 
 
-sys.path[:0] = [str(ROOT), str(TESTS)]
-from figures import FigureError, results  # noqa: E402
+sys.path[:0] = [str(ROOT), str(HARNESS)]
+from logic_figures import FigureError, results  # noqa: E402
 from runner import RunnerError, in_venv, run_module  # noqa: E402
 from model.params import load  # noqa: E402
 
@@ -44,7 +44,7 @@ def main():
             fail(str(error))
 
     out = Path(args.out).resolve()
-    folder = Path(args.dir).resolve() if args.dir else out.parent / "logic_model"
+    folder = Path(args.dir).resolve() if args.dir else out.parent / "logic_relock"
     folder.mkdir(parents=True, exist_ok=True)
     if out.exists():
         out.unlink()

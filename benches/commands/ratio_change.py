@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# ratio.py
+# ratio_change.py
 # Ratio bench: 8 to 4 and back, output pulses
 # ------------------------------------------------------------------------------
 
@@ -12,11 +12,11 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path[:0] = [str(ROOT), str(ROOT / "benches"), str(ROOT / "benches" / "cosim")]
+ROOT = Path(__file__).resolve().parents[2]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "commands"), str(ROOT / "benches" / "cosim")]
 
-import loop as bench  # noqa: E402
-from decks import DeckError  # noqa: E402
+import closed_loop as bench  # noqa: E402
+from deck_runner import DeckError  # noqa: E402
 from measure import MeasureError, crossings, read_wrdata  # noqa: E402
 from model.fit import FitError, pump, tuning  # noqa: E402
 from model.params import example  # noqa: E402

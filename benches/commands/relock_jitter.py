@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# model.py
+# relock_jitter.py
 # Model bench: block decks, fit, logic and jitter
 # ------------------------------------------------------------------------------
 
@@ -14,10 +14,10 @@ import sys
 import time
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+ROOT = Path(__file__).resolve().parents[2]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "commands")]
 
-from decks import DeckError, figures as printed, simulate  # noqa: E402
+from deck_runner import DeckError, figures as printed, simulate  # noqa: E402
 from model.fit import F_REF, FitError, fit, opposite, pump, tuning  # noqa: E402
 from model.params import save, shape_ratio  # noqa: E402
 from model.release import feedback_figures  # noqa: E402
@@ -36,17 +36,20 @@ OPPOSITE = {
 
 # name, deck, post script and its arguments ({dir} is the run folder), figures the step must give
 STEPS = [
-    ("cp",         "benches/cp.sp",         None,                         ["icp_up_ua", "icp_dn_ua", "comp_lo_v", "comp_hi_v"]),
-    ("pfd",        "benches/pfd.sp",        None,                         ["reset_ps", "window_ps"]),
-    ("refin",      "benches/refin.sp",      None,                         ["trim_step_ps"]),
-    ("compliance", "benches/compliance.sp", None,                         ["comp_lo_v", "comp_hi_v", "temp_used_c", "vsup_v"]),
-    ("osc_points", "benches/osc_points.sp", None,                         ["comp_lo_v", "comp_hi_v", "f0_mhz", "f7_mhz",
-                                                                           "temp_used_c", "vsup_v"]),
-    ("array",      "benches/array.sp",      ["benches/array_post.py"],    ["beta"]),
-    ("counter",    "benches/counter.sp",    ["benches/counter_check.py", "--no-stop"],
-                                                                          ["capture_early", "capture_late"]),
-    ("release",    "model/release.sp",      ["model/release.py", "{dir}/release.txt"],
-                                                                          ["release_ps", "fbn_delay_ps"]),
+    ("cp",         "benches/decks/cp.sp",         None,                              ["icp_up_ua", "icp_dn_ua",
+                                                                                      "comp_lo_v", "comp_hi_v"]),
+    ("pfd",        "benches/decks/pfd.sp",        None,                              ["reset_ps", "window_ps"]),
+    ("refin",      "benches/decks/refin.sp",      None,                              ["trim_step_ps"]),
+    ("compliance", "benches/decks/compliance.sp", None,                              ["comp_lo_v", "comp_hi_v",
+                                                                                      "temp_used_c", "vsup_v"]),
+    ("osc_points", "benches/decks/osc_points.sp", None,                              ["comp_lo_v", "comp_hi_v",
+                                                                                      "f0_mhz", "f7_mhz",
+                                                                                      "temp_used_c", "vsup_v"]),
+    ("array",      "benches/decks/array.sp",      ["benches/post/skew_beta.py"],     ["beta"]),
+    ("counter",    "benches/decks/counter.sp",    ["benches/post/counter_capture.py", "--no-stop"],
+                                                                                     ["capture_early", "capture_late"]),
+    ("release",    "model/release.sp",            ["model/release.py", "{dir}/release.txt"],
+                                                                                     ["release_ps", "fbn_delay_ps"]),
 ]
 
 # deck parameters of the model's own runs: run B of the array for beta, and the
@@ -61,7 +64,7 @@ DECK_PARAMS = {
 NEEDS = {"osc_points": "compliance"}
 
 PIECES = [deck for _, deck, _, _ in STEPS] + [post[0] for _, _, post, _ in STEPS if post] + [
-    "benches/jitter.py", "model/jitter.py", "benches/logic_model.py"]
+    "benches/commands/jitter_budget.py", "model/jitter.py", "benches/commands/logic_relock.py"]
 
 
 class BenchError(RuntimeError):
@@ -194,17 +197,17 @@ def cf_from_netlist(netlist, folder):
 
 def logic(p_path, q_path, folder):
     out = Path(folder) / "logic_result.json"
-    command = [sys.executable, str(ROOT / "benches" / "logic_model.py"), "--params", str(p_path),
+    command = [sys.executable, str(ROOT / "benches" / "commands" / "logic_relock.py"), "--params", str(p_path),
                "--opposite", str(q_path), "--out", str(out), "--dir", str(Path(folder) / "logic")]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (Path(folder) / "logic_model.log").write_text(result.stdout + result.stderr)
+    (Path(folder) / "logic_relock.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         tail = "\n".join((result.stdout + result.stderr).splitlines()[-15:])
-        raise BenchError(f"benches/logic_model.py exited with {result.returncode}:\n{tail}")
+        raise BenchError(f"benches/commands/logic_relock.py exited with {result.returncode}:\n{tail}")
     try:
         data = json.loads(out.read_text())
     except (OSError, json.JSONDecodeError) as error:
-        raise BenchError(f"benches/logic_model.py left no readable {out.name}: {error}") from None
+        raise BenchError(f"benches/commands/logic_relock.py left no readable {out.name}: {error}") from None
     for key in ("relock_us", "coldstart_us", "cal_fail"):
         if not isinstance(data.get(key), (int, float)) or isinstance(data.get(key), bool):
             raise BenchError(f"{out.name} has no number {key}")
@@ -224,7 +227,7 @@ def loop_gain(figures, vctrl):
 
 def jitter_from_figures(figures, point, vdd, folder):
     """Jitter budget at the 600 MHz point from the pump, detector, array and tuning figures."""
-    import jitter as bench
+    import jitter_budget as bench
 
     band, vctrl = point
     g, icp = loop_gain(figures, vctrl)

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# static.py
+# static_error.py
 # Static error of the injected edge, before and after trim
 # ------------------------------------------------------------------------------
 
@@ -16,15 +16,15 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 
-sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "commands"), str(ROOT / "benches" / "post")]
 
-from decks import DeckError, faults, prepare  # noqa: E402
+from deck_runner import DeckError, faults, prepare  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from model.params import example, shape_ratio  # noqa: E402
-from static_post import (balance, delay, detector_errors, injections, latch_bracket, latch_readings,  # noqa: E402
-                         load, pump_steps, rising, settled, settled_error, slot_delay)
+from static_figures import (balance, delay, detector_errors, injections, latch_bracket, latch_readings,  # noqa: E402
+                            load, pump_steps, rising, settled, settled_error, slot_delay)
 from static_search import SearchError, run_search  # noqa: E402
 from runner import RunnerError, in_venv  # noqa: E402
 
@@ -50,7 +50,7 @@ MIN_DV      = 0.015
 # the locked runs put their first reference edge in this cycle
 LOCK_EDGE = 3e-9
 
-DECK    = ROOT / "benches" / "static.sp"
+DECK    = ROOT / "benches" / "decks" / "static.sp"
 RUNS    = ("free0", "free1", "mid", "trim")
 STAGES  = len(RUNS)
 

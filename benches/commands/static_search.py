@@ -10,9 +10,9 @@ import os
 import sys
 from pathlib import Path
 
-ROOT  = Path(__file__).resolve().parents[1]
-TESTS = ROOT / "tests" / "logic"
-sys.path[:0] = [str(ROOT), str(TESTS), str(ROOT / "benches")]
+ROOT    = Path(__file__).resolve().parents[2]
+HARNESS = ROOT / "benches" / "logic"
+sys.path[:0] = [str(ROOT), str(HARNESS), str(ROOT / "benches" / "commands")]
 
 from model.params import example  # noqa: E402
 from runner import RunnerError, run_module  # noqa: E402
@@ -48,7 +48,7 @@ def search_params(corner, offset_ps, step_ps):
 def run_search(corner, offset_ps, step_ps, folder):
     """The logic's code for a static offset and trim step; returns the result dict."""
     search_params(corner, offset_ps, step_ps)
-    from figures import FigureError, results
+    from logic_figures import FigureError, results
 
     folder = Path(folder).resolve()
     out = folder / "search.json"

@@ -3,10 +3,10 @@ seltrim array under injection
 * array.sp
 * Injected array at 600 MHz, steady and stepped reference
 *------------------------------------------------------------------------------
-.include ../spice/seltrim_core.spice
-.include ../spice/seltrim_array.spice
-.include ../spice/seltrim_v2i.spice
-.include ../spice/seltrim_outbuf.spice
+.include ../../spice/seltrim_core.spice
+.include ../../spice/seltrim_array.spice
+.include ../../spice/seltrim_v2i.spice
+.include ../../spice/seltrim_outbuf.spice
 
 * Reference 75 MHz, ring 600 MHz (N = 8). The window stays idle (inject = 0) while the
 * band and vctrl are searched. From rising edge 12 on, counted from 0, the reference is

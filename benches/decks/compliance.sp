@@ -3,8 +3,8 @@ seltrim pump compliance range for the model
 * compliance.sp
 * Pump compliance range on a held control voltage
 *------------------------------------------------------------------------------
-.include ../spice/seltrim_cp.spice
-.include ../spice/seltrim_v2i.spice
+.include ../../spice/seltrim_cp.spice
+.include ../../spice/seltrim_v2i.spice
 
 .option method=trap
 .option klu

@@ -3,13 +3,13 @@ Seltrim counter on the array: start hold, capture of a stepped reference, stoppe
 * counter.sp
 * Counter start and capture on the injected array
 *------------------------------------------------------------------------------
-.include ../spice/seltrim_core.spice
-.include ../spice/seltrim_array.spice
-.include ../spice/seltrim_counter.spice
-.include ../spice/seltrim_refin.spice
-.include ../spice/seltrim_pfd.spice
-.include ../spice/seltrim_v2i.spice
-.include ../spice/seltrim_outbuf.spice
+.include ../../spice/seltrim_core.spice
+.include ../../spice/seltrim_array.spice
+.include ../../spice/seltrim_counter.spice
+.include ../../spice/seltrim_refin.spice
+.include ../../spice/seltrim_pfd.spice
+.include ../../spice/seltrim_v2i.spice
+.include ../../spice/seltrim_outbuf.spice
 
 * Train A holds nfirst reference edges from tfirst (0 for no end), train B runs from
 * tsecond on. The values are the free run's, and .control moves the trains by alter.

@@ -4,8 +4,8 @@ Charge pump testbench
 * Pump currents, compliance, pulse charge and Cf
 *------------------------------------------------------------------------------
 
-.include ../spice/seltrim_cp.spice
-.include ../spice/seltrim_v2i.spice
+.include ../../spice/seltrim_cp.spice
+.include ../../spice/seltrim_v2i.spice
 
 .option method=trap
 

@@ -3,10 +3,10 @@ seltrim ring impulse sensitivity
 * isf.sp
 * Charge kicks on core 1 of the free-running array
 *------------------------------------------------------------------------------
-.include ../spice/seltrim_core.spice
-.include ../spice/seltrim_array.spice
-.include ../spice/seltrim_v2i.spice
-.include ../spice/seltrim_outbuf.spice
+.include ../../spice/seltrim_core.spice
+.include ../../spice/seltrim_array.spice
+.include ../../spice/seltrim_v2i.spice
+.include ../../spice/seltrim_outbuf.spice
 
 * The array runs free at band and vctrl. Core 1's nodes m, a and o take kicks of
 * qkick in turn, spacing ring periods apart. Each node's kick period is longer than

@@ -3,10 +3,10 @@ seltrim array mode starts
 * modes.sp
 * Free-running array from seeded mode starts
 *------------------------------------------------------------------------------
-.include ../spice/seltrim_core.spice
-.include ../spice/seltrim_array.spice
-.include ../spice/seltrim_v2i.spice
-.include ../spice/seltrim_outbuf.spice
+.include ../../spice/seltrim_core.spice
+.include ../../spice/seltrim_array.spice
+.include ../../spice/seltrim_v2i.spice
+.include ../../spice/seltrim_outbuf.spice
 
 * Band 1 at 0.92 V is the array's 600 MHz point at tt.
 .param vc=0.92 cycles=40

@@ -3,7 +3,7 @@ seltrim charge pump noise while on
 * noise_cp.sp
 * Pump output current noise with up and down both on
 *------------------------------------------------------------------------------
-.include ../spice/seltrim_cp.spice
+.include ../../spice/seltrim_cp.spice
 
 .param vctrl=0.9
 

@@ -3,9 +3,9 @@ seltrim reference path and output buffer noise
 * noise_path.sp
 * Edge times and stage noise of refin and outbuf
 *------------------------------------------------------------------------------
-.include ../spice/seltrim_refin.spice
-.include ../spice/seltrim_pfd.spice
-.include ../spice/seltrim_outbuf.spice
+.include ../../spice/seltrim_refin.spice
+.include ../../spice/seltrim_pfd.spice
+.include ../../spice/seltrim_outbuf.spice
 
 .param tref=13.3333n
 .option method=trap

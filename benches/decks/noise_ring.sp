@@ -3,7 +3,7 @@ seltrim ring stage noise
 * noise_ring.sp
 * Stage current noise at points of the ring cycle
 *------------------------------------------------------------------------------
-.include ../spice/seltrim_core.spice
+.include ../../spice/seltrim_core.spice
 
 * Node voltages of core 1 at 24 phases of the free-running cycle, with the core's
 * bias current ib. The values below are placeholders that the jitter bench replaces.

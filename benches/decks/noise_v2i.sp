@@ -3,8 +3,8 @@ seltrim V-to-I output noise
 * noise_v2i.sp
 * Mean starving current noise into the four cores
 *------------------------------------------------------------------------------
-.include ../spice/seltrim_v2i.spice
-.include ../spice/seltrim_core.spice
+.include ../../spice/seltrim_v2i.spice
+.include ../../spice/seltrim_core.spice
 
 .param vctrl=0.9 band=1
 

@@ -3,10 +3,10 @@ seltrim oscillator tuning curves
 * osc.sp
 * Array free-running frequency over bands and control voltage
 *------------------------------------------------------------------------------
-.include ../spice/seltrim_core.spice
-.include ../spice/seltrim_array.spice
-.include ../spice/seltrim_v2i.spice
-.include ../spice/seltrim_outbuf.spice
+.include ../../spice/seltrim_core.spice
+.include ../../spice/seltrim_array.spice
+.include ../../spice/seltrim_v2i.spice
+.include ../../spice/seltrim_outbuf.spice
 
 .option method=trap
 

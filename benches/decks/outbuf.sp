@@ -3,7 +3,7 @@ seltrim output buffers at 600 MHz
 * outbuf.sp
 * Delay spread, power and input load of the buffer
 *------------------------------------------------------------------------------
-.include ../spice/seltrim_outbuf.spice
+.include ../../spice/seltrim_outbuf.spice
 
 * Sixteen buffers on identical tap edges. The 20-80 % edges of a ring tap at 600 MHz
 * are about 310 ps rising and 350 ps falling (array bench, tt), so the source ramps take

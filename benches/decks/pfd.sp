@@ -4,7 +4,7 @@ pfd phase error sweep testbench
 * Gain, reset pulse, lock window and clears of seltrim_pfd
 *------------------------------------------------------------------------------
 
-.include ../spice/seltrim_pfd.spice
+.include ../../spice/seltrim_pfd.spice
 
 .option method=trap
 .param err=0 enon=1 refon=1 misson=0

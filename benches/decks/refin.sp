@@ -4,8 +4,8 @@ refin trim delay testbench
 * Branch delays and trim code sweep of seltrim_refin
 *------------------------------------------------------------------------------
 
-.include ../spice/seltrim_refin.spice
-.include ../spice/seltrim_pfd.spice
+.include ../../spice/seltrim_refin.spice
+.include ../../spice/seltrim_pfd.spice
 
 .option method=trap
 .param b0=0 b1=0 b2=0 b3=0 b4=1

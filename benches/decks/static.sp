@@ -8,7 +8,7 @@ Seltrim static error of the injected edge at N = 8, before and after trim
 *------------------------------------------------------------------------------
 * Settings
 *------------------------------------------------------------------------------
-* Every run of the control section below takes these from static.py through
+* Every run of the control section below takes these from static_error.py through
 * next.raw, so the values here only have to parse.
 * band (b2 b1 b0), trim code (t4 .. t0)
 .param bb0 = 1
@@ -98,7 +98,7 @@ crc3 rc3 0 10f
 clate late 0 10f
 
 * Filter at its lock voltage and the four rings in phase. The counter's own
-* start lines are added by static.py, which keeps them for each counter.
+* start lines are added by static_error.py, which keeps them for each counter.
 .ic v(xtop.vctrl) = {vic} v(xtop.vctrl_v2i) = {vic}
 .ic v(xtop.xarray.m1) = {vdd} v(xtop.xarray.a1) = 0 v(xtop.o1) = 0
 .ic v(xtop.xarray.m2) = {vdd} v(xtop.xarray.a2) = 0 v(xtop.o2) = 0
@@ -118,7 +118,7 @@ clate late 0 10f
 *------------------------------------------------------------------------------
 * Runs
 *------------------------------------------------------------------------------
-* Four runs, each set by static.py: two short free-running points for the
+* Four runs, each set by static_error.py: two short free-running points for the
 * lock voltage and the trim step, then the locked loop at the middle code and
 * at the code that the logic's search returns. alterparam and reset keep the
 * mismatch sample, so all four see the same circuit.

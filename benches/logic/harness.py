@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 
 from cocotb.triggers import Timer
 
-from figures import gray
+from logic_figures import gray
 from model.loop import Loop
 
 PERIOD_PS = 13333

@@ -8,7 +8,7 @@ import math
 
 import cocotb
 
-from figures import LOCK_PS, ratio_walk, settle
+from logic_figures import LOCK_PS, ratio_walk, settle
 from harness import CONTROL, LOCK_COUNT, RATIO, STATUS, TRIM, Bench
 from model.params import example
 

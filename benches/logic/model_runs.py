@@ -8,7 +8,7 @@ import os
 
 import cocotb
 
-from figures import ratio_walk, settle
+from logic_figures import ratio_walk, settle
 from harness import RATIO, STATUS, Bench
 from model.params import load
 

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# plot_noise.py
+# phase_noise.py
 # Phase noise by source from a jitter run
 # ------------------------------------------------------------------------------
 
@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from model import jitter  # noqa: E402
@@ -22,7 +22,7 @@ LABELS = {"ring": "ring cores", "v2i": "V-to-I", "pump": "charge pump", "ref": "
 def load(folder):
     path = Path(folder) / "jitter_inputs.json"
     if not path.is_file():
-        raise ValueError(f"{path}: no such file (run benches/jitter.py first)")
+        raise ValueError(f"{path}: no such file (run benches/commands/jitter_budget.py first)")
     try:
         inputs = json.loads(path.read_text())
     except json.JSONDecodeError as error:
@@ -41,7 +41,7 @@ def main():
     try:
         inputs = load(arguments.folder)
     except ValueError as error:
-        print(f"plot_noise: {error}", file=sys.stderr)
+        print(f"phase_noise: {error}", file=sys.stderr)
         return 1
 
     import matplotlib

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# osc_plot.py
+# tuning_curves.py
 # Tuning curves from oscillator bench point files
 # ------------------------------------------------------------------------------
 """Draw f(vctrl) for every band from one or more osc_points.txt files.
 
-usage: osc_plot.py OUTPUT.png POINTS.txt [POINTS.txt ...]
+usage: tuning_curves.py OUTPUT.png POINTS.txt [POINTS.txt ...]
 Each points file may be given as LABEL=PATH to name its curves in the legend.
 """
 
@@ -62,7 +62,7 @@ def main(argv):
         try:
             sets.append((label or path.parent.name or path.stem, read_points(path)))
         except ValueError as error:
-            sys.exit(f"osc_plot: {error}")
+            sys.exit(f"tuning_curves: {error}")
 
     # one colour per band, one line style per file
     styles = ["-", "--", ":", "-."]

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# counter_check.py
+# counter_capture.py
 # Start, capture and stop figures of the counter testbench
 # ------------------------------------------------------------------------------
 import argparse
@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from measure.waveform import MeasureError, column_key, read_wrdata  # noqa: E402
 
 DIVIDE   = 4
@@ -501,10 +501,10 @@ def main(argv=None):
             stop = sweep = None
         found = figures(free, points, stop, sweep)
     except CheckError as error:
-        print("counter_check: %s" % error, file=sys.stderr)
+        print("counter_capture: %s" % error, file=sys.stderr)
         return 1
     if stop is None:
-        print("counter_check: the stop run and the early/late sweep were not made (--no-stop), so their "
+        print("counter_capture: the stop run and the early/late sweep were not made (--no-stop), so their "
               "figures are not given", file=sys.stderr)
     found["counter_fets"] = fets
     for name, value in found.items():

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# loop_post.py
+# lock_figures.py
 # Lock, spur and power figures of the closed loop
 # ------------------------------------------------------------------------------
 
@@ -11,13 +11,14 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parents[2]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "plots")]
 
 from model.phase import step_response  # noqa: E402
 
 from measure import (MeasureError, average_power, crossings, detector_errors,  # noqa: E402
                      hold, read_wrdata, settle, start_error, worst_spur)
-from measure.loop import window_edges  # noqa: E402
+from measure.detector import window_edges  # noqa: E402
 
 OUTPUTS    = ("clk1", "clk2", "clk3", "clk4")
 COLUMNS    = ("ref_pfd", "fbn", *OUTPUTS, "vctrl", "i(vvdd)")
@@ -129,7 +130,7 @@ def main(argv=None):
             raise MeasureError(f"{len(usable)} reference edges, {WINDOW + 1} needed for the window")
         start, stop = usable[-WINDOW - 1], usable[-1]
     except MeasureError as problem:
-        print(f"loop_post: {problem}", file=sys.stderr)
+        print(f"lock_figures: {problem}", file=sys.stderr)
         return 1
 
     # figures, each on its own so one failure loses none of the others
@@ -167,16 +168,16 @@ def main(argv=None):
 
     if args.plot is not None:
         try:
-            from plot_lock import draw_lock
+            from lock_transient import draw_lock
             draw_lock(args.plot, time, data["vctrl"], t_all, error_all, args.settle_ps * 1e-12,
                       step_time=args.step_time)
         except (ImportError, OSError, ValueError) as problem:
             failures.append(f"plot: {problem}")
 
     for note in notes:
-        print(f"loop_post: {note}", file=sys.stderr)
+        print(f"lock_figures: {note}", file=sys.stderr)
     for failure in failures:
-        print(f"loop_post: {failure}", file=sys.stderr)
+        print(f"lock_figures: {failure}", file=sys.stderr)
     return 1 if failures else 0
 
 

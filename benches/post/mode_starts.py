@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# modes_post.py
+# mode_starts.py
 # Array mode at the end of each start
 # ------------------------------------------------------------------------------
 
@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from measure import MeasureError, crossings, read_wrdata  # noqa: E402
 
@@ -133,7 +133,7 @@ def main(argv=None):
             else:
                 results.append(result)
     except MeasureError as problem:
-        print(f"modes_post: {problem}", file=sys.stderr)
+        print(f"mode_starts: {problem}", file=sys.stderr)
         return 1
 
     for number, result in enumerate(results, start=1):
@@ -151,11 +151,11 @@ def main(argv=None):
     if finals:
         print(f"final_phase_deg = {max(finals) * 360:.6g}")
     else:
-        print("modes_post: no start ended with every core running, so no final phase", file=sys.stderr)
+        print("mode_starts: no start ended with every core running, so no final phase", file=sys.stderr)
     if decays:
         print(f"decay_per_cycle = {max(decays):.6g}")
     else:
-        print(f"modes_post: no start left the in-phase mode by more than {FLOOR} of a period, "
+        print(f"mode_starts: no start left the in-phase mode by more than {FLOOR} of a period, "
               "so no decay", file=sys.stderr)
     return 0
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# array_post.py
+# skew_beta.py
 # Skew and beta of the injected array
 # ------------------------------------------------------------------------------
 
@@ -9,7 +9,7 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from measure import MeasureError, beta, crossings, read_wrdata, skew  # noqa: E402
 
@@ -48,7 +48,7 @@ def main(argv=None):
         if not args.skew_only:
             ref_b, outputs_b = rising_edges(args.dir / "array_b.txt")
     except MeasureError as problem:
-        print(f"array_post: {problem}", file=sys.stderr)
+        print(f"skew_beta: {problem}", file=sys.stderr)
         return 1
 
     # reference cycle k runs from rising edge k of ref_inj to edge k + 1
@@ -62,7 +62,7 @@ def main(argv=None):
     except MeasureError as problem:
         failures.append(f"skew_ps: {problem}")
     if args.skew_only:
-        print("array_post: run B was not made, so beta is not measured", file=sys.stderr)
+        print("skew_beta: run B was not made, so beta is not measured", file=sys.stderr)
     else:
         try:
             figures["beta"] = beta(ref_a, ref_b, outputs_a, outputs_b,
@@ -73,7 +73,7 @@ def main(argv=None):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for failure in failures:
-        print(f"array_post: {failure}", file=sys.stderr)
+        print(f"skew_beta: {failure}", file=sys.stderr)
     return 1 if failures else 0
 
 

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# static_post.py
+# static_figures.py
 # Injected-edge error, latch readings and ring timing
 # ------------------------------------------------------------------------------
 
@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 sys.path[:0] = [str(ROOT)]
 
 from measure import MeasureError, crossings, read_wrdata  # noqa: E402

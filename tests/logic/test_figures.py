@@ -9,9 +9,9 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches" / "logic"))
 
-from figures import FigureError, gray, ratio_walk, results, settle, unknown_bits  # noqa: E402
+from logic_figures import FigureError, gray, ratio_walk, results, settle, unknown_bits  # noqa: E402
 
 NAN = math.nan
 

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 ROOT  = Path(__file__).resolve().parents[2]
-MODEL = ROOT / "benches" / "logic_model.py"
+MODEL = ROOT / "benches" / "commands" / "logic_relock.py"
 
 
 def run_model(tmp_path, params, opposite):

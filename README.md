@@ -68,16 +68,16 @@ their reasons.
 | modes | no bad start | 0 of 4 starts in every sample | modes bench, four mismatch samples a corner | met |
 | modes_drawn | no bad start | 0 at tt, ss and ff | signoff/array.toml, the extracted array alone | met (SIGNOFF PASS) |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 10 cases, 0 unknown bits | 0 failures in 23 cases, 0 unknown bits (24 cases with the logic of the commit that follows it) | logic bench (cocotb and Icarus around the model) | met |
-| flow_drc, flow_antenna, flow_setup, flow_hold | 0, 0, at least 0 ns, at least 0 ns | 0, 0, +0.15 ns at slow, +0.12 ns at fast (7444 cells, 70,048 um2) | logic flow (benches/flow.py), `signoff sim` on this commit's logic, 58 minutes on one core | met |
+| flow_drc, flow_antenna, flow_setup, flow_hold | 0, 0, at least 0 ns, at least 0 ns | 0, 0, +0.15 ns at slow, +0.12 ns at fast (7444 cells, 70,048 um2) | logic flow (benches/commands/logic_flow.py), `signoff sim` on this commit's logic, 58 minutes on one core | met |
 
 The loop bench starts from the model's preset band and tap for N = 8 (band 1, tap 35 at tt) and from the model's
 worst starting phase, which the counter's hold makes flat over a ring period, so phase 0 is taken. The lock
 transient is drawn in doc/lock_transient.png (loop bench at tt from `make` in a clean clone of d348895, array
 extracted), the tuning curves in doc/tuning_curves.png (osc bench at tt and ff at -40 C and ss at 125 C, CI run of
 d348895, array extracted) and
-the phase noise by source in doc/phase_noise.png (benches/jitter.py at tt, build/jitter/tt2, with the first loop's
-beta and g). The block figures, the crossings and the simulation rate, CI's wall time and core-minutes are in
-doc/datasheet.md and doc/runs.md.
+the phase noise by source in doc/phase_noise.png (benches/commands/jitter_budget.py at tt, build/jitter/tt2, with the
+first loop's beta and g). The block figures, the crossings and the simulation rate, CI's wall time and core-minutes are
+in doc/datasheet.md and doc/runs.md.
 
 ## 3 Use
 

@@ -225,14 +225,14 @@ The cases are listed below.
 | relock_never | leakage beyond the pump after lock: one band search, then cal_fail with the band held and no further retry (DR-8) |
 | registers | reset values, lock count, trim override (checked 12 cycles after the write, as the code slews), a refused ratio, enable off and on |
 
-The reset test (tests/logic/reset_tb.sv) asserts reset before the first clock edge, holds it for 100 ns with both
+The reset test (benches/logic/reset_tb.sv) asserts reset before the first clock edge, holds it for 100 ns with both
 clocks running, releases it and samples every output at four points. It counts the output bits that are x or z.
 
-benches/logic.py runs the cases and the reset test and prints cases, failures and reset_x for the logic rows. A case
-that fails is reported by name and counted in failures. benches/logic_model.py runs the same harness for the model
-bench: a cold start with the model at the opposite temperature and supply end, a retune, the 20 ratio changes from 16
-starting phases each (the model's phase nudged by k/16 of a ring period before each write), and a cold start at the
-corner alone.
+benches/commands/logic_bench.py runs the cases and the reset test and prints cases, failures and reset_x for the logic
+rows. A case that fails is reported by name and counted in failures. benches/commands/logic_relock.py runs the same
+harness for the model bench: a cold start with the model at the opposite temperature and supply end, a retune, the 20
+ratio changes from 16 starting phases each (the model's phase nudged by k/16 of a ring period before each write), and a
+cold start at the corner alone.
 
 ## 8 Results
 
@@ -253,10 +253,11 @@ extracted array at each corner's own end, with the band table taken at the oppos
 | synthesis | 7140 generic cells | `yosys -p "read_slang rtl/*.sv --top seltrim_logic; synth -top seltrim_logic"` |
 | lint | no warning | `verilator --lint-only -Wall rtl/*.sv --top-module seltrim_logic` |
 
-The model runs (`benches/logic_model.py` on the params.json and params_far.json that the model bench wrote at each
-corner, build/coord/int/model2_CORNER, 21 to 29 s wall each) give the figures below. The logic before the rules of section 5 on the smaller slope toward the middle,
-the interpolating secant, the 4-count secant and the whole first-visit drift is given for comparison. Each relock
-sweep holds 320 ratio changes, and a relock ends when the detector error stays within 50 ps for 32 cycles.
+The model runs (`benches/commands/logic_relock.py` on the params.json and params_far.json that the model bench wrote at
+each corner, build/coord/int/model2_CORNER, 21 to 29 s wall each) give the figures below. The logic before the rules of
+section 5 on the smaller slope toward the middle, the interpolating secant, the 4-count secant and the whole first-visit
+drift is given for comparison. Each relock sweep holds 320 ratio changes, and a relock ends when the detector error
+stays within 50 ps for 32 cycles.
 
 | Corner | Worst relock | Relocks ended | Cold start | Before: worst relock, ended, cold start |
 |---|---|---|---|---|

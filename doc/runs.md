@@ -1,6 +1,7 @@
 # Seltrim runs
 
-This page records the runs that set the budgets of the whole-loop benches, and the wall time of CI.
+This page records the runs that set the budgets of the whole-loop benches, and the wall time of CI. The benches have
+since moved into benches/decks, commands, post, plots and logic, so older sections name the files as they then were.
 
 ## 1 Simulation rate of the whole loop
 
