@@ -13,7 +13,7 @@ class MeasureError(ValueError):
 from .waveform import average, average_power, column_key, read_wrdata  # noqa: E402
 from .edges import crossings  # noqa: E402
 from .detector import detector_errors, hold, settle, spur, start_error, worst_spur  # noqa: E402
-from .skew import beta, mean_offsets, skew  # noqa: E402
+from .core_phases import beta, mean_offsets, skew  # noqa: E402
 
 __all__ = [
     "MeasureError",
