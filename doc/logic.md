@@ -243,14 +243,14 @@ The cases are listed below.
 | gated_reference_stopped | reference stopped while the clock is gated: lor and not locked at the pins and in STATUS, enables off, start and relock within 1.5 us on return (RD-2) |
 | gated_lock_lost | the ring steps 10 % slow while the clock is gated: the monitor sees the loss of lock, wakes the sequencer, and a start locks again (RD-2) |
 
-The reset test (tests/logic/reset_tb.sv) asserts reset before the first clock edge, holds it with both clocks running
+The reset test (benches/logic/reset_tb.sv) asserts reset before the first clock edge, holds it with both clocks running
 and releases it at a seeded phase against ref_clk, with div at a seeded period (0.7 to 1.5 times the reference) and
 phase. It samples every output at four points and prints whether bias_en has risen 50 cycles after the release.
-benches/logic.py runs it at eight seeds and counts the output bits that are x or z (reset_x) and the runs that never
+benches/commands/logic_bench.py runs it at eight seeds and counts the output bits that are x or z (reset_x) and the runs that never
 started (reset_stuck).
 
-benches/logic.py runs the cases and the reset test and prints cases, failures, reset_x and reset_stuck. A case
-that fails is reported by name and counted in failures. benches/logic_model.py runs the same harness for the model
+benches/commands/logic_bench.py runs the cases and the reset test and prints cases, failures, reset_x and reset_stuck. A case
+that fails is reported by name and counted in failures. benches/commands/logic_relock.py runs the same harness for the model
 bench: a cold start with the model at the opposite temperature and supply end, a retune, the 20 ratio changes from 16
 starting phases each (the model's phase nudged by k/16 of a ring period before each write), and a cold start at the
 corner alone.
@@ -293,7 +293,7 @@ sequencer.
 | whole logic, by module | 3679 | 242 | 7184, 829 |
 | whole logic, flattened | 3715 | 243 | 7140, 828 |
 
-The model runs (`benches/logic_model.py` on the params.json and params_far.json that the model bench wrote at each
+The model runs (`benches/commands/logic_relock.py` on the params.json and params_far.json that the model bench wrote at each
 corner, build/ref/model_CORNER, about 25 s wall each) give the figures below, with those of the controller before this
 one. Each relock sweep holds 320 ratio changes, and a relock ends when the detector error stays within 50 ps for 32
 cycles.
