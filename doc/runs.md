@@ -613,3 +613,70 @@ The first draft merged bits 0 and 1 only and kept zero on the true outputs, thro
 (build/ctr/unit, the counter's schematic with a driven 1.41 GHz tap at tt) s0 then fell 214 ps after the clock against
 70 ps, z rose 140 ps later and div never rose at N = 4. Zero from the stored complements, with a 2 um pull-up in each
 flip-flop's last stage, gave div periods of exactly 4 and 8 ring periods at tt and ff on the same deck.
+
+## 14 Controller, layout script and faults
+
+### 14.1 Controller
+
+The controller was cut from 7,140 generic cells and 828 flip-flops to 3,715 and 243 (`yosys -p "read_slang rtl/*.sv
+--top seltrim_logic; synth -top seltrim_logic; stat"`), with every function kept. It is still over the plan's 2,000
+cells and 200 flip-flops, and doc/logic.md, sections 8 and 9, gives the sizes by module and where the rest goes. The
+logic bench holds 28 cases (24 before), all passing. The model runs below use the parameters that the model bench
+fitted on the extracted array at each corner (build/ref/model_CORNER, commit 7352f44's blocks) with
+benches/commands/logic_relock.py.
+
+| Corner | Relock before / after (us) | Cold start before / after (us) |
+|---|---|---|
+| tt | 1.29 / 1.25 | 7.47 / 6.95 |
+| ss | 1.47 / 1.47 | 8.81 / 8.15 |
+| ff | 1.44 / 1.44 | 7.40 / 6.88 |
+
+The flow (`signoff sim signoff/seltrim.toml flow -j 1`, build/rtl/flow2, one core) gave drc 0, antenna 0, setup
++0.07 ns at slow, hold +0.13 ns at fast, 4003 cells and 32,836 um2 in 45 minutes, most of it in detailed routing.
+
+The new logic was run inside the transistor loop on the extracted array before the house was reorganised, in a
+clone of commit 12a13a4 with the 294-FET counter (build/v_* under that clone):
+
+| Bench | Corner | Figures | Before (CI run of d348895) |
+|---|---|---|---|
+| loop | ss | hold 59.8 ps, locked 1, spur -26.4 dBc, step 20.8 %, band 0, tap 42 | hold 59.8 ps, locked 1, -26.4 dBc, 20.6 % |
+| ratio | tt | min_pulse_pct 89.5 % | 88.7 % |
+| static | tt | 3.2 ps at code 27, and 0.6 ps at code 24 in the first mismatch sample | 3.2 ps at code 27 |
+
+### 14.2 Layout script
+
+layout/seltrim_array.py now writes the core's devices and tracks from tables, with no track planner, column
+allocator or general device generator. It draws exactly the same GDS as before: an XOR of every layer and label on
+the array and on the core alone is empty, and the extracted netlists of the two are byte-identical. The figures
+below come from `signoff run signoff/array.toml` before and after (build/lay/before_signoff and
+build/lay/after_signoff, extracted).
+
+| Figure | Before | After |
+|---|---|---|
+| Script lines (without blank lines) | 766 (648) | 584 (494) |
+| DRC, KLayout deck and Magic | 0 and 0 | 0 and 0 |
+| LVS | 176 devices and 16 ports match | same |
+| Wiring from extraction | 1945 fF | 1945 fF |
+| Ring-node load in the core alone, m / a / o | 22.07 / 19.21 / 20.13 fF | same |
+| modes_drawn at tt / ss / ff | 0 / 0 / 0 bad starts | same |
+
+### 14.3 Faults
+
+The band-bank fault now reverses the band switches' gate tracks in the layout script. LVS of the drawn array catches
+it (signoff/array.toml, fault band_bank_wiring_lvs), and signoff sim of the osc bench on a patched copy gave the
+overlaps below (build/lay/fault_osc_*, extracted array).
+
+| Corner | band_overlap, patched | band_overlap, as drawn |
+|---|---|---|
+| ss 125 C | 6.24 % | 59.22 % |
+| ss -40 C | 38.31 % | 115.06 % |
+| tt 125 C | 13.43 % | 63.48 % |
+| tt -40 C | 40.99 % | 110.31 % |
+| ff 125 C | 19.79 % | not run |
+| ff -40 C | 50.92 % | not run |
+
+The pump fault reran the model bench at every corner (8 to 16 minutes a run) for cold_start. It now draws the pump's
+up source at minimum length, which narrows the compliance range, and is aimed at range_high on the osc bench (about
+3 minutes a run). signoff sim of the osc bench at ss on a patched copy (build/pf/a, extracted array) gave a
+compliance range of 0.640 to 0.998 V against 0.229 to 1.603 V, range_high 572.4 MHz and band_overlap 7.5 % at
+125 C.
