@@ -62,8 +62,3 @@ export DETAILED_ROUTE_ARGS = -no_pin_access -verbose 1 -drc_report_iter_step 5
 # The stock antenna repair would route its diodes with the same arguments.
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 export POST_DETAIL_ROUTE_TCL        = $(FLOW_DIR)/antenna.tcl
-
-#------------------------------------------------------------------------------
-# Run
-#------------------------------------------------------------------------------
-export NUM_CORES          = 1

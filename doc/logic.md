@@ -304,7 +304,7 @@ cycles.
 | ss | 1.47 us (8 to 4, phase 0) | 320 | 8.15 us | 1.47 us (4 to 5, phase 0), 8.81 us |
 | ff | 1.44 us (4 to 6, phase 0) | 320 | 6.88 us | 1.44 us (4 to 7, phase 0), 7.40 us |
 
-The flow bench (`signoff sim signoff/seltrim.toml flow -j 1`, stock OpenROAD flow on sky130hd, one core) gives the
+The flow bench (`signoff sim signoff/seltrim.toml flow -j 1`, stock OpenROAD flow on sky130hd, one core in that run) gives the
 figures below. The power is the flow's report_power at 75 MHz with the activity that the timer assumes without an
 activity file: every clock toggles at its frequency, the other inputs at 0.1 of it, and the nets inside follow the
 cells' functions. It knows nothing of the idle state, so it takes the gated clock as running.
@@ -324,9 +324,12 @@ cells' functions. It knows nothing of the idle state, so it takes the gated cloc
 
 These figures come from build/rtl/flow2. An earlier run of the commit before, whose multiplier operand was still picked
 by a full state decode, missed setup by 0.45 ns at slow (build/rtl/flow).
-The flow still takes about as long as the previous controller's, most of it in detailed routing on one thread, and
-NUM_CORES is still 1 in flow/config.mk and benches/flow.py. The logic's power at the default activity is an upper bound, because the
-inputs of the multiplier and the table ports change far less often than the timer assumes.
+On one core the flow takes about as long as the previous controller's, most of it in detailed routing. The flow
+bench now gives the flow every core of the machine, because signoff starts it only after every corner run: on 8 cores
+the same commit gave the same figures (drc 0, antenna 0, setup +0.07 ns, hold +0.13 ns, 4003 cells) in 18.0 minutes
+of wall time and 53.7 core-minutes (`signoff sim signoff/seltrim.toml flow -j 1` beside four other runs). The logic's
+power at the default activity is an upper bound, because the inputs of the multiplier and the table ports change far
+less often than the timer assumes.
 
 ## 9 Limitations
 
