@@ -65,18 +65,18 @@ def bench_figures(folder, bench):
 
 
 def rows(folder):
-    """Row figures of the run, {(row, where): (value, unit)}."""
+    """Row figures of the run as (row, where, value, unit), in the file's order."""
     path = Path(folder) / "spec" / "values.csv"
     if not path.is_file():
         raise ReportError(f"no spec/values.csv in {folder}")
-    table = {}
+    table = []
     with open(path, newline="") as stream:
         reader = csv.DictReader(stream)
         if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
             raise ReportError(f"{path} lacks the columns row, where, value and unit")
         for entry in reader:
             try:
-                table[(entry["row"], entry["where"])] = (float(entry["value"]), entry["unit"])
+                table.append((entry["row"], entry["where"], float(entry["value"]), entry["unit"]))
             except ValueError:
                 raise ReportError(f"{path}: row {entry['row']} has value {entry['value']!r}") from None
     return table
@@ -157,7 +157,7 @@ def minutes(figures):
 
 def row_table(table):
     out = ["| Row | Where | Figure |", "|---|---|---|"]
-    for (row, where), (value, unit) in table.items():
+    for row, where, value, unit in table:
         out.append(f"| {row} | {where} | {value:.4g} {unit} |".replace("  |", " |"))
     return "\n".join(out)
 

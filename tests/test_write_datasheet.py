@@ -25,7 +25,9 @@ def make_run(folder, model_tt="icp_up_ua = 29.466\nicp_dn_ua = 29.425\nbeta = 0.
     (spec / "model" / "ff").mkdir(parents=True)
     (spec / "model" / "ff" / "command.log").write_text("icp_up_ua = 36.4\nicp_dn_ua = 36.39\nbeta = 0.304\n")
     (spec / "values.csv").write_text("row,where,value,unit,netlist\nrelock,tt,1.2933,us,schematic\n"
-                                     "relock,ff,1.44,us,schematic\n")
+                                     "relock,ff,1.44,us,schematic\n"
+                                     'skew,"tt, 3sigma of 10 samples",-0.89,ps,schematic\n'
+                                     'skew,"tt, 3sigma of 10 samples",7.95,ps,schematic\n')
     return folder
 
 
@@ -40,6 +42,8 @@ def test_known_figures_in_their_corners(tmp_path):
     assert table_line(text, "Pump current up / down (uA)") == "| Pump current up / down (uA) | 29.47 / 29.43 | no figure | 36.40 / 36.39 |"
     assert table_line(text, "beta") == "| beta | 0.393 | no figure | 0.304 |"
     assert "| relock | ff | 1.44 us |" in text
+    assert "| skew | tt, 3sigma of 10 samples | -0.89 ps |" in text
+    assert "| skew | tt, 3sigma of 10 samples | 7.95 ps |" in text
     assert "area of 105,804 um2" in text
     assert "the run of abc1234" in text and "{" not in text
 
