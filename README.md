@@ -39,42 +39,41 @@ The loop is shown below. In the loop, ratio and static benches the logic drives 
 ## 2 Results
 
 The table gives every row of the specification with its figure. Unless the row says otherwise, each figure comes
-from `signoff run signoff/seltrim.toml` in a clean clone (the run that .ci/run makes, here on commit d348895), with the
-array extracted from its layout and the other blocks as schematics. That run ended in SIGNOFF FAIL: the band-bank
-fault was no longer caught on the extraction, lock_all and static_error missed at ss and were not yet on the pending list, and at ss the loop bench stopped before its figures
-were taken. Model figures come from the model bench, whose
-parameters are measured at the same corner on the same netlists. Rows marked open stand in signoff/pending with
-their reasons.
+from `signoff run signoff/seltrim.toml` in a clean clone (the run that .ci/run makes, here on commit 4f9c5cf), with the
+array extracted from its layout and the other blocks as schematics. That run ended in SIGNOFF OPEN: every row that it
+missed is listed in signoff/pending with its reason, and all three faults of the configuration were caught.
+signoff/array.toml ended in SIGNOFF PASS in the same run. Model figures come from the model bench, whose parameters
+are measured at the same corner on the same netlists. Rows marked open stand in signoff/pending.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
 | range_low | at most 300 MHz | 125 MHz at tt -40 C, 153 MHz at tt 125 C (worst corner 202 MHz, ff 125 C) | osc bench, every corner | met |
 | range_high | at least 600 MHz | 985 MHz at tt -40 C, 798 MHz at tt 125 C (worst corner 670 MHz, ss 125 C) | osc bench, every corner | met |
 | band_overlap | at least 10 % | 110 % at tt -40 C, 63 % at tt 125 C (worst corner 59.2 %, ss 125 C) | osc bench, every corner | met |
-| relock | at most 1.5 us | 1.29 us at tt, 1.56 us at ss, 4.53 us at ff in the CI run of d348895; with the sequencer of commit that follows it 1.29 / 1.47 / 1.44 us (logic around the model on the same fitted parameters, doc/runs.md, section 11.2) | model bench, every corner | met on those model runs, not yet in a CI run |
-| cold_start | at most 10 us | 7.47 us at tt, 8.69 us at ss, 7.40 us at ff | model bench, every corner | met |
+| relock | at most 1.5 us | 1.25 us at tt, 1.47 us at ss, 1.44 us at ff | model bench, every corner | met |
+| cold_start | at most 10 us | 6.95 us at tt, 8.15 us at ss, 6.88 us at ff | model bench, every corner | met |
 | jitter | at most 10 ps | 6.92 ps at tt, 3.70 ps at ss, 7.04 ps at ff (estimate from simulated sensitivities and device noise) | model bench, every corner | met |
-| relock_stretch, jitter_stretch | 0.5 us, 7 ps | 1.29 to 4.53 us; 3.70 to 7.04 ps | model bench | printed, gate nothing |
-| lock_tt | at most 50 ps | 16.5 ps over the last ten cycles before the step | loop bench with the logic, tt | met |
-| lock_all | at most 50 ps | 16.5 ps at tt, 23.4 ps at ff; at ss the bench printed 59.8 ps and stopped, because the error never stayed within 50 ps for 10 comparisons | loop bench with the logic | open |
-| lock_detect | lock declared | 1 at tt and ff; at ss printed 1 but not taken (the same stop) | loop bench with the logic | open |
-| spur | at most -32 dBc | -29.8 dBc at tt, -30.1 dBc at ff; -26.4 dBc printed at ss but not taken | loop bench with the logic | open |
+| relock_stretch, jitter_stretch | 0.5 us, 7 ps | 1.25 to 1.47 us; 3.70 to 7.04 ps | model bench | printed, gate nothing |
+| lock_tt | at most 50 ps | 15.1 ps over the last ten cycles before the step | loop bench with the logic, tt | met |
+| lock_all | at most 50 ps | 15.1 ps at tt, 64.3 ps at ss, 18.0 ps at ff | loop bench with the logic | open (ss) |
+| lock_detect | lock declared | 1 at tt, ss and ff | loop bench with the logic | met |
+| spur | at most -32 dBc | -29.8 dBc at tt, -26.2 dBc at ss, -30.1 dBc at ff | loop bench with the logic | open |
 | power | at most 12 mW | 7.69 mW | loop bench, tt | met |
-| model_agreement | at most 20 % | 5.4 % at tt, 34.0 % at ff; 20.6 % printed at ss but not taken | loop bench phase step | open |
-| glitch_free | at least 40 % | 88.7 % at tt, 92.8 % at ss, 87.4 % at ff | ratio bench with the logic | met |
-| static_error | at most 30 ps | 3.2 ps at tt (code 27), 47.3 ps at ss (code 31, the end of the range), 5.5 ps at ff (code 22) | static bench | open |
-| static_error_mismatch | at most 30 ps, each of 5 samples | 0.6 to 7.2 ps at codes 21 to 30 | static bench, tt, five mismatch samples | met |
-| skew | at most 12 ps, mean + 3 sigma | 7.95 ps at tt, 7.80 ps at ss, 8.72 ps at ff (from the ten samples' skew_ps) | array bench, ten mismatch samples a corner | met |
+| model_agreement | at most 20 % | 5.4 % at tt, 20.4 % at ss, 36.8 % at ff | loop bench phase step | open (ss, ff) |
+| glitch_free | at least 40 % | 89.9 % at tt, 92.3 % at ss, 87.4 % at ff | ratio bench with the logic | met |
+| static_error | at most 30 ps | 4.7 ps at tt (code 27), 47.4 ps at ss (code 31, the end of the range), 4.3 ps at ff (code 22) | static bench | open (ss) |
+| static_error_mismatch | at most 30 ps, each of 5 samples | 2.1 to 7.4 ps | static bench, tt, five mismatch samples | met |
+| skew | at most 12 ps, mean + 3 sigma | 7.95 ps at tt, 7.80 ps at ss, 8.72 ps at ff | array bench, ten mismatch samples a corner | met |
 | modes | no bad start | 0 of 4 starts in every sample | modes bench, four mismatch samples a corner | met |
 | modes_drawn | no bad start | 0 at tt, ss and ff | signoff/array.toml, the extracted array alone | met (SIGNOFF PASS) |
-| logic_bench, logic_cases, logic_reset | 0 failures, at least 10 cases, 0 unknown bits | 0 failures in 23 cases, 0 unknown bits (24 cases with the logic of the commit that follows it) | logic bench (cocotb and Icarus around the model) | met |
-| flow_drc, flow_antenna, flow_setup, flow_hold | 0, 0, at least 0 ns, at least 0 ns | 0, 0, +0.15 ns at slow, +0.12 ns at fast (7444 cells, 70,048 um2) | logic flow (benches/commands/logic_flow.py), `signoff sim` on this commit's logic, 58 minutes on one core | met |
+| logic_bench, logic_cases, logic_reset | 0 failures, at least 10 cases, 0 unknown bits | 0 failures in 28 cases, 0 unknown bits | logic bench (cocotb and Icarus around the model) | met |
+| flow_drc, flow_antenna, flow_setup, flow_hold | 0, 0, at least 0 ns, at least 0 ns | 0, 0, +0.07 ns at slow, +0.13 ns at fast (4003 cells, 242 flip-flops, 32,836 um2) | logic flow (benches/commands/logic_flow.py) | met |
 
 The loop bench starts from the model's preset band and tap for N = 8 (band 1, tap 35 at tt) and from the model's
 worst starting phase, which the counter's hold makes flat over a ring period, so phase 0 is taken. The lock
-transient is drawn in doc/lock_transient.png (loop bench at tt from `make` in a clean clone of d348895, array
-extracted), the tuning curves in doc/tuning_curves.png (osc bench at tt and ff at -40 C and ss at 125 C, CI run of
-d348895, array extracted) and
+transient is drawn in doc/lock_transient.png (loop bench at tt from `make` in a clean clone of 4f9c5cf, array
+extracted, with the phase step marked in both panels), the tuning curves in doc/tuning_curves.png (osc bench at tt and ff at -40 C and ss at 125 C, CI run of
+4f9c5cf, array extracted) and
 the phase noise by source in doc/phase_noise.png (benches/commands/jitter_budget.py at tt, build/jitter/tt2, with the
 first loop's beta and g). The block figures, the crossings and the simulation rate, CI's wall time and core-minutes are
 in doc/datasheet.md and doc/runs.md.
@@ -84,7 +83,7 @@ in doc/datasheet.md and doc/runs.md.
 `make` runs the main job on its embedded default: the loop bench at the typical corner. It measures the blocks the
 model needs, fits the model, takes the model's preset band and tap for N = 8, then runs the whole transistor loop with
 the logic in d_cosim through lock, a hold and a reference phase step. It reports its progress every minute, prints
-the loop's figures and copies the lock transient to build/lock_transient.png. It takes about 25 to 35 minutes on one core (36.5 minutes in a clean clone of d348895 with an empty HOME, beside a
+the loop's figures and copies the lock transient to build/lock_transient.png. It takes about 25 to 35 minutes on one core (32.7 minutes in a clean clone of 4f9c5cf with an empty HOME, beside a
 CI run on the same machine).
 
     make
