@@ -171,8 +171,8 @@ def datasheet(run, folder, array_folder):
     array = read_report(array_folder)
     model = bench_figures(folder, "model")
     loop = minutes(bench_figures(folder, "loop"))
-    flow = printed(Path(folder) / "spec" / "flow" / "command.log") \
-        if (Path(folder) / "spec" / "flow" / "command.log").is_file() else {}
+    # a bench with no corners runs once, in the folder of the first corner
+    flow = bench_figures(folder, "flow").get(CORNERS[0], {})
     area = array["figures"].get("seltrim_array.area_um2")
 
     template = (Path(__file__).resolve().parent / "datasheet.in").read_text()

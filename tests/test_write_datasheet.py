@@ -24,6 +24,9 @@ def make_run(folder, model_tt="icp_up_ua = 29.466\nicp_dn_ua = 29.425\nbeta = 0.
     (spec / "model" / "tt" / "command.log").write_text("model: cp: 86 s\n" + model_tt)
     (spec / "model" / "ff").mkdir(parents=True)
     (spec / "model" / "ff" / "command.log").write_text("icp_up_ua = 36.4\nicp_dn_ua = 36.39\nbeta = 0.304\n")
+    (spec / "flow" / "tt").mkdir(parents=True)
+    (spec / "flow" / "tt" / "command.log").write_text("drc = 0\ncells = 4003\narea_um2 = 32836.0\n"
+                                                     "setup_ns = 0.070\nhold_ns = 0.130\n")
     (spec / "values.csv").write_text("row,where,value,unit,netlist\nrelock,tt,1.2933,us,schematic\n"
                                      "relock,ff,1.44,us,schematic\n"
                                      'skew,"tt, 3sigma of 10 samples",-0.89,ps,schematic\n'
@@ -45,6 +48,7 @@ def test_known_figures_in_their_corners(tmp_path):
     assert "| skew | tt, 3sigma of 10 samples | -0.89 ps |" in text
     assert "| skew | tt, 3sigma of 10 samples | 7.95 ps |" in text
     assert "area of 105,804 um2" in text
+    assert "placed 4003 cells in" in text and "32,836 um2, with setup slack +0.07 ns" in text
     assert "the run of abc1234" in text and "{" not in text
 
 
