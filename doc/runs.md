@@ -680,3 +680,44 @@ up source at minimum length, which narrows the compliance range, and is aimed at
 3 minutes a run). signoff sim of the osc bench at ss on a patched copy (build/pf/a, extracted array) gave a
 compliance range of 0.640 to 0.998 V against 0.229 to 1.603 V, range_high 572.4 MHz and band_overlap 7.5 % at
 125 C.
+
+## 15 CI run of 4f9c5cf
+
+`bash .ci/run` on a clean clone of commit 4f9c5cf, with an empty HOME and a read-only copy of the shared documents
+beside it, exited 0. 607 unit tests passed. signoff/array.toml ended in SIGNOFF PASS (DRC, LVS, extraction,
+modes_drawn at tt, ss and ff, and both layout faults caught by LVS). signoff/seltrim.toml ended in SIGNOFF OPEN: the
+spec check met 20 of 24 items in 3574 s, and every item it missed (lock_all at ss, spur, model_agreement at ss and ff,
+static_error at ss) is in signoff/pending. The faults check caught all three faults (pump_source_length,
+band_bank_wiring and logic_ratio_change) in 580 s. signoff ran no counter, cp, pfd, refin or compliance bench of
+its own, because no row uses them; the model bench runs their decks at every corner. A `make` in another clean clone
+with an empty HOME ran beside it and ended with exit 0 in 32.7 minutes.
+
+The shell's `time` gave 73.5 minutes of wall time, 416.4 minutes of user time and 3.4 of system time, so the run used
+about 420 core-minutes, of which the `make` beside it took about 29. CI alone therefore used about 390 core-minutes
+against the 200 it must stay under, and 73.5 minutes of wall time against 60. The run-minutes by bench below are the
+wall time of each run folder under that load (the flow's are wall minutes on up to 8 threads).
+
+| Bench | Runs | Run-minutes | Longest run |
+|---|---|---|---|
+| loop | 3 | 101.7 | 39.4 min at ff (block steps 14.2, whole loop 25.2) |
+| array | 30 | 59.1 | 2.2 min |
+| static | 8 | 57.2 | 8.3 min |
+| model | 3 | 51.5 | 20.0 min |
+| ratio | 3 | 48.0 | 18.1 min |
+| osc | 6 | 23.3 | 4.8 min |
+| modes | 12 | 16.7 | 1.5 min |
+| flow | 1 | 15.2 | on 8 cores |
+| logic | 1 | 0.4 | |
+| faults (osc at every corner twice, logic once) | 13 | about 25 | 580 s of wall time |
+
+The wall time was 4 minutes of venv and unit tests, 1.5 minutes for signoff/array.toml, 44 minutes of corner runs,
+15 minutes of flow and 10 minutes of faults. Against the CI run of d348895 (117 minutes), the flow on every core took
+about 35 minutes off the wall time, and the pump fault on the osc bench about 15 off the faults check.
+
+The whole-loop benches (loop, ratio, static) took 207 run-minutes, more than the budget on their own, and no
+whole-loop run stayed under 20 minutes at ff (25.2 minutes under CI's load). The counter's cut from 294 to 286 FETs
+(section 13) did not change the loop's rate measurably. The levers still open, largest first: the whole loop's rate
+(about 30 s a reference cycle under CI's load against 20 to 24 s on a quieter machine), the loop bench's block steps
+(about 11 minutes a corner, 35 run-minutes), the array bench's ten samples a corner on the extraction (2 minutes a
+run), and the static bench's eight runs. A 2-core machine would need about 195 minutes for this run, past CI's 120.
+This stays open in signoff/pending (plan.ci_budget).
