@@ -835,3 +835,48 @@ Each failure met while building the loop is kept here with its symptom, its caus
 - Cause: loop_post.py treated the settling time, which no row judges, as a failure of the whole bench.
 - Fix: the settling time is now only reported when it cannot be measured, and the lock rows judge the run by its hold
   figure.
+
+## 21 Controller cut
+
+### 21.1 Writes lost after reset
+- Symptom: the registers and bands cases failed.
+- Cause: the new reset synchronisers hold the registers two more edges, and the harness wrote in the first cycle.
+- Fix: the harness waits two edges before its first write.
+
+### 21.2 Secant numerator overflow
+- Symptom: in table_from_hot_end the change 4 to 8 took 1.55 us and released 5.5 % slow.
+- Cause: the secant's numerator (1440) saturated the 10-bit work register, so the jump was 4.7 taps instead of 7.5.
+- Fix: the work register is 13 bits wide.
+
+### 21.3 Impossible ratio accepted
+- Symptom: cal_fail_impossible never raised cal_fail.
+- Cause: the tap estimate k d / T placed N = 8 at tap 59 with every band 45 % slow.
+- Fix: k (x + x^2), close to x / (1 - x), gives tap 68, which is refused.
+
+### 21.4 Setup at the slow corner
+- Symptom: the flow's netlist missed setup by 14.8 ns, then by 2.15 and 2.07 ns on half-cycle paths, 1.65 ns on the
+  read port and 0.45 ns through the multiplier's operand select.
+- Cause: the multiplier, its rounding and the next state sat in one cycle; rising-edge samples fed falling-edge
+  logic; the table was read over half a cycle; the operand came from a full state decode.
+- Fix: one product a cycle into the work register, slopes and secant by restoring division, samples taken again on
+  the falling edge, the start's tap a cycle after its band and N, the read port held to one period, and the operand
+  picked by one state bit. Setup is +0.07 ns at slow.
+
+### 21.5 Band loaded a cycle late
+- Symptom: every_ratio_change failed (8 to 4 ran band 1 where the table holds 6).
+- Cause: moving the tap a cycle later moved the band with it.
+- Fix: band and N load in the first cycle and only the tap a cycle later.
+
+## 22 Counter cut
+
+### 22.1 Wrap lost with merged next-state gates
+- Symptom: on a unit deck with a 1.41 GHz tap (tt, schematic counter) div never rose at N = 4.
+- Cause: the merged flip-flops store the complement, so s0 fell 214 ps after the clock instead of 70 ps and z rose
+  too late for the wrap gate.
+- Fix: all three bits merged, zero taken from the stored complements by one NAND3, and a 2 um pull-up in each
+  flip-flop's last stage.
+
+### 22.2 Port name reused inside a subcircuit
+- Symptom: the merged bit 2 counted by 4 at N = 8, and z decayed while zb was low.
+- Cause: bit 2's port z was also the name of its stage-3 series node.
+- Fix: the internal node was renamed.
