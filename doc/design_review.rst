@@ -409,7 +409,9 @@ whether it exists on this tree.
        after lock and trim.
      - flow bench printing cells, flip-flops, area and power; the logic
        bench's cases
-     - see doc/logic.md for the size of the logic on this tree
+     - partly: 3,715 generic cells and 243 flip-flops (7,140 and 828
+       before), the clock gated in LOCKED with the trim done, 28 cases
+       passing; still over the plan (signoff/pending, plan.controller_size)
    * - RV-6
      - Reset is released with no synchroniser, the watchdog's gate uses the
        first synchroniser flip-flop, the ring count's bit skew is bounded by a
@@ -420,7 +422,9 @@ whether it exists on this tree.
        that cannot alias.
      - logic cases with reset released at random phases against both clocks
        and the fastest band counted; the flow's timing of the reset paths
-     - see doc/logic.md
+     - yes: reset released at eight seeded phases, fastest_band_count (band 0
+       at 1.30 GHz, the count sampled on both edges), rc0 to rc3 bounded by
+       0.714 ns in the constraints, setup +0.07 ns in the CI run of 4f9c5cf
    * - RV-7
      - A clean CI run took 120.1 minutes (CI stops a run at 120) and 374
        core-minutes.
@@ -428,7 +432,8 @@ whether it exists on this tree.
      - At most 200 core-minutes and 60 minutes on 8 cores, levers in order:
        controller, the pump fault's row, counter, the loop bench's block steps.
      - doc/runs.md, every CI run
-     - yes (doc/runs.md); the pump fault now reruns the oscillator bench
+     - yes (doc/runs.md, section 15): the CI run of 4f9c5cf took 73.5 minutes
+       and about 390 core-minutes, still over both (plan.ci_budget)
    * - RV-8
      - The band-bank fault patches the core's schematic, which no bench
        simulates since the array is extracted, so it is not caught.
@@ -454,7 +459,10 @@ whether it exists on this tree.
      - Datasheet tables generated from the last run's report, benches split by
        kind.
      - the datasheet read against the last CI run
-     - the lock transient now runs past the step in both panels; the rest no
+     - yes: benches/ holds decks, commands, post, plots and logic, the cocotb
+       harness sits in benches/logic, no two files share a name, the
+       datasheet is written by doc/write_datasheet.py from the CI run of
+       4f9c5cf, and the lock transient shows the step in both panels
    * - RV-11
      - The model's start contradicts the transistors: from two taps fast the
        transistor loop swings to -1100 ps and has not settled after 30 cycles,
@@ -503,7 +511,8 @@ cases.
        free clock.
      - logic cases writing a ratio, dropping the reference and losing lock
        while gated
-     - see doc/logic.md
+     - yes: gated_ratio_write, gated_reference_stopped and gated_lock_lost
+       pass in the logic bench
    * - RD-3
      - A trim step of at most 8 ps and a range of at least 180 ps over 31 steps
        leave a window of 5.81 to 8 ps, while measured steps spread 6.05 to
