@@ -460,7 +460,8 @@ whether it exists on this tree.
        kind.
      - the datasheet read against the last CI run
      - yes: benches/ holds decks, commands, post, plots and logic, the cocotb
-       harness sits in benches/logic, no two files share a name, the
+       harness sits in benches/logic, no two files share a name (but the
+       packages' own __init__.py), the
        datasheet is written by doc/write_datasheet.py from the CI run of
        4f9c5cf, and the lock transient shows the step in both panels
    * - RV-11
