@@ -220,7 +220,7 @@ def run_flow(work):
     # signoff starts this bench only after every corner run, so the flow's
     # tools take all of the machine's cores
     command = ["make", "-j", "1", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}",
-               f"WORK_HOME={work}", f"NUM_CORES={os.cpu_count() or 1}", "finish"]
+               f"WORK_HOME={work}", f"NUM_CORES={len(os.sched_getaffinity(0))}", "finish"]
     with open(work / "make.log", "w") as log:
         result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, env=environment)
     if result.returncode != 0:
