@@ -128,8 +128,10 @@ module seltrim_logic (
     // injected edge, and the counter retimes band, N and inj_en to its wrap.
     logic [4:0] step;
     logic       trim_start;
-    logic       trim_run;
+    logic       trim_decide;
+    logic       trim_stay;
     logic       trim_abort;
+    logic       late_sync;
     logic       sequencer_inj_en;
     logic       sequencer_cp_en;
     logic       gate;
@@ -145,19 +147,20 @@ module seltrim_logic (
         .ratio(ratio), .ratio_write(ratio_write),
         .table_index(table_index), .table_data(table_data),
         .step(step), .locked(locked_ref), .lost_sync(lost_sync), .lost_event(lost_event),
-        .trim_busy(trim_busy),
+        .trim_busy(trim_busy), .late_sync(late_sync),
         .bias_en(bias_en), .preset(preset), .tap({p5, p4, p3, p2, p1, p0}), .band({bin2, bin1, bin0}),
         .nsel({nsel2, nsel1, nsel0}), .inj_en(sequencer_inj_en), .cp_en(sequencer_cp_en),
         .acknowledge(acknowledge), .cal_fail(cal_fail),
-        .trim_start(trim_start), .trim_run(trim_run), .trim_abort(trim_abort),
+        .trim_start(trim_start), .trim_decide(trim_decide), .trim_stay(trim_stay),
+        .trim_abort(trim_abort),
         .lock_active(lock_active), .idle(sequencer_idle), .busy(busy)
     );
 
     seltrim_trim trim_search (
         .clk(gated_clk), .reset(reset_ref), .late(late),
-        .start(trim_start), .run(trim_run), .abort(trim_abort),
+        .start(trim_start), .decide(trim_decide), .stay(trim_stay), .abort(trim_abort),
         .load(trim_write), .load_code(trim_value),
-        .code(trim_code), .busy(trim_busy), .slewing(trim_slewing)
+        .late_sync(late_sync), .code(trim_code), .busy(trim_busy), .slewing(trim_slewing)
     );
 
     // -------------------------------------------------------------------------

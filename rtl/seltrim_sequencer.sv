@@ -9,7 +9,9 @@ module seltrim_sequencer #(
     parameter int BIAS_CYCLES   = 17,
     parameter int WINDOW_HI     = 4,
     parameter int RELOCK_CYCLES = 150,
-    parameter int OUTER_TAPS    = 8
+    parameter int OUTER_TAPS    = 8,
+    parameter int TRIM_SETTLE   = 16,
+    parameter int TRIM_READINGS = 8
 ) (
     input  logic       clk,
     input  logic       reset,
@@ -30,6 +32,7 @@ module seltrim_sequencer #(
     input  logic       lost_sync,
     input  logic       lost_event,
     input  logic       trim_busy,
+    input  logic       late_sync,
 
     // loop controls, registered on the falling edge
     output logic       bias_en,
@@ -44,7 +47,8 @@ module seltrim_sequencer #(
 
     // trim search
     output logic       trim_start,
-    output logic       trim_run,
+    output logic       trim_decide,
+    output logic       trim_stay,
     output logic       trim_abort,
 
     // status
@@ -456,6 +460,7 @@ module seltrim_sequencer #(
         fail_count_d  = fail_count_q;
         need_trim_d   = need_trim_q;
         trim_start    = 1'b0;
+        trim_decide   = 1'b0;
         trim_abort    = 1'b0;
         go_search     = 1'b0;
         go_start      = 1'b0;
@@ -707,9 +712,9 @@ module seltrim_sequencer #(
                         if (need_trim_q && trim_auto) begin
                             need_trim_d = 1'b0;
                             trim_start  = 1'b1;
-                            state_d     = TRIM;
+                            enter_trim();
                         end else if (trim_busy && trim_auto) begin
-                            state_d = TRIM;
+                            enter_trim();
                         end else begin
                             state_d = LOCKED;
                         end
@@ -728,7 +733,15 @@ module seltrim_sequencer #(
                 // A search left by a start keeps its code and resumes at the
                 // next lock. Only a band search asked for on the bus, or a
                 // cold start, begins a new one from code 16.
+                // The decision under way settles again after every entry.
+                // The last of the readings is taken with the decision.
                 TRIM: begin
+                    timer_d = timer_q - 6'd1;
+                    work_d  = (timer_q < 6'(TRIM_READINGS)) ? work_q + 13'(late_sync) : '0;
+                    if (timer_q == 6'd0) begin
+                        trim_decide = 1'b1;
+                        timer_d     = 6'(TRIM_SETTLE + TRIM_READINGS - 1);
+                    end
                     if (!locked) begin
                         go_start      = 1'b1;
                         go_after_loss = 1'b1;
@@ -743,7 +756,7 @@ module seltrim_sequencer #(
                         go_after_loss = 1'b1;
                     end else if (retrim) begin
                         trim_start = 1'b1;
-                        state_d    = TRIM;
+                        enter_trim();
                     end
                 end
 
@@ -781,6 +794,12 @@ module seltrim_sequencer #(
     // -------------------------------------------------------------------------
     // Sequencer steps
     // -------------------------------------------------------------------------
+    task automatic enter_trim();
+        state_d = TRIM;
+        work_d  = '0;
+        timer_d = 6'(TRIM_SETTLE + TRIM_READINGS - 1);
+    endtask
+
     // N = 8 while counting keeps div near or below the reference, which the
     // watchdog needs, and the count itself does not depend on N
     task automatic enter_search();
@@ -899,7 +918,7 @@ module seltrim_sequencer #(
     assign cp_en       = cp_en_q;
     assign acknowledge = acknowledge_q;
     assign cal_fail    = cal_fail_q;
-    assign trim_run    = state_q == TRIM;
+    assign trim_stay   = work_q[3:0] + 4'(late_sync) > 4'(TRIM_READINGS / 2);
     assign lock_active = cp_en_q && (state_q == RUN || state_q == TRIM || state_q == LOCKED || state_q == HOLD);
     assign idle        = state_q == LOCKED;
     assign busy        = !(state_q == IDLE || state_q == LOCKED || state_q == HOLD);
