@@ -274,12 +274,6 @@ module seltrim_sequencer #(
     logic [2:0]  build_phase;
     logic [9:0]  build_bent;
     logic        build_up;
-    logic [11:0] build_shift;
-    // the low bits are the fraction that the rounding has used
-    /* verilator lint_off UNUSEDSIGNAL */
-    logic [10:0] build_tap16;
-    /* verilator lint_on UNUSEDSIGNAL */
-    logic [6:0]  build_tap;
     logic        build_accept;
     logic        shape_ok;
 
@@ -288,7 +282,6 @@ module seltrim_sequencer #(
     assign work_index   = (state_q != TABLE) ? process_index : (timer_q < 6'd8) ? timer_q[2:0] : build_index;
     assign work_entry   = entry_q[work_index];
     assign build_up     = !work_entry[7];
-    assign build_shift  = work_q[11:0];
 
     // The error is taken over the target, x = d / T, and the band's own count
     // needs x / (1 - x), here x + x^2, which refuses a band far too slow that
@@ -300,11 +293,6 @@ module seltrim_sequencer #(
     end
     assign shape_ok     = (k_up_q != 8'hff) && (k_down_q != 8'hff);
 
-    // the estimate is rounded up, to the fast side, and held in the ladder
-    assign build_tap16  = correct_up_q ? ((build_shift >= 12'd512) ? 11'd1023 : 11'd527 + 11'(build_shift))
-                                   : ((build_shift > 12'd527) ? 11'd0 : 11'd527 - 11'(build_shift));
-    assign build_tap    = build_tap16[10:4];
-    assign build_accept = shape_ok && (correct_up_q ? build_shift <= 12'd520 : build_shift <= 12'd536);
 
     // -------------------------------------------------------------------------
     // Start arithmetic
@@ -391,6 +379,12 @@ module seltrim_sequencer #(
                            (correct_up_q ? $signed({2'b00, lean16}) : -$signed({2'b00, lean16}));
     assign corrected_tap = clamp_tap(10'(rounded16 >>> 4));
     assign beyond_range  = (rounded16 < -13'sd17) || (rounded16 > 13'sd1055);
+
+    // The estimate is a jump from the middle tap, rounded up to the fast side
+    // and held in the ladder by the start's own rounding, with the band
+    // search's bracketed flag set so that it takes no lean. It is accepted
+    // up to one tap beyond either end of the ladder.
+    assign build_accept = shape_ok && (rounded16 >= -13'sd9) && (rounded16 <= 13'sd1047);
 
     // -------------------------------------------------------------------------
     // Multiplier operands
@@ -606,7 +600,7 @@ module seltrim_sequencer #(
                         work_d = 13'(product[15:4]);
                     end else if (build_phase == 3'd5) begin
                         write_entry = 1'b1;
-                        write_value = {build_accept, 1'b0, build_tap[6] ? 6'd63 : build_tap[5:0]};
+                        write_value = {build_accept, 1'b0, corrected_tap};
                     end
                 end
 
@@ -812,6 +806,7 @@ module seltrim_sequencer #(
         inj_en_d    = 1'b0;
         cp_en_d     = 1'b0;
         from_loss_d = 1'b0;
+        bracketed_d = 1'b1;
         offset_d    = '0;
         timer_d     = 6'(SETTLE - 1);
     endtask
