@@ -309,7 +309,6 @@ module seltrim_sequencer #(
     logic [7:0]         count_distance;
     logic               secant_ok;
     logic [7:0]         chord_k;
-    logic [11:0]        chord_shift;
 
     assign count_value = work_q[9:0];
     assign run_index   = nsel_q - 3'd3;
@@ -344,7 +343,6 @@ module seltrim_sequencer #(
             chord_k = (k_up_q < k_down_q) ? k_up_q : k_down_q;
     end
 
-    assign chord_shift     = product[15:4];
 
     // Jumps lean to the fast side, where capture is wider. A downward jump
     // takes three quarters of the step. The last jump upward, released without
@@ -414,6 +412,41 @@ module seltrim_sequencer #(
     end
 
     assign multiply_b = work_q[7:0];
+
+    // product to the work register, picked by the same bits as the operand
+    logic [12:0] product_out;
+
+    always_comb begin
+        if (!state_q[3]) begin
+            if (build_phase[1])
+                product_out = 13'(product[15:8]);
+            else if (build_phase[2])
+                product_out = 13'(product[15:4]);
+            else
+                product_out = 13'(product[15:6]);
+        end else if (timer_q[3]) begin
+            product_out = (product[15:13] != 3'd0) ? 13'h1fff : product[12:0];
+        end else if (timer_q[0]) begin
+            product_out = 13'(product[15:4]);
+        end else begin
+            product_out = 13'(product[15:6]);
+        end
+    end
+
+    // one adder counts ring edges, cycles and late readings
+    logic [12:0] work_sum;
+    logic [4:0]  increment;
+
+    always_comb begin
+        if (state_q == RUN)
+            increment = 5'd1;
+        else if (state_q == TRIM)
+            increment = 5'(late_sync);
+        else
+            increment = step;
+    end
+
+    assign work_sum = work_q + 13'(increment);
 
     // -------------------------------------------------------------------------
     // Next state
@@ -552,7 +585,7 @@ module seltrim_sequencer #(
                 end
 
                 SEARCH_COUNT: begin
-                    work_d  = work_q + 13'(step);
+                    work_d  = work_sum;
                     timer_d = timer_q - 6'd1;
                     if (timer_q == 6'd0) begin
                         timer_d = 6'(SETTLE - 1);
@@ -590,14 +623,14 @@ module seltrim_sequencer #(
                         correct_up_d = build_up;
                         work_d       = 13'(entry_size);
                     end else if (build_phase == 3'd1) begin
-                        work_d = 13'(product[15:6]);
+                        work_d = product_out;
                     end else if (build_phase == 3'd2) begin
                         first_error_d = work_q[7:0];
-                        work_d        = 13'(product[15:8]);
+                        work_d        = product_out;
                     end else if (build_phase == 3'd3) begin
                         work_d = 13'(build_bent);
                     end else if (build_phase == 3'd4) begin
-                        work_d = 13'(product[15:4]);
+                        work_d = product_out;
                     end else if (build_phase == 3'd5) begin
                         write_entry = 1'b1;
                         write_value = {build_accept, 1'b0, corrected_tap};
@@ -625,7 +658,7 @@ module seltrim_sequencer #(
                 end
 
                 START_COUNT: begin
-                    work_d  = work_q + 13'(step);
+                    work_d  = work_sum;
                     timer_d = timer_q - 6'd1;
                     if (timer_q == 6'd0)
                         state_d = START_CHECK;
@@ -664,13 +697,13 @@ module seltrim_sequencer #(
                 START_FIX: begin
                     timer_d = timer_q + 6'd1;
                     if (timer_q == 6'd8) begin
-                        work_d  = (product[15:13] != 3'd0) ? 13'h1fff : product[12:0];
+                        work_d  = product_out;
                         timer_d = 6'd4;
                         state_d = START_SECANT;
                     end else if (timer_q == 6'd0) begin
-                        work_d = 13'(product[15:6]);
+                        work_d = product_out;
                     end else if (timer_q == 6'd1) begin
-                        work_d = 13'(chord_shift);
+                        work_d = product_out;
                     end else begin
                         go_correct = 1'b1;
                     end
@@ -700,7 +733,7 @@ module seltrim_sequencer #(
                 end
 
                 RUN: begin
-                    work_d = work_q + 13'd1;
+                    work_d = work_sum;
                     if (locked) begin
                         fail_count_d = 1'b0;
                         if (need_trim_q && trim_auto) begin
@@ -731,7 +764,7 @@ module seltrim_sequencer #(
                 // The last of the readings is taken with the decision.
                 TRIM: begin
                     timer_d = timer_q - 6'd1;
-                    work_d  = (timer_q < 6'(TRIM_READINGS)) ? work_q + 13'(late_sync) : '0;
+                    work_d  = (timer_q < 6'(TRIM_READINGS)) ? work_sum : '0;
                     if (timer_q == 6'd0) begin
                         trim_decide = 1'b1;
                         timer_d     = 6'(TRIM_SETTLE + TRIM_READINGS - 1);
