@@ -65,10 +65,14 @@ module seltrim_trim #(
     // first-bit step of 8 codes (about 58 ps) would move the detector error
     // out of the 50 ps relock window, while 2 codes a cycle keep it near
     // 20 ps. The ramp lies inside the 16 cycles of settling.
+    logic signed [5:0] distance;
+
+    assign distance = $signed({1'b0, target_q}) - $signed({1'b0, code_q});
+
     always_comb begin
-        if ({1'b0, target_q} > {1'b0, code_q} + 6'(SLEW))
+        if (distance > $signed(6'(SLEW)))
             code_d = code_q + 5'(SLEW);
-        else if ({1'b0, code_q} > {1'b0, target_q} + 6'(SLEW))
+        else if (distance < -$signed(6'(SLEW)))
             code_d = code_q - 5'(SLEW);
         else
             code_d = target_q;
