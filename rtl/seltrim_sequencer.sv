@@ -110,7 +110,6 @@ module seltrim_sequencer #(
     logic [1:0]       pass_q, pass_d;
     logic             correct_up_q, correct_up_d;
     logic             bracketed_q, bracketed_d;
-    logic             first_visit_q, first_visit_d;
     logic             from_loss_q, from_loss_d;
     logic             fail_count_q, fail_count_d;
     logic             need_trim_q, need_trim_d;
@@ -482,7 +481,6 @@ module seltrim_sequencer #(
         pass_d        = pass_q;
         correct_up_d  = correct_up_q;
         bracketed_d   = bracketed_q;
-        first_visit_d = first_visit_q;
         from_loss_d   = from_loss_q;
         fail_count_d  = fail_count_q;
         need_trim_d   = need_trim_q;
@@ -642,7 +640,6 @@ module seltrim_sequencer #(
                     timer_d = timer_q - 6'd1;
                     if (timer_q == 6'(SETTLE)) begin
                         tap_d         = first_tap;
-                        first_visit_d = !run_entry[6];
                         if (!run_entry[7])
                             cal_fail_d = 1'b1;
                     end
@@ -869,7 +866,7 @@ module seltrim_sequencer #(
         write_entry = 1'b1;
         write_index = run_index;
         write_value = {run_entry[7], 1'b1, tap_q};
-        if (first_visit_q)
+        if (!run_entry[6])
             offset_d = 7'($signed({1'b0, tap_q}) - $signed({1'b0, run_entry[5:0]}));
         inj_en_d = 1'b1;
         state_d  = INJECT;
@@ -901,7 +898,6 @@ module seltrim_sequencer #(
             pass_q        <= '0;
             correct_up_q  <= 1'b0;
             bracketed_q   <= 1'b0;
-            first_visit_q <= 1'b0;
             from_loss_q   <= 1'b0;
             fail_count_q  <= 1'b0;
             need_trim_q   <= 1'b0;
@@ -927,7 +923,6 @@ module seltrim_sequencer #(
             pass_q        <= pass_d;
             correct_up_q  <= correct_up_d;
             bracketed_q   <= bracketed_d;
-            first_visit_q <= first_visit_d;
             from_loss_q   <= from_loss_d;
             fail_count_q  <= fail_count_d;
             need_trim_q   <= need_trim_d;
