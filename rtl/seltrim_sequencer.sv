@@ -360,16 +360,22 @@ module seltrim_sequencer #(
     assign jump16      = work_q[11:0];
     assign jump_capped = (jump16[11:10] != 2'd0) ? 11'd1024 : {1'b0, jump16[9:0]};
 
+    logic [10:0] lean_part;
+    logic        lean_less;
+
+    // one adder takes off a quarter or adds a half
     always_comb begin
-        if (bracketed_q)
-            lean16 = jump_capped;
-        else if (!correct_up_q)
-            lean16 = jump_capped - (jump_capped >> 2);
-        else if (pass_q != 2'd0)
-            lean16 = jump_capped + (jump_capped >> 1);
-        else
-            lean16 = jump_capped;
+        lean_part = '0;
+        lean_less = 1'b0;
+        if (!bracketed_q && !correct_up_q) begin
+            lean_part = jump_capped >> 2;
+            lean_less = 1'b1;
+        end else if (!bracketed_q && pass_q != 2'd0) begin
+            lean_part = jump_capped >> 1;
+        end
     end
+
+    assign lean16 = jump_capped + (lean_part ^ {11{lean_less}}) + 11'(lean_less);
 
     // the 15/16 that rounds up is added with the tap, so the range test is moved by 15 too
     assign rounded16     = $signed({3'b000, tap_q, 4'b1111}) +
