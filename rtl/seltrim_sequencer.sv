@@ -378,8 +378,8 @@ module seltrim_sequencer #(
     assign lean16 = jump_capped + (lean_part ^ {11{lean_less}}) + 11'(lean_less);
 
     // the 15/16 that rounds up is added with the tap, so the range test is moved by 15 too
-    assign rounded16     = $signed({3'b000, tap_q, 4'b1111}) +
-                           (correct_up_q ? $signed({2'b00, lean16}) : -$signed({2'b00, lean16}));
+    assign rounded16     = $signed({3'b000, tap_q, 4'b1111}) + $signed({2'b00, lean16} ^ {13{!correct_up_q}}) +
+                           $signed({12'd0, !correct_up_q});
     assign corrected_tap = clamp_tap(10'(rounded16 >>> 4));
     assign beyond_range  = (rounded16 < -13'sd17) || (rounded16 > 13'sd1055);
 
