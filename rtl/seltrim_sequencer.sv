@@ -292,7 +292,6 @@ module seltrim_sequencer #(
     end
     assign shape_ok     = (k_up_q != 8'hff) && (k_down_q != 8'hff);
 
-
     // -------------------------------------------------------------------------
     // Start arithmetic
     // -------------------------------------------------------------------------
@@ -341,7 +340,6 @@ module seltrim_sequencer #(
         else
             chord_k = (k_up_q < k_down_q) ? k_up_q : k_down_q;
     end
-
 
     // Jumps lean to the fast side, where capture is wider. A downward jump
     // takes three quarters of the step. The last jump upward, released without
