@@ -18,9 +18,9 @@ The modules are listed below with their function.
 | seltrim_regs | register block on an 8-bit bus, rising edge |
 | seltrim_monitor | free falling edge: lock monitor, reference activity count, clock enable |
 | seltrim_clock_gate | the kit's clock gate (sky130_fd_sc_hd__dlclkp_1) on the inverted reference |
-| seltrim_sequencer | band search, band table, starts, failed relock, loss of lock, trim sequencing |
+| seltrim_sequencer | band search, band table, starts, failed relock, loss of lock, trim search timing and majority count |
 | seltrim_counts | Gray ring count sampled on both edges, ring edges a reference cycle |
-| seltrim_trim | 5-bit trim search on the early/late latch, code slewed 2 codes a cycle |
+| seltrim_trim | trim target and its decisions, code slewed 2 codes a cycle, early/late latch synchroniser |
 | seltrim_watchdog | div domain: reference activity, lor, gate of the enables and the lock pin |
 | seltrim_reset_sync | reset synchroniser, asserted at once and released on the clock |
 | seltrim_sync | two-flop synchroniser |
@@ -116,7 +116,9 @@ the majority of 8 latch readings after 16 cycles of settling, and saturating end
 search by at most 2 codes (about 14 ps) a cycle, because the first decision moves it by 8 codes (58 ps at 7.2 ps a
 step), which in one step moves the detector error out of the 50 ps relock window. A decision's ramp takes at most 4 of
 the 16 settling cycles, and the return to code 16 at the start of a search at most 8. The search advances only in the
-TRIM state. A ratio change, a loss of lock or a returning reference pauses it with its decided bits and code, and the
+TRIM state, where the sequencer's timer counts the settling and the readings and its work register counts the late
+ones. The trim block keeps the target, whose lowest set bit is the bit on trial, so a paused search needs no counter
+of its own. A ratio change, a loss of lock or a returning reference pauses it with its decided bits and code, and the
 decision under way settles again once the next lock is declared. A new search from code 16 begins only after a cold
 start, a band search asked for through CONTROL, or a retrim.
 
@@ -134,14 +136,15 @@ entry as it arrives, and the entry keeps the signed error T - C_b of the nearest
 Where the errors have both reached 127 on the slow side the faster band is kept, and on the fast side the slower.
 
 Because the bank changes only capacitance, every band shares band 3's tuning shape, taken as two straight segments.
-Their slopes, in taps per unit of relative frequency, are k_down = 32 A_32 / (A_32 - A_0) and k_up = 32 A_32 /
-(A_63 - A_32), found by restoring division one bit a cycle in the settling of the next count. Both saturate at 255,
-which refuses the shape and every ratio with it, and a difference under 4 counts is taken as 0 to the same end. The
-tap of each ratio is then 32 + k x / (1 - x) with x = (T - C_b) / T, computed as k (x + x^2) with the one shared 8 by 8
-multiplier, and rounded up to the fast side. The x^2 term refuses a band far too slow that x alone would place inside
-the ladder. A band holds the ratio when the estimate lies no more than one tap beyond either end of the ladder (Seltrim
-design review, DR-4 and DR-7). Where no band holds it, the ratio is marked refused, and a start at it sets cal_fail and
-holds the nearest band without a retry.
+Their slopes, in taps per unit of relative frequency, are k_down = 32 A_32 / (A_32 - A_0) and k_up = 32 A_32 / (A_63 -
+A_32), found by restoring division one bit a cycle in the settling of the next count. Both saturate at 255, which
+refuses the shape and every ratio with it, and a difference under 4 counts is taken as 0 to the same end. The tap of
+each ratio is then 32 + k x / (1 - x) with x = (T - C_b) / T, computed as k (x + x^2) with the one shared 8 by 8
+multiplier, and rounded up to the fast side by the adder that rounds a start's jumps, taken as a jump from tap 32
+without a lean. The x^2 term refuses a band far too slow that x alone would place inside the ladder. A band holds the
+ratio when the estimate lies no more than one tap beyond either end of the ladder (Seltrim design review, DR-4 and
+DR-7). Where no band holds it, the ratio is marked refused, and a start at it sets cal_fail and holds the nearest band
+without a retry.
 
 A count outside the window at a start gives the correction k (T - C) / T taps, with the slope of the segment under the
 present tap. A jump toward the middle tap can run on into the other segment, so it takes the smaller of the two slopes.
@@ -265,7 +268,7 @@ extracted array at each corner's own end, with the band table taken at the oppos
 
 | Figure | Value | Run |
 |---|---|---|
-| cases, failures, reset_x, reset_stuck | 28, 0, 0, 0 | `signoff sim signoff/seltrim.toml logic -j 1`, 29 s wall |
+| cases, failures, reset_x, reset_stuck | 28, 0, 0, 0 | `signoff sim signoff/seltrim.toml logic -j 1`, about 30 s wall |
 | cold start, typical stand-in | 6.83 us on the detector error, lock flag at 7.07 us | cold_start_lock |
 | worst relock over the 20 changes, typical stand-in | 0.67 us | every_ratio_change |
 | relock with a table 22 % off | 1.43, 1.25 and 0.75 us | table_from_opposite_end |
@@ -276,85 +279,101 @@ extracted array at each corner's own end, with the band table taken at the oppos
 | lint | no warning | `verilator --lint-only -Wall rtl/*.sv --top-module seltrim_logic` |
 
 The sizes below are Yosys's generic cells and flip-flops (`yosys -p "read_slang rtl/*.sv --top seltrim_logic; synth
--top seltrim_logic; stat"`, and with --keep-hierarchy for the modules). The controller before this one is given for
-comparison, with its falling-edge output registers in seltrim_logic and the counts, divider and trim search inside its
-sequencer.
+-top seltrim_logic; stat"`, and with read_slang's --keep-hierarchy for the modules), run on commit c9ce5ce. The
+flattened count includes the clock gate's latch, and the counts by module leave it out. The controller before this cut
+(commit 4c6a503) is given for comparison. The cut moved the trim search's counters into the sequencer's timer and work
+register, shares one adder among the ring count, the relock timeout and the late readings, rounds the table's
+estimates with the adder that rounds a start's jumps, and takes a first visit from the entry's confirmation bit. The
+logic bench and the model runs give the same figures as before it, to the last digit.
 
-| Module | Cells | Flip-flops | Before: cells, flip-flops |
+| Module | Cells | Flip-flops | Before this cut: cells, flip-flops |
 |---|---|---|---|
-| seltrim_sequencer | 3141 | 135 | 5904, 481 (without the modules inside it) |
-| seltrim_trim with its synchroniser | 201 | 25 | 217, 30 |
-| seltrim_regs | 115 | 26 | 118, 27 |
-| seltrim_monitor | 102 | 16 | |
-| seltrim_counts | 73 | 20 | 113, 37 |
-| seltrim_watchdog with its synchronisers | 34 | 18 | 50, 23 |
-| seltrim_divider | | | 205, 63 |
-| seltrim_logic, its reset synchroniser and the clock gate | 13 | 2 | 42, 30 |
-| whole logic, by module | 3679 | 242 | 7184, 829 |
-| whole logic, flattened | 3715 | 243 | 7140, 828 |
+| seltrim_sequencer | 3060 | 134 | 3141, 135 |
+| seltrim_trim with its synchroniser | 119 | 13 | 201, 25 |
+| seltrim_regs | 115 | 26 | 115, 26 |
+| seltrim_monitor | 101 | 16 | 102, 16 |
+| seltrim_counts | 73 | 20 | 73, 20 |
+| seltrim_watchdog with its synchronisers | 34 | 18 | 34, 18 |
+| seltrim_logic, its reset synchroniser and the clock gate | 13 | 2 | 13, 2 |
+| whole logic, by module | 3515 | 229 | 3679, 242 |
+| whole logic, flattened | 3568 | 230 | 3715, 243 |
 
-The model runs (`benches/commands/logic_relock.py` on the params.json and params_far.json that the model bench wrote at each
-corner, build/ref/model_CORNER, about 25 s wall each) give the figures below, with those of the controller before this
-one. Each relock sweep holds 320 ratio changes, and a relock ends when the detector error stays within 50 ps for 32
-cycles.
+The model runs (`benches/commands/logic_relock.py` on the params.json and params_far.json that the model bench
+wrote at each corner, build/ref/model_CORNER, about 25 s wall each, on commit c9ce5ce) give the figures below, with
+those of the controller before this cut. Each relock sweep holds 320 ratio changes, and a relock ends when the
+detector error stays within 50 ps for 32 cycles.
 
-| Corner | Worst relock | Relocks ended | Cold start | Before: worst relock, cold start |
+| Corner | Worst relock | Relocks ended | Cold start | Before this cut: worst relock, cold start |
 |---|---|---|---|---|
-| tt | 1.25 us (8 to 4, phase 0) | 320 | 6.95 us | 1.29 us (4 to 7, phase 0), 7.47 us |
-| ss | 1.47 us (8 to 4, phase 0) | 320 | 8.15 us | 1.47 us (4 to 5, phase 0), 8.81 us |
-| ff | 1.44 us (4 to 6, phase 0) | 320 | 6.88 us | 1.44 us (4 to 7, phase 0), 7.40 us |
+| tt | 1.25 us (8 to 4, phase 0) | 320 | 6.95 us | 1.25 us, 6.95 us |
+| ss | 1.47 us (8 to 4, phase 0) | 320 | 8.15 us | 1.47 us, 8.15 us |
+| ff | 1.44 us (4 to 6, phase 0) | 320 | 6.88 us | 1.44 us, 6.88 us |
 
-The flow bench (`signoff sim signoff/seltrim.toml flow -j 1`, stock OpenROAD flow on sky130hd, one core in that run) gives the
-figures below. The power is the flow's report_power at 75 MHz with the activity that the timer assumes without an
-activity file: every clock toggles at its frequency, the other inputs at 0.1 of it, and the nets inside follow the
-cells' functions. It knows nothing of the idle state, so it takes the gated clock as running.
+The whole loop at tt (`signoff sim signoff/seltrim.toml loop --corner tt -j 1`, 29.9 minutes wall, with the RTL of
+commit c9ce5ce, the drawn array extracted and every other block its schematic) still locks from the logic's release.
+Its figures are those of the controller before this cut: largest detector error over the last 10 cycles 15.1 ps, lock
+declared, reference spur -29.8 dBc (which misses the -32 dBc row, as it did before) and 5.4 % between the model and
+the transistors on a phase step.
 
-| Figure | Value |
-|---|---|
-| DRC violations after detailed routing | 0 |
-| antenna violations | 0 |
-| worst setup slack at slow | +0.07 ns |
-| worst hold slack at fast | +0.13 ns |
-| cells (sky130hd, without fill and tap cells) | 4003 |
-| flip-flops | 242 |
-| design area | 32,836 um2 |
-| power at 75 MHz, fast corner | 16.4 mW (clock tree 1.43, flip-flops 1.56, logic 13.4) |
-| power at 75 MHz, slow corner | 11.4 mW (clock tree 1.00, flip-flops 1.04, logic 9.39) |
-| wall time on one core | 45 minutes (global routing 5, detailed routing with antenna repair 37) |
+The flow bench (`signoff sim signoff/seltrim.toml flow -j 1` under `taskset -c 6,7`, stock OpenROAD flow on sky130hd,
+two cores, commit 1ef975a, whose RTL differs from c9ce5ce only in two blank lines) gives the figures below. The power
+is the flow's report_power at 75 MHz with the activity that the timer assumes without an activity file: every clock
+toggles at its frequency, the other inputs at 0.1 of it, and the nets inside follow the cells' functions. It knows
+nothing of the idle state, so it takes the gated clock as running. The controller before this cut is given for
+comparison (one core, build/rtl/flow2 of commit 4c6a503).
 
-These figures come from build/rtl/flow2. An earlier run of the commit before, whose multiplier operand was still picked
-by a full state decode, missed setup by 0.45 ns at slow (build/rtl/flow).
-On one core the flow takes about as long as the previous controller's, most of it in detailed routing. The flow
-bench now gives the flow every core of the machine, because signoff starts it only after every corner run: on 8 cores
-the same commit gave the same figures (drc 0, antenna 0, setup +0.07 ns, hold +0.13 ns, 4003 cells) in 18.0 minutes
-of wall time and 53.7 core-minutes (`signoff sim signoff/seltrim.toml flow -j 1` beside four other runs). The logic's
-power at the default activity is an upper bound, because the inputs of the multiplier and the table ports change far
-less often than the timer assumes.
+| Figure | Value | Before this cut |
+|---|---|---|
+| DRC violations after detailed routing | 0 | 0 |
+| antenna violations | 0 | 0 |
+| worst setup slack at slow | +0.01 ns | +0.07 ns |
+| worst hold slack at fast | +0.09 ns | +0.13 ns |
+| cells (sky130hd, without fill and tap cells) | 4305 | 4003 |
+| flip-flops | 229 | 242 |
+| design area | 34,504 um2 | 32,836 um2 |
+| power at 75 MHz, fast corner | 18.0 mW (clock tree 1.37, flip-flops 1.43, logic 15.2) | 16.4 mW (1.43, 1.56, 13.4) |
+| power at 75 MHz, slow corner | 12.6 mW (clock tree 0.96, flip-flops 0.95, logic 10.7) | 11.4 mW (1.00, 1.04, 9.39) |
+| wall time | 30.4 minutes on two cores | 45 minutes on one core, 18.0 on eight |
+
+The mapped netlist is smaller than before (3631 sky130hd cells and 26,747 um2 after synthesis, against 3692 and
+27,663 um2 for commit 4c6a503 with the same settings), but timing-driven global placement buffered 714 pins against
+420, so the routed netlist holds 884 timing repair buffers against 532. The worst setup path at slow runs from the
+watchdog's gate through the STATUS read to reg_read_data[0], and it was the worst before as well. The logic's power at
+the default activity is an upper bound, because the inputs of the multiplier and the table ports change far less often
+than the timer assumes.
 
 ## 9 Limitations
 
 The controller is not yet of customary size. It keeps every function and the model's relock and cold start figures
-with 3,715 generic cells and 243 flip-flops, against 2,000 and 200. Most of the cells are the start's arithmetic (the
-slopes, the x^2 term, the chord and the secant) and the table's read and write ports. Of the flip-flops, the
-per-ratio table of band, tap, acceptance and confirmation holds 55 and the ring count's samples on both edges 20. The
-secant cannot go: in a bench run of this controller without it, table_across_knee and table_from_hot_end failed and
-the worst relock at ff was 4.53 us. The next cuts are the trim search's own counters, which could share the
-sequencer's timer, and the table's acceptance bits.
+with 3,568 generic cells and 230 flip-flops, against 2,000 and 200. Syntheses of copies with one part taken out show
+where the cells are: the shared multiplier with its operand and product selection holds about 505, the slopes' shape
+and division about 145, the secant about 135, the table's read port about 130, and the jump's lean and rounding about
+75. The rest of the sequencer's 3,060 cells is the band scoring, the count error with its saturation, the start tap
+with the offset, the table's write port and the sequence itself, none of which a shared unit removes.
+
+The start's arithmetic cannot move to serial units. The worst relock at ss (1.47 us, 8 to 4 at phase 0) is a first
+visit after the retune that needs two counts and a secant, and it uses 110 of the 112 reference cycles in 1.5 us. N =
+8, which was confirmed at the cold end, takes no drift from the others. A multiplier of half the size would take two
+cycles a product, and that path has three products, one cycle more than it has left. The secant cannot go
+either: in a bench run of the controller before this one without it, table_across_knee and table_from_hot_end failed
+and the worst relock at ff was 4.53 us.
+
+Of the 230 flip-flops, the per-ratio table of band, tap, acceptance and confirmation holds 55, the slopes 16, the
+common offset 7, the first count's error 8, and the work register and timer 19. The ring count's samples on both
+edges hold 20, the register block 26, and the monitor and the watchdog with their synchronisers 34. A controller of
+200 flip-flops needs a start that keeps fewer of these, such as one without the secant's first error and the second
+slope, and the relock figures at ss would have to be found again for it.
 
 The tie case runs fixed seeds until the two bands read equal, because the reading of a rate that lies between two
 counts depends on the ring's starting phase. A table taken at another process corner (the ss and ff stand-ins, about
 45 % apart) is beyond the correction at some ratios: the tap falls off the ladder, the bands are measured again, and
 that relock takes about 4.5 us.
 
-The margin at ss is small. The worst relock there (1.47 us, 8 to 4 at phase 0) is a first visit after the retune that
-needs two counts and a secant, against 112 cycles for 1.5 us. N = 8, which was confirmed at the cold end, takes no
-drift from the others.
-
 The secant, its leans and the smaller slope toward the middle were set on the model's tuning shape, which interpolates
 the log of the frequency linearly between five points, so its knees are sharper than the circuit's. They should be
 checked again on the osc bench's measured curves at ss and ff.
 
-The power figure assumes the sequencer's clock always runs. In the idle state 177 of the 243 flip-flops stop, so
+The power figure assumes the sequencer's clock always runs. In the idle state 163 of the 229 flip-flops stop, so
 the flow's figure is an upper bound for a locked loop.
 
 The model reports inwin low for a cycle without a comparison, while the detector's flag holds its last comparison. If
