@@ -9,7 +9,7 @@ seltrim array mode starts
 .include ../../spice/seltrim_outbuf.spice
 
 * Band 1 at 0.92 V is the array's 600 MHz point at tt.
-.param vc=0.92 cycles=40
+.param vc=0.92 cycles=20
 * ring phase of each core in degrees, set for each start by alterparam
 .param ph1=0 ph2=0 ph3=0 ph4=0
 .param deg=0.0174532925
@@ -97,21 +97,50 @@ let vsup = @vdd[dc]
 let vhalf = vsup / 2
 let cycles = @vcyc[dc]
 
-* The probe is the in-phase start. Its 40 ns hold about 20 periods at ss,
-* and its 20 ps step gives 50 a period up to 1 GHz.
-tran 20p 40n 0 20p
-set probe_plot = "$curplot"
-let above = v(o1) gt vhalf
-let last = length(above) - 1
-let before = length(above) - 2
-set last = "$&last"
-set before = "$&before"
-let edges = above[1,$last] - above[0,$before]
-let count = mean(edges gt 0) * length(edges)
-set count = "$&count"
-setplot const
-if $count lt 12
-  echo "modes: the in-phase probe made only $count rises at o1"
+* The probe is the in-phase start. It needs 13 rises at o1, which 34 ns
+* holds down to about 410 MHz (ss at -40 C), and its 25 ps step gives 50 a
+* period up to 800 MHz. A probe with too few rises is repeated 1.5 times
+* longer, and one with too few steps a period at the measured period, each at
+* most twice more.
+let tstop = 34e-9
+let tstep = 25e-12
+let count = 0
+let tries = 0
+let done = 0
+while done eq 0 and tries lt 3
+  destroy all
+  tran $&tstep $&tstop 0 $&tstep
+  set probe_plot = "$curplot"
+  let above = v(o1) gt vhalf
+  let last = length(above) - 1
+  let before = length(above) - 2
+  set last = "$&last"
+  set before = "$&before"
+  let edges = above[1,$last] - above[0,$before]
+  let count = mean(edges gt 0) * length(edges)
+  let span = 0
+  if count ge 13
+    meas tran tbegin when v(o1)=$&vhalf rise=4
+    meas tran tend when v(o1)=$&vhalf rise=12
+    let span = tend - tbegin
+  end
+  set count = "$&count"
+  set span = "$&span"
+  setplot const
+  let count = $count
+  let tries = tries + 1
+  if count lt 13
+    let tstop = tstop * 1.5
+  else
+    if $span lt 8 * 50 * tstep
+      let tstep = $span / (8 * 55)
+    else
+      let done = 1
+    end
+  end
+end
+if done eq 0
+  echo "modes: the in-phase probe made $&count rises at o1, or fewer than 50 steps a period, in three runs"
   quit 1
 end
 setplot $probe_plot
@@ -136,8 +165,8 @@ compose p2 values 0  81.6 269.1 170.0 353.5
 compose p3 values 0 176.1 170.2 358.3 189.1
 compose p4 values 0 268.1  90.1 185.2 179.6
 
-* 60 steps a ring period
-let tstep = tring / 60
+* 50 steps a ring period
+let tstep = tring / 50
 let tstop = cycles * tring
 set tstep = "$&tstep"
 set tstop = "$&tstop"
