@@ -540,9 +540,20 @@ def test_osc_known_ring(tmp_path):
     assert points[0] == "band vctrl_v f_mhz"
     assert len([line for line in points[1:] if line.strip()]) == 24
 
-    # No ramps and 24 points. Band 0 starts from short estimates in this
-    # range, so its top runs twice more and its middle and bottom once more.
-    assert log.count("No. of Data Rows") == 24 + 4
+    # no ramps, and every point inside its expected window in one run
+    assert log.count("No. of Data Rows") == 24
+
+
+def test_osc_slow_ring_repeats_band_0_top(tmp_path):
+    # At half speed band 0's top (2.65 ns) lies past its window, so that run
+    # is repeated once, sized from its rises, and the later bands follow.
+    slow = RING.replace("(200e6 + 400e6 * v(ib1))", "(100e6 + 200e6 * v(ib1))")
+    code, figures, log = run_bench("osc.sp", slow, tmp_path, params=RANGE)
+    assert code == 0, log[-2000:]
+    lo, hi = figures["comp_lo_v"], figures["comp_hi_v"]
+    assert figures["f_low_mhz"] == pytest.approx(ring_mhz(lo, 7) / 2, rel=1e-3)
+    assert figures["f_high_mhz"] == pytest.approx(ring_mhz(hi, 0) / 2, rel=1e-3)
+    assert log.count("No. of Data Rows") == 24 + 1
 
 
 # ------------------------------------------------------------------------------

@@ -114,30 +114,68 @@ end
 let fmin = vector(8)
 let fmax = vector(8)
 
-* Each run lasts 11 estimated periods and steps at 1/65 of one. Every
-* estimate errs long: a band's top at 1.35 times the last band's top, and
-* its middle and bottom at 1.2 times the last band's ratios to its top and
-* middle. Band 0 takes ratios of 1.8 and 2.5, against measured ones of 1.2
-* to 1.7 and 1.5 to 2.1. A run with fewer than 10 rises at clk1 is repeated
-* 1.4 times longer, and one with fewer than 50 steps a period at the
-* measured period, each at most twice more. Rises 4 to 10 are timed,
-* because at the bottom of the range the period still drifts by 1 % over
-* rises 4 to 7.
-let band_period = 0.6e-9
-let middle_ratio = 1.8
-let bottom_ratio = 2.5
+* Rise 10 of clk1 comes about 10.2 periods into a run, so each run lasts 10.8
+* of the longest periods expected plus 0.5 ns, and it steps at 1/52 of the
+* shortest. Rises 4 to 10 are timed, because at the bottom of the range the
+* period still drifts by 1 % over rises 4 to 7. The periods expected come
+* from the bands already measured, through ratios that move slowly from band
+* to band (the measured spans are those of every corner at both ends):
+*   top, band 0        0.8 to 1.6 ns (1200 MHz at ff and -40 C, 670 at ss and 125 C)
+*   top, band 1        1.1 to 1.26 times band 0's top (measured 1.14 to 1.23)
+*   top, band b        the last ratio of tops, which falls by up to 3 % a band
+*   middle, band 0     1.15 to 1.6 times the top (measured 1.18 to 1.56)
+*   middle, band b     the last band's middle to top, which rises by up to 3 %
+*   bottom, band 0     1.45 to 1.85 times the middle (measured 1.56 to 1.76)
+*   bottom, band b     the last band's bottom to middle, which rises by up to
+*                      9 % from band 0 to band 1 and 5 % after
+* A run with fewer than 10 rises is repeated, sized from the rises it made when
+* it made 4 or more and 1.4 times longer otherwise, and one with fewer than 50
+* steps a period at the measured period is repeated at that period, each at
+* most twice more.
+let top = vector(8)
+let middle = vector(8)
+let bottom = vector(8)
 let b = 0
 while b < 8
   let k = 0
   while k < 3
     if k = 0
-      let estimate = band_period * 1.35
+      if b = 0
+        let shortest = 0.8e-9
+        let longest = 1.6e-9
+      end
+      if b = 1
+        let shortest = 1.1 * top[0]
+        let longest = 1.26 * top[0]
+      end
+      if b > 1
+        let estimate = top[b - 1] * top[b - 1] / top[b - 2]
+        let shortest = estimate / 1.05
+        let longest = estimate * 1.02
+      end
     end
     if k = 1
-      let estimate = last_period * middle_ratio
+      if b = 0
+        let shortest = 1.15 * top[0]
+        let longest = 1.6 * top[0]
+      else
+        let estimate = top[b] * middle[b - 1] / top[b - 1]
+        let shortest = estimate / 1.02
+        let longest = estimate * 1.05
+      end
     end
     if k = 2
-      let estimate = last_period * bottom_ratio
+      if b = 0
+        let shortest = 1.45 * middle[0]
+        let longest = 1.85 * middle[0]
+      else
+        let estimate = middle[b] * bottom[b - 1] / middle[b - 1]
+        let shortest = estimate / 1.02
+        let longest = estimate * 1.06
+        if b = 1
+          let longest = estimate * 1.12
+        end
+      end
     end
     let vc = controls[k]
     let bit0 = vsup * (b - 2 * floor(b / 2))
@@ -152,8 +190,8 @@ while b < 8
     let tries = 0
     let done = 0
     while done = 0 and tries lt 3
-      let tstop = 0.5e-9 + 11 * estimate
-      let tstep = estimate / 65
+      let tstop = 0.5e-9 + 10.8 * longest
+      let tstep = shortest / 52
       tran $&tstep $&tstop 0 $&tstep
       set run_plot = "$curplot"
       let vhalf = mean(v(vdd)) / 2
@@ -170,22 +208,37 @@ while b < 8
       let count = mean(edges gt 0) * length(edges)
       let tfirst = 0
       let tlast = 0
+      let cycles = 1
       if count ge 10
         meas tran tfirst when v(clk1)=$&vhalf rise=4
         meas tran tlast when v(clk1)=$&vhalf rise=10
+        let cycles = 6
       end
-      let period_run = (tlast - tfirst) / 6
+      if count ge 4 and count lt 10
+        let highest = floor(count)
+        set highest = "$&highest"
+        meas tran tfirst when v(clk1)=$&vhalf rise=2
+        meas tran tlast when v(clk1)=$&vhalf rise=$highest
+        let cycles = highest - 2
+      end
+      let period_run = (tlast - tfirst) / cycles
       set count_text = "$&count"
       set period_text = "$&period_run"
       setplot const
       destroy $run_plot
       let tries = tries + 1
+      let measured = $period_text
       if $count_text lt 10
-        let estimate = estimate * 1.4
+        if $count_text ge 4
+          let shortest = measured / 1.02
+          let longest = measured * 1.04
+        else
+          let shortest = longest
+          let longest = longest * 1.4
+        end
       else
-        let measured = $period_text
         if measured lt 50 * tstep
-          let estimate = measured
+          let shortest = measured
         else
           let done = 1
         end
@@ -200,16 +253,15 @@ while b < 8
     echo "$&b $&vc $&f" >> osc_points.txt
     if k eq 0
       let fmax[b] = f
-      let band_period = measured
+      let top[b] = measured
     end
     if k eq 1
-      let middle_ratio = 1.2 * measured / last_period
+      let middle[b] = measured
     end
     if k eq 2
       let fmin[b] = f
-      let bottom_ratio = 1.2 * measured / last_period
+      let bottom[b] = measured
     end
-    let last_period = measured
     let k = k + 1
   end
   let b = b + 1
