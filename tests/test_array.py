@@ -132,7 +132,7 @@ def test_beta_refuses_missing_output_edges():
 ROOT       = Path(__file__).resolve().parents[1]
 VDD        = 1.8
 TFIRST     = 2e-9
-LAST_EDGE  = 12   # run A alone stops one ring period after this reference edge
+LAST_EDGE  = 10   # run A alone stops one ring period after this reference edge
 
 
 def pulses(rises, time, width, ramp=50e-12):
@@ -147,12 +147,12 @@ def pulses(rises, time, width, ramp=50e-12):
 
 
 def write_run_a(path, offsets_in, offsets_out, last_edge=LAST_EDGE):
-    """Run A up to the deck's stop, outputs at one set of offsets inside cycles 6 to 11 and another outside."""
+    """Run A up to the deck's stop, outputs at one set of offsets inside cycles 4 to 9 and another outside."""
     tring = TREF / N
     ref = TFIRST + TREF * np.arange(last_edge + 1)
     time = np.arange(0.0, ref[-1] + tring, 20e-12)
     base = TFIRST - 0.1 * tring + tring * np.arange(int((time[-1] - TFIRST) / tring) + 1)
-    inside = (base >= TFIRST + 6 * TREF) & (base < TFIRST + 12 * TREF)
+    inside = (base >= TFIRST + 4 * TREF) & (base < TFIRST + 10 * TREF)
     columns = {"time": time, "ref_inj": pulses(ref, time, TREF / 2)}
     for number, (offset_in, offset_out) in enumerate(zip(offsets_in, offsets_out), start=1):
         edges = base + np.where(inside, offset_in, offset_out)
@@ -173,16 +173,39 @@ def post_skew(folder):
     ((0.0, 3e-12, -4e-12, 1e-12), (0.0, 40e-12, -40e-12, 0.0), 7.0),    # outside spread larger
     ((0.0, 12e-12, 0.0, -5e-12), (0.0, 0.0, 0.0, 0.0), 17.0),          # outside spread smaller
 ])
-def test_post_takes_cycles_6_to_11(tmp_path, offsets_in, offsets_out, expected):
+def test_post_takes_cycles_4_to_9(tmp_path, offsets_in, offsets_out, expected):
     write_run_a(tmp_path / "array_a.txt", offsets_in, offsets_out)
     result, figures = post_skew(tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["skew_ps"] == pytest.approx(expected, abs=0.3)
 
 
-def test_post_refuses_run_a_short_of_edge_12(tmp_path):
+def test_post_refuses_run_a_short_of_edge_10(tmp_path):
     write_run_a(tmp_path / "array_a.txt", (0.0,) * 4, (0.0,) * 4, last_edge=LAST_EDGE - 1)
     result, figures = post_skew(tmp_path)
     assert result.returncode == 1
-    assert "run A has 12 reference edges, 13 needed" in result.stderr
+    assert "run A has 10 reference edges, 11 needed" in result.stderr
     assert "skew_ps" not in figures
+
+
+def test_deck_and_post_agree_on_edges():
+    import importlib.util
+    import re
+    spec = importlib.util.spec_from_file_location("skew_beta", ROOT / "benches" / "post" / "skew_beta.py")
+    post = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(post)
+    first, last = post.SKEW_CYCLES
+    step_edge = post.options([]).step_edge
+    deck = (ROOT / "benches" / "decks" / "array.sp").read_text()
+
+    # run A alone stops one ring period after the edge that closes the window
+    assert re.search(rf"^let tstop = tfirst \+ {last + 1} \* tref \+ tring$", deck, re.M)
+    assert re.search(rf"^  let checked\[0\] = {first}$", deck, re.M)
+    assert re.search(rf"^  let checked\[1\] = {last}$", deck, re.M)
+
+    # run B's step, and both runs long enough for the edge after it
+    assert re.search(rf"\{{tref/2-50p\}} \{{tref\}} {step_edge}\)", deck)
+    assert f"{{tfirst+{step_edge}*tref+step}}" in deck
+    assert f'echo "step_edge = {step_edge}"' in deck
+    extra = int(re.search(r"^  let tstop = tstop \+ (\d+) \* tref$", deck, re.M).group(1))
+    assert last + 1 + extra == step_edge + 1

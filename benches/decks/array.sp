@@ -98,6 +98,7 @@ ct4 t4 0 2f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save v(ref_inj) v(sel) v(o1) v(clk1) v(clk2) v(clk3) v(clk4)
 
 * Bookkeeping lives in the const plot, and every transient plot is dropped after use.
 setplot const
@@ -114,10 +115,11 @@ let fband = vector(4) * 0
 * The reference keeps running during the search because its level loads m1 through the
 * mux's reference branch, and the ring runs about 1 % faster while it is high. A probe
 * times 8 ring periods for a band and 16, two reference cycles, for vctrl. It steps at
-* 1/55 of the shortest period it expects.
+* 1/55 of the shortest period it expects. The first probe lasts long enough for band 1 at
+* 0.85 V down to 417 MHz (430 MHz at ss), so ss needs no second run.
 let band = 1
 let vc = 0.85
-let longest = 2.2e-9
+let longest = 2.4e-9
 let shortest = 1.2e-9
 let stage = 0
 let steps = 0
@@ -179,21 +181,22 @@ while done eq 0
   echo "probe: band $&band, vctrl $&vc V, $&fmhz MHz over $&cycles periods"
 
   * Bands at 0.85 V, walking from band 1 towards 600 MHz until it is passed. The
-  * nearest of the bands probed is kept.
+  * nearest of the bands probed is kept. Adjacent bands differ by 1.14 to 1.23 in
+  * frequency, so a run for the next band lasts for 1.1 or 1.3 times the last period.
   if stage eq 0
     let fband[band] = f
     let next = -1
     if f ge ftarget and band lt 3
       if fband[band + 1] eq 0
         let next = band + 1
-        let longest = 1.4 / f
+        let longest = 1.3 / f
         let shortest = 1 / f
       end
     end
     if f lt ftarget and band gt 0
       if fband[band - 1] eq 0
         let next = band - 1
-        let longest = 1 / f
+        let longest = 1 / (1.1 * f)
         let shortest = 1 / (1.4 * f)
       end
     end
@@ -276,17 +279,17 @@ set vc = "$&vc"
 *------------------------------------------------------------------------------
 * Runs A (steady) and, with runs=2, B (20 ps step at edge 12)
 *------------------------------------------------------------------------------
-* 30 ps steps, 55 a ring cycle. The mean edge offsets settle within about 5 reference
-* cycles of the start, so skew is taken over cycles 6 to 11 and run A alone stops one
-* ring period after reference edge 12. Beta needs edges 12 and 13, so with run B both
-* runs go on to one ring period after edge 13. At edges 6 and 11 the window must open
+* 30 ps steps, 55 a ring cycle. The mean edge offsets settle within about 4 reference
+* cycles of the start, so skew is taken over cycles 4 to 9 and run A alone stops one
+* ring period after reference edge 10. Beta needs edges 12 and 13, so with run B both
+* runs go on to one ring period after edge 13. At edges 4 and 9 the window must open
 * while ref_inj and o1 are low and close once both are high.
 let tref = 8 * tring
 * as .param tfirst
 let tfirst = 2e-9
-let tstop = tfirst + 12 * tref + tring
+let tstop = tfirst + 10 * tref + tring
 if runs gt 1
-  let tstop = tstop + tref
+  let tstop = tstop + 3 * tref
 end
 alterparam inject=1
 let run = 0
@@ -309,8 +312,8 @@ while run lt runs
   setplot const
   let margin = tring
   let checked = vector(2)
-  let checked[0] = 6
-  let checked[1] = 11
+  let checked[0] = 4
+  let checked[1] = 9
   let k = 0
   while k lt 2
     let number = checked[k]

@@ -16,8 +16,8 @@ from measure import MeasureError, beta, crossings, read_wrdata, skew  # noqa: E4
 OUTPUTS     = ("clk1", "clk2", "clk3", "clk4")
 COLUMNS     = ("ref_inj", *OUTPUTS)
 # first and last reference cycle, counted from 0; run A ends one ring period
-# after edge 12, or after edge 13 when run B is made
-SKEW_CYCLES = (6, 11)
+# after edge 10, or after edge 13 when run B is made
+SKEW_CYCLES = (4, 9)
 
 
 def options(argv):
