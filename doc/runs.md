@@ -721,3 +721,109 @@ whole-loop run stayed under 20 minutes at ff (25.2 minutes under CI's load). The
 (about 11 minutes a corner, 35 run-minutes), the array bench's ten samples a corner on the extraction (2 minutes a
 run), and the static bench's eight runs. A 2-core machine would need about 195 minutes for this run, past CI's 120.
 This stays open in signoff/pending (plan.ci_budget).
+
+## 16 Cost of the array, modes and osc benches
+
+The array, modes and osc benches were made cheaper without changing what they measure. The mode starts were far
+longer than the array needs to settle, and the osc bench's ring runs were sized from estimates that erred long by
+up to 1.35. The array bench gained least, because its search for the 600 MHz point could not be shortened without
+moving the skew figure (section 16.4). Every run below is on the extracted array (build/layout/seltrim_array.gds of
+this tree) with the other blocks as schematics. The figures before the change at ss and ff are those of the CI run of
+4f9c5cf (section 15), whose decks were the same.
+
+### 16.1 Changes
+
+Each bench was changed as follows.
+
+| Bench | Before | After |
+|---|---|---|
+| array | skew over reference cycles 6 to 11, run A to one ring period after edge 12, every node saved, first probe 30.2 ns (repeated at ss) | skew over cycles 4 to 9, run A to one ring period after edge 10, seven vectors saved, first probe 32.9 ns, walk probe ends at 1.1 or 1.3 times the last period |
+| array, run B for beta | step at edge 12, both runs to edge 13 | same |
+| modes | in-phase probe 40 ns at 20 ps, four starts of 40 ring periods at 60 steps a period | probe 34 ns at 25 ps (repeated longer or finer if short), four starts of 20 ring periods at 50 steps |
+| osc | 11 estimated periods at 1/65 of the estimate, estimates 1.2 to 1.35 times too long, 25 to 28 runs | 10.8 of the longest periods expected at 1/52 of the shortest, windows from the measured ratios between bands, 24 runs |
+
+The array's probes keep their steps, so every probe gives the same frequency as before and the search ends on the
+same control voltage. Skew over cycles 4 to 9 was first computed from the waveforms of all 30 runs of the CI run of
+4f9c5cf, which the new run A reproduces up to edge 10. Beta stays at edge 12, because it moves with the stepped edge
+(Seltrim design failures, 13.7). Every mode start was within 0.01 ring period of the in-phase mode from its first judged
+cycle at every corner in that CI run, so 20 periods leave 15 before the last five that are judged.
+
+### 16.2 Figures before and after
+
+The tolerances are 0.3 ps for a skew sample, equal bad_starts, 0.1 % for a row's frequency and 0.2 %-points for
+overlap. Skew changes by that much with the skew window alone: a single reference cycle's skew scatters by about
+0.3 ps, and moving the search's end by 1 mV (a third of its 0.3 % tolerance) moved tt sample 1 by +0.09 and +0.25 ps
+(build/exp/sens). The array bench gave these figures (runs build/array_before_tt, build/array_after2_tt and
+build/array_after2_ssff, signoff sim -j 1).
+
+| Sample | Skew before (ps) | Skew after (ps) | vctrl before and after (V) |
+|---|---|---|---|
+| tt 1 | 2.515 | 2.469 | 0.787147 |
+| tt 2 | 3.328 | 3.383 | 0.786627 |
+| tt 3 | 5.473 | 5.577 | 0.799990 |
+| ss 1 | 3.382 | 3.490 | 1.088180 |
+| ss 2 | 3.099 | 3.019 | 1.083360 |
+| ff 1 | 2.307 | 2.397 | 0.795217 |
+| ff 2 | 4.925 | 5.111 | 0.795710 |
+
+Over all 30 samples of the CI run's waveforms the new window moves skew by at most 0.245 ps (0.093 ps rms), and the
+row's mean + 3 sigma from 7.950 to 8.043 ps at tt, 7.797 to 7.728 ps at ss and 8.719 to 8.775 ps at ff. The seven
+samples rerun above agree with that computation within 0.005 ps. The window margin at tt sample 1 is 237.8 ps at
+edges 4 and 9, against 250.4 ps at edges 6 and 11. The model bench's array step (runs=2, tt, build/beta_after_tt)
+gives beta = 0.393155, as in the CI run.
+
+The modes bench kept bad_starts at 0 in all twelve samples (build/modes_before_tt, build/modes_after_tt,
+build/modes_after_ssff), and modes_drawn kept 0 at tt, ss and ff (build/modes_drawn_after, through
+signoff/array.toml). The largest final phase moved by at most 0.016 degree, and the ring frequency by -0.013 to
+-0.028 %. The decay a cycle, which no row reads, moved by up to 0.016, because it is taken from the first one or two
+cycles.
+
+The osc bench gave these figures (build/osc_before_tt, build/osc_after_tt, build/osc_after_ssff).
+
+| Corner | f_low_mhz before | after | f_high_mhz before | after | overlap_pct before | after |
+|---|---|---|---|---|---|---|
+| tt, -40 C | 124.979 | 124.994 | 985.222 | 985.416 | 110.312 | 110.345 |
+| tt, 125 C | 152.672 | 152.719 | 797.639 | 797.862 | 63.480 | 63.418 |
+| ss, -40 C | 86.958 | 86.969 | 784.578 | 785.194 | 115.061 | 115.120 |
+| ss, 125 C | 114.468 | 114.382 | 670.053 | 670.403 | 59.224 | 59.124 |
+| ff, -40 C | 173.768 | 173.642 | 1199.76 | 1199.40 | 115.885 | 116.014 |
+| ff, 125 C | 202.456 | 202.398 | 932.331 | 932.575 | 66.164 | 66.230 |
+
+The rows' frequencies moved by at most 0.08 % and the overlap by at most 0.13 %-points. Of the 144 points that the
+tuning-curve plot reads, one moved by 0.24 % (band 6 at the top of the range, ss and -40 C) and the rest by at most
+0.13 %. That point lies within 0.1 % of 329.4 MHz for any step from 1/50 to 1/70 of its period (build/exp/oscstep),
+against 329.03 MHz before and 329.80 MHz after, so it also depends on the run before it, whose end state starts the
+operating point.
+
+### 16.3 Run time
+
+The work of a run is given as ngspice's time points, summed over its transients. The wall times are of pairs of runs
+made side by side on an otherwise shared machine, the run before the change beside the run after it, with ngspice
+alone on each run's own deck (build/timing).
+
+| Bench, run | Time points before | after | Wall time before (s) | after (s) |
+|---|---|---|---|---|
+| array, tt sample 1 | 12308 | 11310 | 61.7 | 55.8 |
+| array, ss sample 1 | 15843 | 12658 | 87.7 | 62.8 |
+| array, ff sample 1 | 12855 | 11800 | not timed | not timed |
+| modes, tt sample 1 | 12512 | 5995 | 62.0 | 31.7 |
+| modes, ss sample 1 | 12439 | 5958 | not timed | not timed |
+| modes, ff sample 1 | 12739 | 6278 | not timed | not timed |
+| osc rings, tt at 125 C | 22018 | 17526 | 132.9 | 106.7 |
+| osc rings, six runs | 132257 | 106713 | not timed | not timed |
+
+Scaled by time points, the CI run of 4f9c5cf would have spent about 51.6 run-minutes on the array bench (59.1 in
+that run), 8.1 on modes (16.7), 18.8 on osc (23.3) and about 19 on the two faults that rerun the osc bench (about
+24). That is about 25 run-minutes of the 390, so plan.ci_budget stays open. The wall time a run through
+`signoff sim -j 1` varied by as much as the change under the machine's load (array at tt: 101 s a run both before
+and after), which is why the table gives paired runs.
+
+### 16.4 What was left
+
+A search whose probes stepped at 1/52 of the period expected (build/array_after_tt) took 13.5 % fewer time points at
+tt than the search before, but its frequencies moved by up to 0.04 %, its end by up to 0.34 mV, and skew at tt
+sample 2 by +0.39 ps (3.328 to 3.721 ps), past the tolerance. Any change to the probes' steps, lengths of the timed
+windows or search rule moves the end within the search's 0.3 % and skew with it, so the probes keep their steps.
+Skew over cycles 3 to 8 would have saved one more reference cycle, but moved a sample by up to 0.32 ps. The osc
+bench's middle control voltage is read by no row but by the tuning-curve plot, and it is kept; dropping it would
+take a third of the bench's runs.
