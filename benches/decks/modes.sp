@@ -98,8 +98,8 @@ let vhalf = vsup / 2
 let cycles = @vcyc[dc]
 
 * The probe is the in-phase start. It needs 13 rises at o1, which 34 ns
-* holds down to about 410 MHz (ss at -40 C), and its 25 ps step gives 50 a
-* period up to 800 MHz. A probe with too few rises is repeated 1.5 times
+* holds down to about 410 MHz (425 MHz at ss and -40 C), and its 25 ps step
+* gives 50 a period up to 800 MHz. A probe with too few rises is repeated 1.5 times
 * longer, and one with too few steps a period at the measured period, each at
 * most twice more.
 let tstop = 34e-9
@@ -165,7 +165,9 @@ compose p2 values 0  81.6 269.1 170.0 353.5
 compose p3 values 0 176.1 170.2 358.3 189.1
 compose p4 values 0 268.1  90.1 185.2 179.6
 
-* 50 steps a ring period
+* 50 steps a ring period. Every start has reached the in-phase mode within
+* its first period at each corner, so 20 periods leave 15 before the five
+* that are judged.
 let tstep = tring / 50
 let tstop = cycles * tring
 set tstep = "$&tstep"

@@ -776,7 +776,8 @@ The modes bench kept bad_starts at 0 in all twelve samples (build/modes_before_t
 build/modes_after_ssff), and modes_drawn kept 0 at tt, ss and ff (build/modes_drawn_after, through
 signoff/array.toml). The largest final phase moved by at most 0.016 degree, and the ring frequency by -0.013 to
 -0.028 %. The decay a cycle, which no row reads, moved by up to 0.016, because it is taken from the first one or two
-cycles.
+cycles. At the ss_cold crossing of benches/crossings.toml the probe ran once, at 425 MHz, and bad_starts stayed 0
+(build/modes_after_sscold).
 
 The osc bench gave these figures (build/osc_before_tt, build/osc_after_tt, build/osc_after_ssff).
 
