@@ -556,6 +556,19 @@ def test_osc_slow_ring_repeats_band_0_top(tmp_path):
     assert log.count("No. of Data Rows") == 24 + 1
 
 
+def test_osc_refuses_a_band_that_stops(tmp_path):
+    # bands 5 and 7 (b0 and b2 set) stand still, so band 5's top never gives a period
+    stopped = RING.replace("bf  f vss v = v(ib1) > 0.01 ?",
+                           "bf  f vss v = v(ib1) > 0.01 && !(v(b0) > 0.9 && v(b2) > 0.9) ?")
+    assert stopped != RING
+    code, figures, log = run_bench("osc.sp", stopped, tmp_path, params=RANGE)
+    assert code != 0
+    assert "osc: band 5 at" in log and "gave no clean period in three runs" in log
+    assert "f_low_mhz" not in figures and "overlap_pct" not in figures
+    points = (tmp_path / "osc_points.txt").read_text().split("\n")
+    assert len([line for line in points[1:] if line.strip()]) == 15
+
+
 # ------------------------------------------------------------------------------
 # Oscillator bench script
 # ------------------------------------------------------------------------------

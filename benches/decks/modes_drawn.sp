@@ -122,7 +122,7 @@ while done eq 0 and tries lt 3
   set last = "$&last"
   set before = "$&before"
   let edges = above[1,$last] - above[0,$before]
-  let count = mean(edges gt 0) * length(edges)
+  let count = floor(mean(edges gt 0) * length(edges) + 0.5)
   let span = 0
   if count ge 13
     meas tran tbegin when v(o1)=$&vhalf rise=4

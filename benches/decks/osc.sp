@@ -205,7 +205,7 @@ while b < 8
       set last = "$&last"
       set before = "$&before"
       let edges = above[1,$last] - above[0,$before]
-      let count = mean(edges gt 0) * length(edges)
+      let count = floor(mean(edges gt 0) * length(edges) + 0.5)
       let tfirst = 0
       let tlast = 0
       let cycles = 1
@@ -229,7 +229,7 @@ while b < 8
       let tries = tries + 1
       let measured = $period_text
       if $count_text lt 10
-        if $count_text ge 4
+        if $count_text ge 4 and measured gt 0
           let shortest = measured / 1.02
           let longest = measured * 1.04
         else
@@ -237,10 +237,14 @@ while b < 8
           let longest = longest * 1.4
         end
       else
-        if measured lt 50 * tstep
-          let shortest = measured
+        if measured le 0
+          let tries = 3
         else
-          let done = 1
+          if measured lt 50 * tstep
+            let shortest = measured
+          else
+            let done = 1
+          end
         end
       end
     end
