@@ -796,6 +796,16 @@ tuning-curve plot reads, one moved by 0.24 % (band 6 at the top of the range, ss
 against 329.03 MHz before and 329.80 MHz after, so it also depends on the run before it, whose end state starts the
 operating point.
 
+The band-bank wiring fault, applied to a copy of this tree with its GDS rebuilt, still fails band_overlap at ss and
+125 C: 6.19 %, against 6.24 % in the CI run of 4f9c5cf. Its scrambled band order costs the new deck 32 or 33 runs a
+corner, against 31 to 35 before (build/fault_band_bank_wiring/build/osc_fault2). The first run of the fault
+(build/fault_band_bank_wiring/build/osc_fault) stopped at tt and 125 C: a count of rises, taken as a mean times a
+length, printed as 4 but did not pass as 4 or more, so one run took a period of zero. The deck now rounds the count. The rounding leaves the runs of the table above as they were, because each
+of their 144 points was measured once over rises 4 to 10, and the osc bench at tt with the committed deck gave the
+same figures (build/osc_final_tt). The pump's source-length fault still fails range_high at ss and 125 C: 572.61 MHz,
+against 572.44 MHz before, in 24 or 25 runs a corner against 27 or 28
+(build/fault_pump_source_length/build/osc_fault).
+
 ### 16.3 Run time
 
 The work of a run is given as ngspice's time points, summed over its transients. The wall times are of pairs of runs
@@ -814,8 +824,9 @@ alone on each run's own deck (build/timing).
 | osc rings, six runs | 132257 | 106713 | not timed | not timed |
 
 Scaled by time points, the CI run of 4f9c5cf would have spent about 51.6 run-minutes on the array bench (59.1 in
-that run), 8.1 on modes (16.7), 18.8 on osc (23.3) and about 19 on the two faults that rerun the osc bench (about
-24). That is about 25 run-minutes of the 390, so plan.ci_budget stays open. The wall time a run through
+that run), 8.1 on modes (16.7), 18.8 on osc (23.3) and about 21 on the two faults that rerun the osc bench (about
+24). The band-bank fault gains little, because its scrambled bands repeat runs (3.5 % fewer time points over its six
+runs, against 19 % for the pump fault). That is about 23 run-minutes of the 390, so plan.ci_budget stays open. The wall time a run through
 `signoff sim -j 1` varied by as much as the change under the machine's load (array at tt: 101 s a run both before
 and after), which is why the table gives paired runs.
 
