@@ -777,7 +777,8 @@ build/modes_after_ssff), and modes_drawn kept 0 at tt, ss and ff (build/modes_dr
 signoff/array.toml). The largest final phase moved by at most 0.016 degree, and the ring frequency by -0.013 to
 -0.028 %. The decay a cycle, which no row reads, moved by up to 0.016, because it is taken from the first one or two
 cycles. At the ss_cold crossing of benches/crossings.toml the probe ran once, at 425 MHz, and bad_starts stayed 0
-(build/modes_after_sscold).
+(build/modes_after_sscold). The committed deck, which also rounds its count of rises, gave the same figures at tt
+(build/modes_final_tt).
 
 The osc bench gave these figures (build/osc_before_tt, build/osc_after_tt, build/osc_after_ssff).
 
