@@ -801,11 +801,11 @@ The band-bank wiring fault, applied to a copy of this tree with its GDS rebuilt,
 125 C: 6.19 %, against 6.24 % in the CI run of 4f9c5cf. Its scrambled band order costs the new deck 32 or 33 runs a
 corner, against 31 to 35 before (build/fault_band_bank_wiring/build/osc_fault2). The first run of the fault
 (build/fault_band_bank_wiring/build/osc_fault) stopped at tt and 125 C: a count of rises, taken as a mean times a
-length, printed as 4 but did not pass as 4 or more, so one run took a period of zero. The deck now rounds the count. The rounding leaves the runs of the table above as they were, because each
-of their 144 points was measured once over rises 4 to 10, and the osc bench at tt with the committed deck gave the
-same figures (build/osc_final_tt). The pump's source-length fault still fails range_high at ss and 125 C: 572.61 MHz,
-against 572.44 MHz before, in 24 or 25 runs a corner against 27 or 28
-(build/fault_pump_source_length/build/osc_fault).
+length, printed as 4 but did not pass as 4 or more, so one run took a period of zero. The deck now rounds the count.
+The rounding leaves the runs of the table above as they were, because each of their 144 points was measured once over
+rises 4 to 10, and the osc bench at tt with the committed deck gave the same figures (build/osc_final_tt). The pump's
+source-length fault still fails range_high at ss and 125 C: 572.61 MHz, against 572.44 MHz before, in 24 or 25 runs a
+corner against 27 or 28 (build/fault_pump_source_length/build/osc_fault).
 
 ### 16.3 Run time
 
@@ -824,19 +824,19 @@ alone on each run's own deck (build/timing).
 | osc rings, tt at 125 C | 22018 | 17526 | 132.9 | 106.7 |
 | osc rings, six runs | 132257 | 106713 | not timed | not timed |
 
-Scaled by time points, the CI run of 4f9c5cf would have spent about 51.6 run-minutes on the array bench (59.1 in
-that run), 8.1 on modes (16.7), 18.8 on osc (23.3) and about 21 on the two faults that rerun the osc bench (about
-24). The band-bank fault gains little, because its scrambled bands repeat runs (3.5 % fewer time points over its six
-runs, against 19 % for the pump fault). That is about 23 run-minutes of the 390, so plan.ci_budget stays open. The wall time a run through
-`signoff sim -j 1` varied by as much as the change under the machine's load (array at tt: 101 s a run both before
-and after), which is why the table gives paired runs.
+Scaled by time points, the CI run of 4f9c5cf would have spent about 51.6 run-minutes on the array bench (59.1 in that
+run), 8.1 on modes (16.7), 18.8 on osc (23.3) and about 21 on the two faults that rerun the osc bench (about 24). The
+band-bank fault gains little, because its scrambled bands repeat runs (3.5 % fewer time points over its six runs,
+against 19 % for the pump fault). That is about 23 run-minutes of the 390, so plan.ci_budget stays open. The wall time
+a run through `signoff sim -j 1` varied by as much as the change under the machine's load (array at tt: 101 s a run
+both before and after), which is why the table gives paired runs.
 
 ### 16.4 What was left
 
 A search whose probes stepped at 1/52 of the period expected (build/array_after_tt) took 13.5 % fewer time points at
-tt than the search before, but its frequencies moved by up to 0.04 %, its end by up to 0.34 mV, and skew at tt
-sample 2 by +0.39 ps (3.328 to 3.721 ps), past the tolerance. Any change to the probes' steps, lengths of the timed
-windows or search rule moves the end within the search's 0.3 % and skew with it, so the probes keep their steps.
-Skew over cycles 3 to 8 would have saved one more reference cycle, but moved a sample by up to 0.32 ps. The osc
-bench's middle control voltage is read by no row but by the tuning-curve plot, and it is kept; dropping it would
-take a third of the bench's runs.
+tt than the search before, but its frequencies moved by up to 0.04 %, its end by up to 0.35 mV, and skew at tt sample
+2 by +0.39 ps (3.328 to 3.721 ps), past the tolerance. Any change to the probes' steps, lengths of the timed windows
+or search rule moves the end within the search's 0.3 % and skew with it, so the probes keep their steps. Skew over
+cycles 3 to 8 would have saved one more reference cycle, but it moved a sample by up to 0.295 ps, at the edge of the
+tolerance, and cycles 4 to 8 by up to 0.34 ps. The osc bench's middle control voltage is read by no row but by the
+tuning-curve plot, and it is kept; dropping it would take a third of the bench's runs.
