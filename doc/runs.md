@@ -839,4 +839,4 @@ tt than the search before, but its frequencies moved by up to 0.04 %, its end by
 or search rule moves the end within the search's 0.3 % and skew with it, so the probes keep their steps. Skew over
 cycles 3 to 8 would have saved one more reference cycle, but it moved a sample by up to 0.295 ps, at the edge of the
 tolerance, and cycles 4 to 8 by up to 0.34 ps. The osc bench's middle control voltage is read by no row but by the
-tuning-curve plot, and it is kept; dropping it would take a third of the bench's runs.
+tuning-curve plot, and it is kept; dropping it would save a third of the bench's runs.
