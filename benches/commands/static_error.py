@@ -50,6 +50,10 @@ MIN_DV      = 0.015
 # the locked runs put their first reference edge in this cycle
 LOCK_EDGE = 3e-9
 
+# The trim run starts cold, as the middle one does. Going on from the end of
+# the middle-code run at the new code moved err_ps by 19.5 ps at ss, because
+# the balance fit then takes detector errors just below the balance point
+# instead of far above it.
 DECK    = ROOT / "benches" / "decks" / "static.sp"
 RUNS    = ("free0", "free1", "mid", "trim")
 STAGES  = len(RUNS)
