@@ -52,8 +52,7 @@ LOCK_EDGE = 3e-9
 
 # The trim run starts cold, as the middle one does. Going on from the end of
 # the middle-code run at the new code moved err_ps by 19.5 ps at ss, because
-# the balance fit then takes detector errors just below the balance point
-# instead of far above it.
+# the balance fit moves with the range of detector errors that it is given.
 DECK    = ROOT / "benches" / "decks" / "static.sp"
 RUNS    = ("free0", "free1", "mid", "trim")
 STAGES  = len(RUNS)

@@ -122,8 +122,8 @@ clate late 0 10f
 * lock voltage and the trim step, then the locked loop at the middle code and
 * at the code that the logic's search returns. alterparam and reset keep the
 * mismatch sample, so all four see the same circuit.
-* Nearly every step sits at the 20 ps limit. A 30 ps limit cut the points by a
-* third but moved err_mid_ps by 6.3 ps at tt, so the limit stays.
+* Nearly every step sits at the 20 ps limit. A 30 ps limit cut the points by
+* 31 % but moved err_mid_ps by 6.3 ps at tt, so the limit stays.
 .control
 set num_threads=1
 set wr_singlescale
