@@ -186,6 +186,39 @@ def test_cp_dead_down_current_fails(tmp_path):
     assert "icp_up_ua" not in figures
 
 
+# The model bench's runs: no balance pulses, the ladder at codes 0, 62 and 63
+MODEL_CP = {"sweep_all": 0}
+
+
+@pytest.mark.parametrize("iup, idn", [(25e-6, 27.5e-6), (27.5e-6, 25e-6)])
+def test_cp_model_runs_keep_the_model_figures(tmp_path, iup, idn):
+    cells = pump(iup=iup, idn=idn, bump=0.0075)
+    code, figures, log = run_bench("cp.sp", cells, tmp_path, params=MODEL_CP)
+    assert code == 0, log[-2000:]
+    assert figures["icp_up_ua"] == pytest.approx(iup * 1e6, rel=1e-3)
+    assert figures["icp_dn_ua"] == pytest.approx(idn * 1e6, rel=1e-3)
+    assert figures["cf_pf"] == pytest.approx(2.038, rel=0.01)
+    assert figures["leak_na"] == pytest.approx(1.0, rel=0.01)
+
+    # tap 63 carries the jump of bit 5, so a code short of 63 shows
+    assert figures["tap0_v"] == pytest.approx(0.400, abs=2e-3)
+    assert figures["tap63_v"] == pytest.approx(0.400 + 63 * 0.015 + 0.0075, abs=2e-3)
+    for name in ("q_up_fc", "balance_pct", "tap32_v", "tap_step_err_lsb", "idd_preset_ua"):
+        assert name not in figures
+
+    full_code, full, full_log = run_bench("cp.sp", cells, tmp_path / "full")
+    assert full_code == 0, full_log[-2000:]
+    for name in ("icp_up_ua", "icp_dn_ua", "comp_lo_v", "comp_hi_v", "cf_pf", "leak_na", "tap0_v", "tap63_v"):
+        assert figures[name] == pytest.approx(full[name], rel=1e-3, abs=1e-4), name
+
+
+def test_cp_refuses_a_garbled_sweep_setting(tmp_path):
+    code, figures, log = run_bench("cp.sp", pump(), tmp_path, params={"sweep_all": 2})
+    assert code != 0
+    assert "cp: sweep_all must be 0 or 1" in log
+    assert "icp_up_ua" not in figures
+
+
 # ------------------------------------------------------------------------------
 # Reference input
 # ------------------------------------------------------------------------------
@@ -297,6 +330,28 @@ def test_refin_missing_edge_fails(tmp_path, gains, message):
     assert "trim_step_ps" not in figures
 
 
+@pytest.mark.parametrize("step", [10, -10])
+def test_refin_model_codes_keep_the_step_and_offset(tmp_path, step):
+    # a heavy MSB, so a mean step taken from codes other than 0 and 31 would show
+    weights = (1, 2, 4, 8, 17)
+    code, figures, log = run_bench("refin.sp", refin(base=400, step=step, weights=weights), tmp_path,
+                                   params={"sweep_all": 0})
+    assert code == 0, log[-2000:]
+    mean, _, _, _ = trim_answer(400, step, weights)
+    assert figures["trim_step_ps"] == pytest.approx(mean, abs=0.05)
+    assert figures["offset_code16_ps"] == pytest.approx(400 + 17 * step - 150, abs=1.0)
+    assert figures["clk_delay_ps"] == pytest.approx(100.0, abs=1.0)
+    for name in ("trim_step_error_ps", "trim_step_max_ps", "monotonic", "inj_shift_ps"):
+        assert name not in figures
+
+
+def test_refin_refuses_a_garbled_sweep_setting(tmp_path):
+    code, figures, log = run_bench("refin.sp", refin(), tmp_path, params={"sweep_all": 0.5})
+    assert code != 0
+    assert "refin: sweep_all must be 0 or 1" in log
+    assert "trim_step_ps" not in figures
+
+
 # ------------------------------------------------------------------------------
 # Detector
 # ------------------------------------------------------------------------------
@@ -370,6 +425,31 @@ def test_pfd_swapped_window(tmp_path):
 
 def test_pfd_wide_window_fails(tmp_path):
     code, figures, log = run_bench("pfd.sp", detector(late=400, early=400), tmp_path)
+    assert code != 0
+    assert "pfd: the lock window reaches past 300 ps" in log
+    assert "window_ps" not in figures
+
+
+@pytest.mark.parametrize("late, early", [(120, 80), (80, 120)])
+def test_pfd_model_runs_keep_the_reset_and_window(tmp_path, late, early):
+    code, figures, log = run_bench("pfd.sp", detector(late=late, early=early), tmp_path,
+                                   params={"sweep_all": 0})
+    assert code == 0, log[-2000:]
+    assert figures["reset_ps"] == pytest.approx(200.0, abs=0.5)
+    assert figures["window_late_ps"] == pytest.approx(late, abs=8.0)
+    assert figures["window_early_ps"] == pytest.approx(early, abs=8.0)
+    assert figures["window_ps"] == min(figures["window_late_ps"], figures["window_early_ps"])
+    for name in ("gain", "gain_5ps", "en_off_ok", "miss_ok", "skew_ps"):
+        assert name not in figures
+
+    full_code, full, full_log = run_bench("pfd.sp", detector(late=late, early=early), tmp_path / "full")
+    assert full_code == 0, full_log[-2000:]
+    for name in ("reset_ps", "window_late_ps", "window_early_ps", "window_ps"):
+        assert figures[name] == pytest.approx(full[name], abs=0.01), name
+
+
+def test_pfd_model_runs_refuse_a_wide_window(tmp_path):
+    code, figures, log = run_bench("pfd.sp", detector(late=400, early=400), tmp_path, params={"sweep_all": 0})
     assert code != 0
     assert "pfd: the lock window reaches past 300 ps" in log
     assert "window_ps" not in figures

@@ -52,9 +52,13 @@ STEPS = [
                                                                                      ["release_ps", "fbn_delay_ps"]),
 ]
 
-# deck parameters of the model's own runs: run B of the array for beta, and the
-# counter's capture at 0.1 ring period without its stopped-reference run
+# deck parameters of the model's own runs: run B of the array for beta, the
+# counter's capture at 0.1 ring period without its stopped-reference run, and
+# the pump, detector and trim decks without the runs that give no model figure
 DECK_PARAMS = {
+    "cp":      {"sweep_all": 0},
+    "pfd":     {"sweep_all": 0},
+    "refin":   {"sweep_all": 0},
     "array":   {"runs": 2},
     "counter": {"capture_steps": 2, "stop_run": 0},
 }

@@ -14,6 +14,11 @@ Charge pump testbench
 .param vmid     = 0.85
 .param pulse_ps = 190
 
+* Whole bench, or the model bench's figures alone: no balance pulses (the
+* idle pump's leakage is read in the slope run), and the ladder at codes 0,
+* 62 and 63 only
+.param sweep_all = 1
+
 .subckt bench_inv a y vdd vss
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -36,6 +41,7 @@ vma vsw va 0
 vmb vsw vb 0
 vmc vsw vcn 0
 vmidset midset 0 {vmid}
+vall    allset 0 {sweep_all}
 
 vson  son  0 {vdd}
 vsonb sonb 0 0
@@ -133,61 +139,68 @@ save v(vsw) i(vma) i(vmb) i(vmc) v(vt) i(vddt) i(vddc) v(ua) v(db)
 setplot const
 let vsup = @vdrv[dc]
 let vmid = @vmidset[dc]
+let every = @vall[dc]
+if every ne 0 and every ne 1
+  echo "cp: sweep_all must be 0 or 1"
+  quit 1
+end
 
 *==============================================================================
 * Pulses
 *==============================================================================
 
-* A tight truncation error resolves the switch edges, which the pulse charge
-* needs. The default lets 50 ps steps miss about 0.6 fC. At 20 ps steps the
-* charge still moves about 2 % with where the steps fall, so this run keeps
-* the free pump's events, which place them. It stops at 34 ns, where the
-* charge windows end.
-option trtol=1
-tran 20p 34n 0 20p
+if every = 1
+  * A tight truncation error resolves the switch edges, which the pulse charge
+  * needs. The default lets 50 ps steps miss about 0.6 fC. At 20 ps steps the
+  * charge still moves about 2 % with where the steps fall, so this run keeps
+  * the free pump's events, which place them. It stops at 34 ns, where the
+  * charge windows end.
+  option trtol=1
+  tran 20p 34n 0 20p
 
-* leakage and hold current of the idle pump at vmid
-meas tran ileak avg i(vmc) from=15n to=29n
-meas tran ihold avg i(vddc) from=15n to=29n
-let leak_na = -1e9 * ileak
-let idd_hold_ua = -1e6 * ihold
-echo "leak_na = $&leak_na"
-echo "idd_hold_ua = $&idd_hold_ua"
+  * leakage and hold current of the idle pump at vmid
+  meas tran ileak avg i(vmc) from=15n to=29n
+  meas tran ihold avg i(vddc) from=15n to=29n
+  let leak_na = -1e9 * ileak
+  let idd_hold_ua = -1e6 * ihold
+  echo "leak_na = $&leak_na"
+  echo "idd_hold_ua = $&idd_hold_ua"
 
-* pulse widths as the pump sees them
-let vhalf = vsup / 2
-let ton_up = -1
-let toff_up = -1
-let ton_dn = -1
-let toff_dn = -1
-meas tran ton_up when v(ua)=$&vhalf rise=1 from=25n
-meas tran toff_up when v(ua)=$&vhalf fall=1 from=25n
-meas tran ton_dn when v(db)=$&vhalf rise=1 from=25n
-meas tran toff_dn when v(db)=$&vhalf fall=1 from=25n
-if ton_up le 0 or toff_up le 0 or ton_dn le 0 or toff_dn le 0
-  echo "cp: a balance pulse edge was not found"
-  quit 1
+  * pulse widths as the pump sees them
+  let vhalf = vsup / 2
+  let ton_up = -1
+  let toff_up = -1
+  let ton_dn = -1
+  let toff_dn = -1
+  meas tran ton_up when v(ua)=$&vhalf rise=1 from=25n
+  meas tran toff_up when v(ua)=$&vhalf fall=1 from=25n
+  meas tran ton_dn when v(db)=$&vhalf rise=1 from=25n
+  meas tran toff_dn when v(db)=$&vhalf fall=1 from=25n
+  if ton_up le 0 or toff_up le 0 or ton_dn le 0 or toff_dn le 0
+    echo "cp: a balance pulse edge was not found"
+    quit 1
+  end
+  let up_width_ps = 1e12 * (toff_up - ton_up)
+  let dn_width_ps = 1e12 * (toff_dn - ton_dn)
+
+  * one pulse each, less the same length of quiet current before it
+  meas tran qa integ i(vma) from=29n to=34n
+  meas tran qa0 integ i(vma) from=24n to=29n
+  meas tran qb integ i(vmb) from=29n to=34n
+  meas tran qb0 integ i(vmb) from=24n to=29n
+  meas tran qc integ i(vmc) from=29n to=34n
+  meas tran qc0 integ i(vmc) from=24n to=29n
+  let q_up_fc = -1e15 * (qa - qa0)
+  let q_dn_fc = 1e15 * (qb - qb0)
+  let q_lock_fc = -1e15 * (qc - qc0)
+  let balance_pct = 100 * q_lock_fc / ((q_up_fc + q_dn_fc) / 2)
+  echo "up_width_ps = $&up_width_ps"
+  echo "dn_width_ps = $&dn_width_ps"
+  echo "q_up_fc = $&q_up_fc"
+  echo "q_dn_fc = $&q_dn_fc"
+  echo "q_lock_fc = $&q_lock_fc"
+  echo "balance_pct = $&balance_pct"
 end
-let up_width_ps = 1e12 * (toff_up - ton_up)
-let dn_width_ps = 1e12 * (toff_dn - ton_dn)
-
-* one pulse each, less the same length of quiet current before it
-meas tran qa integ i(vma) from=29n to=34n
-meas tran qa0 integ i(vma) from=24n to=29n
-meas tran qb integ i(vmb) from=29n to=34n
-meas tran qb0 integ i(vmb) from=24n to=29n
-meas tran qc integ i(vmc) from=29n to=34n
-meas tran qc0 integ i(vmc) from=24n to=29n
-let q_up_fc = -1e15 * (qa - qa0)
-let q_dn_fc = 1e15 * (qb - qb0)
-let q_lock_fc = -1e15 * (qc - qc0)
-let balance_pct = 100 * q_lock_fc / ((q_up_fc + q_dn_fc) / 2)
-echo "up_width_ps = $&up_width_ps"
-echo "dn_width_ps = $&dn_width_ps"
-echo "q_up_fc = $&q_up_fc"
-echo "q_dn_fc = $&q_dn_fc"
-echo "q_lock_fc = $&q_lock_fc"
-echo "balance_pct = $&balance_pct"
 
 *==============================================================================
 * Slopes
@@ -199,7 +212,20 @@ alter @vpul[pulse] = [ 0 0 30n 50p 50p 140p 1 ]
 alter @vpulb[pulse] = [ 0 0 30n 50p 50p 140p 1 ]
 alter @vcul[pulse] = [ 0 0 30n 50p 50p 140p 1 ]
 alter @vculb[pulse] = [ 0 0 30n 50p 50p 140p 1 ]
+* the pulse run's truncation error, set again for a run without it
+option trtol=1
 tran 20p 50n 0 500p
+
+* Without the pulse run the idle pump's leakage and hold current come from
+* this one, in the same window and with that pump just as quiet.
+if every = 0
+  meas tran ileak avg i(vmc) from=15n to=29n
+  meas tran ihold avg i(vddc) from=15n to=29n
+  let leak_na = -1e9 * ileak
+  let idd_hold_ua = -1e6 * ihold
+  echo "leak_na = $&leak_na"
+  echo "idd_hold_ua = $&idd_hold_ua"
+end
 
 * slopes on Cf, 10 ns windows well inside each ramp
 meas tran vu1 find v(vt) at=14n
@@ -258,33 +284,57 @@ let width = 32 * code_t - 100e-12
 let period = 64 * code_t
 let delay = 32 * code_t
 alter @vt5[pulse] = [ $&vsup 0 $&delay 100p 100p $&width $&period ]
-let tstop = ntap * code_t
 option trtol=7
-tran 10n $&tstop 0 100n
+if every = 1
+  let tstop = ntap * code_t
+  tran 10n $&tstop 0 100n
 
-let taps = vector(ntap)
-let k = 0
-while k lt ntap
-  let tk = (k + 0.95) * code_t
-  let vtap = -1
-  meas tran vtap find v(vt) at=$&tk
-  let taps[k] = vtap
-  let k = k + 1
+  let taps = vector(ntap)
+  let k = 0
+  while k lt ntap
+    let tk = (k + 0.95) * code_t
+    let vtap = -1
+    meas tran vtap find v(vt) at=$&tk
+    let taps[k] = vtap
+    let k = k + 1
+  end
+  * Supply current in preset at code 35, averaged over the code's second half
+  * because the trapezoidal rule rings about 1 % on the supply's current.
+  let tpre1 = 35.5 * code_t
+  let tpre2 = 36 * code_t
+  let ipre = 0
+  meas tran ipre avg i(vddt) from=$&tpre1 to=$&tpre2
+  let idd_preset_ua = -1e6 * ipre
+  if vecmin(taps) lt 0
+    echo "cp: a ladder tap was not measured"
+    quit 1
+  end
+  let tap0_v = taps[0]
+  let tap32_v = taps[32]
+  let tap63_v = taps[63]
+else
+  * Codes 0, 62 and 63, so tap 63 is reached by one step as in the count.
+  let delay = 2 * code_t
+  alter @vt0[pulse] = [ $&vsup 0 $&delay 100p 100p 1 2 ]
+  alter @vt1[pulse] = [ $&vsup 0 $&code_t 100p 100p 1 2 ]
+  alter @vt2[pulse] = [ $&vsup 0 $&code_t 100p 100p 1 2 ]
+  alter @vt3[pulse] = [ $&vsup 0 $&code_t 100p 100p 1 2 ]
+  alter @vt4[pulse] = [ $&vsup 0 $&code_t 100p 100p 1 2 ]
+  alter @vt5[pulse] = [ $&vsup 0 $&code_t 100p 100p 1 2 ]
+  let tstop = 3 * code_t
+  tran 10n $&tstop 0 100n
+
+  let tap0_v = -1
+  let tap63_v = -1
+  let tk = 0.95 * code_t
+  meas tran tap0_v find v(vt) at=$&tk
+  let tk = 2.95 * code_t
+  meas tran tap63_v find v(vt) at=$&tk
+  if tap0_v lt 0 or tap63_v lt 0
+    echo "cp: a ladder tap was not measured"
+    quit 1
+  end
 end
-* Supply current in preset at code 35, averaged over the code's second half
-* because the trapezoidal rule rings about 1 % on the supply's current.
-let tpre1 = 35.5 * code_t
-let tpre2 = 36 * code_t
-let ipre = 0
-meas tran ipre avg i(vddt) from=$&tpre1 to=$&tpre2
-let idd_preset_ua = -1e6 * ipre
-if vecmin(taps) lt 0
-  echo "cp: a ladder tap was not measured"
-  quit 1
-end
-let tap0_v = taps[0]
-let tap32_v = taps[32]
-let tap63_v = taps[63]
 
 * Step error in LSB against the straight line through taps 0 and 63. A
 * step under zero means a code that does not rise.
@@ -294,28 +344,30 @@ if lsb le 0
   quit 1
 end
 let tap_step_mv = 1e3 * lsb
-let step_err = 0
-let rising = 1
-let k = 0
-while k lt ntap - 1
-  let e = abs((taps[k + 1] - taps[k]) / lsb - 1)
-  if e gt step_err
-    let step_err = e
-  end
-  if taps[k + 1] le taps[k]
-    let rising = 0
-  end
-  let k = k + 1
-end
-let tap_step_err_lsb = step_err
-let tap_monotonic = rising
 echo "tap0_v = $&tap0_v"
-echo "tap32_v = $&tap32_v"
 echo "tap63_v = $&tap63_v"
 echo "tap_step_mv = $&tap_step_mv"
-echo "tap_step_err_lsb = $&tap_step_err_lsb"
-echo "tap_monotonic = $&tap_monotonic"
-echo "idd_preset_ua = $&idd_preset_ua"
+if every = 1
+  let step_err = 0
+  let rising = 1
+  let k = 0
+  while k lt ntap - 1
+    let e = abs((taps[k + 1] - taps[k]) / lsb - 1)
+    if e gt step_err
+      let step_err = e
+    end
+    if taps[k + 1] le taps[k]
+      let rising = 0
+    end
+    let k = k + 1
+  end
+  let tap_step_err_lsb = step_err
+  let tap_monotonic = rising
+  echo "tap32_v = $&tap32_v"
+  echo "tap_step_err_lsb = $&tap_step_err_lsb"
+  echo "tap_monotonic = $&tap_monotonic"
+  echo "idd_preset_ua = $&idd_preset_ua"
+end
 set tap0_text = "$&tap0_v"
 set tap63_text = "$&tap63_v"
 

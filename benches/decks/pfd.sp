@@ -9,6 +9,10 @@ pfd phase error sweep testbench
 .option method=trap
 .param err=0 enon=1 refon=1 misson=0
 
+* Whole bench, or the reset pulse and lock window alone (the model bench's
+* runs), without the 5 ps points of the small-signal gain and the clears
+.param sweep_all = 1
+
 *------------------------------------------------------------------------------
 * Supply and stimulus
 *------------------------------------------------------------------------------
@@ -47,6 +51,9 @@ xldb  0 dnb  0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.
 * logic input and its route
 cwin  inwin 0 10f
 
+* run option, read in .control
+vall  allset 0 {sweep_all}
+
 .tran 5p 2.9n 0 5p
 
 .control
@@ -55,6 +62,12 @@ set num_threads=1
 *------------------------------------------------------------------------------
 * Error sweep
 *------------------------------------------------------------------------------
+
+let every = @vall[dc]
+if every ne 0 and every ne 1
+  echo "pfd: sweep_all must be 0 or 1"
+  quit 1
+end
 
 * Error is the feedback edge minus the reference edge: positive means the
 * ring is late and up is the longer pulse.
@@ -70,6 +83,20 @@ let errs[7] = 50
 let errs[8] = 100
 let errs[9] = 150
 let errs[10] = 300
+let zero = 5
+if every = 0
+  let errs = vector(9)
+  let errs[0] = -300
+  let errs[1] = -150
+  let errs[2] = -100
+  let errs[3] = -50
+  let errs[4] = 0
+  let errs[5] = 50
+  let errs[6] = 100
+  let errs[7] = 150
+  let errs[8] = 300
+  let zero = 4
+end
 let nerr = length(errs)
 let emeas = vector(nerr)
 let wup = vector(nerr)
@@ -148,11 +175,11 @@ end
 *------------------------------------------------------------------------------
 
 * reset pulse: the shorter output at zero error
-let reset_ps = wup[5]
-if wdn[5] lt reset_ps
-  let reset_ps = wdn[5]
+let reset_ps = wup[zero]
+if wdn[zero] lt reset_ps
+  let reset_ps = wdn[zero]
 end
-let net0_ps = wup[5] - wdn[5]
+let net0_ps = wup[zero] - wdn[zero]
 
 * gain: least-squares slope of the net pulse width on the measured error
 let net = wup - wdn
@@ -162,7 +189,7 @@ let gain = mean((emeas - emean) * (net - nmean)) / mean((emeas - emean) * (emeas
 
 * Gain between -5 ps and +5 ps. A dead zone shows here as a value well
 * under the large-signal gain.
-let gain_5ps = (net[6] - net[4]) / (emeas[6] - emeas[4])
+let gain_5ps = (net[zero + 1] - net[zero - 1]) / (emeas[zero + 1] - emeas[zero - 1])
 
 *------------------------------------------------------------------------------
 * Lock window, bisected on each side
@@ -171,7 +198,7 @@ let gain_5ps = (net[6] - net[4]) / (emeas[6] - emeas[4])
 * Each side starts from the sweep's last error inside and first error outside
 * the window, and four halvings follow. The edge is the mean of the last
 * measured errors inside and outside.
-if win[5] = 0
+if win[zero] = 0
   echo "pfd: zero error is outside the lock window"
   quit 1
 end
@@ -183,7 +210,7 @@ while side lt 2
   let hi = 0
   let mlo = 0
   let mhi = 0
-  let k = 5
+  let k = zero
   while k ge 0 and k lt nerr
     if hi = 0
       if win[k] = 1
@@ -251,48 +278,54 @@ end
 * Clears
 *------------------------------------------------------------------------------
 
-* enable held low
-alterparam err = 300
-alterparam enon = 0
-reset
-run
-let vh = v(vdd)[0] / 2
-let umax = 2 * vh
-let dmax = 2 * vh
-meas tran umax max v(up) from=0.5n to=2.9n
-meas tran dmax max v(dn) from=0.5n to=2.9n
-let ok = (umax lt vh) and (dmax lt vh)
-set oktext = "$&ok"
-setplot const
-let en_off_ok = $oktext
+if every = 1
+  * enable held low
+  alterparam err = 300
+  alterparam enon = 0
+  reset
+  run
+  let vh = v(vdd)[0] / 2
+  let umax = 2 * vh
+  let dmax = 2 * vh
+  meas tran umax max v(up) from=0.5n to=2.9n
+  meas tran dmax max v(dn) from=0.5n to=2.9n
+  let ok = (umax lt vh) and (dmax lt vh)
+  set oktext = "$&ok"
+  setplot const
+  let en_off_ok = $oktext
 
-* missing reference, cleared by miss
-alterparam err = 0
-alterparam enon = 1
-alterparam refon = 0
-alterparam misson = 1
-reset
-tran 5p 3.3n 0 5p
-let vh = v(vdd)[0] / 2
-let dbefore = 0
-let dafter = 2 * vh
-meas tran dbefore find v(dn) at=2.35n
-meas tran dafter find v(dn) at=3.2n
-let ok = (dbefore gt vh) and (dafter lt vh)
-set oktext = "$&ok"
-setplot const
-let miss_ok = $oktext
+  * missing reference, cleared by miss
+  alterparam err = 0
+  alterparam enon = 1
+  alterparam refon = 0
+  alterparam misson = 1
+  reset
+  tran 5p 3.3n 0 5p
+  let vh = v(vdd)[0] / 2
+  let dbefore = 0
+  let dafter = 2 * vh
+  meas tran dbefore find v(dn) at=2.35n
+  meas tran dafter find v(dn) at=3.2n
+  let ok = (dbefore gt vh) and (dafter lt vh)
+  set oktext = "$&ok"
+  setplot const
+  let miss_ok = $oktext
+end
 
 echo "reset_ps = $&reset_ps"
 echo "net0_ps = $&net0_ps"
-echo "gain = $&gain"
-echo "gain_5ps = $&gain_5ps"
 echo "window_early_ps = $&window_early_ps"
 echo "window_late_ps = $&window_late_ps"
 echo "window_ps = $&window_ps"
-echo "en_off_ok = $&en_off_ok"
-echo "miss_ok = $&miss_ok"
-echo "skew_ps = $&skew"
+if every = 1
+  echo "gain = $&gain"
+  echo "gain_5ps = $&gain_5ps"
+  echo "en_off_ok = $&en_off_ok"
+  echo "miss_ok = $&miss_ok"
+  echo "skew_ps = $&skew"
+else
+  echo "pfd: reset pulse and lock window only, so no gain, clears or skew"
+end
 .endc
 
 .end

@@ -10,6 +10,10 @@ refin trim delay testbench
 .option method=trap
 .param b0=0 b1=0 b2=0 b3=0 b4=1
 
+* Whole code sweep, or only codes 0, 16 and 31, which give the mean step and
+* the offset at the middle code (the model bench's runs)
+.param sweep_all = 1
+
 *------------------------------------------------------------------------------
 * Supply and stimulus
 *------------------------------------------------------------------------------
@@ -63,14 +67,30 @@ cwin  inwin 0 5f
 *------------------------------------------------------------------------------
 * Code sweep
 *------------------------------------------------------------------------------
+vall  allset 0 {sweep_all}
+
 .control
 set num_threads=1
+
+let every = @vall[dc]
+if every ne 0 and every ne 1
+  echo "refin: sweep_all must be 0 or 1"
+  quit 1
+end
+let codes = vector(32)
+if every = 0
+  let codes = vector(3)
+  let codes[1] = 16
+  let codes[2] = 31
+end
+let ncodes = length(codes)
 
 let dpfd = vector(32)
 let dinj = vector(32)
 let dclk = 0
-let code = 0
-while code lt 32
+let index = 0
+while index lt ncodes
+  let code = codes[index]
   let c4 = floor(code/16)
   let c3 = floor(code/8) - 2*floor(code/16)
   let c2 = floor(code/4) - 2*floor(code/8)
@@ -107,52 +127,58 @@ while code lt 32
     end
     let dclk = dc
   end
-  let code = code + 1
+  let index = index + 1
 end
 
-* mean step, and each code step's departure from it
+* mean step and the delays at the middle code
 let step = (dpfd[31] - dpfd[0])/31
-let mono = 1
-let worst = 0
-let largest = dpfd[1] - dpfd[0]
-let k = 0
-while k lt 31
-  let dk = dpfd[k+1] - dpfd[k]
-  if dk le 0
-    let mono = 0
-  end
-  if abs(dk - step) gt worst
-    let worst = abs(dk - step)
-  end
-  if dk gt largest
-    let largest = dk
-  end
-  let k = k + 1
-end
-
 let trim_step_ps = step*1e12
 let trim_range_ps = (dpfd[31] - dpfd[0])*1e12
-let trim_step_max_ps = largest*1e12
-let trim_step_error_ps = worst*1e12
 let offset_code16_ps = (dpfd[16] - dinj[16])*1e12
 let inj_delay_ps = dinj[16]*1e12
-let inj_shift_ps = (vecmax(dinj) - vecmin(dinj))*1e12
 let clk_delay_ps = dclk*1e12
 let pfd_delay0_ps = dpfd[0]*1e12
 let pfd_delay16_ps = dpfd[16]*1e12
 let pfd_delay31_ps = dpfd[31]*1e12
 echo "trim_step_ps = $&trim_step_ps"
 echo "trim_range_ps = $&trim_range_ps"
-echo "trim_step_max_ps = $&trim_step_max_ps"
-echo "trim_step_error_ps = $&trim_step_error_ps"
 echo "offset_code16_ps = $&offset_code16_ps"
-echo "monotonic = $&mono"
 echo "inj_delay_ps = $&inj_delay_ps"
-echo "inj_shift_ps = $&inj_shift_ps"
 echo "clk_delay_ps = $&clk_delay_ps"
 echo "pfd_delay0_ps = $&pfd_delay0_ps"
 echo "pfd_delay16_ps = $&pfd_delay16_ps"
 echo "pfd_delay31_ps = $&pfd_delay31_ps"
+
+* step errors over the whole sweep
+if every = 1
+  let mono = 1
+  let worst = 0
+  let largest = dpfd[1] - dpfd[0]
+  let k = 0
+  while k lt 31
+    let dk = dpfd[k+1] - dpfd[k]
+    if dk le 0
+      let mono = 0
+    end
+    if abs(dk - step) gt worst
+      let worst = abs(dk - step)
+    end
+    if dk gt largest
+      let largest = dk
+    end
+    let k = k + 1
+  end
+
+  let trim_step_max_ps = largest*1e12
+  let trim_step_error_ps = worst*1e12
+  let inj_shift_ps = (vecmax(dinj) - vecmin(dinj))*1e12
+  echo "trim_step_max_ps = $&trim_step_max_ps"
+  echo "trim_step_error_ps = $&trim_step_error_ps"
+  echo "monotonic = $&mono"
+  echo "inj_shift_ps = $&inj_shift_ps"
+else
+  echo "refin: codes 0, 16 and 31 only, so no step error, monotonicity or injection shift"
+end
 .endc
 
 .end
