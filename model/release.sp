@@ -107,15 +107,15 @@ clate  late    0 10f
 * Defined start
 *------------------------------------------------------------------------------
 * Rings in phase with the tap low, as in the loop bench.
-.ic v(xarray.m1) = {vdd} v(xarray.a1) = 0 v(xarray.oc1) = 0
-.ic v(xarray.m2) = {vdd} v(xarray.a2) = 0 v(xarray.oc2) = 0
-.ic v(xarray.m3) = {vdd} v(xarray.a3) = 0 v(xarray.oc3) = 0
-.ic v(xarray.m4) = {vdd} v(xarray.a4) = 0 v(xarray.oc4) = 0
+.ic v(xarray.m1) = {vdd} v(xarray.a1) = 0 v(o1) = 0
+.ic v(xarray.m2) = {vdd} v(xarray.a2) = 0 v(o2) = 0
+.ic v(xarray.m3) = {vdd} v(xarray.a3) = 0 v(o3) = 0
+.ic v(xarray.m4) = {vdd} v(xarray.a4) = 0 v(o4) = 0
 
 * Counter at count 2 with the window closed, inj latched low, no release yet,
 * the band latched and the ring count at 0.
-.ic v(xcnt.s0) = 0 v(xcnt.s0b) = {vdd} v(xcnt.s1) = {vdd} v(xcnt.s1b) = 0 v(xcnt.s2) = 0
-.ic v(xcnt.injn) = {vdd} v(xcnt.runq) = 0
+.ic v(xcnt.s0) = 0 v(xcnt.s0b) = {vdd} v(xcnt.s1) = {vdd} v(xcnt.s1b) = 0 v(xcnt.s2) = 0 v(xcnt.s2b) = {vdd}
+.ic v(xcnt.injn) = {vdd} v(xcnt.runq) = 0 v(miss) = 0 v(xcnt.missqb) = {vdd}
 .ic v(sel) = 0 v(xcnt.selqb) = {vdd}
 .ic v(xcnt.b0x) = {vdd*(1-bb0)} v(b0) = {vdd*bb0}
 .ic v(xcnt.b1x) = {vdd*(1-bb1)} v(b1) = {vdd*bb1}
@@ -132,6 +132,7 @@ clate  late    0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save v(ref_inj_c1) v(o1) v(o2) v(o3) v(o4) v(fbn) v(sel)
 option numdgt=7
 tran 10p 84n 0 10p
 wrdata release.txt v(ref_inj_c1) v(o1) v(o2) v(o3) v(o4) v(fbn) v(sel)

@@ -160,6 +160,11 @@ cdnb   dnb     0 5f
 .control
 set num_threads=1
 set wr_singlescale
+
+* Only the vectors that the measures and the post script read are kept,
+* because saving every node made each step about a fifth slower.
+save v(o1) v(o2) v(o3) v(o4) v(xarray.m1) v(xarray.m2) v(ref_inj_c1) v(sel) v(hold)
+save v(fbn) v(fbn_pfd) v(div) v(miss) v(late) v(up) v(dn) v(rc0) v(rc1) v(rc2) v(rc3)
 set wr_vecnames
 option numdgt=7
 

@@ -97,6 +97,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* Only the vectors that the bench reads are kept, because saving every node
+* made each step about a fifth slower.
+save v(o1) v(o2) v(o3) v(o4) v(xarray.m1) v(xarray.a1) v(xbuf1.n1) v(xbuf1.n2) v(xbuf1.n3) v(clk1)
+save i(vdda) i(vddv)
+
 let vhalf = @vdda[dc] / 2
 let tstep = tring / steps
 let tquiet = sweep * tring
