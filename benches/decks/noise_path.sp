@@ -111,9 +111,13 @@ set wr_vecnames
 
 * The stage copies make every step slow, so the run stops at 3 ns. The path's last edge
 * settles by 2.0 ns at ss (CI run of 47d880f).
+* Only the written path nodes are kept in it, and every vector again for the
+* operating point and the noise summary.
+save v(ref) v(xrt.na) v(xrt.nb) v(xrt.ni1) v(xrt.ni2) v(xrt.nd1) v(xrt.nd2) v(xrt.np1) v(xrt.nt) v(xrt.np2) v(ref_pfd)
 tran 5p 3n 0 5p
 wrdata path_tran.txt v(ref) v(xrt.na) v(xrt.nb) v(xrt.ni1) v(xrt.ni2) v(xrt.nd1) v(xrt.nd2) v(xrt.np1) v(xrt.nt) v(xrt.np2) v(ref_pfd)
 destroy all
+delete all
 
 op
 let k = 1
