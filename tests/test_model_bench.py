@@ -156,6 +156,17 @@ def test_loop_step_list_runs_compliance_before_the_rings(monkeypatch, tmp_path):
     assert steps.errors == []
 
 
+def test_pump_detector_and_trim_run_only_their_model_figures(monkeypatch, tmp_path):
+    fake = FakeSteps()
+    monkeypatch.setattr(bench, "step", fake)
+    steps = bench.Steps(tmp_path)
+    bench.block_steps(steps, ["cp", "pfd", "refin", "counter"])
+    passed = dict(fake.calls)
+    assert passed["cp"] == passed["pfd"] == passed["refin"] == {"sweep_all": 0}
+    assert passed["counter"] == {"capture_steps": 2, "stop_run": 0}
+    assert steps.errors == []
+
+
 def test_failed_compliance_stops_the_rings(monkeypatch, tmp_path):
     fake = FakeSteps(fail=("compliance",))
     monkeypatch.setattr(bench, "step", fake)
