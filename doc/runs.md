@@ -721,3 +721,99 @@ whole-loop run stayed under 20 minutes at ff (25.2 minutes under CI's load). The
 (about 11 minutes a corner, 35 run-minutes), the array bench's ten samples a corner on the extraction (2 minutes a
 run), and the static bench's eight runs. A 2-core machine would need about 195 minutes for this run, past CI's 120.
 This stays open in signoff/pending (plan.ci_budget).
+
+## 16 Model bench steps
+
+The model bench runs its block decks at every corner, and the loop and ratio benches run the same decks through its
+step list, so each second of a step counts up to three times a corner. This round cut the steps without changing the
+figures that the fit reads (model/fit.py) or that the model bench prints. Every cut was checked by the model bench
+through `signoff sim signoff/seltrim.toml model -j 1` on the schematic, before it in build/before_tt and
+build/before2_tt (the tree of commit 4c6a503) and after it in build/after_tt, after_ss, after_ff and after2_tt. The
+CI run of 4f9c5cf (section 15) stands as the before run at ss and ff, because the decks are deterministic and its
+tt figures equal those of build/before_tt digit for digit.
+
+### 16.1 Cuts
+
+The pump, detector and trim decks take a setting, sweep_all, that the model bench sets to 0. Their own benches keep
+the default of 1 and run every sweep as before. Only the model bench's steps, and so the loop and ratio benches, use
+the shorter runs. The cuts are listed below.
+
+| Step | Cut | Runs before | Runs after |
+|---|---|---|---|
+| cp | no balance-pulse run (the idle pump's leakage and hold current are read in the slope run, in the same 15 to 29 ns window, with the pulse run's truncation tolerance), ladder at codes 0, 62 and 63 instead of 0 to 63 | pulses, slopes, 64-code ladder, ramp | slopes, 3-code ladder, ramp |
+| pfd | no 5 ps points of the small-signal gain and no clears, with the window search starting from the same pair of sweep points | 11 sweep, 8 search, 2 clear | 9 sweep, 8 search |
+| refin | codes 0, 16 and 31 only, which give the mean step and the offset at the middle code | 32 | 3 |
+| counter, isf, noise_path, release | only the vectors that the measures, the written files and the post scripts read are saved | | |
+
+Saving only the read vectors took the counter deck's free run at tt from 32.1 s to 24.6 s on the schematic
+(build/timing/free_all and free_save, run one after the other), with the same ring frequency. In the path noise deck the transient keeps only its
+written nodes, and the operating point and the noise summary keep every vector, which left path_tran.txt, the stage
+currents and every vector of path_noise.raw unchanged (build/timing/path_save).
+
+### 16.2 Figures
+
+The tolerances are those of the numerical scatter of each kind of figure: currents within 0.5 %, frequencies within
+0.1 %, voltages within 1 mV, times within 1 ps and jitter within 0.1 ps. Every figure that the model bench printed
+was equal before and after at tt, ss and ff, except the two below. Both come from the pump deck, and both moved far
+inside their tolerances.
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| Idle pump leakage, leak_pa (pA) | 0.195993 | 0.195989 | -53.6428 | -53.6428 | 0.379994 | 0.380016 |
+| Ladder tap 63, tap_hi in params.json (V) | 1.61056 | 1.61055 | 1.52895 | 1.52894 | 1.69232 | 1.69229 |
+
+The leakage is now read in the slope run, where the idle pump is as quiet as in the pulse run, and tap 63 is
+reached from tap 62 after 200 ns at tap 62 rather than after the whole count. relock_us, coldstart_us, jitter_ps,
+every jitter share, every step figure and the rest of params.json and params_far.json came out the same, for example
+1.2533 us, 6.9467 us and 6.91821 ps at tt, 1.4667 us, 8.1467 us and 3.7002 ps at ss, and 1.44 us, 6.88 us and
+7.03554 ps at ff.
+
+### 16.3 Wall time
+
+The table gives each step's wall time in seconds. Every run had the machine to itself for its one ngspice thread, but
+the machine's 8 cores were shared with other sessions' runs (load average 5 to 9.5 over the round), and the CI run's
+times are under CI's own load. The decks that did not change (compliance, osc_points, array) moved by up to a factor
+of two between runs, so a pair of runs side by side is the fair comparison.
+
+| Step | CI tt | before_tt | before2_tt | after_tt | after2_tt | CI ss | after_ss | CI ff | after_ff |
+|---|---|---|---|---|---|---|---|---|---|
+| cp | 112 | 95 | 92 | 27 | 24 | 116 | 19 | 121 | 39 |
+| pfd | 19 | 14 | 11 | 8 | 10 | 19 | 10 | 21 | 15 |
+| refin | 30 | 24 | 18 | 3 | 4 | 32 | 2 | 39 | 4 |
+| compliance | 5 | 3 | 3 | 3 | 4 | 4 | 2 | 4 | 4 |
+| osc_points | 70 | 68 | 37 | 41 | 37 | 89 | 42 | 126 | 117 |
+| array | 170 | 144 | 104 | 100 | 100 | 196 | 134 | 216 | 163 |
+| counter | 171 | 212 | 131 | 117 | 159 | 197 | 164 | 339 | 319 |
+| compliance_far | 3 | 6 | 4 | 3 | 3 | 4 | 3 | 5 | 5 |
+| osc_points_far | 90 | 131 | 64 | 47 | 51 | 95 | 65 | 69 | 78 |
+| jitter | 205 | 285 | 168 | 93 | 138 | 188 | 115 | 219 | 231 |
+| logic | 39 | 48 | 31 | 22 | 30 | 39 | 29 | 40 | 24 |
+| whole bench | 913 | 1028 | 664 | 462 | 561 | 980 | 585 | 1200 | 1000 |
+
+The pump, detector and trim cuts stand clear of the scatter: cp fell from 92 to 95 s to 24 to 27 s, refin from 18 to
+24 s to 3 to 4 s, and pfd from 11 to 14 s to 8 to 10 s, about 90 s a corner in all. The loop bench saves the same
+again, and the ratio bench saves the pump's share. The saved-vector cut on the counter and the ISF deck lies inside
+the scatter of those steps here (counter 131 and 212 s before, 117 and 159 s after, jitter 168 and 285 s before, 93
+and 138 s after), and the paired free run of section 16.1 is its measure. The steps that this round worked on (cp,
+pfd, refin, osc_points, counter, osc_points_far and jitter) took 697 s at tt in the CI run. The back-to-back pair
+before2_tt and after2_tt gives 521 s against 423 s for them, so they are not yet at half of their time.
+
+### 16.4 Levers tried and left out
+
+KLU on the pump deck halved its ramp run (11.7 s against 21.9 s), but the slope run, with the pulse run's truncation
+tolerance, took 1560 points and 54642 iterations against 239 and 1530, and the leakage read there went from 0.196 pA
+to 1.28 pA (build/timing/cp0klu against cp0). The deck stays on the Sparse solver.
+
+Merging the ISF deck's quiet run into the start of its kicked run, by stopping the transient at 20 ring periods,
+setting the kicks from the measured period and resuming, saved the quiet run but moved the sensitivities: Gamma_rms of
+node a went from 0.471 to 0.500 and Gamma_dc of node o from 0.0004 to -0.044 at tt, with the ring frequency, the
+supply charge and the current gain unchanged (build/timing/isf_resume, and isf_resume2 with minbreak set to the run's
+own value). The kicks altered during a pause are not integrated as in a run that starts with them, so the quiet run
+stays a run of its own.
+
+Shorter windows on the ring runs of osc_points would save about a quarter of that step, but the ring is still
+settling when it is timed: at tt the mean period over rises 4 to 7 differs from that over rises 7 to 10 by up to
+0.15 % (build/timing/settle_tt), more than the 0.1 % that a frequency may move. The window is unchanged.
+
+The counter's operating points at ff fall back to true gmin stepping in all five runs of the model's counter step
+(build/after_ff/spec/model/ff/counter), which makes it the largest step at ff and the first lever left open.
