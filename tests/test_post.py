@@ -335,6 +335,62 @@ def test_lock_figures_lock_flag_low_at_end(tmp_path):
     assert figures["locked"] == 0
 
 
+def test_lock_figures_lock_time_is_the_flags_last_rise(tmp_path):
+    columns, step_time = stepped_columns()
+    time = columns["time"]
+    rise = 5e-9 + 20 * TREF
+    write_wrdata(tmp_path / "loop.txt", columns)
+    result, figures = run("lock_figures.py", tmp_path, *step_options(step_time))
+    assert result.returncode == 0, result.stderr
+    assert figures["lock_ns"] == pytest.approx(rise * 1e9, abs=0.05)
+
+    # a flag that drops and is declared again gives its second rise
+    again = rise + 7 * TREF
+    columns["locked"] = np.where((time > rise) & ((time < rise + 3 * TREF) | (time > again)), VDD, 0.0)
+    write_wrdata(tmp_path / "loop.txt", columns)
+    result, figures = run("lock_figures.py", tmp_path, *step_options(step_time))
+    assert result.returncode == 0, result.stderr
+    assert figures["lock_ns"] == pytest.approx(again * 1e9, abs=0.05)
+
+
+def test_lock_figures_no_lock_time_without_lock(tmp_path):
+    columns, step_time = stepped_columns(locked_end=0.0)
+    write_wrdata(tmp_path / "loop.txt", columns)
+    result, figures = run("lock_figures.py", tmp_path, *step_options(step_time))
+    assert result.returncode == 0, result.stderr
+    assert figures["locked"] == 0 and "lock_ns" not in figures
+
+    # high from the start, so the run shows no declaration
+    columns["locked"] = np.full(len(columns["time"]), VDD)
+    write_wrdata(tmp_path / "loop.txt", columns)
+    result, figures = run("lock_figures.py", tmp_path, *step_options(step_time))
+    assert result.returncode == 0, result.stderr
+    assert figures["locked"] == 1 and "lock_ns" not in figures
+
+
+def test_lock_figures_error_table(tmp_path):
+    write_wrdata(tmp_path / "loop.txt", loop_columns(drop_feedback=[17]))
+    table = tmp_path / "errors.txt"
+    result, _ = run("lock_figures.py", tmp_path, "--vdd", "1.8", "--errors", str(table))
+    assert result.returncode == 1
+    lines = table.read_text().splitlines()
+    assert lines[0] == "ref_ns error_ps" and len(lines) == 22
+    rows = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+    ref = 5e-9 + TREF * np.arange(21)
+    expected = 400 * (-0.6) ** np.arange(21)
+    expected[17] = np.inf
+    assert rows[:, 0] == pytest.approx(ref * 1e9, abs=0.03)
+    assert rows[:, 1] == pytest.approx(expected, abs=0.05)
+    assert rows[2, 1] > 0 > rows[1, 1]
+
+
+def test_lock_figures_error_table_in_a_missing_folder_fails(tmp_path):
+    write_wrdata(tmp_path / "loop.txt", loop_columns())
+    result, figures = run("lock_figures.py", tmp_path, "--vdd", "1.8", "--errors", str(tmp_path / "no" / "e.txt"))
+    assert result.returncode == 1 and "errors:" in result.stderr
+    assert figures["hold_ps"] == pytest.approx(400 * 0.6 ** 11, abs=0.01)
+
+
 def test_lock_figures_step_refuses(tmp_path):
     columns, step_time = stepped_columns()
     write_wrdata(tmp_path / "loop.txt", columns)

@@ -48,6 +48,8 @@ def options(argv):
     parser.add_argument("--beta", type=float, default=None, help="model's beta for the step")
     parser.add_argument("--g", type=float, default=None, help="model's loop gain g for the step")
     parser.add_argument("--plot", type=Path, default=None, help="lock transient PNG")
+    parser.add_argument("--errors", type=Path, default=None,
+                        help="table of every comparison's reference edge and detector error")
     return parser.parse_args(argv)
 
 
@@ -84,6 +86,20 @@ def step_pct(ref, fb, args):
     except ValueError as problem:
         raise MeasureError(str(problem)) from None
     return np.max(np.abs((after - static) - np.array(model))) / step
+
+
+def lock_time(time, locked, level):
+    """Time of the lock flag's last rise, or None when it ends low or never rises."""
+    rises = crossings(time, locked, "rising", **level)
+    if locked[-1] <= level["threshold"] or len(rises) == 0:
+        return None
+    return rises[-1]
+
+
+def write_errors(path, t, error):
+    """One line a comparison: reference edge (ns) and detector error (ps), inf where the feedback slipped."""
+    lines = ["ref_ns error_ps"] + [f"{when * 1e9:.4f} {value * 1e12:.3f}" for when, value in zip(t, error)]
+    path.write_text("\n".join(lines) + "\n")
 
 
 def main(argv=None):
@@ -160,11 +176,20 @@ def main(argv=None):
     figures["cycles"] = len(error)
     if args.locked:
         figures["locked"] = int(data["locked"][-1] > vdd / 2)
+        rise = lock_time(time, data["locked"], level)
+        if rise is not None:
+            figures["lock_ns"] = rise * 1e9
     if args.step_time is not None:
         record("step_pct", lambda: step_pct(ref, fb, args) * 100)
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+    if args.errors is not None:
+        try:
+            write_errors(args.errors, t_all, error_all)
+        except OSError as problem:
+            failures.append(f"errors: {problem}")
 
     if args.plot is not None:
         try:
