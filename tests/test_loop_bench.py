@@ -216,3 +216,21 @@ def test_preload_wait_and_lock():
     assert "logic_block.sequencer.state_q = logic_block.sequencer.LOCKED;" in locked
     assert "logic_block.sequencer.inj_en_q = 1'd1;" in locked and "logic_block.sequencer.preset_q = 1'd0;" in locked
     assert not any("timer" in line for line in locked)
+
+
+def test_run_ends_after_the_last_compared_edge():
+    sys.path.insert(0, str(ROOT / "benches" / "post"))
+    import lock_figures
+    assert bench.STEP_COMPARED == lock_figures.STEP_CYCLES
+    last = bench.STEP_CYCLE + bench.STEP_COMPARED - 1
+    assert last + 0.25 < bench.CYCLES < last + 0.75
+
+
+def test_ratio_schedule_ends_just_after_its_last_window():
+    import ratio_change as ratio
+    (first, second), windows, cycles = ratio.schedule(TREF, tedge=30e-9)
+    assert first == pytest.approx(30e-9 + 2.5 * TREF) and second == pytest.approx(first + 11 * TREF)
+    assert windows == [pytest.approx((first, first + 10.5 * TREF)), pytest.approx((second, second + 10.5 * TREF))]
+    end = 30e-9 + cycles * TREF
+    assert windows[-1][1] + 0.2 * TREF < end < windows[-1][1] + 0.5 * TREF
+    assert cycles == pytest.approx(24.25)

@@ -28,17 +28,22 @@ SPEC = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / 
 model_bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(model_bench)
 
-DECK         = ROOT / "benches" / "decks" / "loop.sp"
-RATIO        = 8
-STEPS        = ["cp", "pfd", "refin", "osc_points", "array", "counter"]
-TEDGE        = 30e-9     # release edge before the starting phase offset
-EARLY        = 2         # reference edges ahead of the release edge
-CYCLES       = 44        # reference cycles of whole loop
-STEP_CYCLE   = 32        # reference edge that the phase step first delays
-STEP_RING    = 0.1       # phase step in ring periods at N f_ref
-PHASES       = 16        # starting phases over one ring period
-PLANT_CYCLES = 40        # plant cycles after each release of the sweep
-PROGRESS_S   = 60
+DECK          = ROOT / "benches" / "decks" / "loop.sp"
+RATIO         = 8
+STEPS         = ["cp", "pfd", "refin", "osc_points", "array", "counter"]
+TEDGE         = 30e-9     # release edge before the starting phase offset
+EARLY         = 2         # reference edges ahead of the release edge
+STEP_CYCLE    = 32        # reference edge that the phase step first delays
+STEP_COMPARED = 10        # comparisons after the step that step_pct reads
+STEP_RING     = 0.1       # phase step in ring periods at N f_ref
+PHASES        = 16        # starting phases over one ring period
+PLANT_CYCLES  = 40        # plant cycles after each release of the sweep
+PROGRESS_S    = 60
+
+# The run ends half a reference cycle after the last compared reference edge,
+# which leaves room for its feedback edge and none for a comparison that no
+# figure reads.
+CYCLES = STEP_CYCLE + STEP_COMPARED - 0.5
 
 
 class BenchError(RuntimeError):
@@ -126,7 +131,8 @@ def post(folder, vdd, settings, beta, g):
                "--vdd", str(vdd), "--start", repr(settings["first_compared"]),
                "--stop", repr(settings["tstep"]), "--locked",
                "--step-time", repr(settings["tstep"]), "--step-ps", repr(settings["step_s"] * 1e12),
-               "--beta", repr(beta), "--g", repr(g), "--plot", str(Path(folder) / "lock_transient.png")]
+               "--beta", repr(beta), "--g", repr(g), "--plot", str(Path(folder) / "lock_transient.png"),
+               "--errors", str(Path(folder) / "detector_errors.txt")]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (Path(folder) / "lock_figures.log").write_text(result.stdout + result.stderr)
     messages = result.stderr.strip().splitlines()
@@ -188,7 +194,7 @@ def run():
     found, failures = post(run_folder, vdd, settings, params.beta, g)
 
     out = {name: found[name] for name in ("hold_ps", "locked", "spur_dbc", "power_mw", "step_pct",
-                                          "start_err_ps", "settle_ns", "cycles") if name in found}
+                                          "start_err_ps", "settle_ns", "lock_ns", "cycles") if name in found}
     if "locked" in out:
         out["locked"] = int(out["locked"])
     out.update(band=start.band, tap=start.tap, trim=start.trim,

@@ -31,6 +31,10 @@ AFTER_CYCLES  = 10       # cycles watched after each write
 MIDDLE_CODE   = 16       # trim code; the ratio change does not depend on it
 STEPS         = ["cp", "osc_points"]
 
+# The run ends this far after the last window, which is time enough for the
+# crossing of an edge at the window's end and no more.
+TAIL_CYCLES = 0.25
+
 
 def say(message):
     print(f"ratio: {message}", file=sys.stderr, flush=True)
@@ -108,6 +112,20 @@ def lock_start(params, ratio=RATIO):
 # Bench
 # ------------------------------------------------------------------------------
 
+def schedule(tref, tedge=None):
+    """Write times, watched windows and the run's length in reference cycles.
+
+    Each write lands on the reference's low phase and is taken at the next
+    rising edge.
+    """
+    tedge = bench.TEDGE if tedge is None else tedge
+    first = tedge + (SETTLE_CYCLES + 0.5) * tref
+    second = first + (AFTER_CYCLES + 1) * tref
+    windows = [(first, first + (AFTER_CYCLES + 0.5) * tref), (second, second + (AFTER_CYCLES + 0.5) * tref)]
+    cycles = (windows[-1][1] - tedge) / tref + TAIL_CYCLES
+    return (first, second), windows, round(cycles, 6)
+
+
 def run():
     wall = time.time()
     corner, vdd, temp, folder = bench.model_bench.environment()
@@ -124,12 +142,9 @@ def run():
     start = lock_start(params)
     tap_v = params.tap_voltage(start.tap)
 
-    # writes on the reference's low phase, taken at the next rising edge
     tref = params.t_ref
-    first = bench.TEDGE + (SETTLE_CYCLES + 0.5) * tref
-    second = first + (AFTER_CYCLES + 1) * tref
+    (first, second), windows, cycles = schedule(tref)
     writes = [(first, RATIO_ADDRESS, OTHER - 1), (second, RATIO_ADDRESS, RATIO - 1)]
-    cycles = SETTLE_CYCLES + 2 * AFTER_CYCLES + 3
     settings = dict(tap_v=round(tap_v, 5), tref=tref, tedge=bench.TEDGE, cycles=cycles,
                     step_cycle=cycles + 1, step_s=0.0, **{f"bb{k}": (start.band >> k) & 1 for k in range(3)})
 
@@ -140,7 +155,6 @@ def run():
     loop_seconds = bench.run_deck(run_folder, settings)
 
     data = read_wrdata(run_folder / "loop.txt", OUTPUTS)
-    windows = [(first, first + (AFTER_CYCLES + 0.5) * tref), (second, second + (AFTER_CYCLES + 0.5) * tref)]
     if data["time"][-1] < windows[-1][1]:
         raise MeasureError("loop.txt ends before the last window")
     half_period = 1 / (2 * RATIO * params.f_ref)
