@@ -721,3 +721,103 @@ whole-loop run stayed under 20 minutes at ff (25.2 minutes under CI's load). The
 (about 11 minutes a corner, 35 run-minutes), the array bench's ten samples a corner on the extraction (2 minutes a
 run), and the static bench's eight runs. A 2-core machine would need about 195 minutes for this run, past CI's 120.
 This stays open in signoff/pending (plan.ci_budget).
+
+## 16 Cost of the loop and ratio benches
+
+The loop bench now stops its whole loop half a reference cycle after the tenth compared edge after the phase step
+(41.5 reference cycles in place of 44), and the ratio bench a quarter cycle after its second window (24.25 in place of
+25). Nothing else in either run changed. The deck, its solver settings, the block steps, the windows and the corners
+are as before, so every figure that a row reads is the same. The loop bench also writes detector_errors.txt (each
+comparison's reference edge and error) in its run folder and prints lock_ns, the time at which the lock flag last
+rose. Every other lever that was tried either saved nothing or moved the figures by more than their numerical
+scatter, as the sections below show.
+
+### 16.1 Deck settings on the first six cycles
+
+Each setting was tried on a copy of the CI run's loop deck of 4f9c5cf at tt (extracted array), cut to six reference
+cycles (110 ns) and run by ngspice alone in build/exp. The table gives ngspice's own counts and the largest move of an
+output or feedback edge against the first row. Wall times are left out, because the machine's load moved them by
+more than the settings did.
+
+| Deck | Accepted points | Rejected | Iterations | Largest edge move (ps) |
+|---|---|---|---|---|
+| reltol 2e-3, 20 ps maximum step (build/exp/base) | 6950 | 1185 | 31333 | |
+| trtol 14 (trtol) | 6950 | 1185 | 31333 | 0.0 |
+| vntol 1e-5, abstol 1e-10 (tol1) | 6943 | 1198 | 30362 | 1.0 |
+| ring count held still at the logic's inputs (norc) | 6944 | 1184 | 31263 | 0.6 |
+| pad drivers replaced by bridges, bias_en's kept (nopad2) | 6945 | 1207 | 31281 | 7.7 |
+| 33 ps maximum step (tmax33) | 5829 | 1863 | 30793 | 14.1 |
+| reltol 3e-3, 33 ps maximum step (rel3t33) | 5043 | 1310 | 26434 | 22.0 |
+| reltol 4e-3 (rel4) | 6173 | 420 | 26107 | 3.2 |
+
+Neither the truncation tolerance nor the absolute tolerances set the step, and the logic's events cost no points. A
+larger maximum step saves points only to lose them to rejected steps, and it moves the edges. The pad drivers are
+about 6 % of the devices but shape the pins at the release, so they stay. Only the relative tolerance pays, with
+17 % fewer iterations at 4e-3, so it was taken to the whole loop (section 16.2).
+
+### 16.2 Relative tolerance 4e-3 on the whole loop
+
+The loop bench ran at 4e-3 with the shorter run at tt, ss and ff (build/after_loop_tt, after_loop_ss and
+after_loop_ff), and the ratio bench at tt (build/after_ratio_tt), all through `signoff sim ... -j 1` on the
+extracted array. The before run at tt (build/before_loop_tt) reproduced the CI run of 4f9c5cf to every printed digit,
+so the CI run stands for before at ss and ff. The numerical scatter was taken from the before deck at tt with its
+first time step changed (`.tran 4p` in place of 5p), which moves only where the time points fall
+(build/exp/scatter_tt, run by ngspice alone and measured by lock_figures.py with the before run's beta and g). The
+table below compares them.
+
+| Figure | tt before | tt scatter | tt 4e-3 | ss before (CI) | ss 4e-3 | ff before (CI) | ff 4e-3 |
+|---|---|---|---|---|---|---|---|
+| hold_ps | 15.13 | 15.27 | 16.95 | 64.29 | 64.00 | 18.01 | 19.80 |
+| locked | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| spur_dbc | -29.83 | -29.83 | -29.84 | -26.23 | -26.26 | -30.06 | -30.05 |
+| power_mw | 7.693 | 7.693 | 7.692 | 6.529 | 6.531 | 9.079 | 9.077 |
+| step_pct | 5.38 | 5.15 | 4.41 | 20.36 | 19.19 | 36.76 | 42.25 |
+| lock_ns | 396.9 | 396.9 | 396.9 | 437.0 | 437.0 | 356.9 | 356.9 |
+| Largest move of a detector error (ps) | | 1.7 | 5.3 | | 1.6 | | 12.0 |
+| Largest move of an output edge (ps) | | 1.3 | 5.9 | | 1.7 | | 11.7 |
+
+The scatter moves hold_ps by 0.14 ps, step_pct by 0.23 % and the edges by 1.3 ps. At 4e-3 hold_ps moved by 1.8 ps at
+tt and ff, step_pct by 1.0 % at tt, 1.2 % at ss (across the row's 20 %) and 5.5 % at ff, and the edges by up to
+11.7 ps, so the tolerance went back to 2e-3. The ratio bench at 4e-3 gave min_pulse_pct 89.873 % against 89.876 %, with
+every output phase within 1.2 ps. At 4e-3 the loop bench took 8 to 14 % fewer points a reference cycle and the ratio
+bench 10 %, which is what the tolerance would have been worth.
+
+### 16.3 Simulated time
+
+The lock flag rises at 396.9, 437.0 and 356.9 ns at tt, ss and ff, and the phase step delays the reference edges
+from 457 ns on (the step is applied at 453.3 ns). At ss the flag rises only 1.2 reference cycles before the step, and
+the hold window's errors there still fall from 64 to 33 ps, so the cycles before the step stay. After the step, the
+tenth compared edge is at 577.4 ns and the run now ends at 583.3 ns in place of 616.7 ns. The lock flag stays high
+through the step at every corner, because inwin drops for at most two cycles in a row and a loss of lock needs
+eight.
+
+The block steps stay too. The loop bench's fit reads every one of them: the pump and ring figures give the band,
+tap and g, refin and the counter's feedback delay give the trim code, the detector, array and counter figures drive
+the starting-phase sweep, and beta and g give the model's step. The ratio bench runs only the pump and ring steps that
+its band table and taps need.
+
+The ratio bench's windows also stay. The shortest output phase at tt falls 8 cycles into the window after the 4 to 8
+change, as vctrl slews to the new tap, and at ff in the cycle in which the first write takes effect, while vctrl is
+still moving, so a shorter window or settling time would change min_pulse_pct.
+
+### 16.4 Wall time
+
+The runs below went through `signoff sim ... -j 1` at tt on the extracted array. The final runs gave every printed
+figure and every output edge of the before runs exactly. The machine's 8 cores were shared with other runs
+throughout, and its one-minute load average is given for each, because it moved the time a point by more than the
+cut did.
+
+| Run | Whole loop | Points | Block steps (s) | Whole loop (s) | Time a point (ms) | Bench (s) | Load |
+|---|---|---|---|---|---|---|---|
+| loop before, build/before_loop_tt | 44 cycles | 38983 | 592 | 1486 | 38.1 | 2081 | 6 to 9 |
+| loop after, build/final_loop_tt | 41.5 cycles | 36872 | 366 | 816 | 22.1 | 1186 | 3 to 6 |
+| ratio before, build/before_ratio_tt | 25 cycles | 21903 | 188 | 618 | 28.2 | 806 | about 8 |
+| ratio after, build/final_ratio_tt | 24.25 cycles | 21288 | 132 | 444 | 20.9 | 576 | 4 to 5 |
+
+The cut itself takes 5.4 % of the loop bench's points and 2.8 % of the ratio bench's. Under CI's load (section 15)
+that is about 4 of the loop bench's 101.7 run-minutes and 1 of the ratio bench's 48, so plan.ci_budget stays open.
+The whole loop at tt ran 13.6 minutes here at a load of 3 to 6. The block steps are 31 to 36 % of the loop bench in
+the CI run of 4f9c5cf, and the rest is set by the devices that switch at the ring's rate. One small lever in the deck
+is untried: the unused one of the two reference pulse trains still places a breakpoint at each of its edges, which
+costs an estimated 2 % of the points (not run), and removing it would move the time points much as the scatter run
+of section 16.2 did.
