@@ -814,6 +814,10 @@ cut did.
 | ratio before, build/before_ratio_tt | 25 cycles | 21903 | 188 | 618 | 28.2 | 806 | about 8 |
 | ratio after, build/final_ratio_tt | 24.25 cycles | 21288 | 132 | 444 | 20.9 | 576 | 4 to 5 |
 
+The CI run's own loop decks at ss and ff, run again by ngspice alone with 41.5 cycles (build/exp/tail_ss and
+tail_ff, both at once at a load of 3 to 5), matched every output and feedback edge of the CI run exactly, with 34502
+and 39801 points against 36466 and 42072. Their whole loops took 10.9 and 13.7 minutes.
+
 The cut itself takes 5.4 % of the loop bench's points and 2.8 % of the ratio bench's. Under CI's load (section 15)
 that is about 4 of the loop bench's 101.7 run-minutes and 1 of the ratio bench's 48, so plan.ci_budget stays open.
 The whole loop at tt ran 13.6 minutes here at a load of 3 to 6. The block steps are 31 to 36 % of the loop bench in
