@@ -880,3 +880,107 @@ Each failure met while building the loop is kept here with its symptom, its caus
 - Symptom: the merged bit 2 counted by 4 at N = 8, and z decayed while zb was low.
 - Cause: bit 2's port z was also the name of its stage-3 series node.
 - Fix: the internal node was renamed.
+
+## 23 Static bench
+
+### 23.1 Balance fit 16 ps high at ss
+- Symptom: the static bench gives 47.4 ps at ss (code 31) and 4.7 ps at tt (code 27), but the same runs carried on
+  for 40 trim cycles settle at about 31 ps and 7.2 ps (doc/runs.md, section 19).
+- Cause: at ss every detector error in the fit lies 86 to 443 ps above the balance point, so the fitted line is
+  carried about 120 ps past its data, and the pump's step is not linear over that range. The sum of error and pump
+  step also drifts by 2 to 3 ps as the error shrinks.
+- Fix: none yet. static_error at ss stays missed, at about 31 ps by the long runs.
+
+### 23.2 Trim run merged into the middle-code run
+- Symptom: err_ps moved by -2.3, -19.5 and +1.4 ps at tt, ss and ff with the same codes.
+- Cause: the balance fit moves with the range of detector errors that it is given.
+- Fix: not taken. The trim run stays a cold start.
+
+### 23.3 30 ps step limit
+- Symptom: err_mid_ps 72.0 against 78.4 ps at tt, and code 26 against 27.
+- Cause: the step limit, not the edges, sets the integration error of the static runs.
+- Fix: the limit stays at 20 ps.
+
+## 24 Array, modes and osc benches
+
+### 24.1 Skew moved with the search's probe steps
+- Symptom: with the array's probes stepped at 1/52 of the expected period, tt sample 2's skew moved by +0.39 ps.
+- Cause: the search's end moved within its 0.3 % tolerance, and skew carries about 0.2 to 0.3 ps of scatter from
+  the step's alignment.
+- Fix: the probes keep their steps, and only their lengths change.
+
+### 24.2 ss repeated the array's first probe
+- Symptom: every ss run made the band 1 probe twice.
+- Cause: band 1 at 0.85 V runs at 2.33 ns at ss, past the 2.2 ns that the probe allowed.
+- Fix: the probe allows 2.4 ns.
+
+### 24.3 Count of rises passed as text but not as a number
+- Symptom: under the band-bank fault the osc bench stopped at tt and 125 C, and bands 5 to 7 were printed from
+  stale values.
+- Cause: the count, a mean times a length, printed as 4 but failed the test of 4 or more, so a run took a period of
+  zero.
+- Fix: the count is rounded, and a run that measures no period repeats or fails. The mode decks round it too.
+
+### 24.4 Osc runs sized from estimates that erred long
+- Symptom: 25 to 28 runs for 24 points, each about 13 periods long.
+- Fix: each run is sized from the measured ratios between bands, which gives 24 runs and 17 to 23 % fewer points.
+
+## 25 Model bench steps
+
+### 25.1 ISF quiet run merged by stop and resume
+- Symptom: at tt the rms ISF of node a moved from 0.471 to 0.500 and the dc ISF of node o from 0.0004 to -0.044,
+  while the ring's frequency did not change.
+- Cause: kick sources altered during a paused transient are integrated differently from a run that starts with them.
+- Fix: the quiet run stays a separate run.
+
+### 25.2 KLU on the pump deck
+- Symptom: the slope run took 1560 points and 54,642 iterations against 239 and 1530, and the leakage read went
+  from 0.196 to 1.28 pA.
+- Cause: not analysed beyond the pump's switch edges at trtol 1.
+- Fix: the pump deck stays on the Sparse solver.
+
+### 25.3 Release deck's start state
+- Symptom: model/release.sp set .ic on xarray.oc1 to oc4, which the array no longer has, and had none for the
+  counter's s2b, miss and missqb.
+- Cause: the deck was not updated when the array and the counter changed.
+- Fix: it sets o1 to o4 and the counter's nodes as benches/decks/loop.sp does.
+
+## 26 Loop and ratio benches
+
+### 26.1 A bridge-driven bias_en loses its .ic
+- Symptom: a loop deck with every pin driven straight from a dac_bridge had 46 output edges against 64 in its first
+  110 ns.
+- Cause: .ic cannot hold a node that a bridge drives, so the operating point had bias_en low and the V-to-I off, and
+  the rings started about 30 ns late.
+- Fix: the pad drivers stay, because bridges also moved the release edges by 7.7 ps.
+
+### 26.2 Solver tolerance judged on the start alone
+- Symptom: reltol 4e-3 moved the first six cycles' edges by 3.2 ps, but over the whole loop it moved step_pct by
+  5.5 % at ff and by 1.2 % across the 20 % limit at ss, and edges by up to 11.7 ps.
+- Cause: the loop carries a small numerical change through about 40 cycles.
+- Fix: reltol stays at 2e-3. A solver setting is judged on the whole loop at every corner, against a run that moves
+  only the time points.
+
+## 27 Controller, second cut
+
+### 27.1 Customary size not reached
+- Symptom: 3,568 generic cells and 230 flip-flops against 2,000 and 200.
+- Cause: the start's arithmetic must be parallel to end the worst ss relock within its budget (110 of 112 reference
+  cycles), and the band table, slopes, offset and both-edge samples hold the flip-flops.
+- Fix: none in this cut. A start that stores less is needed.
+
+### 27.2 Routed netlist grew while synthesis shrank
+- Symptom: the flow's routed netlist went from 4,003 to 4,305 cells and setup slack at slow fell to +0.01 ns, while
+  its own synthesis fell to 3,631 cells.
+- Cause: timing-driven global placement buffered 714 pins against 420.
+
+### 27.3 Moving the trim counters cost cells
+- Symptom: moving the trim search's counters into the sequencer saved 12 flip-flops, but the sequencer grew by 93
+  cells and the trim block fell by only 65.
+- Cause: one more source into the work register and timer selection.
+- Fix: one adder now counts ring edges, the relock timeout and the late readings, which took 58 cells back.
+
+### 27.4 Signedness in the trim slew
+- Symptom: `distance > 6'sd0 + 6'(SLEW)` compared unsigned.
+- Cause: a signed literal plus an unsigned cast gives an unsigned sum.
+- Fix: `$signed(6'(SLEW))`.

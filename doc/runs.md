@@ -1040,3 +1040,44 @@ the CI run of 4f9c5cf, and the rest is set by the devices that switch at the rin
 is untried: the unused one of the two reference pulse trains still places a breakpoint at each of its edges, which
 costs an estimated 2 % of the points (not run), and removing it would move the time points much as the scatter run
 of section 18.2 did.
+
+## 19 Cost of the static bench
+
+The static bench makes two free-running points and two locked runs of 8.6 reference cycles each, 14,836 time points
+at tt, and nearly every step sits at the deck's 20 ps limit. Two cuts were tried on commit 4c6a503 and neither was
+taken. They were judged against a tolerance of 2.5 ps, the largest difference between the two fits of the same balance
+point within one run of the CI run of 4f9c5cf. Every figure below comes from `signoff sim signoff/seltrim.toml static
+--samples 0 -j 1` with the array extracted and the other blocks as schematics, two runs at a time on a machine with a
+load of 6 to 8, so the time points are the measure of cost and the wall times swing by about 25 %. "Merged" means
+that the trim run goes on from the end of the middle-code run (stopped at tedge + 8.6 T, trim pins switched, resumed)
+in place of a cold start.
+
+| Run | Change | Wall (s) | Points | err_ps | Code | err_mid_ps | step_ps |
+|---|---|---|---|---|---|---|---|
+| b_tt | none, tt | 380 | 14836 | 4.664 | 27 | 78.359 | 6.825 |
+| b_ff | none, ff | 446 | 14845 | 4.283 | 22 | 39.734 | 5.886 |
+| CI run of 4f9c5cf, ss | none, ss | 402 | | 47.370 | 31 | 165.223 | 7.723 |
+| candA_tt | merged, 8 trim cycles | 530 | 14246 | 2.343 | 27 | 78.359 | 6.825 |
+| candA_ss | merged, 8 trim cycles | 349 | 14143 | 27.827 | 31 | 165.22 | 7.723 |
+| candA_ff | merged, 8 trim cycles | 459 | 14413 | 5.684 | 22 | 39.734 | 5.886 |
+| candB_tt | merged, 30 ps step limit | 413 | 9822 | 7.755 | 26 | 72.048 | 6.947 |
+
+Merging the runs saves only 4 % of the points, and at ss it moves err_ps by 19.5 ps. A 30 ps step limit meets the
+rule of 50 steps a cycle and takes a third of the points off, but it moved err_mid_ps by 6.3 ps and the chosen code
+from 27 to 26, so the step limit, not the edges, sets the figure's accuracy. Fewer trim cycles move ss by 2.5 ps at 7
+cycles and 4.7 ps at 6, and mismatch sample 3 changes its code at 7 cycles (from the CI run's own waveforms, not new
+runs). The bench is therefore unchanged.
+
+Runs of 40 trim cycles show where the loop itself settles.
+
+| Run | Start of the trim run | Settled error, mean of the last 4 cycles | Bench's 8-cycle balance fit |
+|---|---|---|---|
+| candC_ss (650 s) | cold, as the bench | 31.4 ps | 47.4 ps |
+| candL_ss (811 s) | merged | 31.05 ps | 27.8 ps |
+| candC_tt (678 s) | cold, as the bench | 7.2 ps | 4.7 ps |
+| candL_tt (824 s) | merged | 7.4 ps | 2.3 ps |
+
+Both starts reach the same state at each corner, so static_error at ss misses its 30 ps limit by about 1 ps, not by
+the 17 ps that the bench reports, and the bench's 8-cycle fit reads 16 ps high at ss and 2.6 ps low at tt
+(doc/failures.md, section 23). The folders named above are under build/ of the clone in which they were made and are
+not committed.
