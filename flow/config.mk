@@ -51,6 +51,11 @@ export PLACE_DENSITY      = 0.60
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
+# Only the inputs are buffered at the ports. An output buffer sat on the read
+# port's path from the watchdog's gate, the worst setup path at slow, and cost
+# it 0.26 ns.
+export BUFFER_PORTS_ARGS = -inputs
+
 #------------------------------------------------------------------------------
 # Routing
 #------------------------------------------------------------------------------
