@@ -337,10 +337,31 @@ comparison (one core, build/rtl/flow2 of commit 4c6a503).
 
 The mapped netlist is smaller than before (3631 sky130hd cells and 26,747 um2 after synthesis, against 3692 and
 27,663 um2 for commit 4c6a503 with the same settings), but timing-driven global placement buffered 714 pins against
-420, so the routed netlist holds 884 timing repair buffers against 532. The worst setup path at slow runs from the
-watchdog's gate through the STATUS read to reg_read_data[0], and it was the worst before as well. The logic's power at
-the default activity is an upper bound, because the inputs of the multiplier and the table ports change far less often
-than the timer assumes.
+420, so the routed netlist holds 884 timing repair buffers against 532. Its first timing pass met a worst slack of
+-0.85 ns against -0.31 ns, on paths that the later repairs fix (Seltrim runs, section 16). The worst setup path at slow
+runs from the watchdog's gate through the STATUS read to reg_read_data[0], and it was the worst before as well. The
+logic's power at the default activity is an upper bound, because the inputs of the multiplier and the table ports
+change far less often than the timer assumes.
+
+The flow now buffers only the input ports, because the output buffer on reg_read_data[0] cost that path 0.26 ns. The
+flow bench with this setting (build/r4, `signoff sim signoff/seltrim.toml flow -j 1 --out build/r4` under
+`taskset -c 5,6,7`, RTL of commit fa88539) gives the figures below, beside the run of the settings before it on the
+same three cores (build/base, whose figures are those of the table above). Seltrim runs, section 16, gives the cost of
+every setting tried and why detailed routing takes four passes.
+
+| Figure | Outputs unbuffered (build/r4) | Inputs and outputs buffered (build/base) |
+|---|---|---|
+| DRC violations after detailed routing | 0 | 0 |
+| antenna violations | 0 | 0 |
+| worst setup slack at slow | +0.09 ns | +0.01 ns |
+| worst hold slack at fast | +0.12 ns | +0.09 ns |
+| cells (sky130hd, without fill and tap cells) | 4304 | 4305 |
+| flip-flops | 229 | 229 |
+| design area | 34,297 um2 | 34,504 um2 |
+| power at 75 MHz, fast corner | 17.9 mW (clock tree 1.36, flip-flops 1.43, logic 15.1) | 18.0 mW (clock tree 1.37, flip-flops 1.43, logic 15.2) |
+| power at 75 MHz, slow corner | 12.5 mW (clock tree 0.95, flip-flops 0.95, logic 10.6) | 12.6 mW (clock tree 0.96, flip-flops 0.95, logic 10.7) |
+| wall time on three cores | 13.8 minutes | 22.5 minutes |
+| CPU time of the flow's steps | 29.5 core-minutes | 48.7 core-minutes |
 
 ## 9 Limitations
 

@@ -721,3 +721,67 @@ whole-loop run stayed under 20 minutes at ff (25.2 minutes under CI's load). The
 (about 11 minutes a corner, 35 run-minutes), the array bench's ten samples a corner on the extraction (2 minutes a
 run), and the static bench's eight runs. A 2-core machine would need about 195 minutes for this run, past CI's 120.
 This stays open in signoff/pending (plan.ci_budget).
+
+## 16 Cost of the logic's flow
+
+The flow bench routes the controller with the stock OpenROAD flow on sky130hd. Every run below was made with
+`signoff sim signoff/seltrim.toml flow -j 1 --out build/NAME` under `taskset -c 5,6,7`, so the flow's tools ran three
+threads, on the RTL of commit fa88539, and only flow/config.mk changed between runs. The CPU time is the sum of the
+user and system time that the flow's steps log, and the wall time is that of signoff sim. The settings of each run
+are given in the first table and its results in the second.
+
+| Run | Placement's timing buffers | Port buffers | Layer derating for global routing |
+|---|---|---|---|
+| build/base | kept (OpenROAD's default) | inputs and outputs | 0.2 (the platform's) |
+| build/r1 | not kept (GPL_KEEP_OVERFLOW = 0) | inputs and outputs | 0.4 on met1 to met5 |
+| build/r2 | not kept | none | 0.5 on met1 to met5 |
+| build/r3 | kept | inputs only | 0.5 on met1 to met5 |
+| build/r4 | kept | inputs only | 0.2 (the platform's) |
+
+The detailed routing column gives the violations after each pass of the main routing and that routing's own CPU time.
+The antenna column gives the nets that broke the antenna rule after it, and the CPU time of the pin access that the
+antenna script then runs again.
+
+| Run | Wall | CPU | Detailed routing | Antenna repair | Setup at slow | Hold at fast | Cells |
+|---|---|---|---|---|---|---|---|
+| build/base | 22.5 min | 48.7 core-min | 2919, 1709, 1501, 178, 0 (28.9 core-min) | 2 nets, 4.6 core-min | +0.01 ns | +0.09 ns | 4305 |
+| build/r1 | 21.0 min | 44.1 core-min | 1855, 914, 832, 67, 0 (18.8 core-min) | 3 nets, 5.5 core-min | -0.05 ns | +0.11 ns | 3799 |
+| build/r2 | 16.2 min | 34.5 core-min | 1843, 600, 669, 95, 1, 0 (13.3 core-min) | 1 net, 5.1 core-min | -0.06 ns | +0.12 ns | 3721 |
+| build/r3 | 4.4 min | 7.4 core-min | not reached | not reached | not reached | not reached | |
+| build/r4 | 13.8 min | 29.5 core-min | 2929, 1710, 1818, 221, 11, 0 (18.9 core-min) | none | +0.09 ns | +0.12 ns | 4304 |
+
+Detailed routing of the base run needed four passes over the whole die, and each pass cost 7 to 8 core-minutes. Its
+first pass left 2,919 violations, 1,583 of them met1 shorts and 422 met1 spacing, and the two passes after it, which
+rip up only the violations, left 1,501. Global routing had derated every layer by 0.2 and loaded met1 to 56 % and
+met2 to 63 % of what was left, while met3 and met4 stayed at 10 % and 16 %. Detailed routing therefore put 65 mm of
+its 144 mm of wire on met1, the layer on which the cells' li1 pins are reached. A larger derating moved wire to met3
+and met4 (met1 fell to 53 mm in build/r2) and cut a pass to 3.6 to 3.9 core-minutes. Note that the same derating also
+enters global placement's routability model, which then inflated the cells by 33 to 52 % against 22 %, and the
+spread placement started global routing's timing repair from -1.17 to -1.62 ns against -0.99 ns. In build/r3 the
+incremental global routing of that repair stopped on the gated clock's net with GRT-0183 (heap underflow during 3D
+maze routing), so the run gave no figure and the bench failed.
+
+The pin access argument of detailed routing is not the cause of the passes. Every signal pin in the base run's
+global-routing database had a preferred access point, and detailed routing reused them. The run with pin access in
+detailed routing itself was not made.
+
+Timing-driven global placement repairs the netlist at two points of its run and, by OpenROAD's default, keeps what it
+inserts. At its first point (overflow 0.63) this RTL had a worst slack of -0.85 ns, against -0.31 ns for the RTL
+before it, and the rebuffering added 714 buffers against 420 (14.7 % more cell area, resizing included). The target density then rose
+to 0.84 against 0.80. After placement the worst path was the half-cycle path from regs.ratio_write to
+sequencer.bracketed_q at -0.96 ns, through a nor3b_1 whose output slew was still 2.6 ns. With those changes made
+virtual (build/r1 and build/r2) the routed netlist held 500 to 580 fewer cells, but setup at the slow corner failed on
+the read port's path from the watchdog's gate (-0.05 and -0.06 ns, the latter without the port buffer), so OpenROAD's
+default was kept.
+
+Each run in which detailed routing left an antenna violation also paid a second pin access, because a diode that the
+antenna script adds has no access point. Global routing's own pin access costs about as much (3.7 to 5.0
+core-minutes), and its timing repair runs 1.4 to 2.0 minutes on one thread. The steps other than detailed routing and
+the antenna script took 12 to 17 core-minutes in the finished runs, so the 15 core-minutes aimed at were not reached
+by these settings.
+
+The settings of build/r4 are the ones kept. Its detailed routing took the same four passes as the base run's, and it
+cost less mainly because no net broke the antenna rule after it, so the antenna script ran no second pin access (about
+6.5 core-minutes and about 3 minutes of wall time in the base run). Note that the machine was shared with other runs: the
+same pin access of global routing took 3.7 core-minutes in build/r4 against 4.8 in build/base, and a routing pass 4.6
+to 5.6 against 7.3 to 8.1, so part of the difference is load and not the setting.
