@@ -409,9 +409,11 @@ whether it exists on this tree.
        after lock and trim.
      - flow bench printing cells, flip-flops, area and power; the logic
        bench's cases
-     - partly: 3,715 generic cells and 243 flip-flops (7,140 and 828
-       before), the clock gated in LOCKED with the trim done, 28 cases
-       passing; still over the plan (signoff/pending, plan.controller_size)
+     - partly: 3,568 generic cells and 230 flip-flops after two cuts
+       (7,140 and 828, then 3,715 and 243), the clock gated in LOCKED with
+       the trim done, 28 cases passing; still over the plan
+       (signoff/pending, plan.controller_size; doc/runs.md, sections 14.1
+       and 21)
    * - RV-6
      - Reset is released with no synchroniser, the watchdog's gate uses the
        first synchroniser flip-flop, the ring count's bit skew is bounded by a
