@@ -166,6 +166,21 @@ def row_table(table):
 # Datasheet
 # ------------------------------------------------------------------------------
 
+def power_fields(flow, loop_tt):
+    """The logic's power, the loop's at tt, and their sum (mW), or NONE where one is missing."""
+    logic = flow.get("power_mw")
+    loop = loop_tt.get("power_mw")
+    for name, value in (("the flow's power_mw", logic), ("the loop's power_mw at tt", loop)):
+        if value is not None and not (isinstance(value, (int, float)) and value >= 0):
+            raise ReportError(f"{name} is not a power: {value!r}")
+    known = logic is not None and loop is not None
+    return {
+        "logic_power": f"{logic:.1f}" if logic is not None else NONE,
+        "loop_power": f"{loop:.2f}" if loop is not None else NONE,
+        "power_sum": f"{logic + loop:.1f}" if known else NONE,
+    }
+
+
 def datasheet(run, folder, array_folder):
     report = read_report(folder)
     array = read_report(array_folder)
@@ -190,7 +205,9 @@ def datasheet(run, folder, array_folder):
         "flow_area": f"{flow['area_um2']:,.0f}" if "area_um2" in flow else NONE,
         "flow_setup": f"{flow['setup_ns']:+.2f}" if "setup_ns" in flow else NONE,
         "flow_hold": f"{flow['hold_ns']:+.2f}" if "hold_ns" in flow else NONE,
+        "flow_flip_flops": f"{flow['flip_flops']:.0f}" if "flip_flops" in flow else NONE,
     }
+    fields.update(power_fields(flow, loop.get("tt", {})))
     try:
         return template.format(**fields)
     except KeyError as error:

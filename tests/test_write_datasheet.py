@@ -84,3 +84,30 @@ def test_printed_reads_only_figure_lines(tmp_path):
     log = tmp_path / "command.log"
     log.write_text("model: cp: 86 s\nrelock_us = 1.2933\nnot = a figure line\n")
     assert printed(log) == {"relock_us": 1.2933}
+
+
+def test_power_of_logic_and_loop_and_their_sum(tmp_path):
+    run = make_run(tmp_path / "seltrim")
+    (run / "spec" / "flow" / "tt" / "command.log").write_text("cells = 4304\nflip_flops = 229\npower_mw = 17.900\n")
+    (run / "spec" / "loop" / "tt").mkdir(parents=True)
+    (run / "spec" / "loop" / "tt" / "command.log").write_text("power_mw = 7.69281\nhold_ps = 16.3\n")
+    text = datasheet("run", run, make_run(tmp_path / "array"))
+    assert table_line(text, "Cells, flip-flops") == "| Cells, flip-flops | 4304, 229 |"
+    assert table_line(text, "Logic at 75 MHz, upper bound (mW)") == "| Logic at 75 MHz, upper bound (mW) | 17.9 |"
+    assert table_line(text, "Loop at 600 MHz, tt (mW)") == "| Loop at 600 MHz, tt (mW) | 7.69 |"
+    assert table_line(text, "Sum (mW)") == "| Sum (mW) | 25.6 |"
+
+
+def test_power_sum_needs_both_figures(tmp_path):
+    run = make_run(tmp_path / "seltrim")
+    (run / "spec" / "flow" / "tt" / "command.log").write_text("power_mw = 17.900\n")
+    text = datasheet("run", run, make_run(tmp_path / "array"))
+    assert table_line(text, "Loop at 600 MHz, tt (mW)") == "| Loop at 600 MHz, tt (mW) | no figure |"
+    assert table_line(text, "Sum (mW)") == "| Sum (mW) | no figure |"
+
+
+def test_negative_power_fails(tmp_path):
+    run = make_run(tmp_path / "seltrim")
+    (run / "spec" / "flow" / "tt" / "command.log").write_text("power_mw = -17.9\n")
+    with pytest.raises(ReportError, match="not a power"):
+        datasheet("run", run, make_run(tmp_path / "array"))
