@@ -39,7 +39,7 @@ The loop is shown below. In the loop, ratio and static benches the logic drives 
 ## 2 Results
 
 The table gives every row of the specification with its figure. Unless the row says otherwise, each figure comes
-from `signoff run signoff/seltrim.toml` in a clean clone (the run that .ci/run makes, here on commit 4f9c5cf), with the
+from `signoff run signoff/seltrim.toml` in a clean clone (the run that .ci/run makes, here on commit a79629e), with the
 array extracted from its layout and the other blocks as schematics. That run ended in SIGNOFF OPEN: every row that it
 missed is listed in signoff/pending with its reason, and all three faults of the configuration were caught.
 signoff/array.toml ended in SIGNOFF PASS in the same run. Model figures come from the model bench, whose parameters
@@ -49,29 +49,29 @@ are measured at the same corner on the same netlists. Rows marked open stand in 
 |---|---|---|---|---|
 | range_low | at most 300 MHz | 125 MHz at tt -40 C, 153 MHz at tt 125 C (worst corner 202 MHz, ff 125 C) | osc bench, every corner | met |
 | range_high | at least 600 MHz | 985 MHz at tt -40 C, 798 MHz at tt 125 C (worst corner 670 MHz, ss 125 C) | osc bench, every corner | met |
-| band_overlap | at least 10 % | 110 % at tt -40 C, 63 % at tt 125 C (worst corner 59.2 %, ss 125 C) | osc bench, every corner | met |
+| band_overlap | at least 10 % | 110 % at tt -40 C, 63 % at tt 125 C (worst corner 59.1 %, ss 125 C) | osc bench, every corner | met |
 | relock | at most 1.5 us | 1.25 us at tt, 1.47 us at ss, 1.44 us at ff | model bench, every corner | met |
 | cold_start | at most 10 us | 6.95 us at tt, 8.15 us at ss, 6.88 us at ff | model bench, every corner | met |
 | jitter | at most 10 ps | 6.92 ps at tt, 3.70 ps at ss, 7.04 ps at ff (estimate from simulated sensitivities and device noise) | model bench, every corner | met |
 | relock_stretch, jitter_stretch | 0.5 us, 7 ps | 1.25 to 1.47 us; 3.70 to 7.04 ps | model bench | printed, gate nothing |
-| lock_tt | at most 50 ps | 15.1 ps over the last ten cycles before the step | loop bench with the logic, tt | met |
-| lock_all | at most 50 ps | 15.1 ps at tt, 64.3 ps at ss, 18.0 ps at ff | loop bench with the logic | open (ss) |
+| lock_tt | at most 50 ps | 16.3 ps over the last ten cycles before the step | loop bench with the logic, tt | met |
+| lock_all | at most 50 ps | 16.3 ps at tt, 64.3 ps at ss, 17.5 ps at ff | loop bench with the logic | open (ss) |
 | lock_detect | lock declared | 1 at tt, ss and ff | loop bench with the logic | met |
-| spur | at most -32 dBc | -29.8 dBc at tt, -26.2 dBc at ss, -30.1 dBc at ff | loop bench with the logic | open |
+| spur | at most -32 dBc | -29.8 dBc at tt, -26.2 dBc at ss, -30.0 dBc at ff | loop bench with the logic | open |
 | power | at most 12 mW | 7.69 mW | loop bench, tt | met |
-| model_agreement | at most 20 % | 5.4 % at tt, 20.4 % at ss, 36.8 % at ff | loop bench phase step | open (ss, ff) |
+| model_agreement | at most 20 % | 4.8 % at tt, 20.4 % at ss, 36.4 % at ff | loop bench phase step | open (ss, ff) |
 | glitch_free | at least 40 % | 89.9 % at tt, 92.3 % at ss, 87.4 % at ff | ratio bench with the logic | met |
 | static_error | at most 30 ps | 4.7 ps at tt (code 27), 47.4 ps at ss (code 31, the end of the range), 4.3 ps at ff (code 22) | static bench | open (ss) |
 | static_error_mismatch | at most 30 ps, each of 5 samples | 2.1 to 7.4 ps | static bench, tt, five mismatch samples | met |
-| skew | at most 12 ps, mean + 3 sigma | 7.95 ps at tt, 7.80 ps at ss, 8.72 ps at ff | array bench, ten mismatch samples a corner | met |
+| skew | at most 12 ps, mean + 3 sigma | 8.04 ps at tt, 7.73 ps at ss, 8.78 ps at ff | array bench, ten mismatch samples a corner | met |
 | modes | no bad start | 0 of 4 starts in every sample | modes bench, four mismatch samples a corner | met |
 | modes_drawn | no bad start | 0 at tt, ss and ff | signoff/array.toml, the extracted array alone | met (SIGNOFF PASS) |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 10 cases, 0 unknown bits | 0 failures in 28 cases, 0 unknown bits | logic bench (cocotb and Icarus around the model) | met |
-| flow_drc, flow_antenna, flow_setup, flow_hold | 0, 0, at least 0 ns, at least 0 ns | 0, 0, +0.07 ns at slow, +0.13 ns at fast (4003 cells, 242 flip-flops, 32,836 um2) | logic flow (benches/commands/logic_flow.py) | met |
+| flow_drc, flow_antenna, flow_setup, flow_hold | 0, 0, at least 0 ns, at least 0 ns | 0, 0, +0.09 ns at slow, +0.12 ns at fast (4304 cells, 229 flip-flops, 34,297 um2) | logic flow (benches/commands/logic_flow.py) | met |
 
 The loop bench starts from the model's preset band and tap for N = 8 (band 1, tap 35 at tt) and from the model's
 worst starting phase, which the counter's hold makes flat over a ring period, so phase 0 is taken. The lock
-transient is drawn in doc/lock_transient.png (loop bench at tt from `make` in a clean clone of 4f9c5cf, array
+transient is drawn in doc/lock_transient.png (loop bench at tt in the CI run of a79629e, array
 extracted, with the phase step marked in both panels), the tuning curves in doc/tuning_curves.png (osc bench at tt and ff at -40 C and ss at 125 C, CI run of
 4f9c5cf, array extracted) and
 the phase noise by source in doc/phase_noise.png (benches/commands/jitter_budget.py at tt, build/jitter/tt2, with the

@@ -1171,3 +1171,53 @@ at ss found again. This is the second recorded attempt (the first is section 14.
 | whole loop at tt: hold, locked, spur, step | 15.1 ps, 1, -29.8 dBc, 5.4 % | 15.132 ps, 1, -29.833 dBc, 5.383 % | `signoff sim signoff/seltrim.toml loop --corner tt -j 1`, extracted array |
 
 The flow's figures on this RTL are in section 20.
+
+## 22 CI run of a79629e
+
+`bash .ci/run` on a clean clone of commit a79629e, with an empty HOME and a read-only copy of the shared documents
+beside it, exited 0 after the cuts of sections 16 to 21. 626 unit tests passed in 189 s. signoff/array.toml ended in
+SIGNOFF PASS. signoff/seltrim.toml ended in SIGNOFF OPEN: the spec check met 20 of 24 items in 2474 s, and the items
+that it missed (lock_all at ss, spur, model_agreement at ss and ff, static_error at ss) are all in signoff/pending.
+The faults check caught all three faults in 694 s. No other job ran on the machine during the run.
+
+The shell's `time` gave 57.2 minutes of wall time, 304.6 minutes of user time and 2.9 of system time, so the run used
+about 307 core-minutes against the 200 it must stay under, and 57.2 minutes of wall time against 60. The run-minutes
+below are the wall time of each run folder under CI's load, taken from the times of its files, and the same measure is
+given for the CI run of 4f9c5cf. The flow's core-minutes are the user and system time in its step logs. The faults
+of the CI run of 4f9c5cf took about 53 run-minutes by this measure, not the 25 that section 15 estimated.
+
+| Bench | Runs | Run-minutes, 4f9c5cf | Run-minutes, a79629e | Longest run, a79629e |
+|---|---|---|---|---|
+| loop | 3 | 101.7 | 67.9 | 26.8 min at ff (block steps 7.4, whole loop 19.3) |
+| static | 8 | 57.2 | 45.7 | 7.0 min |
+| array | 30 | 59.1 | 33.7 | 1.6 min |
+| ratio | 3 | 48.0 | 32.1 | 12.2 min |
+| model | 3 | 51.5 | 26.5 | 10.7 min |
+| osc | 6 | 23.3 | 9.2 | 2.2 min |
+| modes | 12 | 16.7 | 7.8 | 1.0 min |
+| logic | 1 | 0.4 | 0.4 | |
+| flow, wall on 8 threads | 1 | 15.2 | 13.6 | |
+| flow, core-minutes | 1 | 46.3 | 41.7 | |
+| faults: band_bank_wiring | 7 | 27.4 | 32.9 | the osc bench on the patched array at every corner and temperature |
+| faults: pump_source_length | 7 | 24.5 | 23.4 | the osc bench at every corner and temperature |
+| faults: logic_ratio_change | 2 | 1.0 | 0.9 | |
+
+The corner runs took about 223 run-minutes, the flow 42 core-minutes, the faults 57 run-minutes and the unit tests 3,
+about 325 in all. That is more than the shell's 307 core-minutes, because a run folder's wall time includes the time
+its process waited for a core. Part of each bench's gain is the cuts of sections 16 to 18 and part is the machine: the
+whole loop ran 22 to 28 s a reference cycle under this run's load against 30 to 34 s in the CI run of 4f9c5cf, while
+the loop and ratio benches simulate only 5 % and 3 % fewer points (section 18). The wall time was 4 minutes of venv
+and unit tests, 1.5 minutes for signoff/array.toml, about 27 minutes of corner runs, 13.6 minutes of flow and 11.6
+minutes of faults.
+
+The wall time is now under its 60 minutes, and the longest whole-loop run (the loop bench's at ff) took 19.3 minutes,
+under 20. The core-minutes are not: about 307 against 200. The largest items are the whole-loop benches (loop, ratio
+and static, 146 run-minutes), the flow (42 core-minutes, which a controller of customary size would shrink) and the two
+osc faults (56 run-minutes, twelve osc runs with the faults applied). A machine of 2 cores would need about 155 minutes
+for this run, past CI's 120. This stays open in signoff/pending (plan.ci_budget).
+
+The loop's figures at tt moved a little against the CI run of 4f9c5cf (hold 16.3 against 15.1 ps, step 4.8 against
+5.4 %), and at ff (hold 17.5 against 18.0 ps, step 36.4 against 36.8 %). The loop bench's preset vctrl moved by
+10 uV (1.03071 against 1.03072 V at tt), because the pump deck now measures its ladder at codes 0, 62 and 63 alone in
+the model bench's steps (section 17), and the whole loop carries that start through 30 cycles. No row changed its
+verdict.
