@@ -426,7 +426,7 @@ whether it exists on this tree.
        and the fastest band counted; the flow's timing of the reset paths
      - yes: reset released at eight seeded phases, fastest_band_count (band 0
        at 1.30 GHz, the count sampled on both edges), rc0 to rc3 bounded by
-       0.714 ns in the constraints, setup +0.07 ns in the CI run of 4f9c5cf
+       0.714 ns in the constraints, setup +0.09 ns in the CI run of a79629e
    * - RV-7
      - A clean CI run took 120.1 minutes (CI stops a run at 120) and 374
        core-minutes.
@@ -434,8 +434,10 @@ whether it exists on this tree.
      - At most 200 core-minutes and 60 minutes on 8 cores, levers in order:
        controller, the pump fault's row, counter, the loop bench's block steps.
      - doc/runs.md, every CI run
-     - yes (doc/runs.md, section 15): the CI run of 4f9c5cf took 73.5 minutes
-       and about 390 core-minutes, still over both (plan.ci_budget)
+     - yes (doc/runs.md, sections 15 and 22): the CI run of a79629e took
+       57.2 minutes and about 307 core-minutes (73.5 and about 390 for
+       4f9c5cf), so the wall time is met and the core-minutes are not
+       (plan.ci_budget)
    * - RV-8
      - The band-bank fault patches the core's schematic, which no bench
        simulates since the array is extracted, so it is not caught.
