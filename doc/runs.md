@@ -1213,7 +1213,10 @@ minutes of faults.
 The wall time is now under its 60 minutes, and the longest whole-loop run (the loop bench's at ff) took 19.3 minutes,
 under 20. The core-minutes are not: about 307 against 200. The largest items are the whole-loop benches (loop, ratio
 and static, 146 run-minutes), the flow (42 core-minutes, which a controller of customary size would shrink) and the two
-osc faults (56 run-minutes, twelve osc runs with the faults applied). A machine of 2 cores would need about 155 minutes
+osc faults (56 run-minutes, twelve osc runs with the faults applied). The flow's threads are not a lever: the same
+commit's flow under `taskset` on 4 cores (`signoff sim signoff/seltrim.toml flow -j 1`, build/flow4 of a clone, beside
+one whole-loop run) took 16.8 minutes and about 43.6 core-minutes by the shell's time, against 13.6 and 41.7 on 8
+threads in CI, with the same figures. A machine of 2 cores would need about 155 minutes
 for this run, past CI's 120. This stays open in signoff/pending (plan.ci_budget).
 
 The loop's figures at tt moved a little against the CI run of 4f9c5cf (hold 16.3 against 15.1 ps, step 4.8 against
