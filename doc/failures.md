@@ -984,3 +984,25 @@ Each failure met while building the loop is kept here with its symptom, its caus
 - Symptom: `distance > 6'sd0 + 6'(SLEW)` compared unsigned.
 - Cause: a signed literal plus an unsigned cast gives an unsigned sum.
 - Fix: `$signed(6'(SLEW))`.
+
+## 28 Flow
+
+### 28.1 Setup missed with placement's timing buffers made virtual
+- Symptom: flow_setup at -0.05 and -0.06 ns at slow on watchdog.gate to reg_read_data[0], with layers derated by
+  0.4 and 0.5 for global routing.
+- Cause: without the placement's buffers and with the heavier derating, the placement spread out (routability
+  inflation 33 to 43 % against 22 %), so global routing's repair started from -1.17 and -1.25 ns against -0.99.
+- Fix: OpenROAD's default kept, and only the input ports buffered (+0.09 ns at slow).
+
+### 28.2 Global routing stopped on the gated clock
+- Symptom: the flow failed in global routing with GRT-0183 (heap underflow in 3D maze routing) on
+  clock_gate.gated_clk.
+- Cause: layers derated by 0.5 with the placement's buffers kept, which raised the target density to 0.98.
+- Fix: the platform's 0.2 derating kept.
+
+## 29 Model bench steps, windows
+
+### 29.1 Shorter oscillator-point windows
+- Symptom: at tt the mean period over rises 4 to 7 differed from that over rises 7 to 10 by up to 0.15 %.
+- Cause: the ring is still settling when the shorter window times it.
+- Fix: the window is unchanged.
