@@ -544,3 +544,24 @@ cases.
        0.40.
      - g printed at every corner; relock and jitter at every corner
      - no; plan.loop_gain_range stays in signoff/pending
+
+7 Documents
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 22 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Exists
+   * - DC-1
+     - cold_start given as met and rc0 to rc3 without caveat, though the ring
+       count has no reset and can power up counting down.
+     - moderate
+     - Notes in the results and port table; the reset stays pending.
+     - tests/test_write_datasheet.py
+     - yes

@@ -155,10 +155,16 @@ def minutes(figures):
     return out
 
 
+ROW_NOTES = {
+    "cold_start": "met on the model, whose ring count counts up; a part needs the count's reset (signoff/pending)",
+}
+
+
 def row_table(table):
-    out = ["| Row | Where | Figure |", "|---|---|---|"]
+    out = ["| Row | Where | Figure | Note |", "|---|---|---|---|"]
     for row, where, value, unit in table:
-        out.append(f"| {row} | {where} | {value:.4g} {unit} |".replace("  |", " |"))
+        figure = f"{value:.4g} {unit}".rstrip()
+        out.append(f"| {row} | {where} | {figure} | {ROW_NOTES.get(row, '')} |".replace("  |", " |"))
     return "\n".join(out)
 
 

@@ -111,3 +111,14 @@ def test_negative_power_fails(tmp_path):
     (run / "spec" / "flow" / "tt" / "command.log").write_text("power_mw = -17.9\n")
     with pytest.raises(ReportError, match="not a power"):
         datasheet("run", run, make_run(tmp_path / "array"))
+
+
+def test_cold_start_rows_carry_the_ring_count_note(tmp_path):
+    run = make_run(tmp_path / "seltrim")
+    (run / "spec" / "values.csv").write_text("row,where,value,unit\nrelock,tt,1.2533,us\ncold_start,ss,8.1467,us\n"
+                                             "lock_detect,tt,1,\n")
+    text = datasheet("run", run, make_run(tmp_path / "array"))
+    assert table_line(text, "cold_start") == ("| cold_start | ss | 8.147 us | met on the model, whose ring count counts "
+                                              "up; a part needs the count's reset (signoff/pending) |")
+    assert table_line(text, "relock") == "| relock | tt | 1.253 us | |"
+    assert table_line(text, "lock_detect") == "| lock_detect | tt | 1 | |"

@@ -51,7 +51,7 @@ are measured at the same corner on the same netlists. Rows marked open stand in 
 | range_high | at least 600 MHz | 985 MHz at tt -40 C, 798 MHz at tt 125 C (worst corner 670 MHz, ss 125 C) | osc bench, every corner | met |
 | band_overlap | at least 10 % | 110 % at tt -40 C, 63 % at tt 125 C (worst corner 59.1 %, ss 125 C) | osc bench, every corner | met |
 | relock | at most 1.5 us | 1.25 us at tt, 1.47 us at ss, 1.44 us at ff | model bench, every corner | met |
-| cold_start | at most 10 us | 6.95 us at tt, 8.15 us at ss, 6.88 us at ff | model bench, every corner | met |
+| cold_start | at most 10 us | 6.95 us at tt, 8.15 us at ss, 6.88 us at ff | model bench, every corner | met on the model, whose ring count counts up; a part needs the count's reset (signoff/pending) |
 | jitter | at most 10 ps | 6.92 ps at tt, 3.70 ps at ss, 7.04 ps at ff (estimate from simulated sensitivities and device noise) | model bench, every corner | met |
 | relock_stretch, jitter_stretch | 0.5 us, 7 ps | 1.25 to 1.47 us; 3.70 to 7.04 ps | model bench | printed, gate nothing |
 | lock_tt | at most 50 ps | 16.3 ps over the last ten cycles before the step | loop bench with the logic, tt | met |

@@ -26,7 +26,7 @@ The level above the blocks is spice/seltrim_top.spice. Its ports are listed in s
 | clk1 to clk4 | out | quadrant clocks, 100 fF each |
 | div | out | ring divided by N, for the logic |
 | inwin | out | detector error inside the lock window |
-| rc0 to rc3 | out | Gray count of core 1's rising edges, for the logic's band search |
+| rc0 to rc3 | out | Gray count of core 1's rising edges, for the logic's band search; no reset, so the count can power up counting down |
 | late | out | early/late latch, 1 when ref_inj trails core 1's own edge |
 | ref_clk | out | buffered reference, for the logic |
 | vdd, vss | supply | 1.8 V +-5 % |
@@ -129,7 +129,8 @@ budget below, in ps rms, comes from the model bench of the CI run of a79629e.
 
 The loop bench runs the whole transistor loop with the logic in d_cosim at N = 8, from the band and tap that the
 model's table gives, through lock, a hold and a reference phase step of a tenth of a ring period. The table gives its
-figures from the CI run of a79629e. Power is judged at tt alone.
+figures from the CI run of a79629e. Power is judged at tt alone. The phase step is compared with the two-state model at
+the loop's own band and vctrl, with g from the tuning shape there.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -147,88 +148,88 @@ figures from the CI run of a79629e. Power is judged at tt alone.
 Every row of the specification's locked limits, as the CI run of a79629e measured it, is listed below. The rows still open, with
 their reasons, are in signoff/pending.
 
-| Row | Where | Figure |
-|---|---|---|
-| range_low | tt temp=-40 | 125 MHz |
-| range_low | tt temp=125 | 152.7 MHz |
-| range_low | ss temp=-40 | 86.97 MHz |
-| range_low | ss temp=125 | 114.4 MHz |
-| range_low | ff temp=-40 | 173.6 MHz |
-| range_low | ff temp=125 | 202.4 MHz |
-| range_high | tt temp=-40 | 985.4 MHz |
-| range_high | tt temp=125 | 797.9 MHz |
-| range_high | ss temp=-40 | 785.2 MHz |
-| range_high | ss temp=125 | 670.4 MHz |
-| range_high | ff temp=-40 | 1199 MHz |
-| range_high | ff temp=125 | 932.6 MHz |
-| band_overlap | tt temp=-40 | 110.3 % |
-| band_overlap | tt temp=125 | 63.42 % |
-| band_overlap | ss temp=-40 | 115.1 % |
-| band_overlap | ss temp=125 | 59.12 % |
-| band_overlap | ff temp=-40 | 116 % |
-| band_overlap | ff temp=125 | 66.23 % |
-| relock | tt | 1.253 us |
-| relock | ss | 1.467 us |
-| relock | ff | 1.44 us |
-| relock_stretch | tt | 1.253 us |
-| relock_stretch | ss | 1.467 us |
-| relock_stretch | ff | 1.44 us |
-| cold_start | tt | 6.947 us |
-| cold_start | ss | 8.147 us |
-| cold_start | ff | 6.88 us |
-| jitter | tt | 6.918 ps |
-| jitter | ss | 3.7 ps |
-| jitter | ff | 7.036 ps |
-| jitter_stretch | tt | 6.918 ps |
-| jitter_stretch | ss | 3.7 ps |
-| jitter_stretch | ff | 7.036 ps |
-| lock_tt | tt | 16.31 ps |
-| lock_all | tt | 16.31 ps |
-| lock_all | ss | 64.31 ps |
-| lock_all | ff | 17.53 ps |
-| lock_detect | tt | 1 |
-| lock_detect | ss | 1 |
-| lock_detect | ff | 1 |
-| spur | tt | -29.83 dBc |
-| spur | ss | -26.24 dBc |
-| spur | ff | -30.03 dBc |
-| power | tt | 7.693 mW |
-| model_agreement | tt | 4.817 % |
-| model_agreement | ss | 20.4 % |
-| model_agreement | ff | 36.4 % |
-| glitch_free | tt | 89.86 % |
-| glitch_free | ss | 92.32 % |
-| glitch_free | ff | 87.41 % |
-| static_error | tt | 4.664 ps |
-| static_error | ss | 47.37 ps |
-| static_error | ff | 4.283 ps |
-| static_error_mismatch | tt sample 1 | 2.833 ps |
-| static_error_mismatch | tt sample 2 | 7.41 ps |
-| static_error_mismatch | tt sample 3 | 5.022 ps |
-| static_error_mismatch | tt sample 4 | 4.364 ps |
-| static_error_mismatch | tt sample 5 | 2.095 ps |
-| skew | tt, 3sigma of 10 samples | -0.9603 ps |
-| skew | tt, 3sigma of 10 samples | 8.043 ps |
-| skew | ss, 3sigma of 10 samples | -0.5738 ps |
-| skew | ss, 3sigma of 10 samples | 7.727 ps |
-| skew | ff, 3sigma of 10 samples | -0.6881 ps |
-| skew | ff, 3sigma of 10 samples | 8.775 ps |
-| modes | tt sample 1 | 0 |
-| modes | tt sample 2 | 0 |
-| modes | tt sample 3 | 0 |
-| modes | tt sample 4 | 0 |
-| modes | ss sample 1 | 0 |
-| modes | ss sample 2 | 0 |
-| modes | ss sample 3 | 0 |
-| modes | ss sample 4 | 0 |
-| modes | ff sample 1 | 0 |
-| modes | ff sample 2 | 0 |
-| modes | ff sample 3 | 0 |
-| modes | ff sample 4 | 0 |
-| logic_bench | tt | 0 |
-| logic_cases | tt | 28 |
-| logic_reset | tt | 0 |
-| flow_drc | tt | 0 |
-| flow_antenna | tt | 0 |
-| flow_setup | tt | 0.09 ns |
-| flow_hold | tt | 0.12 ns |
+| Row | Where | Figure | Note |
+|---|---|---|---|
+| range_low | tt temp=-40 | 125 MHz | |
+| range_low | tt temp=125 | 152.7 MHz | |
+| range_low | ss temp=-40 | 86.97 MHz | |
+| range_low | ss temp=125 | 114.4 MHz | |
+| range_low | ff temp=-40 | 173.6 MHz | |
+| range_low | ff temp=125 | 202.4 MHz | |
+| range_high | tt temp=-40 | 985.4 MHz | |
+| range_high | tt temp=125 | 797.9 MHz | |
+| range_high | ss temp=-40 | 785.2 MHz | |
+| range_high | ss temp=125 | 670.4 MHz | |
+| range_high | ff temp=-40 | 1199 MHz | |
+| range_high | ff temp=125 | 932.6 MHz | |
+| band_overlap | tt temp=-40 | 110.3 % | |
+| band_overlap | tt temp=125 | 63.42 % | |
+| band_overlap | ss temp=-40 | 115.1 % | |
+| band_overlap | ss temp=125 | 59.12 % | |
+| band_overlap | ff temp=-40 | 116 % | |
+| band_overlap | ff temp=125 | 66.23 % | |
+| relock | tt | 1.253 us | |
+| relock | ss | 1.467 us | |
+| relock | ff | 1.44 us | |
+| relock_stretch | tt | 1.253 us | |
+| relock_stretch | ss | 1.467 us | |
+| relock_stretch | ff | 1.44 us | |
+| cold_start | tt | 6.947 us | met on the model, whose ring count counts up; a part needs the count's reset (signoff/pending) |
+| cold_start | ss | 8.147 us | met on the model, whose ring count counts up; a part needs the count's reset (signoff/pending) |
+| cold_start | ff | 6.88 us | met on the model, whose ring count counts up; a part needs the count's reset (signoff/pending) |
+| jitter | tt | 6.918 ps | |
+| jitter | ss | 3.7 ps | |
+| jitter | ff | 7.036 ps | |
+| jitter_stretch | tt | 6.918 ps | |
+| jitter_stretch | ss | 3.7 ps | |
+| jitter_stretch | ff | 7.036 ps | |
+| lock_tt | tt | 16.31 ps | |
+| lock_all | tt | 16.31 ps | |
+| lock_all | ss | 64.31 ps | |
+| lock_all | ff | 17.53 ps | |
+| lock_detect | tt | 1 | |
+| lock_detect | ss | 1 | |
+| lock_detect | ff | 1 | |
+| spur | tt | -29.83 dBc | |
+| spur | ss | -26.24 dBc | |
+| spur | ff | -30.03 dBc | |
+| power | tt | 7.693 mW | |
+| model_agreement | tt | 4.817 % | |
+| model_agreement | ss | 20.4 % | |
+| model_agreement | ff | 36.4 % | |
+| glitch_free | tt | 89.86 % | |
+| glitch_free | ss | 92.32 % | |
+| glitch_free | ff | 87.41 % | |
+| static_error | tt | 4.664 ps | |
+| static_error | ss | 47.37 ps | |
+| static_error | ff | 4.283 ps | |
+| static_error_mismatch | tt sample 1 | 2.833 ps | |
+| static_error_mismatch | tt sample 2 | 7.41 ps | |
+| static_error_mismatch | tt sample 3 | 5.022 ps | |
+| static_error_mismatch | tt sample 4 | 4.364 ps | |
+| static_error_mismatch | tt sample 5 | 2.095 ps | |
+| skew | tt, 3sigma of 10 samples | -0.9603 ps | |
+| skew | tt, 3sigma of 10 samples | 8.043 ps | |
+| skew | ss, 3sigma of 10 samples | -0.5738 ps | |
+| skew | ss, 3sigma of 10 samples | 7.727 ps | |
+| skew | ff, 3sigma of 10 samples | -0.6881 ps | |
+| skew | ff, 3sigma of 10 samples | 8.775 ps | |
+| modes | tt sample 1 | 0 | |
+| modes | tt sample 2 | 0 | |
+| modes | tt sample 3 | 0 | |
+| modes | tt sample 4 | 0 | |
+| modes | ss sample 1 | 0 | |
+| modes | ss sample 2 | 0 | |
+| modes | ss sample 3 | 0 | |
+| modes | ss sample 4 | 0 | |
+| modes | ff sample 1 | 0 | |
+| modes | ff sample 2 | 0 | |
+| modes | ff sample 3 | 0 | |
+| modes | ff sample 4 | 0 | |
+| logic_bench | tt | 0 | |
+| logic_cases | tt | 28 | |
+| logic_reset | tt | 0 | |
+| flow_drc | tt | 0 | |
+| flow_antenna | tt | 0 | |
+| flow_setup | tt | 0.09 ns | |
+| flow_hold | tt | 0.12 ns | |
