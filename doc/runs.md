@@ -1224,3 +1224,44 @@ The loop's figures at tt moved a little against the CI run of 4f9c5cf (hold 16.3
 10 uV (1.03071 against 1.03072 V at tt), because the pump deck now measures its ladder at codes 0, 62 and 63 alone in
 the model bench's steps (section 17), and the whole loop carries that start through 30 cycles. No row changed its
 verdict.
+
+## 23 CI run of c7e5dc9
+
+`bash .ci/run` on a clean clone of commit c7e5dc9, with an empty HOME and a read-only copy of the shared documents
+beside it, exited 0. That commit changes documents, the datasheet generator's row table and its test, and no circuit,
+bench or limit. 630 unit tests passed in 108 s. signoff/array.toml ended in SIGNOFF PASS. signoff/seltrim.toml ended
+in SIGNOFF OPEN: the spec check met 20 of 24 items in 1172 s, and the same four items as in section 22 missed, all in
+signoff/pending. The faults check caught all three faults in 258 s. No other job ran on the machine during the run.
+
+Every figure that the run printed into spec/values.csv and the bench logs equals the CI run of a79629e's to the last
+printed digit: doc/write_datasheet.py on this run's report gives doc/datasheet.md line for line, but for the loop
+bench's own wall times. The machine was faster. The shell's `time` gave 26.2 minutes of wall time, 141.9 minutes of
+user time and 2.2 of system time, about 144 core-minutes, against 57.2 minutes and about 307 in section 22. The whole
+loop at tt ran in 7.1 minutes (15.1 in section 22), while the flow's step logs give 43.8 core-minutes (41.7), so the
+gain is in ngspice's rate and not in the flow's work.
+
+| Bench | Runs | Run-minutes, a79629e | Run-minutes, c7e5dc9 | Longest run, c7e5dc9 |
+|---|---|---|---|---|
+| loop | 3 | 67.9 | 31.6 | 12.9 min at ff (block steps 4.7, whole loop 8.1) |
+| static | 8 | 45.7 | 18.1 | 2.7 min |
+| array | 30 | 33.7 | 16.1 | 0.8 min |
+| ratio | 3 | 32.1 | 15.0 | 5.2 min |
+| model | 3 | 26.5 | 14.6 | 6.0 min |
+| osc | 6 | 9.2 | 4.4 | 1.0 min |
+| modes | 12 | 7.8 | 3.5 | 0.4 min |
+| logic | 1 | 0.4 | 0.2 | |
+| flow, wall | 1 | 13.6 | 6.8 | |
+| flow, core-minutes | 1 | 41.7 | 43.8 | |
+| faults: band_bank_wiring | 6 | 32.9 | 8.1 | the osc bench on the patched array |
+| faults: pump_source_length | 6 | 23.4 | 6.1 | the osc bench |
+| faults: logic_ratio_change | 1 | 0.9 | 0.3 | |
+
+The run-minutes take each run folder once, from the earlier of its header.spice and cells.spice to its last file. A
+first pass of this count that started from both files counted each fault run twice (16.2 and 12.2 run-minutes). The
+script that gave section 22's figures is not kept and its run folders are gone, so whether its fault figures carry the
+same double count was not checked; its faults took 694 s of wall time against 258 s here.
+
+On this machine the run is under both limits: 144 core-minutes against 200 and 26.2 minutes against 60 on 8 cores,
+and on 2 cores it would need at least 72 minutes. The simulated work did not change between the two runs, only the
+machine's rate, and on the machine of section 22 the same work took about 307 core-minutes, so plan.ci_budget stays in
+signoff/pending with that run's figures.
