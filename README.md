@@ -83,8 +83,9 @@ in doc/datasheet.md and doc/runs.md.
 `make` runs the main job on its embedded default: the loop bench at the typical corner. It measures the blocks the
 model needs, fits the model, takes the model's preset band and tap for N = 8, then runs the whole transistor loop with
 the logic in d_cosim through lock, a hold and a reference phase step. It reports its progress every minute, prints
-the loop's figures and copies the lock transient to build/lock_transient.png. It takes about 20 to 35 minutes on one core (20.4 minutes in a clean clone of 32c87d5 with an empty HOME,
-beside a flow run on four cores of the same machine).
+the loop's figures and copies the lock transient to build/lock_transient.png. It takes about 8 to 35 minutes on one core, by machine:
+8.2 minutes in a clean clone of 9c905f1 with an empty HOME and nothing else running, and 20.4 minutes for 32c87d5
+beside a flow run, on the slower machine of doc/runs.md, section 22.
 
     make
 
