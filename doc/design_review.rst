@@ -563,5 +563,5 @@ cases.
        count has no reset and can power up counting down.
      - moderate
      - Notes in the results and port table; the reset stays pending.
-     - tests/test_write_datasheet.py
+     - tests/test_write_datasheet.py, the datasheet's note
      - yes
