@@ -434,10 +434,10 @@ whether it exists on this tree.
      - At most 200 core-minutes and 60 minutes on 8 cores, levers in order:
        controller, the pump fault's row, counter, the loop bench's block steps.
      - doc/runs.md, every CI run
-     - yes (doc/runs.md, sections 15 and 22): the CI run of a79629e took
-       57.2 minutes and about 307 core-minutes (73.5 and about 390 for
-       4f9c5cf), so the wall time is met and the core-minutes are not
-       (plan.ci_budget)
+     - yes (doc/runs.md, sections 15, 22 and 23): the CI run of c7e5dc9
+       took 26.2 minutes and about 144 core-minutes, both met; the same
+       work took 57.2 minutes and about 307 in the CI run of a79629e, on a
+       machine that ran ngspice half as fast
    * - RV-8
      - The band-bank fault patches the core's schematic, which no bench
        simulates since the array is extracted, so it is not caught.

@@ -546,7 +546,7 @@ Each failure met while building the loop is kept here with its symptom, its caus
 - Symptom: in the CI run of 47d880f the loop bench gave no value at any corner, and the ratio bench none at ff.
 - Cause: under CI's load the model steps took 8 to 14 minutes and the 44 whole-loop cycles more than 20, past the
   30-minute time-out that had held through signoff sim with fewer runs beside it.
-- Fix: time-outs raised (loop 60, ratio and model 45 minutes); the cost itself is open (signoff/pending, plan.ci_budget).
+- Fix: time-outs raised (loop 60, ratio and model 45 minutes); the cost itself stayed over 200 core-minutes until the CI run of c7e5dc9 (doc/runs.md, section 23).
 
 ### 11.7 Relock regressed with the new ladder
 - Symptom: relock at tt went from 1.40 to 4.53 us, two relocks never ending, once the pump's ladder was built.

@@ -1261,7 +1261,6 @@ first pass of this count that started from both files counted each fault run twi
 script that gave section 22's figures is not kept and its run folders are gone, so whether its fault figures carry the
 same double count was not checked; its faults took 694 s of wall time against 258 s here.
 
-On this machine the run is under both limits: 144 core-minutes against 200 and 26.2 minutes against 60 on 8 cores,
-and on 2 cores it would need at least 72 minutes. The simulated work did not change between the two runs, only the
-machine's rate, and on the machine of section 22 the same work took about 307 core-minutes, so plan.ci_budget stays in
-signoff/pending with that run's figures.
+The run is under both limits: 144 core-minutes against 200 and 26.2 minutes against 60 on 8 cores, so plan.ci_budget
+leaves signoff/pending. The margin rests on the machine: the simulated work did not change between the two runs, and
+at section 22's rate it took about 307 core-minutes. On 2 cores this run would need at least 72 minutes.
