@@ -1264,3 +1264,9 @@ same double count was not checked; its faults took 694 s of wall time against 25
 The run is under both limits: 144 core-minutes against 200 and 26.2 minutes against 60 on 8 cores, so plan.ci_budget
 leaves signoff/pending. The margin rests on the machine: the simulated work did not change between the two runs, and
 at section 22's rate it took about 307 core-minutes. On 2 cores this run would need at least 72 minutes.
+
+A second run, `bash .ci/run` on a clean clone of ab074bd in a temporary folder with an empty HOME and no shared
+documents beside it, exited 0 in 22.9 minutes with 123.9 minutes of user and 2.1 of system time, about 126
+core-minutes. It printed the same row figures, the same four missed items and all three faults caught, and 630 unit
+tests passed. With no shared documents beside the clone, signoff gave its lock check as not applicable in both
+configurations, where the first run, with them, gave it PASS.
